@@ -1,0 +1,69 @@
+# nostrobeclock build
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+BUILD := build
+NETDIR := $(BUILD)/netlist
+BLOCKS := nbc_bias nbc_dco nbc_div4 nbc_tspc78 nbc_pfd nbc_tdc nbc_refrx nbc_drv
+
+LEAF_SCH := $(wildcard sch/*.sch)
+LEAF_NET := $(patsubst sch/%.sch,$(NETDIR)/leaf/%.spice,$(LEAF_SCH))
+
+.PHONY: all setup netlists rtl test loop loop-full timing dco-temp dco-soa clean
+all: netlists rtl
+
+netlists: $(LEAF_NET) $(foreach b,$(BLOCKS),$(NETDIR)/$(b).spice)
+
+# xschem writes the top subcircuit commented out; uncomment it and drop .end.
+# An empty HOME makes xschem exit 1 without a netlist unless ~/.xschem exists.
+$(NETDIR)/leaf/%.spice: sch/%.sch
+	@mkdir -p $(@D) $(BUILD)/xschem-out "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(BUILD)/xschem-out) $< >/dev/null
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(BUILD)/xschem-out/$*.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $< has no subcircuit $*"; exit 1; }
+
+# A block is either one leaf schematic of its own name, or spice/BLOCK.spice
+# above the leaf schematics named BLOCK_*.
+$(NETDIR)/%.spice: $(LEAF_NET) $(wildcard spice/*.spice)
+	@mkdir -p $(@D)
+	@if [ -f sch/$*.sch ]; then cp $(NETDIR)/leaf/$*.spice $@; \
+	elif [ -f spice/$*.spice ]; then \
+	  { echo "* $* with its leaf cells, joined by make"; \
+	    for f in $(NETDIR)/leaf/$*_*.spice; do [ -f "$$f" ] && cat "$$f"; done; \
+	    cat spice/$*.spice; } > $@; \
+	else echo "no schematic or SPICE file for block $*"; exit 1; fi
+
+RTL := $(wildcard rtl/*.sv)
+
+rtl: $(BUILD)/rtl/nbc_logic_cosim.vvp
+
+$(BUILD)/rtl/nbc_logic_cosim.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s nbc_logic_cosim -o $@ $(RTL)
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+
+test: netlists rtl
+	$(PYTHON) -m pytest -q tests
+
+# closed loop at typical, outside signoff, with its lock transient plot
+loop: netlists rtl
+	$(PYTHON) bench/loop.py --corner tt --plot doc/plots/lock_transient_tt.png
+
+# the whole transistor deck from a phase error until it settles (long, outside CI)
+loop-full: netlists rtl
+	$(PYTHON) bench/loop.py --corner tt --full
+
+# first evidence for the DCO over temperature and device voltages
+dco-temp: netlists
+	$(PYTHON) bench/dco_temp.py --band 8
+
+dco-soa: netlists
+	$(PYTHON) bench/dco_soa.py
+
+clean:
+	rm -rf $(BUILD)

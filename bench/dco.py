@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""DCO frequency by transient: nbc_bias and nbc_dco at one corner, band and fine code."""
+import argparse
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import spice  # noqa: E402
+
+ROOT = HERE.parent
+NETLIST = ROOT / "build" / "netlist"
+RUNS = ROOT / "runs" / "dco"
+
+STEPS_PER_CYCLE = 50
+SKIP_CYCLES = 8
+MEASURED_CYCLES = 12
+MIN_SWING = 0.05
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def rising_crossings(times, values, level=0.0):
+    """Times where values cross level going up, by linear interpolation."""
+    if len(times) != len(values):
+        raise MeasurementError("time and value columns differ in length")
+    if len(times) < 3:
+        raise MeasurementError("waveform has fewer than three points")
+    found = []
+    for i in range(1, len(times)):
+        t0, t1 = times[i - 1], times[i]
+        if not t1 > t0:
+            raise MeasurementError(f"time does not increase at point {i}")
+        v0, v1 = values[i - 1] - level, values[i] - level
+        if v0 < 0 <= v1:
+            found.append(t0 + (t1 - t0) * (-v0) / (v1 - v0))
+    return found
+
+
+def mean_period(times, values, skip=0.0, cycles=MEASURED_CYCLES, min_swing=MIN_SWING):
+    """Mean period over the last `cycles` whole cycles after `skip`, from rising zero crossings."""
+    kept = [(t, v) for t, v in zip(times, values) if t >= skip]
+    if len(kept) < 3:
+        raise MeasurementError("no waveform after the skipped start-up")
+    swing = max(v for _, v in kept) - min(v for _, v in kept)
+    if not swing >= min_swing:
+        raise MeasurementError(f"swing {swing:.3g} V is below {min_swing} V, not oscillating")
+    edges = rising_crossings([t for t, _ in kept], [v for _, v in kept])
+    if len(edges) < cycles + 1:
+        raise MeasurementError(f"{len(edges)} rising crossings, need {cycles + 1}")
+    edges = edges[-(cycles + 1):]
+    return (edges[-1] - edges[0]) / cycles
+
+
+def read_columns(path):
+    """Time and value from an ngspice wrdata file of one vector."""
+    times, values = [], []
+    text = Path(path).read_text()
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasurementError(f"{path}:{number}: expected two columns, got {len(fields)}")
+        try:
+            times.append(float(fields[0]))
+            values.append(float(fields[1]))
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from None
+    if not times:
+        raise MeasurementError(f"{path} holds no data")
+    return times, values
+
+
+def estimate(band, fine):
+    """Rough frequency for the time step, from the typical tuning curves."""
+    return 4.4e9 / (1 + 0.045 * band) * (1 + 0.16 * (fine / 255 - 0.5))
+
+
+def code_sources(band, fine):
+    lines = []
+    for k in range(5):
+        level = "vdd" if band >> k & 1 else "0"
+        lines.append(f"Vband{k} band{k} 0 {{{level}}}")
+    for k in range(8):
+        level = "vdd" if fine >> k & 1 else "0"
+        lines.append(f"Vfine{k} fine{k} 0 {{{level}}}")
+    return "\n".join(lines)
+
+
+def deck(corner, band, fine, temp=None, wave="wave.txt", extra_control=()):
+    if not 0 <= band <= 31 or not 0 <= fine <= 255:
+        raise ValueError("band must be 0..31 and fine 0..255")
+    period = 1 / (0.8 * estimate(band, fine))
+    step = period / STEPS_PER_CYCLE
+    stop = (SKIP_CYCLES + MEASURED_CYCLES + 4) * period
+    bands = " ".join(f"band{k}" for k in range(5))
+    fines = " ".join(f"fine{k}" for k in range(8))
+    control = [f"wrdata {wave} v(outp)-v(outn)", *extra_control]
+    return f"""* DCO frequency, {corner}, band {band}, fine {fine}
+{spice.header(corner, temp)}
+{spice.cells(['nbc_bias', 'nbc_dco'])}
+
+* supplies
+Vcc vcc 0 {{vcc}}
+Vdd vdd 0 {{vdd}}
+
+* codes
+{code_sources(band, fine)}
+
+* divider bias currents end in their own diodes
+Xbias vcc vdd 0 ib_cml ib_conv ib_tail ib_latch ib_fine nbc_bias
+XQcml ib_cml ib_cml 0 0 npn13G2 Nx=1
+XQconv ib_conv ib_conv 0 0 npn13G2 Nx=1
+
+Xdco vcc vdd 0 ib_tail ib_latch ib_fine {bands} {fines} outp outn nbc_dco
+Xload vcc 0 outp outn nbc_dco_load
+
+* a 20 ps kick breaks the symmetric start
+Ikick 0 outp PWL(0 0 10p 100u 30p 100u 40p 0)
+
+.options method=trap
+.tran {step:.4g} {stop:.4g} 0 {step:.4g}
+.meas tran icc avg i(vcc) from={SKIP_CYCLES * period:.4g} to={stop:.4g}
+.meas tran idd avg i(vdd) from={SKIP_CYCLES * period:.4g} to={stop:.4g}
+.control
+run
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def frequency(corner, band, fine, temp=None, workdir=None, details=False):
+    """DCO frequency in Hz from the mean period of the last cycles of one transient."""
+    name = f"{corner}_b{band}_f{fine}" + ("" if temp is None else f"_t{temp}")
+    workdir = Path(workdir) if workdir else RUNS / name
+    period_guess = 1 / (0.8 * estimate(band, fine))
+    started = time.perf_counter()
+    log = spice.run(deck(corner, band, fine, temp), workdir, "dco")
+    seconds = time.perf_counter() - started
+    times, values = read_columns(workdir / "wave.txt")
+    period = mean_period(times, values, skip=SKIP_CYCLES * period_guess)
+    found = 1 / period
+    if not details:
+        return found
+    figures = spice.measures(log)
+    return {"f": found, "icc": -figures["icc"], "idd": -figures["idd"], "seconds": seconds,
+            "deck": str(workdir / "dco.spice")}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--fine", type=int, required=True)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--workdir")
+    args = parser.parse_args()
+    result = frequency(args.corner, args.band, args.fine, args.temp, args.workdir, details=True)
+    print(f"f_ghz = {result['f'] / 1e9:.5f}")
+    print(f"icc_ma = {result['icc'] * 1e3:.4f}")
+    print(f"idd_ma = {result['idd'] * 1e3:.4f}")
+    print(f"seconds = {result['seconds']:.1f}")
+    print(f"deck = {result['deck']}")
+
+
+if __name__ == "__main__":
+    main()

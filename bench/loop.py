@@ -1,0 +1,485 @@
+#!/usr/bin/env python3
+"""Closed loop of nostrobeclock at one corner: block fits, settling run, ten transistor cycles."""
+import argparse
+import concurrent.futures
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parent
+sys.path.insert(0, str(BENCH))
+
+import dco  # noqa: E402
+import logic  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+import tdc  # noqa: E402
+
+REF_PERIOD = 10e-9
+DIVIDE = {0: 28, 1: 32}
+TDC_BITS = 48
+FRACTION_BITS = 6
+FIT_CODES = (0, 64, 128, 192, 255)
+SURVEY_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+SYNC_CYCLES = 3
+SETTLE_CYCLES = 240
+HELD_CYCLES = 40
+TRANSISTOR_CYCLES = 10
+LOCK_TOLERANCE_STEPS = 3
+TRANSISTOR_ERROR_STEPS = 6
+STEPS_PER_DCO_CYCLE = 50
+# The dividers' delay (about 0.4 ns) is a fixed phase inside the loop, far below the reference
+# period, so the behavioural divider carries only a nominal one.
+DIVIDER_DELAY = 1e-12
+
+
+def log(message):
+    print(f"# {message}", flush=True)
+
+
+def jobs():
+    return max(1, min(4, (os.cpu_count() or 2) - 1))
+
+
+# cells
+
+def cells_netlist(workdir):
+    """The cells of the run: signoff's list where it gave one, else the blocks built by make."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    path = Path(workdir) / "cells.spice"
+    blocks = ["nbc_bias", "nbc_dco", "nbc_div4", "nbc_tspc78", "nbc_pfd", "nbc_tdc", "nbc_refrx", "nbc_drv"]
+    lines = ["* cells of the loop bench, from make netlists"]
+    for block in blocks:
+        netlist = ROOT / "build" / "netlist" / f"{block}.spice"
+        if not netlist.is_file():
+            raise spice.SimulationError(f"{netlist} is missing; run make netlists")
+        lines.append(f'.include "{netlist}"')
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def includes(netlist, top=False):
+    lines = [f'.include "{netlist}"', f'.include "{spice.stdcells()}"']
+    if top:
+        lines.append(f'.include "{ROOT / "spice" / "nbc_top.spice"}"')
+    return "\n".join(lines)
+
+
+# sources
+
+def reference_source(node, first_edge, cycles, edge=200e-12, start_low=True):
+    """100 MHz reference with real edges, low until first_edge, for a 50 ohm driver."""
+    points = ["0 0"]
+    for cycle in range(cycles):
+        rise = first_edge + cycle * REF_PERIOD
+        fall = rise + REF_PERIOD / 2
+        points += [f"{rise - edge / 2:.6e} 0", f"{rise + edge / 2:.6e} {{vdd}}",
+                   f"{fall - edge / 2:.6e} {{vdd}}", f"{fall + edge / 2:.6e} 0"]
+    return (f"Vref ref_src 0 pwl({' '.join(points)})\n"
+            f"Rref ref_src {node} 50\n"
+            f"Cpad {node} 0 1p\n")
+
+
+def reset_source(release):
+    return f"Vrst rst_a 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})\n"
+
+
+# block fits at the corner
+
+def dco_survey(corner, workdir, netlist, target):
+    """Transistor DCO at fine centre across bands, then the chosen band across the fine range."""
+    workdir = Path(workdir)
+
+    def one(band, fine):
+        return dco.frequency(corner, band, fine, workdir=workdir / f"b{band}_f{fine}", netlist=netlist)
+
+    with concurrent.futures.ThreadPoolExecutor(jobs()) as pool:
+        centre = dict(zip(SURVEY_BANDS, pool.map(lambda b: one(b, 128), SURVEY_BANDS)))
+    log("fine 128 by band: " + ", ".join(f"{b}:{f / 1e9:.4f}" for b, f in centre.items()))
+    bands = np.array(SURVEY_BANDS, dtype=float)
+    freqs = np.array([centre[b] for b in SURVEY_BANDS])
+    if not np.all(np.diff(freqs) < 0):
+        raise measure.MeasurementError("DCO frequency does not fall with the band code")
+    if not freqs[-1] <= target <= freqs[0]:
+        raise measure.MeasurementError(f"{target / 1e9:.3f} GHz lies outside the centres of bands 0 to 31")
+    band = int(round(np.interp(target, freqs[::-1], bands[::-1])))
+
+    with concurrent.futures.ThreadPoolExecutor(jobs()) as pool:
+        curve = list(pool.map(lambda code: one(band, code), FIT_CODES))
+    curve = np.array(curve)
+    log(f"band {band} by fine code: " + ", ".join(f"{c}:{f / 1e9:.4f}" for c, f in zip(FIT_CODES, curve)))
+    if not np.all(np.diff(curve) > 0):
+        raise measure.MeasurementError(f"band {band} is not monotonic in the fine code")
+    if not curve[0] <= target <= curve[-1]:
+        raise measure.MeasurementError(f"band {band} does not reach {target / 1e9:.3f} GHz")
+    preset = float(np.interp(target, curve, FIT_CODES))
+    return {"band": band, "codes": list(FIT_CODES), "freqs": curve.tolist(), "preset": preset,
+            "centre_by_band": {str(b): f for b, f in centre.items()}}
+
+
+def gains(fit, tdc_step, divide):
+    """PI gains of the plan for the fitted fine gain and the measured TDC step."""
+    codes = np.array(fit["codes"], dtype=float)
+    freqs = np.array(fit["freqs"])
+    slope = float(np.interp(fit["preset"], (codes[1:] + codes[:-1]) / 2, np.diff(freqs) / np.diff(codes)))
+    target = np.interp(fit["preset"], codes, freqs)
+    # phase moved at the feedback by one code held for one reference cycle, in TDC steps
+    gain = slope / target * REF_PERIOD / tdc_step
+    corner_frequency = 0.70e6
+    kp = 2 * np.pi * (corner_frequency * REF_PERIOD) / gain
+    ki = kp * 2 * np.pi * (corner_frequency / 3 * REF_PERIOD)
+    return {"fine_gain_hz": slope, "g_steps": gain, "kp": float(kp), "ki": float(ki)}
+
+
+# decks
+
+def cosim_block(workdir, fit, gain, mode):
+    """The logic in d_cosim, with the preset band and code and the gains of this corner."""
+    preset = int(round(fit["preset"] * 2 ** FRACTION_BITS))
+    vvp = logic.build_cosim(Path(workdir) / "logic", MODE=mode, BAND_PRESET=fit["band"],
+                            FINE_PRESET=preset, KP=int(round(gain["kp"] * 2 ** 10)),
+                            KI=int(round(gain["ki"] * 2 ** 16)))
+    lines = logic.cosim_lines(vvp, clk="ref_clk", rst_n="rst_a",
+                              tdc_therm=[f"t{i}" for i in range(TDC_BITS)], tdc_sign="tdc_sign",
+                              band=[f"band{i}" for i in range(5)], fine=[f"fine{i}" for i in range(8)],
+                              div8="div8", dither=[f"dith{i}" for i in range(3)], vdd="{vdd}")
+    return "\n".join(lines)
+
+
+def behavioural_dco(fit, divide, divider_delay):
+    """d_osc on the fitted fine curve of the chosen band, then one d_fdiv for the whole chain."""
+    control = " + ".join(f"{2 ** i}*(v(fine{i})>0.6 ? 1 : 0)" for i in range(8))
+    codes = " ".join(f"{c}" for c in fit["codes"])
+    freqs = " ".join(f"{f:.9e}" for f in fit["freqs"])
+    return f"""
+* behavioural DCO and dividers, fitted at this corner
+Bcode code 0 v = {control}
+adco code dco_clk dco_model
+.model dco_model d_osc(cntl_array=[{codes}] freq_array=[{freqs}] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-13 fall_delay=1e-13)
+adiv dco_clk fb_digital fdiv_model
+.model fdiv_model d_fdiv(div_factor={divide} high_cycles={divide // 2} i_count=0
++ rise_delay={divider_delay:.4e} fall_delay={divider_delay:.4e})
+afb [fb_digital] [fb] fb_bridge
+.model fb_bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise=50e-12 t_fall=50e-12)
+"""
+
+
+def settling_deck(header, netlist, cosim, fit, divide, divider_delay, first_edge, cycles):
+    therm = " ".join(f"t{i}" for i in range(TDC_BITS))
+    stop = first_edge + cycles * REF_PERIOD
+    step = 1 / (fit["freqs"][-1] * STEPS_PER_DCO_CYCLE)
+    saves = " ".join(["v(ref_clk)", "v(fb)", "v(tdc_sign)", "v(band0)", "v(band1)", "v(band2)", "v(band3)",
+                      "v(band4)"] + [f"v(fine{i})" for i in range(8)] + [f"v(t{i})" for i in range(TDC_BITS)])
+    return f"""* nostrobeclock settling run: transistor receiver, PFD and TDC, RTL, behavioural DCO
+{header}
+{includes(netlist)}
+.options method=trap
+Vvdd vdd 0 {{vdd}}
+{reference_source("ref_pad", first_edge, cycles + 1)}
+{reset_source(first_edge - 2e-9)}
+Xrx vdd 0 ref_pad ref_clk nbc_refrx
+Xpfd vdd 0 ref_clk fb dith0 dith1 dith2 up dn nbc_pfd
+Xtdc vdd 0 ref_clk up dn {therm} tdc_sign nbc_tdc
+{behavioural_dco(fit, divide, divider_delay)}
+{cosim}
+.tran {step:.3e} {stop:.6e} 0 {step * 4:.3e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata settle.txt {saves}
+.endc
+.end
+"""
+
+
+def top_instance():
+    therm = " ".join(f"t{i}" for i in range(TDC_BITS))
+    band = " ".join(f"band{i}" for i in range(5))
+    fine = " ".join(f"fine{i}" for i in range(8))
+    return (f"Xtop vcc vdd 0 ref_pad {band} {fine} div8 dith0 dith1 dith2 ref_clk\n"
+            f"+ {therm}\n+ tdc_sign clk_i clk_q nbc_top\n")
+
+
+FULL_SAVES = (["v(ref_clk)", "v(xtop.fb)", "v(xtop.dco_p)", "v(xtop.dco_n)", "v(tdc_sign)", "i(vvcc)", "i(vvdd)"]
+              + [f"v(band{i})" for i in range(5)] + [f"v(fine{i})" for i in range(8)]
+              + [f"v(t{i})" for i in range(TDC_BITS)])
+
+
+def full_deck(header, netlist, cosim, fit, stop, first_edge=None, cycles=0, release=None, name="full"):
+    """The whole transistor deck with the logic in d_cosim.
+
+    Without a first edge the reference pad is held low, so the logic never clocks and the
+    DCO runs at the preset code: that run finds where the feedback edges fall.
+    """
+    step = 1 / (fit["freqs"][-1] * STEPS_PER_DCO_CYCLE)
+    if first_edge is None:
+        reference = "Vref ref_src 0 0\nRref ref_src ref_pad 50\nCpad ref_pad 0 1p\n"
+        reset = "Vrst rst_a 0 0\n"
+    else:
+        reference = reference_source("ref_pad", first_edge, cycles)
+        reset = reset_source(release)
+    return f"""* nostrobeclock whole transistor deck with the logic in d_cosim
+{header}
+{includes(netlist, top=True)}
+.options method=trap
+Vvcc vcc 0 {{vcc}}
+Vvdd vdd 0 {{vdd}}
+{reference}{reset}
+{top_instance()}
+* next stage of each output
+Cload_i clk_i 0 150f
+Cload_q clk_q 0 150f
+
+{cosim}
+
+* unbalance the ring so it starts at once
+.ic v(xtop.dco_p)={{vcc-0.05}} v(xtop.dco_n)={{vcc-0.35}}
+.tran {step:.3e} {stop:.6e} 0 {step:.3e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.txt {" ".join(FULL_SAVES)}
+.endc
+.end
+"""
+
+
+# runs
+
+def first_fb_edges(workdir, fit, divide, divider_delay, cycles):
+    """Feedback edges of the behavioural DCO at the preset code, before the loop acts."""
+    code = int(round(fit["preset"]))
+    bits = "\n".join(f"Vf{i} fine{i} 0 {1.2 if code >> i & 1 else 0}" for i in range(8))
+    deck = f"""* behavioural feedback edges at the preset code
+{bits}
+{behavioural_dco(fit, divide, divider_delay).replace('{vdd}', '1.2')}
+.tran 1e-12 {cycles * REF_PERIOD:.6e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata fb.txt v(fb)
+.endc
+.end
+"""
+    spice.run(deck, workdir, "fb_edges")
+    data = measure.read_wrdata(Path(workdir) / "fb.txt", ["v(fb)"])
+    return measure.crossings(data["time"], data["v(fb)"], 0.6, "rise")
+
+
+def receiver_delay(header, netlist, workdir):
+    """Pad to ref_clk delay of the receiver with its real load, for placing reference edges."""
+    deck = f"""* receiver delay
+{header}
+{includes(netlist)}
+.options method=trap
+Vvdd vdd 0 {{vdd}}
+{reference_source("ref_pad", 2e-9, 2)}
+Xrx vdd 0 ref_pad ref_clk nbc_refrx
+Xpfd vdd 0 ref_clk fb 0 0 0 up dn nbc_pfd
+Vfb fb 0 0
+.tran 1p 8n
+.meas tran rx_delay trig v(ref_pad) val={{vdd/2}} rise=1 targ v(ref_clk) val={{vdd/2}} rise=1
+.end
+"""
+    figures = spice.measures(spice.run(deck, workdir, "refrx"))
+    if "rx_delay" not in figures or not 0 < figures["rx_delay"] < 2e-9:
+        raise measure.MeasurementError(f"receiver delay not measured in {workdir}")
+    return figures["rx_delay"]
+
+
+def settling_run(workdir, header, netlist, fit, gain, mode, divide, tdc_step, rx_delay):
+    """Behavioural DCO and dividers, transistor receiver, PFD and TDC, and the RTL.
+
+    The loop closes SYNC_CYCLES edges after reset release, with the feedback three quarters
+    of a DCO period late at that edge, and runs SETTLE_CYCLES reference cycles.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    cosim = cosim_block(workdir, fit, gain, mode)
+    preset_hz = float(np.interp(fit["preset"], fit["codes"], fit["freqs"]))
+    error = 0.75 / preset_hz
+    fb = first_fb_edges(workdir, fit, divide, DIVIDER_DELAY, SYNC_CYCLES + 3)
+    close = fb[fb > (SYNC_CYCLES - 1) * REF_PERIOD + 3e-9][0]
+    first_edge = close - error - rx_delay - (SYNC_CYCLES - 1) * REF_PERIOD
+    cycles = SETTLE_CYCLES
+    deck = settling_deck(header, netlist, cosim, fit, divide, DIVIDER_DELAY, first_edge, cycles)
+    started = time.time()
+    spice.run(deck, workdir, "settle")
+    seconds = time.time() - started
+    result = judge_settling(workdir, fit, tdc_step, first_edge, cycles)
+    result.update({"seconds": seconds, "deck": str(workdir / "settle.spice"), "target_error_ps": error * 1e12})
+    return result
+
+
+def tdc_word(data, at):
+    """Count and sign of the retimed TDC word at the given times, as e = s(n + 1/2)."""
+    count = np.zeros(len(at))
+    for i in range(TDC_BITS):
+        count += np.interp(at, data["time"], data[f"v(t{i})"]) > 0.6
+    sign = np.where(np.interp(at, data["time"], data["v(tdc_sign)"]) > 0.6, 1.0, -1.0)
+    return count, sign * (count + 0.5)
+
+
+def judge_settling(workdir, fit, tdc_step, first_edge, cycles):
+    names = (["v(ref_clk)", "v(fb)", "v(tdc_sign)"] + [f"v(band{i})" for i in range(5)]
+             + [f"v(fine{i})" for i in range(8)] + [f"v(t{i})" for i in range(TDC_BITS)])
+    data = measure.read_wrdata(Path(workdir) / "settle.txt", names)
+    ref = measure.crossings(data["time"], data["v(ref_clk)"], 0.6, "rise")
+    fb = measure.crossings(data["time"], data["v(fb)"], 0.6, "rise")
+    times, errors = measure.phase_errors(ref, fb, REF_PERIOD)
+    # the retimed word of cycle k is read just before the next rising edge
+    count, tdc_error = tdc_word(data, times + 0.9 * REF_PERIOD)
+    bands = measure.bus_value(data["time"], [data[f"v(band{i})"] for i in range(5)], times, 0.6)
+    fine = measure.bus_value(data["time"], [data[f"v(fine{i})"] for i in range(8)], times + 0.5 * REF_PERIOD, 0.6)
+    held = errors[-HELD_CYCLES:]
+    drift = float(np.max(held) - np.min(held))
+    tolerance = LOCK_TOLERANCE_STEPS * tdc_step
+    start = SYNC_CYCLES - 1
+    locked = (len(ref) >= cycles and np.all(bands == fit["band"])
+              and measure.held_lock(tdc_error, LOCK_TOLERANCE_STEPS, HELD_CYCLES)
+              and drift <= 2 * tolerance and not np.any(count[-HELD_CYCLES:] >= TDC_BITS))
+    settled = measure.settle_index(tdc_error[start:], LOCK_TOLERANCE_STEPS)
+    return {"locked": int(bool(locked)), "initial_error_ps": float(errors[start] * 1e12),
+            "held_error_mean_ps": float(np.mean(held) * 1e12), "held_error_span_ps": drift * 1e12,
+            "settle_cycles": None if settled is None else int(settled),
+            "cycles": int(len(errors)), "fine_final": int(fine[-1]),
+            "trace": {"time": times.tolist(), "error": errors.tolist(), "tdc": tdc_error.tolist(),
+                      "fine": fine.tolist()}}
+
+
+def fb_edges_of(data, name):
+    return measure.crossings(data["time"], data[name], 0.6, "rise")
+
+
+def dco_frequency_of(data, start):
+    """Mean DCO frequency after start, from rising zero crossings of the differential output."""
+    inside = data["time"] >= start
+    edges = measure.crossings(data["time"][inside], (data["v(xtop.dco_p)"] - data["v(xtop.dco_n)"])[inside], 0.0)
+    return 1 / measure.mean_period(edges)
+
+
+def transistor_runs(workdir, header, netlist, fit, gain, mode, divide, tdc_step, rx_delay):
+    """Ten reference cycles of the whole transistor deck, started in lock with a phase error.
+
+    A first run with the reference held low finds the feedback edges at the preset code.
+    The second places the reference so that, when the loop closes, the feedback trails or
+    leads by TRANSISTOR_ERROR_STEPS TDC steps, in the direction the DCO already drifts.
+    """
+    workdir = Path(workdir)
+    cosim = cosim_block(workdir, fit, gain, mode)
+    settle = 12e-9
+    pre_stop = settle + (SYNC_CYCLES + 2) * REF_PERIOD
+    started = time.process_time(), time.time()
+    spice.run(full_deck(header, netlist, cosim, fit, pre_stop, name="pre"), workdir, "pre")
+    pre_seconds = time.time() - started[1]
+    data = measure.read_wrdata(workdir / "pre.txt", FULL_SAVES)
+    fb = fb_edges_of(data, "v(xtop.fb)")
+    fb = fb[fb > settle]
+    if fb.size < SYNC_CYCLES + 1:
+        raise measure.MeasurementError(f"only {fb.size} feedback edges after {settle * 1e9:.0f} ns")
+    dco_hz = dco_frequency_of(data, settle)
+    fb_period = measure.mean_period(fb)
+    divided = dco_hz * fb_period
+    if abs(divided - divide) > 0.05:
+        raise measure.MeasurementError(f"feedback is DCO/{divided:.3f}, not /{divide}")
+    log(f"transistor DCO at preset {dco_hz / 1e9:.5f} GHz, feedback period {fb_period * 1e9:.4f} ns "
+        f"({pre_seconds:.0f} s for {pre_stop * 1e9:.0f} ns, run {workdir / 'pre.spice'})")
+
+    # the feedback drifts by (fb_period - REF_PERIOD) a cycle; start the error that way
+    direction = 1.0 if fb_period >= REF_PERIOD else -1.0
+    error = direction * TRANSISTOR_ERROR_STEPS * tdc_step
+    close = fb[0]
+    first_edge = close - error - rx_delay
+    cycles = SYNC_CYCLES + TRANSISTOR_CYCLES + 1
+    stop = first_edge + (cycles - 0.5) * REF_PERIOD
+    deck = full_deck(header, netlist, cosim, fit, stop, first_edge=first_edge, cycles=cycles,
+                     release=first_edge - 2e-9, name="ten")
+    started = time.process_time(), time.time()
+    spice.run(deck, workdir, "ten")
+    seconds = time.time() - started[1]
+    data = measure.read_wrdata(workdir / "ten.txt", FULL_SAVES)
+    ref = fb_edges_of(data, "v(ref_clk)")
+    fb = fb_edges_of(data, "v(xtop.fb)")
+    judged_from = ref[SYNC_CYCLES - 1] - REF_PERIOD / 2
+    judged_to = judged_from + TRANSISTOR_CYCLES * REF_PERIOD
+    count_error = measure.count_in(fb, judged_from, judged_to) - measure.count_in(ref, judged_from, judged_to)
+    times, errors = measure.phase_errors(ref, fb, REF_PERIOD)
+    inside = (times >= judged_from) & (times < judged_to)
+    times, errors = times[inside], errors[inside]
+    # the code answering cycle k is on the bus from just after edge k+1
+    codes = measure.bus_value(data["time"], [data[f"v(fine{i})"] for i in range(8)],
+                              times + 1.5 * REF_PERIOD, 0.6)
+    _, tdc_error = tdc_word(data, times + 0.9 * REF_PERIOD)
+    right = measure.correction_right(errors, codes, fit["preset"])
+    tdc_agrees = bool(np.all(np.sign(tdc_error) == np.sign(errors)))
+    power = measure.mean_power(data["time"], [(data["i(vvcc)"], float(os.environ.get("SIGNOFF_VCC", spice.corner(os.environ.get("SIGNOFF_CORNER", "tt"))["vcc"]))),
+                                              (data["i(vvdd)"], float(os.environ.get("SIGNOFF_VDD", spice.corner(os.environ.get("SIGNOFF_CORNER", "tt"))["vdd"])))],
+                               judged_from, judged_to)
+    return {"count_error": int(count_error), "correction": int(all(right) and tdc_agrees and len(right) == TRANSISTOR_CYCLES),
+            "right": right, "tdc_agrees": tdc_agrees, "errors_ps": (errors * 1e12).tolist(),
+            "codes": codes.tolist(), "tdc": tdc_error.tolist(), "power_w": power,
+            "dco_hz": dco_hz, "pre_seconds": pre_seconds, "seconds": seconds,
+            "simulated_ns": (stop) * 1e9, "deck": str(workdir / "ten.spice")}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--mode", type=int, choices=(0, 1), default=1)
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args()
+    corner = args.corner
+    workdir = Path(args.workdir or ROOT / "runs" / "loop" / corner).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    netlist = cells_netlist(workdir)
+    header = spice.header(corner)
+    divide = DIVIDE[args.mode]
+    target = divide / REF_PERIOD
+
+    log(f"corner {corner}, mode {args.mode}, target {target / 1e9:.3f} GHz, run folder {workdir}")
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        fit_job = pool.submit(dco_survey, corner, workdir / "dco", netlist, target)
+        step_job = pool.submit(tdc.tdc_step, corner, workdir / "tdc")
+        rx_job = pool.submit(receiver_delay, header, netlist, workdir / "refrx")
+        fit, tdc_step, rx_delay = fit_job.result(), step_job.result(), rx_job.result()
+    gain = gains(fit, tdc_step, divide)
+    log(f"TDC step {tdc_step * 1e12:.2f} ps (runs in {workdir / 'tdc'}), receiver delay {rx_delay * 1e12:.1f} ps")
+    log(f"preset band {fit['band']} fine {fit['preset']:.2f}, G {gain['g_steps']:.4f} steps a code, "
+        f"Kp {gain['kp']:.4f}, Ki {gain['ki']:.5f} (runs in {workdir / 'dco'})")
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        settle_job = pool.submit(settling_run, workdir / "settle", header, netlist, fit, gain, args.mode,
+                                 divide, tdc_step, rx_delay)
+        ten_job = pool.submit(transistor_runs, workdir / "transistor", header, netlist, fit, gain, args.mode,
+                              divide, tdc_step, rx_delay)
+        settle, ten = settle_job.result(), ten_job.result()
+
+    summary = {"corner": corner, "fit": fit, "tdc_step": tdc_step, "rx_delay": rx_delay, "gain": gain,
+               "settle": settle, "transistor": ten}
+    (workdir / "loop.json").write_text(json.dumps(summary, indent=1))
+    log(f"settling run: {settle['cycles']} cycles, initial error {settle['initial_error_ps']:.1f} ps, settled after "
+        f"{settle['settle_cycles']} cycles, held error {settle['held_error_mean_ps']:.1f} ps mean, "
+        f"{settle['held_error_span_ps']:.1f} ps span ({settle['seconds']:.0f} s, run {settle['deck']})")
+    log(f"ten transistor cycles: errors {', '.join(f'{e:.0f}' for e in ten['errors_ps'])} ps, codes "
+        f"{', '.join(str(c) for c in ten['codes'])} against preset {fit['preset']:.2f} "
+        f"({ten['seconds']:.0f} s for {ten['simulated_ns']:.0f} ns, run {ten['deck']})")
+    print(f"locked = {settle['locked']}")
+    print(f"transistor_count_error = {ten['count_error']}")
+    print(f"transistor_correction = {ten['correction']}")
+    print(f"power_mw = {ten['power_w'] * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

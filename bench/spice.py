@@ -1,0 +1,131 @@
+"""ngspice runs with the kit's models at one corner of the locked limits."""
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "nostrobeclock.limits.toml"
+KIT_LIB = {"mos": "cornerMOSlv.lib", "moshv": "cornerMOShv.lib", "res": "cornerRES.lib",
+           "cap": "cornerCAP.lib", "hbt": "cornerHBT.lib", "dio": "cornerDIO.lib"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not (root / "ihp-sg13g2").is_dir():
+        raise SimulationError(f"no ihp-sg13g2 kit under {root}")
+    return root
+
+
+def corner(name):
+    """The corner of the locked limits, as a dict with process, vdd, vcc, temp and model sections."""
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    for entry in limits["corner"]:
+        if entry["name"] == name:
+            found = dict(entry)
+            found["vcc"] = entry.get("params", {}).get("vcc")
+            return found
+    raise SimulationError(f"unknown corner {name!r}")
+
+
+def header(name=None, temp=None):
+    """Model and supply lines for a deck.
+
+    Under signoff the header it wrote is used as it is. Otherwise one is made from the
+    locked corner with the same library sections.
+    """
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and name in (None, os.environ.get("SIGNOFF_CORNER")):
+        text = Path(given).read_text()
+    else:
+        found = corner(name or os.environ.get("SIGNOFF_CORNER", "tt"))
+        models = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
+        process = found["process"]
+        res = found.get("res", "typ")
+        cap = found.get("cap", "typ")
+        hbt = found.get("hbt", "typ")
+        dio = {"tt": "tt", "ss": "ss", "ff": "ff"}.get(process, "tt")
+        lines = [f"* {found['name']}",
+                 f".lib {models / KIT_LIB['mos']} mos_{process}",
+                 f".lib {models / KIT_LIB['moshv']} mos_{process}",
+                 f".lib {models / KIT_LIB['res']} res_{res}",
+                 f".lib {models / KIT_LIB['cap']} cap_{cap}",
+                 f".lib {models / KIT_LIB['hbt']} hbt_{hbt}",
+                 f".lib {models / KIT_LIB['dio']} dio_{dio}",
+                 ".option seed=1",
+                 f".temp {found['temp']}",
+                 f".param vdd={found['vdd']}",
+                 f".param vcc={found['vcc']}"]
+        text = "\n".join(lines) + "\n"
+    if temp is not None:
+        # the last .temp wins
+        text += f".temp {temp}\n"
+    return text
+
+
+def cells(blocks):
+    """Include lines for the cells: signoff's netlist where it gave one, else the built blocks."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return f'.include "{given}"'
+    lines = []
+    for block in blocks:
+        netlist = ROOT / "build" / "netlist" / f"{block}.spice"
+        if not netlist.is_file():
+            raise SimulationError(f"{netlist} is missing; run make netlists")
+        lines.append(f'.include "{netlist}"')
+    return "\n".join(lines)
+
+
+def stdcells():
+    return pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def prepare(workdir):
+    """Put the kit's .spiceinit beside the decks, so the PSP and resistor models load."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    source = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    text = source.read_text()
+    text += "\nset num_threads=1\n"
+    (workdir / ".spiceinit").write_text(text)
+    return workdir
+
+
+def run(deck_text, workdir, name="deck", timeout=3600):
+    """Write and run one deck in batch mode. Returns the log text; raises on any error."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    workdir = prepare(workdir)
+    deck = workdir / f"{name}.spice"
+    deck.write_text(deck_text)
+    log = workdir / f"{name}.log"
+    env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT, env=env, timeout=timeout)
+    text = log.read_text(errors="replace")
+    failed = re.search(r"^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|"
+                       r"no such vector|could not find a valid modelname", text, re.MULTILINE)
+    if result.returncode != 0 or failed:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}):\n{tail}")
+    return text
+
+
+def measures(log_text):
+    """Values printed as 'name = number' by .meas, print or echo."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE):
+        try:
+            found[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            continue
+    return found

@@ -1,0 +1,24 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {balance on I, dummy clock load on Q} -400 -400 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -300 0 0 {name=p0 lab=vss}
+C {iopin.sym} -400 -260 0 0 {name=p1 lab=i}
+C {iopin.sym} -400 -220 0 0 {name=p2 lab=in}
+C {iopin.sym} -400 -180 0 0 {name=p3 lab=dq}
+C {iopin.sym} -400 -140 0 0 {name=p4 lab=dqn}
+C {sg13g2_pr/cap_cpara.sym} 0 0 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l0 lab=i}
+C {lab_pin.sym} 0 30 0 0 {name=l1 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l2 lab=in}
+C {lab_pin.sym} 400 30 0 0 {name=l3 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l4 lab=dq}
+C {lab_pin.sym} 800 30 0 0 {name=l5 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l6 lab=dqn}
+C {lab_pin.sym} 1200 30 0 0 {name=l7 lab=vss}

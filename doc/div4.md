@@ -1,0 +1,114 @@
+# nbc_div4, CML divide-by-four
+
+nbc_div4 takes one differential ring stage of the DCO and makes the I and Q clocks at DCO/2 and
+the feedback clock at DCO/4, all as 1.2 V CMOS. Everything up to the converters is npn13G2
+current-mode logic on rppd loads from the 2.5 V supply, with 0.3 V single-ended swing.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vcc | supply | 2.5 V, CML and converter followers |
+| vdd | supply | 1.2 V, converter CMOS stages |
+| vss | supply | ground |
+| ib_cml | in | 100 uA sourced from vcc, constant-gm; terminated in an npn13G2 diode with 2.5 kohm rppd degeneration (node near 1.0 V) |
+| ib_conv | in | 100 uA sourced from vcc; terminated in an lv NMOS diode (node near 0.55 V) |
+| inp, inn | in | ring stage output, common mode vcc minus 0.2 to 0.4 V, 0.3 to 0.5 V single-ended |
+| clk_i | out | DCO/2, CMOS |
+| clk_q | out | DCO/2, CMOS, a quarter cycle after clk_i |
+| fb | out | DCO/4, CMOS, for nbc_tspc78 |
+
+## Design
+
+The input buffer (`nbc_div4_cbuf`) is a CML pair on the ring outputs followed by emitter
+followers. The pair accepts the ring's common-mode range because its emitters simply follow the
+higher input, and the followers move the signal down by one Vbe to the clock level of the stacked
+latches (about 1.4 to 1.7 V).
+
+TFF1 is a master and a slave `nbc_div4_latch` (track pair and hold pair stacked on a clock pair,
+0.3 mA, 1 kohm loads). The slave's inverted output goes back to the master through a CML buffer
+(`nbc_div4_buf`), which delays the feedback and so prevents flash-through while both latches are
+near their switching point. The master toggles on the rising clock and gives I, the slave follows
+half a DCO period later and gives Q.
+
+TFF2 is the same structure at 0.2 mA with 1.5 kohm loads (`nbc_div4_latch2`, `nbc_div4_buf2`),
+clocked from I through a second `nbc_div4_cbuf`. An identical `nbc_div4_cbuf` hangs on Q as a
+dummy so both phases see the same buffer input. The master output of TFF2 goes to the feedback
+converter.
+
+The feedback buffer on Q is always on, while the slave track pair that I drives is off when I
+switches. Q therefore sees more load, which made Q 4.2 ps late at 1.6 GHz. `nbc_div4_load` puts
+4 fF on each side of I to balance it, and 30 fF on the dummy followers to stand for the clock
+input of TFF2.
+
+Each converter (`nbc_div4_conv`) has npn followers on vcc, a 7.6 kohm rppd level shift bypassed
+by 100 fF of MIM, and sinks of 100 uA mirrored from ib_conv. The gates of the lv NMOS pair sit
+near 0.8 V, so no lv device needs more than vdd across it. The pair has a PMOS mirror load and is
+followed by three inverters. Because the shift current follows 1/R of rppd, the shift voltage
+stays constant over process.
+
+All tails are npn13G2 with `Nx` equal to the number of 100 uA units and the same rppd unit
+(0.25 V) repeated with `m`, so the ratios to the ib_cml diode are exact. As the currents follow
+1/R of rppd, the CML swing on rppd loads holds over corners.
+
+| Block | Current from vcc |
+|---|---|
+| input buffer: pair and two followers | 0.3 + 2 x 0.2 mA |
+| TFF1: two latches and feedback buffer | 3 x 0.3 mA |
+| I buffer and Q dummy, each pair and two followers | 2 x 0.7 mA |
+| TFF2 | 3 x 0.2 mA |
+| converter followers | 6 x 0.1 mA |
+
+## Testbench
+
+`bench/div4.py` writes and runs the deck. nbc_div4 is driven by a three-stage differential npn13G2
+ring on rsil loads (350 ohm, 1.7 mA tails) built in the bench, with 0.33 V single-ended swing at
+a common mode of 2.2 V. The ring frequency is set by its MIM load per node (`--cload` in fF):
+267 fF gives 3.2 GHz and 310 fF gives 2.8 GHz at tt. ib_cml and ib_conv come from a stand-in of
+hv PMOS mirrors fed by an rppd resistor from vcc. This is not constant-gm, so its currents move
+more over corners than nbc_bias will (93 uA at tt, about 76 uA at slow, 115 uA at fast).
+clk_i and clk_q each drive an sg13g2_inv_4, fb drives 5 fF.
+
+```
+python3 bench/div4.py --corner tt --cload 310 267
+python3 bench/div4.py --corner tt --cload 600 445 366 310 267 220 186 160 120
+```
+
+Each point prints one JSON line; with more than two points the unbroken range of correct division
+around 3 GHz is printed as `f_low_ghz` and `f_high_ghz`. Division is correct when every period of
+clk_i and clk_q is two ring periods and every period of fb is four, within 2%. The skew is clk_q
+rising minus clk_i rising minus a quarter of the clk_i period. The feedback delay is the time from
+the ring's rising differential crossing to the I toggle it clocks, plus the time from that I edge
+to the rising edge of fb.
+
+## Results
+
+Schematic, with estimated wire loads, at tt unless stated. Decks are under `runs/div4/`.
+
+| Figure | Value | Deck |
+|---|---|---|
+| clk_i, clk_q / fb at 2.796 GHz in | 1.398 GHz / 0.699 GHz | div4_tt_c310 |
+| clk_i, clk_q / fb at 3.200 GHz in | 1.600 GHz / 0.800 GHz | div4_tt_c267 |
+| I/Q skew at 1.6 GHz, mean / worst edge | -0.23 ps / -1.09 ps | div4_tt_c267 |
+| Ring edge to fb rising at 3.2 GHz | 298 ps (39 ps to I, 259 ps I to fb) | div4_tt_c267 |
+| Supply current from vcc | 3.84 mA (9.61 mW) | div4_tt_c267 |
+| Supply current from vdd | 0.64 mA (0.77 mW) | div4_tt_c267 |
+| Correct division, tt | 1.51 to 6.31 GHz, every point tested | div4_tt_c600 to div4_tt_c120 |
+
+ib_cml and ib_conv add 0.19 mA from vcc through the bias. The I/Q skew is a noiseless nominal run.
+It moves to -2 ps at 5 GHz because the balance is made of fixed capacitance.
+
+| Corner | Correct division (every point tested) | Skew, worst edge, near 3.2 GHz | fb delay | vcc / vdd power |
+|---|---|---|---|---|
+| slow | 0.99 to 4.87 GHz, fails at 5.75 GHz | -1.98 ps at 3.32 GHz | 412 ps | 7.03 / 0.65 mW |
+| fast | 1.47 to 7.80 GHz | 1.70 ps at 3.17 GHz | 220 ps | 12.80 / 0.94 mW |
+
+The slow and fast figures come from `div4_slow_c*` and `div4_fast_c*`. They use the stand-in
+bias, so their currents, power and delay are not yet those of nbc_bias.
+
+The largest HBT collector-emitter voltage over a run is 1.461 V at slow, 1.487 V at tt and
+1.525 V at fast (feedback buffer of TFF2). The largest lv MOS terminal-pair voltage is 1.190 V at
+slow, 1.255 V at tt and 1.318 V at fast. That last one is the drain of a converter output NMOS,
+which is kicked above vdd before each falling edge. These values come from a flattened list of
+every device in the netlist, measured over one bench run at each corner. The check script is not
+part of the repository yet.
