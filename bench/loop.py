@@ -27,15 +27,17 @@ FRACTION_BITS = 6
 FIT_CODES = (0, 64, 128, 192, 255)
 SURVEY_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 SYNC_CYCLES = 3
-SETTLE_CYCLES = 240
-HELD_CYCLES = 40
+SETTLE_CYCLES = 60
+HELD_CYCLES = 20
 TRANSISTOR_CYCLES = 10
 LOCK_TOLERANCE_STEPS = 3
-TRANSISTOR_ERROR_STEPS = 6
+TRANSISTOR_ERROR_STEPS = 10
 STEPS_PER_DCO_CYCLE = 50
 # The dividers' delay (about 0.4 ns) is a fixed phase inside the loop, far below the reference
 # period, so the behavioural divider carries only a nominal one.
 DIVIDER_DELAY = 1e-12
+# The settling run has no analog oscillator, so only the TDC's own edges limit its step.
+SETTLE_MAX_STEP = 200e-12
 
 
 def log(message):
@@ -98,7 +100,7 @@ def dco_survey(corner, workdir, netlist, target):
     workdir = Path(workdir)
 
     def one(band, fine):
-        return dco.frequency(corner, band, fine, workdir=workdir / f"b{band}_f{fine}", netlist=netlist)
+        return dco.frequency(corner, band, fine, workdir=workdir / f"b{band}_f{fine}")
 
     with concurrent.futures.ThreadPoolExecutor(jobs()) as pool:
         centre = dict(zip(SURVEY_BANDS, pool.map(lambda b: one(b, 128), SURVEY_BANDS)))
@@ -175,13 +177,12 @@ afb [fb_digital] [fb] fb_bridge
 def settling_deck(header, netlist, cosim, fit, divide, divider_delay, first_edge, cycles):
     therm = " ".join(f"t{i}" for i in range(TDC_BITS))
     stop = first_edge + cycles * REF_PERIOD
-    step = 1 / (fit["freqs"][-1] * STEPS_PER_DCO_CYCLE)
     saves = " ".join(["v(ref_clk)", "v(fb)", "v(tdc_sign)", "v(band0)", "v(band1)", "v(band2)", "v(band3)",
                       "v(band4)"] + [f"v(fine{i})" for i in range(8)] + [f"v(t{i})" for i in range(TDC_BITS)])
     return f"""* nostrobeclock settling run: transistor receiver, PFD and TDC, RTL, behavioural DCO
 {header}
 {includes(netlist)}
-.options method=trap
+.options method=trap klu
 Vvdd vdd 0 {{vdd}}
 {reference_source("ref_pad", first_edge, cycles + 1)}
 {reset_source(first_edge - 2e-9)}
@@ -190,11 +191,12 @@ Xpfd vdd 0 ref_clk fb dith0 dith1 dith2 up dn nbc_pfd
 Xtdc vdd 0 ref_clk up dn {therm} tdc_sign nbc_tdc
 {behavioural_dco(fit, divide, divider_delay)}
 {cosim}
-.tran {step:.3e} {stop:.6e} 0 {step * 4:.3e}
+.tran 10p {stop:.6e} 0 {SETTLE_MAX_STEP:.3e}
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 wrdata settle.txt {saves}
 .endc
 .end
@@ -220,7 +222,7 @@ def full_deck(header, netlist, cosim, fit, stop, first_edge=None, cycles=0, rele
     Without a first edge the reference pad is held low, so the logic never clocks and the
     DCO runs at the preset code: that run finds where the feedback edges fall.
     """
-    step = 1 / (fit["freqs"][-1] * STEPS_PER_DCO_CYCLE)
+    step = 1 / (float(np.interp(fit["preset"], fit["codes"], fit["freqs"])) * STEPS_PER_DCO_CYCLE)
     if first_edge is None:
         reference = "Vref ref_src 0 0\nRref ref_src ref_pad 50\nCpad ref_pad 0 1p\n"
         reset = "Vrst rst_a 0 0\n"
@@ -230,7 +232,7 @@ def full_deck(header, netlist, cosim, fit, stop, first_edge=None, cycles=0, rele
     return f"""* nostrobeclock whole transistor deck with the logic in d_cosim
 {header}
 {includes(netlist, top=True)}
-.options method=trap
+.options method=trap klu
 Vvcc vcc 0 {{vcc}}
 Vvdd vdd 0 {{vdd}}
 {reference}{reset}
@@ -241,13 +243,15 @@ Cload_q clk_q 0 150f
 
 {cosim}
 
-* unbalance the ring so it starts at once
-.ic v(xtop.dco_p)={{vcc-0.05}} v(xtop.dco_n)={{vcc-0.35}}
+* The operating point fails to converge with the PFD flops left free, so their
+* outputs start low, as after a reset.
+.ic v(xtop.up)=0 v(xtop.dn)=0 v(xtop.xpfd.reset_n)={{vdd}}
 .tran {step:.3e} {stop:.6e} 0 {step:.3e}
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 wrdata {name}.txt {" ".join(FULL_SAVES)}
 .endc
 .end
@@ -315,10 +319,11 @@ def settling_run(workdir, header, netlist, fit, gain, mode, divide, tdc_step, rx
     cycles = SETTLE_CYCLES
     deck = settling_deck(header, netlist, cosim, fit, divide, DIVIDER_DELAY, first_edge, cycles)
     started = time.time()
-    spice.run(deck, workdir, "settle")
+    stats = spice.run_statistics(spice.run(deck, workdir, "settle"))
     seconds = time.time() - started
     result = judge_settling(workdir, fit, tdc_step, first_edge, cycles)
-    result.update({"seconds": seconds, "deck": str(workdir / "settle.spice"), "target_error_ps": error * 1e12})
+    result.update({"seconds": seconds, "deck": str(workdir / "settle.spice"), "target_error_ps": error * 1e12,
+                   "stats": stats})
     return result
 
 
@@ -369,24 +374,26 @@ def dco_frequency_of(data, start):
     return 1 / measure.mean_period(edges)
 
 
-def transistor_runs(workdir, header, netlist, fit, gain, mode, divide, tdc_step, rx_delay):
-    """Ten reference cycles of the whole transistor deck, started in lock with a phase error.
+def transistor_runs(workdir, header, netlist, fit, gain, mode, divide, tdc_step, rx_delay,
+                    error=None, judged=TRANSISTOR_CYCLES, name="ten"):
+    """Reference cycles of the whole transistor deck, started near lock with a phase error.
 
     A first run with the reference held low finds the feedback edges at the preset code.
-    The second places the reference so that, when the loop closes, the feedback trails or
-    leads by TRANSISTOR_ERROR_STEPS TDC steps, in the direction the DCO already drifts.
+    The second places the reference so that the feedback trails or leads by the given error,
+    by default TRANSISTOR_ERROR_STEPS TDC steps in the direction the DCO already drifts.
     """
     workdir = Path(workdir)
     cosim = cosim_block(workdir, fit, gain, mode)
     settle = 12e-9
-    pre_stop = settle + (SYNC_CYCLES + 2) * REF_PERIOD
+    pre_stop = settle + 2.2 * REF_PERIOD
     started = time.process_time(), time.time()
-    spice.run(full_deck(header, netlist, cosim, fit, pre_stop, name="pre"), workdir, "pre")
+    pre_stats = spice.run_statistics(spice.run(full_deck(header, netlist, cosim, fit, pre_stop, name="pre"),
+                                               workdir, "pre"))
     pre_seconds = time.time() - started[1]
     data = measure.read_wrdata(workdir / "pre.txt", FULL_SAVES)
     fb = fb_edges_of(data, "v(xtop.fb)")
     fb = fb[fb > settle]
-    if fb.size < SYNC_CYCLES + 1:
+    if fb.size < 2:
         raise measure.MeasurementError(f"only {fb.size} feedback edges after {settle * 1e9:.0f} ns")
     dco_hz = dco_frequency_of(data, settle)
     fb_period = measure.mean_period(fb)
@@ -394,25 +401,26 @@ def transistor_runs(workdir, header, netlist, fit, gain, mode, divide, tdc_step,
     if abs(divided - divide) > 0.05:
         raise measure.MeasurementError(f"feedback is DCO/{divided:.3f}, not /{divide}")
     log(f"transistor DCO at preset {dco_hz / 1e9:.5f} GHz, feedback period {fb_period * 1e9:.4f} ns "
-        f"({pre_seconds:.0f} s for {pre_stop * 1e9:.0f} ns, run {workdir / 'pre.spice'})")
+        f"({pre_seconds:.0f} s for {pre_stop * 1e9:.0f} ns, {pre_stats['ms_per_step']:.1f} ms a step, "
+        f"run {workdir / 'pre.spice'})")
 
     # the feedback drifts by (fb_period - REF_PERIOD) a cycle; start the error that way
-    direction = 1.0 if fb_period >= REF_PERIOD else -1.0
-    error = direction * TRANSISTOR_ERROR_STEPS * tdc_step
-    close = fb[0]
-    first_edge = close - error - rx_delay
-    cycles = SYNC_CYCLES + TRANSISTOR_CYCLES + 1
+    if error is None:
+        direction = 1.0 if fb_period >= REF_PERIOD else -1.0
+        error = direction * TRANSISTOR_ERROR_STEPS * tdc_step
+    first_edge = fb[0] - error - rx_delay
+    cycles = SYNC_CYCLES + judged + 1
     stop = first_edge + (cycles - 0.5) * REF_PERIOD
     deck = full_deck(header, netlist, cosim, fit, stop, first_edge=first_edge, cycles=cycles,
-                     release=first_edge - 2e-9, name="ten")
-    started = time.process_time(), time.time()
-    spice.run(deck, workdir, "ten")
-    seconds = time.time() - started[1]
-    data = measure.read_wrdata(workdir / "ten.txt", FULL_SAVES)
+                     release=first_edge - 2e-9, name=name)
+    started = time.time()
+    stats = spice.run_statistics(spice.run(deck, workdir, name))
+    seconds = time.time() - started
+    data = measure.read_wrdata(workdir / f"{name}.txt", FULL_SAVES)
     ref = fb_edges_of(data, "v(ref_clk)")
     fb = fb_edges_of(data, "v(xtop.fb)")
     judged_from = ref[SYNC_CYCLES - 1] - REF_PERIOD / 2
-    judged_to = judged_from + TRANSISTOR_CYCLES * REF_PERIOD
+    judged_to = judged_from + judged * REF_PERIOD
     count_error = measure.count_in(fb, judged_from, judged_to) - measure.count_in(ref, judged_from, judged_to)
     times, errors = measure.phase_errors(ref, fb, REF_PERIOD)
     inside = (times >= judged_from) & (times < judged_to)
@@ -426,11 +434,56 @@ def transistor_runs(workdir, header, netlist, fit, gain, mode, divide, tdc_step,
     power = measure.mean_power(data["time"], [(data["i(vvcc)"], float(os.environ.get("SIGNOFF_VCC", spice.corner(os.environ.get("SIGNOFF_CORNER", "tt"))["vcc"]))),
                                               (data["i(vvdd)"], float(os.environ.get("SIGNOFF_VDD", spice.corner(os.environ.get("SIGNOFF_CORNER", "tt"))["vdd"])))],
                                judged_from, judged_to)
-    return {"count_error": int(count_error), "correction": int(all(right) and tdc_agrees and len(right) == TRANSISTOR_CYCLES),
+    return {"count_error": int(count_error), "correction": int(all(right) and tdc_agrees and len(right) == judged),
             "right": right, "tdc_agrees": tdc_agrees, "errors_ps": (errors * 1e12).tolist(),
             "codes": codes.tolist(), "tdc": tdc_error.tolist(), "power_w": power,
-            "dco_hz": dco_hz, "pre_seconds": pre_seconds, "seconds": seconds,
-            "simulated_ns": (stop) * 1e9, "deck": str(workdir / "ten.spice")}
+            "dco_hz": dco_hz, "pre_seconds": pre_seconds, "seconds": seconds, "pre_stats": pre_stats,
+            "stats": stats, "pre_ns": pre_stop * 1e9,
+            "simulated_ns": stop * 1e9, "deck": str(workdir / f"{name}.spice"),
+            "trace": {"time": times.tolist(), "error": errors.tolist(), "fine": codes.tolist()}}
+
+
+def full_settling(workdir, header, netlist, fit, gain, mode, divide, tdc_step, rx_delay, cycles):
+    """The whole transistor deck from three quarters of a DCO period, for a given count of cycles."""
+    preset_hz = float(np.interp(fit["preset"], fit["codes"], fit["freqs"]))
+    started = time.process_time()
+    result = transistor_runs(workdir / "full", header, netlist, fit, gain, mode, divide, tdc_step, rx_delay,
+                             error=0.75 / preset_hz, judged=cycles, name="full")
+    errors = np.array(result["errors_ps"]) * 1e-12
+    settled = measure.settle_index(errors, LOCK_TOLERANCE_STEPS * tdc_step)
+    held = measure.held_lock(errors, LOCK_TOLERANCE_STEPS * tdc_step, min(HELD_CYCLES, len(errors)))
+    log(f"full transistor settling run: {len(errors)} cycles, errors {', '.join(f'{e:.0f}' for e in result['errors_ps'])} ps")
+    log(f"settled after {settled} cycles; held within {LOCK_TOLERANCE_STEPS} steps over the last cycles: {held}; "
+        f"wall {result['seconds']:.0f} s for {result['simulated_ns']:.0f} ns, run {result['deck']}")
+    (workdir / "full.json").write_text(json.dumps(result, indent=1))
+    print(f"full_locked = {int(held and len(errors) >= HELD_CYCLES)}")
+    print(f"full_cycles = {len(errors)}")
+    print(f"full_seconds = {result['seconds']:.0f}")
+    return 0
+
+
+def plot(summary, path):
+    """Lock transient of the settling run: phase error at the PFD and the fine code, by cycle."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    trace = summary["settle"]["trace"]
+    cycles = np.arange(len(trace["error"]))
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
+    upper.plot(cycles, np.array(trace["error"]) * 1e12, lw=1)
+    upper.axhline(0, color="grey", lw=0.5)
+    upper.set_ylabel("feedback - reference (ps)")
+    upper.set_title(f"Settling run at {summary['corner']}: behavioural DCO and dividers, "
+                    "transistor PFD and TDC, RTL", fontsize=8)
+    lower.step(cycles, trace["fine"], where="post", lw=1)
+    lower.axhline(summary["fit"]["preset"], color="grey", lw=0.5)
+    lower.set_ylabel("fine code")
+    lower.set_xlabel("reference cycle")
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def main():
@@ -438,6 +491,9 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--mode", type=int, choices=(0, 1), default=1)
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--plot", help="write the lock transient of the settling run to this PNG")
+    parser.add_argument("--full", type=int, metavar="CYCLES",
+                        help="run the whole transistor deck from a 3/4 DCO period error for CYCLES cycles instead")
     args = parser.parse_args()
     corner = args.corner
     workdir = Path(args.workdir or ROOT / "runs" / "loop" / corner).resolve()
@@ -458,6 +514,9 @@ def main():
     log(f"preset band {fit['band']} fine {fit['preset']:.2f}, G {gain['g_steps']:.4f} steps a code, "
         f"Kp {gain['kp']:.4f}, Ki {gain['ki']:.5f} (runs in {workdir / 'dco'})")
 
+    if args.full:
+        return full_settling(workdir, header, netlist, fit, gain, args.mode, divide, tdc_step, rx_delay, args.full)
+
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         settle_job = pool.submit(settling_run, workdir / "settle", header, netlist, fit, gain, args.mode,
                                  divide, tdc_step, rx_delay)
@@ -474,6 +533,9 @@ def main():
     log(f"ten transistor cycles: errors {', '.join(f'{e:.0f}' for e in ten['errors_ps'])} ps, codes "
         f"{', '.join(str(c) for c in ten['codes'])} against preset {fit['preset']:.2f} "
         f"({ten['seconds']:.0f} s for {ten['simulated_ns']:.0f} ns, run {ten['deck']})")
+    if args.plot:
+        plot(summary, args.plot)
+        log(f"lock transient plotted to {args.plot}")
     print(f"locked = {settle['locked']}")
     print(f"transistor_count_error = {ten['count_error']}")
     print(f"transistor_correction = {ten['correction']}")

@@ -129,3 +129,21 @@ def measures(log_text):
         except ValueError:
             continue
     return found
+
+
+def run_statistics(log_text):
+    """Time points and analysis seconds from the 'rusage all' lines of a run."""
+    wanted = {"timepoints": r"^Transient timepoints\s*=\s*(\d+)",
+              "accepted": r"^Accepted timepoints\s*=\s*(\d+)",
+              "iterations": r"^Total iterations\s*=\s*(\d+)",
+              "seconds": r"^Total analysis time \(seconds\)\s*=\s*([0-9.]+)"}
+    found = {}
+    for key, pattern in wanted.items():
+        match = re.search(pattern, log_text, re.MULTILINE)
+        if not match:
+            raise SimulationError(f"no '{key}' in the run's usage report")
+        found[key] = float(match.group(1))
+    if found["accepted"] <= 0:
+        raise SimulationError("the run accepted no time point")
+    found["ms_per_step"] = 1e3 * found["seconds"] / found["accepted"]
+    return found

@@ -2,6 +2,7 @@
 """TDC and PFD bench: step, span, sign, linearity, dither step and supply current."""
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -31,7 +32,7 @@ def _pwl(edges, vdd):
     return " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in points)
 
 
-def deck(corner, deltas, dither=0, supply_window=None, tmax=None):
+def deck(corner, deltas, dither=0, supply_window=None, tmax=None, trtol=1):
     """Deck text: one reference cycle a delta, fb offset by delta (fb late for delta > 0).
 
     Cycle 0 is a warm-up at zero delta, so cycle k + 1 carries deltas[k].
@@ -45,7 +46,9 @@ def deck(corner, deltas, dither=0, supply_window=None, tmax=None):
         fb_edges.append((start + delta, start + delta + PERIOD / 2))
     stop = FIRST + len(cycles) * PERIOD
     taps = " ".join(f"t{k}" for k in range(TAPS))
-    bits = [(dither >> k) & 1 for k in range(3)]
+    codes = [dither] * len(cycles) if isinstance(dither, int) else [0] + list(dither)
+    if len(codes) != len(cycles) or not all(0 <= c < 8 for c in codes):
+        raise ValueError("one dither code from 0 to 7 for each delta")
     lines = [
         "* nbc_pfd and nbc_tdc bench",
         spice.header(corner),
@@ -65,17 +68,24 @@ def deck(corner, deltas, dither=0, supply_window=None, tmax=None):
         f"Vfb fb_source 0 PWL({_pwl(fb_edges, vdd)})",
         "Rfb fb_source fb_in 100",
         "Xfbbuffer fb fb_in vdd_bench 0 sg13g2_buf_2",
+        "* the retiming clock gets its own buffer, so ref and fb see equal loads at the PFD",
+        "Xretimebuffer ref_retime ref_in vdd_bench 0 sg13g2_buf_2",
         "",
-        "* dither code, static",
+        "* dither code, changed late in the cycle before the one it applies to",
     ]
-    for k, bit in enumerate(bits):
-        lines += [f"Vdith{k} dith{k}_source 0 {vdd * bit:g}", f"Rdith{k} dith{k}_source dith{k} 1k"]
+    for bit in range(3):
+        points = [(0.0, vdd * ((codes[0] >> bit) & 1))]
+        for k in range(1, len(cycles)):
+            change = FIRST + (k - 0.3) * PERIOD
+            points += [(change, points[-1][1]), (change + EDGE, vdd * ((codes[k] >> bit) & 1))]
+        text = " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in points)
+        lines += [f"Vdith{bit} dith{bit}_source 0 PWL({text})", f"Rdith{bit} dith{bit}_source dith{bit} 1k"]
     lines += [
         "",
         "Xpfd vdd_pfd 0 ref fb dith0 dith1 dith2 up dn nbc_pfd",
-        f"Xtdc vdd_tdc 0 ref up dn {taps} sign nbc_tdc",
+        f"Xtdc vdd_tdc 0 ref_retime up dn {taps} sign nbc_tdc",
         "",
-        ".options method=trap klu",
+        f".options method=trap klu trtol={trtol:g}",
         "",
         ".control",
         f"tran 0.5n {stop * 1e9:.3f}n" + (f" 0 {tmax * 1e12:g}p" if tmax else ""),
@@ -89,6 +99,13 @@ def deck(corner, deltas, dither=0, supply_window=None, tmax=None):
     # crossing times of the start edge at every tap in the first measured cycle
     for k in range(TAPS):
         lines.append(f"meas tran tap{k} when v(xtdc.s{k})={vdd / 2:g} td={(FIRST + PERIOD - 1.2e-9) * 1e9:.3f}n cross=1")
+    # rising edge of up in every cycle, for the dither shift
+    for k in range(1, len(cycles)):
+        lines.append(f"meas tran up{k} when v(up)={vdd / 2:g} td={(FIRST + k * PERIOD - 0.5e-9) * 1e9:.3f}n rise=1")
+    # capture clock pulse in the first measured cycle
+    after = (FIRST + PERIOD - 1.2e-9) * 1e9
+    lines.append(f"meas tran capture_pulse trig v(xtdc.capclk) val={vdd / 2:g} td={after:.3f}n rise=1 "
+                 f"targ v(xtdc.capclk) val={vdd / 2:g} td={after:.3f}n fall=1")
     vectors = " ".join(f"v(t{k})" for k in range(TAPS)) + " v(sign)"
     lines += [
         f"linearize {vectors}",
@@ -225,15 +242,6 @@ def check_sign(deltas, signs, dead=0.0):
     return wrong
 
 
-def transition(deltas, counts, level):
-    """Delta where the count first reaches `level` between two points, by linear interpolation."""
-    pairs = sorted(zip(deltas, counts))
-    for (d0, c0), (d1, c1) in zip(pairs, pairs[1:]):
-        if c0 < level <= c1:
-            return d0 + (d1 - d0) * (level - 0.5 - c0 + 0.5) / (c1 - c0) if c1 != c0 else d1
-    raise MeasurementError(f"count never reaches {level}")
-
-
 def stage_delays(log_measures):
     """Delay of each chain stage (s) from the tap crossing times of one start edge."""
     try:
@@ -246,11 +254,54 @@ def stage_delays(log_measures):
     return delays
 
 
+# size
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def subcircuits(*paths):
+    """Instance lines of every subcircuit in the given SPICE files, by lower-case name."""
+    found, current = {}, None
+    for path in paths:
+        for line in Path(path).read_text().splitlines():
+            words = re.split(r"\s[$;]", " " + line)[0].split()
+            if not words:
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                current = words[1].lower()
+                found[current] = []
+            elif head == ".ends":
+                current = None
+            elif current and head.startswith("x"):
+                found[current].append(words)
+    return found
+
+
+def transistor_count(name, cells):
+    """MOS devices in subcircuit `name`, expanded through its hierarchy (m and ng not counted)."""
+    if name not in cells:
+        raise MeasurementError(f"no subcircuit {name}")
+    total = 0
+    for words in cells[name]:
+        names = [w.lower() for w in words[1:] if "=" not in w]
+        if not names:
+            raise MeasurementError(f"instance without a model: {' '.join(words)}")
+        model = names[-1]
+        if model in MOS_MODELS:
+            total += 1
+        elif model in cells:
+            total += transistor_count(model, cells)
+        elif model != "cparasitic":
+            raise MeasurementError(f"unknown subcircuit {model}")
+    return total
+
+
 # runs
 
 def sweep(corner, workdir, deltas, dither=0, name=None, tmax=None):
     """One transient over `deltas`. Returns counts, bubbles, signs and the log measures."""
-    name = name or f"tdc_{corner}_d{dither}"
+    name = name or f"tdc_{corner}"
     workdir = Path(workdir)
     spice.prepare(workdir)
     data = workdir / "words.txt"
@@ -265,22 +316,50 @@ def sweep(corner, workdir, deltas, dither=0, name=None, tmax=None):
             "signs": [f[2] for f in found], "measures": spice.measures(log)}
 
 
-STEP_DELTAS = [k * 1e-9 / 14 + 0.013e-9 for k in range(1, 14)]
+def fit_line(xs, ys):
+    """Least-squares slope and intercept."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise MeasurementError("need at least two points of equal length")
+    n = len(xs)
+    mean_x, mean_y = sum(xs) / n, sum(ys) / n
+    sxx = sum((x - mean_x) ** 2 for x in xs)
+    if sxx == 0:
+        raise MeasurementError("all points at one x")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
+    return slope, mean_y - slope * mean_x
+
+
+DITHER_CODES = [0, 1, 2, 3, 4, 5, 6, 7]
+
+
+def dither_shift(corner, workdir):
+    """Delay added to up by each dither code (s), with ref leading fb by 0.3 ns."""
+    deltas = [0.3e-9] * len(DITHER_CODES)
+    result = sweep(corner, Path(workdir), deltas, dither=DITHER_CODES, name=f"tdc_dither_{corner}")
+    try:
+        rises = [result["measures"][f"up{k}"] - (FIRST + k * PERIOD) for k in range(1, len(deltas) + 1)]
+    except KeyError as error:
+        raise MeasurementError(f"no rising edge of up for {error.args[0]}") from None
+    return [r - rises[0] for r in rises]
+
+
+STEP_DELTAS = [0.153e-9, -0.301e-9, 0.457e-9, -0.604e-9, 0.752e-9, -0.903e-9]
 
 
 def tdc_step(corner, workdir):
-    """TDC step (s) at a corner from one short transistor run: 13 cycles from 0.08 to 0.94 ns.
+    """TDC step (s) at a corner from one short transistor run of six cycles, both signs.
 
-    A point is kept only if the TDC is not saturated there, so the fit holds up to 48 steps of
-    about 20 ps at fast.
+    Points at 0 or 48 are left out of the fit, so it holds down to a step of about 19 ps.
     """
     result = sweep(corner, Path(workdir), STEP_DELTAS, name=f"tdc_step_{corner}")
+    if check_sign(STEP_DELTAS, result["signs"]):
+        raise MeasurementError(f"wrong sign in the step run at {corner}")
     step, _ = fit_step(STEP_DELTAS, result["counts"])
     return step
 
 
 def characterise(corner, workdir):
-    deltas = [-1e-9 + k * 0.05e-9 + 0.007e-9 for k in range(41)]
+    deltas = [-1e-9 + k * 0.1e-9 + 0.007e-9 for k in range(21)]
     result = sweep(corner, workdir, deltas)
     step, offset = fit_step(deltas, result["counts"])
     delays = stage_delays(result["measures"])
@@ -297,6 +376,7 @@ def characterise(corner, workdir):
         "stage_mean_ps": sum(delays) / len(delays) * 1e12,
         "ipfd_ua": -result["measures"]["ipfd"] * 1e6,
         "itdc_ua": -result["measures"]["itdc"] * 1e6,
+        "capture_pulse_ps": result["measures"]["capture_pulse"] * 1e12,
     }
     return figures, deltas, result
 
@@ -306,9 +386,25 @@ def main():
     parser.add_argument("--corner", action="append", choices=["tt", "slow", "fast"])
     parser.add_argument("--workdir", default=str(ROOT / "runs" / "tdc"))
     parser.add_argument("--step-only", action="store_true")
+    parser.add_argument("--dither", action="store_true", help="dither shift only")
+    parser.add_argument("--count", action="store_true", help="transistor count only")
     args = parser.parse_args()
+    if args.count:
+        cells = subcircuits(spice.stdcells(), ROOT / "build/netlist/nbc_pfd.spice",
+                            ROOT / "build/netlist/nbc_tdc.spice")
+        for block in ("nbc_pfd", "nbc_tdc"):
+            print(f"{block}.transistors = {transistor_count(block, cells)}")
+        return
     for corner in args.corner or ["tt", "slow", "fast"]:
         workdir = Path(args.workdir) / corner
+        if args.dither:
+            shifts = dither_shift(corner, workdir)
+            lsb, _ = fit_line(DITHER_CODES, shifts)
+            worst = max(abs(s - lsb * c) for s, c in zip(shifts, DITHER_CODES))
+            print(f"{corner}.dither_lsb_ps = {lsb * 1e12:.3f}")
+            print(f"{corner}.dither_worst_error_ps = {worst * 1e12:.3f}")
+            print(f"{corner}.dither_shifts_ps = " + " ".join(f"{s * 1e12:.2f}" for s in shifts))
+            continue
         if args.step_only:
             print(f"{corner}.step_ps = {tdc_step(corner, workdir) * 1e12:.2f}")
             continue

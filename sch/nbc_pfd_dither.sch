@@ -34,12 +34,12 @@ C {lab_pin.sym} 920 30 0 0 {name=l13 lab=c0}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=dith0}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MV0 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MV0 l=0.22u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=c0}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=n}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=c0}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-T {0.3u/0.3u gate: inverted when c0 is low, about 1/8 step at the input edge; m=1, 2 and 4 for binary weights} 1240 -70 0 0 0.2 0.2 {}
+T {0.3u/0.22u gate: inverted when c0 is low, about 1/8 step at the input edge; m=1, 2 and 4 for binary weights} 1240 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MN4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l21 lab=c1}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=dith1}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 320 290 0 0 {name=l25 lab=c1}
 C {lab_pin.sym} 280 260 0 0 {name=l26 lab=dith1}
 C {lab_pin.sym} 320 230 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 320 260 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=MV1 l=0.3u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=MV1 l=0.22u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 230 0 0 {name=l29 lab=c1}
 C {lab_pin.sym} 580 260 0 0 {name=l30 lab=n}
 C {lab_pin.sym} 620 290 0 0 {name=l31 lab=c1}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1220 290 0 0 {name=l37 lab=c2}
 C {lab_pin.sym} 1180 260 0 0 {name=l38 lab=dith2}
 C {lab_pin.sym} 1220 230 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1220 260 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MV2 l=0.3u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MV2 l=0.22u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l41 lab=c2}
 C {lab_pin.sym} -20 520 0 0 {name=l42 lab=n}
 C {lab_pin.sym} 20 550 0 0 {name=l43 lab=c2}

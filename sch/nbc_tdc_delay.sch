@@ -13,7 +13,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=y}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {1.2u: self-load dominates over the next stage and one capture input, step about 21 ps fast and 42 ps slow} 40 -70 0 0 0.2 0.2 {}
+T {1.2u: self-load dominates over the next stage and one capture input, step 24 ps fast, 33 ps tt, 47 ps slow} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l5 lab=y}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=a}

@@ -20,6 +20,14 @@ Xbank1 vss outp outn on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 nbc_dco_bank
 Xbank2 vss ring_bp ring_bn on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 nbc_dco_bank
 Xbank3 vss ring_an ring_ap on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 nbc_dco_bank
 
+* fixed ring capacitance; with the bank and the divider's input it puts 3.2 GHz near band 8
+XCfix1p outp vss cap_cmim w=7.53e-6 l=7.53e-6 m=1 $ 85 fF fixed, sets the band plan with the bank
+XCfix1n outn vss cap_cmim w=7.53e-6 l=7.53e-6 m=1 $ 85 fF fixed, sets the band plan with the bank
+XCfix2p ring_bp vss cap_cmim w=7.53e-6 l=7.53e-6 m=1 $ 85 fF fixed, sets the band plan with the bank
+XCfix2n ring_bn vss cap_cmim w=7.53e-6 l=7.53e-6 m=1 $ 85 fF fixed, sets the band plan with the bank
+XCfix3p ring_ap vss cap_cmim w=7.53e-6 l=7.53e-6 m=1 $ 85 fF fixed, sets the band plan with the bank
+XCfix3n ring_an vss cap_cmim w=7.53e-6 l=7.53e-6 m=1 $ 85 fF fixed, sets the band plan with the bank
+
 * dummy divider inputs keep the three stages equally loaded
 Xload2 vcc vss ring_bp ring_bn nbc_dco_load
 Xload3 vcc vss ring_an ring_ap nbc_dco_load

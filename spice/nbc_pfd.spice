@@ -10,7 +10,7 @@ Xflopup up up_n refd vdd reset_n vdd vss sg13g2_dfrbp_1
 Xflopdn dn dn_n fbd vdd reset_n vdd vss sg13g2_dfrbp_1
 
 * The reset waits one delay gate after both outputs are high, so that up and dn overlap long
-* enough for the TDC capture clock and its flops (about 0.3 ns at tt).
+* enough for the TDC capture clock and its flops (a 450 ps capture pulse at tt).
 Xboth both_n up dn vdd vss sg13g2_nand2_1
 Xreset reset_n both_n vdd vss sg13g2_dlygate4sd1_1
 

@@ -14,14 +14,12 @@ XCcap capclk vss cparasitic C=40f $ clock line along 49 capture flops
 XCcapb capclkb vss cparasitic C=40f $ clock line along 49 capture flops
 XCret retclk vss cparasitic C=40f $ clock line along 49 retiming flops
 
-* lead-in, 2 stages: the start edge reaches tap 0 as the capture clock does at zero delta
+* lead-in, 1 stage, so that tap 0 is taken as passed from a delta of about one step
 Xlead0 vdd vss start lead0 nbc_tdc_delay
 Xleadload0 vdd vss lead0 leadout0 nbc_tdc_inv
-Xlead1 vdd vss lead0 lead1 nbc_tdc_delay
-Xleadload1 vdd vss lead1 leadout1 nbc_tdc_inv
 
-* delay line, one tap a stage; even taps fall and odd taps rise when the edge passes
-Xdelay0 vdd vss lead1 s0 nbc_tdc_delay
+* delay line, one tap a stage; even taps rise and odd taps fall when the edge passes
+Xdelay0 vdd vss lead0 s0 nbc_tdc_delay
 Xdelay1 vdd vss s0 s1 nbc_tdc_delay
 Xdelay2 vdd vss s1 s2 nbc_tdc_delay
 Xdelay3 vdd vss s2 s3 nbc_tdc_delay
@@ -71,79 +69,79 @@ Xdelay46 vdd vss s45 s46 nbc_tdc_delay
 Xdelay47 vdd vss s46 s47 nbc_tdc_delay
 Xdelayend vdd vss s47 send nbc_tdc_delay
 
-* capture at the later edge; odd taps get one more inversion, so tk = 1 once the edge has passed tap k
-Xcapture0 vdd vss capclk capclkb s0 c0 nbc_tdc_capture
-Xcapture1 vdd vss capclk capclkb s1 cn1 nbc_tdc_capture
-Xflip1 vdd vss cn1 c1 nbc_tdc_inv
-Xcapture2 vdd vss capclk capclkb s2 c2 nbc_tdc_capture
-Xcapture3 vdd vss capclk capclkb s3 cn3 nbc_tdc_capture
-Xflip3 vdd vss cn3 c3 nbc_tdc_inv
-Xcapture4 vdd vss capclk capclkb s4 c4 nbc_tdc_capture
-Xcapture5 vdd vss capclk capclkb s5 cn5 nbc_tdc_capture
-Xflip5 vdd vss cn5 c5 nbc_tdc_inv
-Xcapture6 vdd vss capclk capclkb s6 c6 nbc_tdc_capture
-Xcapture7 vdd vss capclk capclkb s7 cn7 nbc_tdc_capture
-Xflip7 vdd vss cn7 c7 nbc_tdc_inv
-Xcapture8 vdd vss capclk capclkb s8 c8 nbc_tdc_capture
-Xcapture9 vdd vss capclk capclkb s9 cn9 nbc_tdc_capture
-Xflip9 vdd vss cn9 c9 nbc_tdc_inv
-Xcapture10 vdd vss capclk capclkb s10 c10 nbc_tdc_capture
-Xcapture11 vdd vss capclk capclkb s11 cn11 nbc_tdc_capture
-Xflip11 vdd vss cn11 c11 nbc_tdc_inv
-Xcapture12 vdd vss capclk capclkb s12 c12 nbc_tdc_capture
-Xcapture13 vdd vss capclk capclkb s13 cn13 nbc_tdc_capture
-Xflip13 vdd vss cn13 c13 nbc_tdc_inv
-Xcapture14 vdd vss capclk capclkb s14 c14 nbc_tdc_capture
-Xcapture15 vdd vss capclk capclkb s15 cn15 nbc_tdc_capture
-Xflip15 vdd vss cn15 c15 nbc_tdc_inv
-Xcapture16 vdd vss capclk capclkb s16 c16 nbc_tdc_capture
-Xcapture17 vdd vss capclk capclkb s17 cn17 nbc_tdc_capture
-Xflip17 vdd vss cn17 c17 nbc_tdc_inv
-Xcapture18 vdd vss capclk capclkb s18 c18 nbc_tdc_capture
-Xcapture19 vdd vss capclk capclkb s19 cn19 nbc_tdc_capture
-Xflip19 vdd vss cn19 c19 nbc_tdc_inv
-Xcapture20 vdd vss capclk capclkb s20 c20 nbc_tdc_capture
-Xcapture21 vdd vss capclk capclkb s21 cn21 nbc_tdc_capture
-Xflip21 vdd vss cn21 c21 nbc_tdc_inv
-Xcapture22 vdd vss capclk capclkb s22 c22 nbc_tdc_capture
-Xcapture23 vdd vss capclk capclkb s23 cn23 nbc_tdc_capture
-Xflip23 vdd vss cn23 c23 nbc_tdc_inv
-Xcapture24 vdd vss capclk capclkb s24 c24 nbc_tdc_capture
-Xcapture25 vdd vss capclk capclkb s25 cn25 nbc_tdc_capture
-Xflip25 vdd vss cn25 c25 nbc_tdc_inv
-Xcapture26 vdd vss capclk capclkb s26 c26 nbc_tdc_capture
-Xcapture27 vdd vss capclk capclkb s27 cn27 nbc_tdc_capture
-Xflip27 vdd vss cn27 c27 nbc_tdc_inv
-Xcapture28 vdd vss capclk capclkb s28 c28 nbc_tdc_capture
-Xcapture29 vdd vss capclk capclkb s29 cn29 nbc_tdc_capture
-Xflip29 vdd vss cn29 c29 nbc_tdc_inv
-Xcapture30 vdd vss capclk capclkb s30 c30 nbc_tdc_capture
-Xcapture31 vdd vss capclk capclkb s31 cn31 nbc_tdc_capture
-Xflip31 vdd vss cn31 c31 nbc_tdc_inv
-Xcapture32 vdd vss capclk capclkb s32 c32 nbc_tdc_capture
-Xcapture33 vdd vss capclk capclkb s33 cn33 nbc_tdc_capture
-Xflip33 vdd vss cn33 c33 nbc_tdc_inv
-Xcapture34 vdd vss capclk capclkb s34 c34 nbc_tdc_capture
-Xcapture35 vdd vss capclk capclkb s35 cn35 nbc_tdc_capture
-Xflip35 vdd vss cn35 c35 nbc_tdc_inv
-Xcapture36 vdd vss capclk capclkb s36 c36 nbc_tdc_capture
-Xcapture37 vdd vss capclk capclkb s37 cn37 nbc_tdc_capture
-Xflip37 vdd vss cn37 c37 nbc_tdc_inv
-Xcapture38 vdd vss capclk capclkb s38 c38 nbc_tdc_capture
-Xcapture39 vdd vss capclk capclkb s39 cn39 nbc_tdc_capture
-Xflip39 vdd vss cn39 c39 nbc_tdc_inv
-Xcapture40 vdd vss capclk capclkb s40 c40 nbc_tdc_capture
-Xcapture41 vdd vss capclk capclkb s41 cn41 nbc_tdc_capture
-Xflip41 vdd vss cn41 c41 nbc_tdc_inv
-Xcapture42 vdd vss capclk capclkb s42 c42 nbc_tdc_capture
-Xcapture43 vdd vss capclk capclkb s43 cn43 nbc_tdc_capture
-Xflip43 vdd vss cn43 c43 nbc_tdc_inv
-Xcapture44 vdd vss capclk capclkb s44 c44 nbc_tdc_capture
-Xcapture45 vdd vss capclk capclkb s45 cn45 nbc_tdc_capture
-Xflip45 vdd vss cn45 c45 nbc_tdc_inv
-Xcapture46 vdd vss capclk capclkb s46 c46 nbc_tdc_capture
-Xcapture47 vdd vss capclk capclkb s47 cn47 nbc_tdc_capture
-Xflip47 vdd vss cn47 c47 nbc_tdc_inv
+* capture at the later edge; rising taps get one more inversion, so tk = 1 once the edge has passed tap k
+Xcapture0 vdd vss capclk capclkb s0 cn0 nbc_tdc_capture
+Xflip0 vdd vss cn0 c0 nbc_tdc_inv
+Xcapture1 vdd vss capclk capclkb s1 c1 nbc_tdc_capture
+Xcapture2 vdd vss capclk capclkb s2 cn2 nbc_tdc_capture
+Xflip2 vdd vss cn2 c2 nbc_tdc_inv
+Xcapture3 vdd vss capclk capclkb s3 c3 nbc_tdc_capture
+Xcapture4 vdd vss capclk capclkb s4 cn4 nbc_tdc_capture
+Xflip4 vdd vss cn4 c4 nbc_tdc_inv
+Xcapture5 vdd vss capclk capclkb s5 c5 nbc_tdc_capture
+Xcapture6 vdd vss capclk capclkb s6 cn6 nbc_tdc_capture
+Xflip6 vdd vss cn6 c6 nbc_tdc_inv
+Xcapture7 vdd vss capclk capclkb s7 c7 nbc_tdc_capture
+Xcapture8 vdd vss capclk capclkb s8 cn8 nbc_tdc_capture
+Xflip8 vdd vss cn8 c8 nbc_tdc_inv
+Xcapture9 vdd vss capclk capclkb s9 c9 nbc_tdc_capture
+Xcapture10 vdd vss capclk capclkb s10 cn10 nbc_tdc_capture
+Xflip10 vdd vss cn10 c10 nbc_tdc_inv
+Xcapture11 vdd vss capclk capclkb s11 c11 nbc_tdc_capture
+Xcapture12 vdd vss capclk capclkb s12 cn12 nbc_tdc_capture
+Xflip12 vdd vss cn12 c12 nbc_tdc_inv
+Xcapture13 vdd vss capclk capclkb s13 c13 nbc_tdc_capture
+Xcapture14 vdd vss capclk capclkb s14 cn14 nbc_tdc_capture
+Xflip14 vdd vss cn14 c14 nbc_tdc_inv
+Xcapture15 vdd vss capclk capclkb s15 c15 nbc_tdc_capture
+Xcapture16 vdd vss capclk capclkb s16 cn16 nbc_tdc_capture
+Xflip16 vdd vss cn16 c16 nbc_tdc_inv
+Xcapture17 vdd vss capclk capclkb s17 c17 nbc_tdc_capture
+Xcapture18 vdd vss capclk capclkb s18 cn18 nbc_tdc_capture
+Xflip18 vdd vss cn18 c18 nbc_tdc_inv
+Xcapture19 vdd vss capclk capclkb s19 c19 nbc_tdc_capture
+Xcapture20 vdd vss capclk capclkb s20 cn20 nbc_tdc_capture
+Xflip20 vdd vss cn20 c20 nbc_tdc_inv
+Xcapture21 vdd vss capclk capclkb s21 c21 nbc_tdc_capture
+Xcapture22 vdd vss capclk capclkb s22 cn22 nbc_tdc_capture
+Xflip22 vdd vss cn22 c22 nbc_tdc_inv
+Xcapture23 vdd vss capclk capclkb s23 c23 nbc_tdc_capture
+Xcapture24 vdd vss capclk capclkb s24 cn24 nbc_tdc_capture
+Xflip24 vdd vss cn24 c24 nbc_tdc_inv
+Xcapture25 vdd vss capclk capclkb s25 c25 nbc_tdc_capture
+Xcapture26 vdd vss capclk capclkb s26 cn26 nbc_tdc_capture
+Xflip26 vdd vss cn26 c26 nbc_tdc_inv
+Xcapture27 vdd vss capclk capclkb s27 c27 nbc_tdc_capture
+Xcapture28 vdd vss capclk capclkb s28 cn28 nbc_tdc_capture
+Xflip28 vdd vss cn28 c28 nbc_tdc_inv
+Xcapture29 vdd vss capclk capclkb s29 c29 nbc_tdc_capture
+Xcapture30 vdd vss capclk capclkb s30 cn30 nbc_tdc_capture
+Xflip30 vdd vss cn30 c30 nbc_tdc_inv
+Xcapture31 vdd vss capclk capclkb s31 c31 nbc_tdc_capture
+Xcapture32 vdd vss capclk capclkb s32 cn32 nbc_tdc_capture
+Xflip32 vdd vss cn32 c32 nbc_tdc_inv
+Xcapture33 vdd vss capclk capclkb s33 c33 nbc_tdc_capture
+Xcapture34 vdd vss capclk capclkb s34 cn34 nbc_tdc_capture
+Xflip34 vdd vss cn34 c34 nbc_tdc_inv
+Xcapture35 vdd vss capclk capclkb s35 c35 nbc_tdc_capture
+Xcapture36 vdd vss capclk capclkb s36 cn36 nbc_tdc_capture
+Xflip36 vdd vss cn36 c36 nbc_tdc_inv
+Xcapture37 vdd vss capclk capclkb s37 c37 nbc_tdc_capture
+Xcapture38 vdd vss capclk capclkb s38 cn38 nbc_tdc_capture
+Xflip38 vdd vss cn38 c38 nbc_tdc_inv
+Xcapture39 vdd vss capclk capclkb s39 c39 nbc_tdc_capture
+Xcapture40 vdd vss capclk capclkb s40 cn40 nbc_tdc_capture
+Xflip40 vdd vss cn40 c40 nbc_tdc_inv
+Xcapture41 vdd vss capclk capclkb s41 c41 nbc_tdc_capture
+Xcapture42 vdd vss capclk capclkb s42 cn42 nbc_tdc_capture
+Xflip42 vdd vss cn42 c42 nbc_tdc_inv
+Xcapture43 vdd vss capclk capclkb s43 c43 nbc_tdc_capture
+Xcapture44 vdd vss capclk capclkb s44 cn44 nbc_tdc_capture
+Xflip44 vdd vss cn44 c44 nbc_tdc_inv
+Xcapture45 vdd vss capclk capclkb s45 c45 nbc_tdc_capture
+Xcapture46 vdd vss capclk capclkb s46 cn46 nbc_tdc_capture
+Xflip46 vdd vss cn46 c46 nbc_tdc_inv
+Xcapture47 vdd vss capclk capclkb s47 c47 nbc_tdc_capture
 
 * sign: a goes low when up came first
 Xarbiter vdd vss up dn first_n second_n nbc_tdc_arbiter

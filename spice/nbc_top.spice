@@ -13,6 +13,10 @@ Xdco vcc vdd vss ib_tail ib_latch ib_fine
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + dco_p dco_n nbc_dco
 
+* route from the ring to the divider, as in nbc_dco_load
+XCroute_p dco_p vss cparasitic C=15f
+XCroute_n dco_n vss cparasitic C=15f
+
 * dividers
 Xdiv vcc vdd vss ib_cml ib_conv dco_p dco_n i_cmos q_cmos fb4 nbc_div4
 Xtspc vdd vss fb4 div8 fb nbc_tspc78

@@ -1,0 +1,41 @@
+"""Known-answer tests of the run statistics read from ngspice's usage report."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import spice  # noqa: E402
+
+REPORT = """Total iterations = 35901
+Transient timepoints = 8638
+Accepted timepoints = 6479
+Rejected timepoints = 2141
+Total analysis time (seconds) = 571.001
+"""
+
+
+def test_statistics_of_a_known_report():
+    stats = spice.run_statistics(REPORT)
+    assert stats["accepted"] == 6479
+    assert stats["seconds"] == pytest.approx(571.001)
+    assert stats["ms_per_step"] == pytest.approx(88.13, abs=0.01)
+
+
+def test_rejected_points_are_not_counted_as_steps():
+    stats = spice.run_statistics(REPORT)
+    assert stats["ms_per_step"] != pytest.approx(1e3 * 571.001 / 8638, rel=0.01)
+
+
+def test_missing_or_garbled_report_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.run_statistics("Total iterations = 10\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run_statistics(REPORT.replace("571.001", "many"))
+    with pytest.raises(spice.SimulationError):
+        spice.run_statistics(REPORT.replace("6479", "0"))
+
+
+def test_measures_parse_names_and_numbers():
+    found = spice.measures("tdel = 1.5e-11\nicq               = -6.17e-04\nnot a line\n")
+    assert found == {"tdel": 1.5e-11, "icq": -6.17e-04}
