@@ -91,7 +91,23 @@ def code_sources(band, fine):
     return "\n".join(lines)
 
 
-def deck(corner, band, fine, temp=None, wave="wave.txt", extra_control=()):
+def load_lines(divider):
+    """The ring output's load: the divider itself as in the top, or the dummy of nbc_dco."""
+    if divider:
+        return """* the divider on its route, as in nbc_top, its outputs on driver-sized loads
+XCroute_p outp 0 cparasitic C=15f
+XCroute_n outn 0 cparasitic C=15f
+Xdiv vcc vdd 0 ib_cml ib_conv outp outn clk_i clk_q fb nbc_div4
+Ci clk_i 0 20f
+Cq clk_q 0 20f
+Cfb fb 0 30f"""
+    return """* divider bias currents end in their own diodes
+XQcml ib_cml ib_cml 0 0 npn13G2 Nx=1
+XQconv ib_conv ib_conv 0 0 npn13G2 Nx=1
+Xload vcc 0 outp outn nbc_dco_load"""
+
+
+def deck(corner, band, fine, temp=None, wave="wave.txt", extra_control=(), divider=False):
     if not 0 <= band <= 31 or not 0 <= fine <= 255:
         raise ValueError("band must be 0..31 and fine 0..255")
     period = 1 / (0.8 * estimate(band, fine))
@@ -102,7 +118,7 @@ def deck(corner, band, fine, temp=None, wave="wave.txt", extra_control=()):
     control = [f"wrdata {wave} v(outp)-v(outn)", *extra_control]
     return f"""* DCO frequency, {corner}, band {band}, fine {fine}
 {spice.header(corner, temp)}
-{spice.cells(['nbc_bias', 'nbc_dco'])}
+{spice.cells(['nbc_bias', 'nbc_dco', 'nbc_div4'] if divider else ['nbc_bias', 'nbc_dco'])}
 
 * supplies
 Vcc vcc 0 {{vcc}}
@@ -111,13 +127,9 @@ Vdd vdd 0 {{vdd}}
 * codes
 {code_sources(band, fine)}
 
-* divider bias currents end in their own diodes
 Xbias vcc vdd 0 ib_cml ib_conv ib_tail ib_latch ib_fine nbc_bias
-XQcml ib_cml ib_cml 0 0 npn13G2 Nx=1
-XQconv ib_conv ib_conv 0 0 npn13G2 Nx=1
-
 Xdco vcc vdd 0 ib_tail ib_latch ib_fine {bands} {fines} outp outn nbc_dco
-Xload vcc 0 outp outn nbc_dco_load
+{load_lines(divider)}
 
 * a 20 ps kick breaks the symmetric start
 Ikick 0 outp PWL(0 0 10p 100u 30p 100u 40p 0)
@@ -134,13 +146,13 @@ run
 """
 
 
-def frequency(corner, band, fine, temp=None, workdir=None, details=False):
+def frequency(corner, band, fine, temp=None, workdir=None, details=False, divider=False):
     """DCO frequency in Hz from the mean period of the last cycles of one transient."""
     name = f"{corner}_b{band}_f{fine}" + ("" if temp is None else f"_t{temp}")
     workdir = Path(workdir) if workdir else RUNS / name
     period_guess = 1 / (0.8 * estimate(band, fine))
     started = time.perf_counter()
-    log = spice.run(deck(corner, band, fine, temp), workdir, "dco")
+    log = spice.run(deck(corner, band, fine, temp, divider=divider), workdir, "dco")
     seconds = time.perf_counter() - started
     times, values = read_columns(workdir / "wave.txt")
     period = mean_period(times, values, skip=SKIP_CYCLES * period_guess)

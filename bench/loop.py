@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import json
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -100,7 +101,7 @@ def dco_survey(corner, workdir, netlist, target):
     workdir = Path(workdir)
 
     def one(band, fine):
-        return dco.frequency(corner, band, fine, workdir=workdir / f"b{band}_f{fine}")
+        return dco.frequency(corner, band, fine, workdir=workdir / f"b{band}_f{fine}", divider=True)
 
     with concurrent.futures.ThreadPoolExecutor(jobs()) as pool:
         centre = dict(zip(SURVEY_BANDS, pool.map(lambda b: one(b, 128), SURVEY_BANDS)))
@@ -143,16 +144,29 @@ def gains(fit, tdc_step, divide):
 # decks
 
 def cosim_block(workdir, fit, gain, mode):
-    """The logic in d_cosim, with the preset band and code and the gains of this corner."""
+    """The logic in d_cosim, with the preset band and code and the gains of this corner.
+
+    Returns the deck lines and an .ic line. The operating point is solved before the logic
+    has produced anything, when its bridges give 0 V, and from a band-0 operating point the
+    DCO's bank bias (300 kohm dividers) drifts for tens of nanoseconds. So each output goes
+    through 200 ohm, which stands for the logic's output driver, and the code lines start at
+    their reset values by .ic. The bridges then dip for one edge time at t = 0.
+    """
     preset = int(round(fit["preset"] * 2 ** FRACTION_BITS))
     vvp = logic.build_cosim(Path(workdir) / "logic", MODE=mode, BAND_PRESET=fit["band"],
                             FINE_PRESET=preset, KP=int(round(gain["kp"] * 2 ** 10)),
                             KI=int(round(gain["ki"] * 2 ** 16)))
+    levels = {**{f"band{i}": fit["band"] >> i & 1 for i in range(5)},
+              **{f"fine{i}": (preset >> FRACTION_BITS) >> i & 1 for i in range(8)},
+              "div8": mode, **{f"dith{i}": 0 for i in range(3)}}
     lines = logic.cosim_lines(vvp, clk="ref_clk", rst_n="rst_a",
                               tdc_therm=[f"t{i}" for i in range(TDC_BITS)], tdc_sign="tdc_sign",
-                              band=[f"band{i}" for i in range(5)], fine=[f"fine{i}" for i in range(8)],
-                              div8="div8", dither=[f"dith{i}" for i in range(3)], vdd="{vdd}")
-    return "\n".join(lines)
+                              band=[f"{name}_logic" for name in (f"band{i}" for i in range(5))],
+                              fine=[f"{name}_logic" for name in (f"fine{i}" for i in range(8))],
+                              div8="div8_logic", dither=[f"dith{i}_logic" for i in range(3)], vdd="{vdd}")
+    lines += [f"Rlogic_{node} {node}_logic {node} 200" for node in levels]
+    initial = " ".join(f"v({node})={{{'vdd' if level else '0'}}}" for node, level in levels.items())
+    return "\n".join(lines), initial
 
 
 def behavioural_dco(fit, divide, divider_delay):
@@ -282,7 +296,7 @@ wrdata fb.txt v(fb)
 
 
 def receiver_delay(header, netlist, workdir):
-    """Pad to ref_clk delay of the receiver with its real load, for placing reference edges."""
+    """Source to ref_clk delay through the pad and the receiver, for placing reference edges."""
     deck = f"""* receiver delay
 {header}
 {includes(netlist)}
@@ -293,7 +307,7 @@ Xrx vdd 0 ref_pad ref_clk nbc_refrx
 Xpfd vdd 0 ref_clk fb 0 0 0 up dn nbc_pfd
 Vfb fb 0 0
 .tran 1p 8n
-.meas tran rx_delay trig v(ref_pad) val={{vdd/2}} rise=1 targ v(ref_clk) val={{vdd/2}} rise=1
+.meas tran rx_delay trig v(ref_src) val={{vdd/2}} rise=1 targ v(ref_clk) val={{vdd/2}} rise=1
 .end
 """
     figures = spice.measures(spice.run(deck, workdir, "refrx"))
@@ -310,7 +324,7 @@ def settling_run(workdir, header, netlist, fit, gain, mode, divide, tdc_step, rx
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    cosim = cosim_block(workdir, fit, gain, mode)
+    cosim, initial = cosim_block(workdir, fit, gain, mode)
     preset_hz = float(np.interp(fit["preset"], fit["codes"], fit["freqs"]))
     error = 0.75 / preset_hz
     fb = first_fb_edges(workdir, fit, divide, DIVIDER_DELAY, SYNC_CYCLES + 3)
@@ -318,6 +332,7 @@ def settling_run(workdir, header, netlist, fit, gain, mode, divide, tdc_step, rx
     first_edge = close - error - rx_delay - (SYNC_CYCLES - 1) * REF_PERIOD
     cycles = SETTLE_CYCLES
     deck = settling_deck(header, netlist, cosim, fit, divide, DIVIDER_DELAY, first_edge, cycles)
+    deck = deck.replace(".tran ", f".ic {initial}\n.tran ", 1)
     started = time.time()
     stats = spice.run_statistics(spice.run(deck, workdir, "settle"))
     seconds = time.time() - started
@@ -383,7 +398,8 @@ def transistor_runs(workdir, header, netlist, fit, gain, mode, divide, tdc_step,
     by default TRANSISTOR_ERROR_STEPS TDC steps in the direction the DCO already drifts.
     """
     workdir = Path(workdir)
-    cosim = cosim_block(workdir, fit, gain, mode)
+    cosim, initial = cosim_block(workdir, fit, gain, mode)
+    cosim += f"\n.ic {initial}"
     settle = 12e-9
     pre_stop = settle + 2.2 * REF_PERIOD
     started = time.process_time(), time.time()
@@ -533,9 +549,15 @@ def main():
     log(f"ten transistor cycles: errors {', '.join(f'{e:.0f}' for e in ten['errors_ps'])} ps, codes "
         f"{', '.join(str(c) for c in ten['codes'])} against preset {fit['preset']:.2f} "
         f"({ten['seconds']:.0f} s for {ten['simulated_ns']:.0f} ns, run {ten['deck']})")
-    if args.plot:
-        plot(summary, args.plot)
-        log(f"lock transient plotted to {args.plot}")
+    plot_path = args.plot or workdir / "lock_transient.png"
+    plot(summary, plot_path)
+    log(f"lock transient plotted to {plot_path}")
+    pre, ten_stats, settle_stats = ten["pre_stats"], ten["stats"], settle["stats"]
+    log(f"whole transistor deck: {pre['ms_per_step']:.1f} ms a step over the first {ten['pre_ns']:.0f} ns "
+        f"({pre['accepted']:.0f} steps), {ten_stats['ms_per_step']:.1f} ms a step over {ten['simulated_ns']:.0f} ns; "
+        f"settling run {settle_stats['ms_per_step']:.1f} ms a step, {settle_stats['accepted']:.0f} steps")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"CPU of this bench's simulations: {(children.ru_utime + children.ru_stime) / 60:.1f} minutes")
     print(f"locked = {settle['locked']}")
     print(f"transistor_count_error = {ten['count_error']}")
     print(f"transistor_correction = {ten['correction']}")
