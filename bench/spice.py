@@ -100,7 +100,25 @@ def prepare(workdir):
 
 
 def run(deck_text, workdir, name="deck", timeout=3600):
-    """Write and run one deck in batch mode. Returns the log text; raises on any error."""
+    """Write and run one deck in batch mode. Returns the log text; raises on any error.
+
+    Trapezoidal integration can stop an npn13G2 with a NaN from its self-heating node and a
+    time step of 1e-23 s (seen at the fast corner, -40 C). Such a deck is run once more with
+    Gear integration, which reads a ring about 0.6 % slower at tt, and its log says so.
+    """
+    try:
+        return _run_once(deck_text, workdir, name, timeout)
+    except SimulationError as error:
+        if "Timestep too small" not in str(error) or not re.search(r"^\.options method=trap", deck_text, re.MULTILINE):
+            raise
+    gear = re.sub(r"^\.options method=trap", ".options method=gear", deck_text, flags=re.MULTILINE)
+    text = _run_once(gear, workdir, name, timeout)
+    note = f"* {name}: trapezoidal integration stopped on a time step too small; this run used method=gear\n"
+    (Path(workdir) / f"{name}.log").write_text(note + text)
+    return note + text
+
+
+def _run_once(deck_text, workdir, name, timeout):
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     workdir = prepare(workdir)
@@ -116,7 +134,8 @@ def run(deck_text, workdir, name="deck", timeout=3600):
                        r"no such vector|could not find a valid modelname", text, re.MULTILINE)
     if result.returncode != 0 or failed:
         tail = "\n".join(text.splitlines()[-15:])
-        raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}):\n{tail}")
+        reason = "Timestep too small" if "Timestep too small" in text else ""
+        raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}) {reason}:\n{tail}")
     return text
 
 

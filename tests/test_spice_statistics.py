@@ -39,3 +39,27 @@ def test_missing_or_garbled_report_fails():
 def test_measures_parse_names_and_numbers():
     found = spice.measures("tdel = 1.5e-11\nicq               = -6.17e-04\nnot a line\n")
     assert found == {"tdel": 1.5e-11, "icq": -6.17e-04}
+
+
+def test_trap_failure_falls_back_to_gear(tmp_path, monkeypatch):
+    decks = []
+
+    def fake(deck_text, workdir, name, timeout):
+        decks.append(deck_text)
+        if "method=trap" in deck_text:
+            raise spice.SimulationError("ngspice failed Timestep too small")
+        (tmp_path / f"{name}.log").write_text("ok\n")
+        return "ok\n"
+
+    monkeypatch.setattr(spice, "_run_once", fake)
+    text = spice.run("* t\n.options method=trap\n.end\n", tmp_path, "deck")
+    assert "method=gear" in decks[-1] and "method=gear" in text
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    def fake(deck_text, workdir, name, timeout):
+        raise spice.SimulationError("ngspice failed: unknown subckt")
+
+    monkeypatch.setattr(spice, "_run_once", fake)
+    with pytest.raises(spice.SimulationError):
+        spice.run("* t\n.options method=trap\n.end\n", tmp_path, "deck")

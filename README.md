@@ -14,6 +14,9 @@ and an inverter-chain TDC measure the phase error for a PI loop in SystemVerilog
                                                             └─ I, Q ─► conv_i, conv_q ─► nbc_drv ─► clk_i, clk_q
 ```
 
+The trim logic of the next step will read a whole I period with the TDC through a tap on I, with an
+equal dummy tap on Q to keep the two outputs balanced. Neither is built yet.
+
 The ring is tuned by a 5-bit MIM bank and by the current of a cross-coupled latch in each stage.
 The latch tail has a fixed part made from a PTAT current over an rsil replica of the ring load less
 a PTAT current over rppd, so the ring's own temperature drift and the rsil corner cancel, and the

@@ -112,3 +112,11 @@ slow, 1.255 V at tt and 1.318 V at fast. That last one is the drain of a convert
 which is kicked above vdd before each falling edge. These values come from a flattened list of
 every device in the netlist, measured over one bench run at each corner. The check script is not
 part of the repository yet.
+
+## Calibration tap (not built yet)
+
+The trim will read a whole I period with the TDC, so a 1.2 V copy of I must run from the I
+converter to nbc_tdc. When that tap is added, Q gets an identical tap buffer with the same wire
+load, so that clk_i and clk_q stay equally loaded. A gate and 10 fF of wire on one 500 ohm output
+alone would delay I by about 3.5 ps, more than half the 6 ps skew limit. The skew bench and the
+extracted run must carry both loads.
