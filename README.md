@@ -32,7 +32,22 @@ every row that is not met, and CI prints it.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the CI run of `signoff run signoff/nostrobeclock.toml`, bench `loop`
+(bench/loop.py), whose runs are in `build/signoff/nostrobeclock/spec/loop/CORNER/`. All are
+schematic-level transistor runs with the RTL in ngspice's d_cosim. No figure is from the model or
+an extracted layout yet.
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| lock_typical | locked | locked, settled in 18 cycles | locked, 12 cycles | not judged locked | settle/settle.spice (behavioural DCO and dividers, transistor receiver, PFD and TDC) |
+| transistor_count | 0 | 0 | 0 | no operating point | transistor/ten.spice (whole transistor deck) |
+| transistor_sign | right on every cycle | 1 | 1 | no operating point | transistor/ten.spice |
+| power | at most 50 mW | 27.0 mW | 25.4 mW | no figure | transistor/ten.spice, both supplies over the ten cycles |
+
+The verdict is `SIGNOFF OPEN`. lock_typical and power are met. transistor_count and
+transistor_sign hold at tt and slow, and stand open in `signoff/pending` because the whole deck
+has no operating point at the fast corner yet. doc/plots/lock_transient_tt.png shows the settling
+run at tt, from three quarters of a DCO period (226 ps measured at the first closed-loop edge).
 
 The datasheet (doc/datasheet.md) has the block figures, the DCO tuning and temperature tables,
 device voltages and run times. doc/design_review.rst maps each design review finding to the test

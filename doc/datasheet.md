@@ -39,34 +39,42 @@ to the logic, which runs as RTL beside it.
 The block currents come from each block's own bench at tt (schematic, the decks named in the block
 notes). The divider's bench used a stand-in for its bias currents.
 
-## DCO tuning at tt
+## DCO tuning
 
-Schematic runs of nbc_bias and nbc_dco, outputs loaded by a copy of the divider input, from the
-loop bench's survey at tt (bench/loop.py, runs under `dco/` of its run folder).
+Schematic runs of nbc_bias and nbc_dco with nbc_div4 on its route as the ring's load, from the
+survey that the loop bench makes at each corner before it closes the loop (bench/loop.py, runs
+under `dco/` of the bench's run folder; the figures are from the CI run of the loop bench).
 
-| Band | Fine 128 |
-|---|---|
-| 0 | 3.947 GHz |
-| 4 | 3.584 GHz |
-| 8 | 3.201 GHz |
-| 12 | 2.948 GHz |
-| 16 | 2.617 GHz |
-| 20 | 2.441 GHz |
-| 24 | 2.249 GHz |
-| 28 | 2.115 GHz |
-| 31 | 2.048 GHz |
+| Band, fine 128 | tt | slow | fast |
+|---|---|---|---|
+| 0 | 3.931 GHz | 3.202 GHz | 4.808 GHz |
+| 4 | 3.571 GHz | 2.916 GHz | 4.372 GHz |
+| 8 | 3.189 GHz | 2.609 GHz | 3.909 GHz |
+| 12 | 2.937 GHz | 2.403 GHz | 3.606 GHz |
+| 16 | 2.609 GHz | 2.136 GHz | 3.204 GHz |
+| 20 | 2.433 GHz | 1.990 GHz | 2.994 GHz |
+| 24 | 2.242 GHz | 1.833 GHz | 2.763 GHz |
+| 28 | 2.109 GHz | 1.722 GHz | 2.603 GHz |
+| 31 | 2.042 GHz | 1.666 GHz | 2.497 GHz |
 
-| Band 8, fine code | 0 | 64 | 128 | 192 | 255 |
+| Fine code | 0 | 64 | 128 | 192 | 255 |
 |---|---|---|---|---|---|
-| Frequency | 2.911 GHz | 3.052 GHz | 3.201 GHz | 3.359 GHz | 3.528 GHz |
+| tt, band 8 | 2.901 GHz | 3.041 GHz | 3.189 GHz | 3.347 GHz | 3.514 GHz |
+| slow, band 0 | 2.896 GHz | 3.047 GHz | 3.202 GHz | 3.355 GHz | 3.502 GHz |
+| fast, band 16 | 2.924 GHz | 3.073 GHz | 3.204 GHz | 3.342 GHz | 3.487 GHz |
 
-3.2 GHz lies at band 8, fine 127.5 at tt. The fine range of band 8 is 19.3 % of its centre, so
-the fine LSB is about 2.4 MHz, above the 1.9 MHz of the plan. doc/plots/dco_tuning_tt.png shows
-the tuning curves (bench/dco_tuning.py).
+3.2 GHz lies at band 8, fine 132.3 at tt, at band 0, fine 127.1 at slow and at band 16, fine
+125.9 at fast. The slow corner reaches 3.2 GHz only in its top band, which is the case of DR-2: the
+span of the plan (1.8 to 4.6 GHz at typical) is not reached yet, because the ring tops out at
+about 4.3 GHz at tt. The fine range of band 8 at tt is 19.3 % of its centre, so the fine LSB is
+about 2.4 MHz, above the 1.9 MHz of the plan. doc/plots/dco_tuning_tt.png shows the tuning curves
+from bench/dco_tuning.py, taken before the divider load was corrected (doc/failures), so its
+frequencies are up to about 1 % off those above.
 
 ## Temperature (first evidence for DR-1)
 
-`make dco-temp` (bench/dco_temp.py), band 8 at tt, schematic. Decks in runs/dco/tt_b8_f*_t*/.
+`make dco-temp` (bench/dco_temp.py), band 8 at tt, schematic, with the ring output loaded by
+nbc_dco_load (a copy of the divider's input pair and its route). Decks in runs/dco/tt_b8_f*_t*/.
 
 | Temperature | Fine 0 | Fine 128 | Fine 255 | Fine range |
 |---|---|---|---|---|
@@ -97,10 +105,76 @@ there. The divider's own check, made while it was designed, found 1.318 V on a c
 nmos at fast, 2 mV inside the limit (doc/div4.md), and the driver output reaches 1.298 V at fast
 (doc/cmos_blocks.md). The row soa comes with the model bench.
 
-## Loop at tt
+## Closed loop
 
-LOOP_TABLE
+The loop bench (bench/loop.py) runs at each corner inside `signoff run`. It surveys the DCO with
+the divider as its load, reads the TDC step from a six-cycle transistor run, finds the preset band
+and code for 3.2 GHz (mode 1), sets Kp and Ki of the plan from the measured fine gain and TDC step
+(fc = 0.70 MHz, fz = fc/3), and then makes two runs in parallel. Figures from the CI run, run
+folders `build/signoff/nostrobeclock/spec/loop/CORNER/`, all schematic.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| TDC step (tdc/) | 33.45 ps | 48.63 ps | 24.09 ps |
+| Preset band, fine code | 8, 132.31 | 0, 127.13 | 16, 125.91 |
+| G (TDC steps a code a cycle) | 0.224 | 0.154 | 0.273 |
+| Kp, Ki (codes a step) | 0.197, 0.00288 | 0.285, 0.00418 | 0.161, 0.00236 |
+| Whole deck DCO at the preset (transistor/pre.spice) | 3.2014 GHz | 3.2027 GHz | no operating point |
+| Settling run: error at the first closed-loop edge | 226 ps | 222 ps | 250 ps |
+| Settling run: cycles to within 3 TDC steps | 18 | 12 | 57 |
+| Settling run: error over the last 20 cycles, mean and span | -8.0 ps, 10.7 ps | 3.4 ps, 14.8 ps | -19.3 ps, 30.4 ps |
+| Settling run: locked (settle/settle.spice) | yes | yes | no |
+| Ten cycles: feedback less reference edges (transistor/ten.spice) | 0 | 0 | no figure |
+| Ten cycles: error at the PFD, first to last | -350 to -260 ps | -513 to -368 ps | no figure |
+| Ten cycles: fine code against the preset | 130 to 131 against 132.31 | 124 to 125 against 127.13 | no figure |
+| Ten cycles: correction of the right sign | every cycle | every cycle | no figure |
+| Power, both supplies, over the ten cycles | 27.0 mW | 25.4 mW | no figure |
+
+The settling run has a behavioural DCO (XSPICE d_osc on the surveyed curve of the chosen band) and
+divider (d_fdiv by 32), with the receiver, PFD, TDC and retiming on transistors and the RTL in
+d_cosim. It starts the feedback three quarters of a DCO period late at the edge where the loop
+closes, and runs 60 reference cycles. It counts as locked when the TDC reads within 3 steps on
+each of the last 20 cycles, the phase at the PFD inputs moves by no more than 6 steps over them,
+and the band never changes. The fast run's figures come from reading its settle.txt after the run,
+because the bench stopped on the whole deck's operating point before printing them.
+
+The ten cycles of the whole transistor deck start with the feedback 10 TDC steps off, in the
+direction the DCO drifts at its preset code, so the needed correction keeps its sign. A first run
+with the reference held low finds where the feedback edges fall.
+
+At fast, the whole deck finds no operating point with either integration method. The bias core's
+npn13G2 (xtop.xbias.xqa1) stops the transient operating point at its first time point. The DCO
+with the divider alone converges there. This is the open item of transistor_count and
+transistor_sign.
+
+The full transistor settling run (`make loop-full`, 40 reference cycles from three quarters of a
+DCO period at tt) was started outside CI and had not finished when this was written, after about
+70 CPU-minutes at about 100 ms a step. Its result is not recorded yet.
 
 ## Run time (DR-5)
 
-TIMING_TABLE
+Measured in the CI run (ngspice's own usage report of each run, one thread a run, 8 cores shared
+by three corners and a fourth run outside CI). The whole deck has about 1,700 MOS devices (1,211 in
+the TDC) and 90 HBTs.
+
+| Run at tt | Simulated | Steps | ms a step | Wall time |
+|---|---|---|---|---|
+| Whole transistor deck, first 34 ns (transistor/pre.spice) | 34 ns | 5,623 | 90.1 | 513 s |
+| Whole transistor deck, ten cycles (transistor/ten.spice) | 150 ns | 25,095 | 84.4 | 2,123 s |
+| Settling run, 60 cycles (settle/settle.spice) | about 600 ns | 18,761 | 75.8 | 1,429 s |
+
+The first 20 ns of the whole deck took about 300 s (3,300 steps at 90 ms). On a quiet machine the
+same deck ran at 79 ms a step (runs/loop/try/a/transistor/pre.spice). The TDC sets the cost of
+both runs: the settling run, which has no analog oscillator, takes as long a step as the whole
+deck.
+
+| CPU per CI run | CPU-minutes |
+|---|---|
+| Loop bench at tt (survey, TDC step, settling run, ten cycles) | 81.9 |
+| Loop bench at slow | 75.2 |
+| Loop bench at fast (stopped at the whole deck's operating point) | about 40 |
+| Build and pytest | about 1 |
+| Total | about 200, 55 minutes of wall time on 8 cores |
+
+The spec check took 3,006 s of the CI run. On a 2-core machine the three corners would take about
+two hours, over CI's limit, so a later step must shorten the TDC's cost in these runs.
