@@ -54,9 +54,10 @@ test: netlists rtl
 loop: netlists rtl
 	$(PYTHON) bench/loop.py --corner tt --plot doc/plots/lock_transient_tt.png
 
-# the whole transistor deck from a phase error until it settles (long, outside CI)
+# the whole transistor deck from a phase error, CYCLES reference cycles (long, outside CI)
+CYCLES ?= 40
 loop-full: netlists rtl
-	$(PYTHON) bench/loop.py --corner tt --full
+	$(PYTHON) bench/loop.py --corner tt --full $(CYCLES)
 
 # first evidence for the DCO over temperature and device voltages
 dco-temp: netlists
