@@ -67,9 +67,10 @@ under `dco/` of the bench's run folder; the figures are from the CI run of the l
 125.9 at fast. The slow corner reaches 3.2 GHz only in its top band, which is the case of DR-2: the
 span of the plan (1.8 to 4.6 GHz at typical) is not reached yet, because the ring tops out at
 about 4.3 GHz at tt. The fine range of band 8 at tt is 19.3 % of its centre, so the fine LSB is
-about 2.4 MHz, above the 1.9 MHz of the plan. doc/plots/dco_tuning_tt.png shows the tuning curves
-from bench/dco_tuning.py, taken before the divider load was corrected (doc/failures), so its
-frequencies are up to about 1 % off those above.
+about 2.4 MHz, above the 1.9 MHz of the plan. doc/plots/dco_tuning_tt.png shows the tuning curves at tt from bench/dco_tuning.py (decks in
+runs/dco/tt_b*_f*/), with the ring output on nbc_dco_load, a copy of the divider's input. That load
+reads about 0.4 % above the real divider (3.201 against 3.189 GHz at band 8, fine 128). The span
+there is 1.854 GHz (band 31, fine 0) to 4.325 GHz (band 0, fine 255).
 
 ## Temperature (first evidence for DR-1)
 
