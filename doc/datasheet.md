@@ -148,9 +148,12 @@ npn13G2 (xtop.xbias.xqa1) stops the transient operating point at its first time 
 with the divider alone converges there. This is the open item of transistor_count and
 transistor_sign.
 
-The full transistor settling run (`make loop-full`, 40 reference cycles from three quarters of a
-DCO period at tt) was started outside CI and had not finished when this was written, after about
-70 CPU-minutes at about 100 ms a step. Its result is not recorded yet.
+The full transistor settling run (`make loop-full CYCLES=12`, the whole deck from three quarters
+of a DCO period at tt, runs/loop/full12_tt/full/full.spice, schematic) ran 12 judged reference
+cycles in 2167 s at 76.5 ms a step, after a 445 s first run
+(43 CPU-minutes in all). The phase error at the PFD went 219, 205, 179, 156, 134, 117, 105, 81, 64, 52, 47, 36 ps,
+with the fine code at 134, 134, 134, 133, 133, 134, 133, 133, 132, 133, 133, 133 against the preset 132.31. It was within 3 TDC steps from cycle 7 on, but twelve cycles are too few to show a held lock, so it is not counted as locked. A 40-cycle run
+was started first and ended unfinished after about 70 CPU-minutes, at the end of the session.
 
 ## Run time (DR-5)
 
