@@ -153,7 +153,7 @@ of a DCO period at tt, runs/loop/full12_tt/full/full.spice, schematic) ran 12 ju
 cycles in 2167 s at 76.5 ms a step, after a 445 s first run
 (43 CPU-minutes in all). The phase error at the PFD went 219, 205, 179, 156, 134, 117, 105, 81, 64, 52, 47, 36 ps,
 with the fine code at 134, 134, 134, 133, 133, 134, 133, 133, 132, 133, 133, 133 against the preset 132.31. It was within 3 TDC steps from cycle 7 on, but twelve cycles are too few to show a held lock, so it is not counted as locked. A 40-cycle run
-was started first and ended unfinished after about 70 CPU-minutes, at the end of the session.
+was started first and stopped unfinished after about 70 CPU-minutes, to leave the machine to CI.
 
 ## Run time (DR-5)
 
