@@ -12,7 +12,7 @@ BLOCKS := nbc_bias nbc_dco nbc_div4 nbc_tspc78 nbc_pfd nbc_tdc nbc_refrx nbc_drv
 LEAF_SCH := $(wildcard sch/*.sch)
 LEAF_NET := $(patsubst sch/%.sch,$(NETDIR)/leaf/%.spice,$(LEAF_SCH))
 
-.PHONY: all setup netlists rtl test loop loop-full timing dco-temp dco-soa clean
+.PHONY: all setup netlists rtl test loop loop-full timing dco-temp dco-soa logic-bench model-example clean
 all: netlists rtl
 
 netlists: $(LEAF_NET) $(foreach b,$(BLOCKS),$(NETDIR)/$(b).spice)
@@ -45,7 +45,7 @@ $(BUILD)/rtl/nbc_logic_cosim.vvp: $(RTL)
 	iverilog -g2012 -s nbc_logic_cosim -o $@ $(RTL)
 
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy scipy matplotlib "cocotb>=2.1"
 
 test: netlists rtl
 	$(PYTHON) -m pytest -q tests
@@ -61,10 +61,18 @@ loop-full: netlists rtl
 
 # first evidence for the DCO over temperature and device voltages
 dco-temp: netlists
-	$(PYTHON) bench/dco_temp.py --band 8
+	$(PYTHON) bench/dco_temp.py --band 10 --band 16
 
 dco-soa: netlists
 	$(PYTHON) bench/dco_soa.py
+
+# self-checking logic bench around the model, and the reset test (Icarus)
+logic-bench: rtl
+	$(PYTHON) bench/logic_bench.py --workdir $(BUILD)/logic-bench
+
+# the model on its example parameters, as the SoC team runs it
+model-example:
+	cd model && $(PYTHON) -m nbc_model ../tests/cases/model_example.json --workdir ../$(BUILD)/model/example
 
 clean:
 	rm -rf $(BUILD)

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_soa  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -131,6 +132,31 @@ def division_counts(clock_rising, out_rising):
             position += 1
         counts.append(position - first)
     return counts
+
+
+def block_devices(netlist_text, top):
+    """The lv devices under the deck's instance lines, and every net they touch (ground left out)."""
+    found = model_soa.devices(model_soa.read_subcircuits(netlist_text), top)
+    if not found:
+        raise MeasureError("no lv devices under the instance lines")
+    return found, sorted({net for _, _, nets in found for net in nets if net != "0"})
+
+
+def device_margins(found, table, after):
+    """Margin of each device to the lv limit over the samples from `after` on, worst first.
+
+    Every pair of terminals counts, as in the model bench's device-voltage row.
+    """
+    if "time" not in table:
+        raise MeasureError("the waveform table has no time column")
+    keep = [i for i, t in enumerate(table["time"]) if t >= after]
+    if len(keep) < 2:
+        raise MeasureError(f"fewer than two samples after {after:.3e} s")
+    waves = {net: [values[i] for i in keep] for net, values in table.items() if net != "time"}
+    try:
+        return model_soa.margins(found, waves)
+    except model_soa.MeasurementError as error:
+        raise MeasureError(str(error)) from None
 
 
 def divides(counts, ratio, periods):
@@ -259,18 +285,52 @@ def drv_deck(corner, frequency=1.6e9):
     return text, stop
 
 
+def with_device_saves(text, netlist, cell, stem):
+    """The deck with every net of the cell's instances written out after the run, and their devices."""
+    top = "\n".join(line for line in text.splitlines()
+                    if line[:1].lower() == "x" and line.split()[-1].lower() == cell)
+    found, nets = block_devices(Path(netlist).read_text(), top)
+    lines = text.splitlines()
+    if ".endc" not in lines:
+        raise MeasureError("the deck has no control block")
+    at = lines.index(".endc")
+    lines[at:at] = model_soa.save_lines(nets, stem)
+    return "\n".join(lines) + "\n", found, nets
+
+
+def worst_of(workdir, stem, found, nets, after):
+    try:
+        table = model_soa.read_saved(workdir, stem, nets)
+    except model_soa.MeasurementError as error:
+        raise MeasureError(str(error)) from None
+    return device_margins(found, table, after)
+
+
+def print_worst(label, margins, count=3):
+    margin, path, _, pair, peak = margins[0]
+    print(f"{label}_soa_peak_v = {peak:.3f}")
+    print(f"{label}_soa_margin_mv = {margin * 1e3:.0f}")
+    for margin, path, _, pair, peak in margins[:count]:
+        print(f"  $ {path} {pair} {peak:.3f} V")
+
+
 # runs
 
 def corner_vdd(corner):
     return spice.corner(corner)["vdd"]
 
 
-def run_tspc(corner, frequency, starts=None, name=None, ratios=(7, 8)):
-    """Clock-period counts of out for both ratios, and each supply current."""
+def run_tspc(corner, frequency, starts=None, name=None, ratios=(7, 8), voltages=False):
+    """Clock-period counts of out for both ratios, and each supply current.
+
+    With voltages, also the device margins over the last 70% of the run.
+    """
     workdir = RUNS / corner
     name = name or f"tspc_{frequency / 1e6:.0f}mhz"
     text, vectors, stop = tspc_deck(corner, frequency, starts, ratios)
     text = text.replace("wrdata tspc.txt", f"wrdata {name}.txt")
+    if voltages:
+        text, devices, nets = with_device_saves(text, NETLIST / "nbc_tspc78.spice", "nbc_tspc78", f"{name}_nets")
     log = spice.run(text, workdir, name)
     found = spice.measures(log)
     vdd = corner_vdd(corner)
@@ -291,6 +351,8 @@ def run_tspc(corner, frequency, starts=None, name=None, ratios=(7, 8)):
         results[tag] = {"ratio": ratio, "clock_load": clock_load, "counts": counts, "ok": divides(counts, ratio, 5),
                         "low_peak": low_peak, "high_dip": high_dip,
                         "idd": -found[f"idd{tag}"], "deck": workdir / f"{name}.spice"}
+    if voltages:
+        results["margins"] = worst_of(workdir, f"{name}_nets", devices, nets, 0.3 * stop)
     return results
 
 
@@ -335,7 +397,8 @@ def scan_point(corner, frequency, ratios):
 
 def report_nominal(corner):
     for frequency, ratios in ((0.7e9, (7,)), (0.8e9, (8,)), (0.95e9, (7, 8))):
-        results = run_tspc(corner, frequency, ratios=ratios)
+        results = run_tspc(corner, frequency, ratios=ratios, voltages=True)
+        print_worst(f"tspc_{corner}_{frequency / 1e6:.0f}mhz", results.pop("margins"))
         for entry in results.values():
             label = f"tspc_{corner}_{frequency / 1e6:.0f}mhz_div{entry['ratio']}"
             print(f"{label}_ok = {int(entry['ok'])}")
@@ -359,8 +422,10 @@ def report_start(corner):
 
 def report_refrx(corner):
     text, _ = refrx_deck(corner)
+    text, devices, nets = with_device_saves(text, NETLIST / "nbc_refrx.spice", "nbc_refrx", "refrx_nets")
     log = spice.run(text, RUNS / corner, "refrx")
     found = spice.measures(log)
+    print_worst(f"refrx_{corner}", worst_of(RUNS / corner, "refrx_nets", devices, nets, 0.0))
     for key in ("delay_rise", "delay_fall", "out_rise", "out_fall", "pad_rise"):
         print(f"refrx_{corner}_{key}_ps = {found[key] * 1e12:.1f}")
     print(f"refrx_{corner}_vth_rise_v = {found['vth_rise']:.3f}")
@@ -369,9 +434,11 @@ def report_refrx(corner):
 
 
 def report_drv(corner):
-    text, _ = drv_deck(corner)
+    text, stop = drv_deck(corner)
+    text, devices, nets = with_device_saves(text, NETLIST / "nbc_drv.spice", "nbc_drv", "drv_nets")
     log = spice.run(text, RUNS / corner, "drv")
     found = spice.measures(log)
+    print_worst(f"drv_{corner}", worst_of(RUNS / corner, "drv_nets", devices, nets, 0.3 * stop))
     vdd = corner_vdd(corner)
     for key in ("delay_rise", "delay_fall", "out_rise", "out_fall", "out_rise1090", "out_fall9010"):
         print(f"drv_{corner}_{key}_ps = {found[key] * 1e12:.1f}")
@@ -382,10 +449,14 @@ def report_drv(corner):
 
 
 def main():
+    global RUNS
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["tspc", "start", "scan", "refrx", "drv", "all"])
-    parser.add_argument("--corner", default="tt", choices=["tt", "slow", "fast"])
+    parser.add_argument("--corner", default="tt", choices=["tt", "slow", "fast", *spice.CROSSINGS])
+    parser.add_argument("--workdir", type=Path, default=RUNS,
+                        help="folder for the run folders of the corners (default runs/cmos)")
     args = parser.parse_args()
+    RUNS = args.workdir
     if args.bench in ("tspc", "all"):
         report_nominal(args.corner)
     if args.bench in ("start", "all"):

@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco  # noqa: E402
+from model_soa import devices, read_subcircuits  # noqa: E402
 import spice  # noqa: E402
 
 LV_LIMIT = 1.32
@@ -23,52 +24,6 @@ XQconv ib_conv ib_conv 0 0 npn13G2 Nx=1
 Xdco vcc vdd 0 ib_tail ib_latch ib_fine band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 outp outn nbc_dco
 Xload vcc 0 outp outn nbc_dco_load
 """
-
-
-def read_subcircuits(text):
-    """Subcircuit name -> (ports, instance lines), continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].split("$ ")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line.strip())
-    found, current = {}, None
-    for line in lines:
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt":
-            current = words[1].lower()
-            found[current] = ([w.lower() for w in words[2:] if "=" not in w], [])
-        elif key.startswith(".ends"):
-            current = None
-        elif current and key.startswith("x"):
-            found[current][1].append(words)
-    return found
-
-
-def devices(subcircuits, top_lines):
-    """Flattened (path, model, nets) for every kit MOS and HBT under the top lines."""
-    out = []
-
-    def walk(lines, prefix, mapping):
-        for words in lines:
-            name = words[0].lower()
-            nodes = [w.lower() for w in words[1:] if "=" not in w]
-            model, nets = nodes[-1], nodes[:-1]
-            nets = [mapping.get(n, n if n == "0" or not prefix else f"{prefix}.{n}") for n in nets]
-            path = f"{prefix}.{name}" if prefix else name
-            if model in subcircuits:
-                ports = subcircuits[model][0]
-                if len(ports) != len(nets):
-                    raise dco.MeasurementError(f"{path}: {len(nets)} nets for {len(ports)} ports of {model}")
-                walk(subcircuits[model][1], path, dict(zip(ports, nets)))
-            elif model.startswith("sg13_") or model == "npn13g2":
-                out.append((path, model, nets))
-
-    walk([line.split() for line in top_lines.strip().splitlines()], "", {"0": "0"})
-    return out
 
 
 def margins(device_list, waves):
@@ -124,8 +79,7 @@ def check(corner, band, fine, temp=None):
     nets = sorted({n for _, _, ns in device_list for n in ns if n != "0"})
     name = f"soa_{corner}_b{band}_f{fine}" + ("" if temp is None else f"_t{temp}")
     workdir = dco.RUNS / name
-    period = 1 / (0.8 * dco.estimate(band, fine))
-    start = (dco.SKIP_CYCLES + dco.MEASURED_CYCLES) * period
+    start = dco.timing(dco.estimate(band, fine, corner))[2]
     control = ["set wr_singlescale", "set wr_vecnames",
                f"linearize", f"wrdata nodes.txt " + " ".join(f"v({n})" for n in nets)]
     spice.run(dco.deck(corner, band, fine, temp, extra_control=control), workdir, "dco")

@@ -239,10 +239,11 @@ def deck(corner="tt", cload_ff=300.0, cycles=40, settle_ns=3.0, waves="waves.txt
     lines += [
         "",
         "* divider and its loads",
-        "Xdut vcc vdd 0 ib_cml ib_conv p1 n1 clk_i clk_q fb nbc_div4",
+        "Xdut vcc vdd 0 ib_cml ib_conv p1 n1 clk_i clk_q fb tap_i nbc_div4",
         "Xli li clk_i vload 0 sg13g2_inv_4",
         "Xlq lq clk_q vload 0 sg13g2_inv_4",
         "XCfb fb 0 cparasitic C=5f",
+        "Xltap ltap tap_i vload 0 sg13g2_inv_1",
         "",
         "* start-up kick: the noiseless ring would sit at its balanced point",
         "Ikick 0 n1 PULSE(0 1m 20p 20p 20p 60p 1)",

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -16,6 +17,18 @@ class SimulationError(RuntimeError):
     pass
 
 
+# runs at a time from this process; None leaves them unbounded
+_slots = None
+
+
+def limit_jobs(count):
+    """Let at most count ngspice runs of this process go at once."""
+    global _slots
+    if count < 1:
+        raise ValueError("at least one run at a time")
+    _slots = threading.BoundedSemaphore(count)
+
+
 def pdk_root():
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     if not (root / "ihp-sg13g2").is_dir():
@@ -23,14 +36,28 @@ def pdk_root():
     return root
 
 
+# Crossings of the specification's ranges, run once outside CI: each starts from a locked
+# corner and changes what the ranges allow, so slow models cold, fast models hot at the low
+# supplies, and the passives on the other side of the transistors.
+CROSSINGS = {
+    "slow-cold": ("slow", {"temp": -40}),
+    "fast-hot-low": ("fast", {"temp": 105, "vdd": 1.14, "vcc": 2.375}),
+    "slow-passives-fast": ("slow", {"res": "bcs", "cap": "bcs"}),
+    "fast-passives-slow": ("fast", {"res": "wcs", "cap": "wcs"}),
+}
+
+
 def corner(name):
-    """The corner of the locked limits, as a dict with process, vdd, vcc, temp and model sections."""
+    """The corner of the locked limits, or a crossing, as a dict with process, vdd, vcc, temp and model sections."""
+    base, changes = CROSSINGS.get(name, (name, {}))
     with open(LIMITS, "rb") as handle:
         limits = tomllib.load(handle)
     for entry in limits["corner"]:
-        if entry["name"] == name:
+        if entry["name"] == base:
             found = dict(entry)
             found["vcc"] = entry.get("params", {}).get("vcc")
+            found.update(changes)
+            found["name"] = name
             return found
     raise SimulationError(f"unknown corner {name!r}")
 
@@ -95,7 +122,14 @@ def prepare(workdir):
     source = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     text = source.read_text()
     text += "\nset num_threads=1\n"
-    (workdir / ".spiceinit").write_text(text)
+    # Runs of one folder start from several threads, and ngspice reads this file as it starts, so
+    # it is replaced whole and only when it differs: a file rewritten in place was once read empty,
+    # and that run found no PSP model.
+    target = workdir / ".spiceinit"
+    if not target.is_file() or target.read_text() != text:
+        scratch = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        scratch.write_text(text)
+        os.replace(scratch, target)
     return workdir
 
 
@@ -126,17 +160,44 @@ def _run_once(deck_text, workdir, name, timeout):
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
     env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT, env=env, timeout=timeout)
+    if _slots:
+        _slots.acquire()
+    try:
+        returncode, cpu = _ngspice(deck, log, env, timeout)
+    finally:
+        if _slots:
+            _slots.release()
     text = log.read_text(errors="replace")
     failed = re.search(r"^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|"
                        r"no such vector|could not find a valid modelname", text, re.MULTILINE)
-    if result.returncode != 0 or failed:
+    if returncode != 0 or failed:
         tail = "\n".join(text.splitlines()[-15:])
         reason = "Timestep too small" if "Timestep too small" in text else ""
-        raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}) {reason}:\n{tail}")
-    return text
+        raise SimulationError(f"ngspice failed on {deck} (exit {returncode}) {reason}:\n{tail}")
+    return text + f"\nCPU time of the run (seconds) = {cpu:.2f}\n"
+
+
+def _ngspice(deck, log, env, timeout):
+    """Run ngspice on one deck; returns its exit code and the CPU seconds of that process alone."""
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                                   stderr=subprocess.STDOUT, env=env)
+    expired = threading.Event()
+
+    def stop():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, stop)
+    timer.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise SimulationError(f"ngspice on {deck} ran over {timeout} s")
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def measures(log_text):
@@ -155,13 +216,16 @@ def run_statistics(log_text):
     wanted = {"timepoints": r"^Transient timepoints\s*=\s*(\d+)",
               "accepted": r"^Accepted timepoints\s*=\s*(\d+)",
               "iterations": r"^Total iterations\s*=\s*(\d+)",
-              "seconds": r"^Total analysis time \(seconds\)\s*=\s*([0-9.]+)"}
+              "seconds": r"^Total analysis time \(seconds\)\s*=\s*([0-9.]+)",
+              "cpu_seconds": r"^CPU time of the run \(seconds\)\s*=\s*([0-9.]+)"}
     found = {}
     for key, pattern in wanted.items():
         match = re.search(pattern, log_text, re.MULTILINE)
         if not match:
             raise SimulationError(f"no '{key}' in the run's usage report")
         found[key] = float(match.group(1))
+    if found["cpu_seconds"] <= 0:
+        raise SimulationError("the run used no CPU time")
     if found["accepted"] <= 0:
         raise SimulationError("the run accepted no time point")
     found["ms_per_step"] = 1e3 * found["seconds"] / found["accepted"]

@@ -1,96 +1,157 @@
-// PI loop filter on the TDC error, giving the fine code in 8.6 fixed point.
-// The proportional path and the integrator both use this cycle's error, so the
-// code follows the TDC word within the same reference cycle. While the TDC is
-// saturated, and for eight unsaturated cycles after it, Kp is four times and Ki
-// sixteen times larger. The integrator is clamped so that c0 plus it stays in the
-// fine range, to avoid wind-up while the code sits at an end.
+// PI loop filter on the TDC error, giving the fine code in 8.6 fixed point. The integrator holds
+// the whole code (c0 included), so a preset or a band move loads it directly. The proportional
+// path and the integrator both use this cycle's error, and a cycle without a new loop word, or with
+// freeze, repeats the code. The acquisition gear multiplies Kp by 4 and Ki by 16 for 100 cycles
+// after gear_start, while the TDC is saturated and for eight unsaturated words after it.
 module nbc_logic_pi #(
-    parameter int unsigned KP = 227,
-    parameter int unsigned KI = 213,
-    parameter int          INT_PRESET = 0
+    parameter int unsigned FINE_RESET = 128 * 64,
+    parameter int unsigned GEAR_RESET = 0,
+    parameter int unsigned KP_RESET   = 0,
+    parameter int unsigned KI_RESET   = 0
 ) (
     input  logic               clk,
     input  logic               rst_n,
     input  logic signed [9:0]  error,
+    input  logic               update,
     input  logic               saturated,
-    input  logic        [13:0] center,
+    input  logic               freeze,
+    input  logic        [11:0] kp,
+    input  logic        [11:0] ki,
+    input  logic               gear_start,
+    input  logic               load,
+    input  logic        [13:0] load_code,
     output logic        [13:0] fine_code,
+    output logic        [13:0] integrator_code,
+    output logic               gear,
     output logic               boost
 );
 
     // integrator LSB is 2^-19 code: Ki LSB 2^-16 times the error LSB of 1/8 step
-    localparam int IntegratorWidth = 31;
-    localparam int IntegratorShift = 13;
+    localparam int Shift = 13;
     localparam int FineMax = 16383;
+    localparam int Width = 32;
+    localparam logic [28:0] IntegratorMax = 29'((FineMax + 1) * (1 << Shift) - 1);
+    localparam logic [Width-1:0] Round = Width'(1 << (Shift - 1));
 
-    if (KP > 4095) begin : g_kp_range
-        $error("KP must fit 12 bits");
-    end
-    if (KI > 4095) begin : g_ki_range
-        $error("KI must fit 12 bits");
-    end
-    if (INT_PRESET < -FineMax || INT_PRESET > FineMax) begin : g_preset_range
-        $error("INT_PRESET must lie within the fine range");
-    end
+    // acquisition gear
+    logic [6:0] gear_cycles;
+    logic [3:0] calm_words;
+    logic       running;
 
-    localparam logic signed [12:0] KpGain = $signed({1'b0, 12'(KP)});
-    localparam logic signed [12:0] KiGain = $signed({1'b0, 12'(KI)});
-    localparam logic signed [IntegratorWidth-1:0] IntegratorPreset =
-        IntegratorWidth'(INT_PRESET) <<< IntegratorShift;
-
-    // acquisition gains
-    logic [3:0] calm_cycles;
+    assign running = update && !freeze;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                calm_cycles <= 4'd8;
-        else if (saturated)        calm_cycles <= 4'd0;
-        else if (calm_cycles < 8)  calm_cycles <= calm_cycles + 4'd1;
+        if (!rst_n) begin
+            gear_cycles <= 7'(GEAR_RESET);
+            calm_words  <= 4'd8;
+        end else begin
+            if (gear_start)             gear_cycles <= 7'd100;
+            else if (gear_cycles != 0)  gear_cycles <= gear_cycles - 7'd1;
+
+            if (running && saturated)                calm_words <= 4'd0;
+            else if (running && calm_words < 4'd8)   calm_words <= calm_words + 4'd1;
+        end
     end
 
-    assign boost = saturated || (calm_cycles < 4'd8);
+    assign gear  = (gear_cycles != 0);
+    assign boost = gear || (running && saturated) || (calm_words < 4'd8);
 
-    // proportional term, LSB 2^-13 code
-    logic signed [22:0] proportional_base;
-    logic signed [24:0] proportional;
-    assign proportional_base = KpGain * error;
-    assign proportional = boost ? (25'(proportional_base) <<< 2) : 25'(proportional_base);
+    // Gains, one cycle behind the sequencer's. Kp and Ki multiply the same error, so the sum
+    // uses Ki + 64 Kp. The gear other than for a saturated word is known a cycle ahead, so each
+    // gain is registered for an unsaturated word and for a saturated one, and the word's own
+    // saturation picks between them. Without running the sums are not used.
+    logic gear_next, calm_next;
+    assign gear_next = gear_start || gear_cycles > 7'd1;
+    assign calm_next = (running && saturated) || (calm_words < 4'd8 && !(running && calm_words == 4'd7));
 
-    // integrator step, LSB 2^-19 code
-    logic signed [22:0] step_base;
-    logic signed [26:0] step;
-    assign step_base = KiGain * error;
-    assign step = boost ? (27'(step_base) <<< 4) : 27'(step_base);
+    logic [11:0] kp_used, ki_used;
+    logic [21:0] total_gain, total_gain_boost;
+    logic [15:0] integral_gain;
+    logic [19:0] proportional_gain;
 
-    // integrator with clamp
-    logic signed [IntegratorWidth-1:0] integrator, integrator_next;
-    logic signed [IntegratorWidth:0]   integrator_sum, integrator_low, integrator_high;
-    logic signed [IntegratorWidth:0]   center_wide;
+    localparam logic [21:0] TotalReset = 22'(GEAR_RESET != 0 ? 16 * KI_RESET + 256 * KP_RESET
+                                                              : KI_RESET + 64 * KP_RESET);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            kp_used           <= 12'(KP_RESET);
+            ki_used           <= 12'(KI_RESET);
+            total_gain        <= TotalReset;
+            total_gain_boost  <= 22'(16 * KI_RESET + 256 * KP_RESET);
+            integral_gain     <= 16'(GEAR_RESET != 0 ? 16 * KI_RESET : KI_RESET);
+            proportional_gain <= 20'(GEAR_RESET != 0 ? 256 * KP_RESET : 64 * KP_RESET);
+        end else begin
+            kp_used           <= kp;
+            ki_used           <= ki;
+            total_gain_boost  <= (22'(ki) << 4) + (22'(kp) << 8);
+            if (gear_next || calm_next) begin
+                total_gain        <= (22'(ki) << 4) + (22'(kp) << 8);
+                integral_gain     <= {ki, 4'd0};
+                proportional_gain <= {kp, 8'd0};
+            end else begin
+                total_gain        <= 22'(ki) + (22'(kp) << 6);
+                integral_gain     <= 16'(ki);
+                proportional_gain <= {2'd0, kp, 6'd0};
+            end
+        end
+    end
+
+    logic [21:0] gain_total;
+    logic [15:0] gain_integral;
+    logic [19:0] gain_proportional;
+    assign gain_total        = saturated ? total_gain_boost : total_gain;
+    assign gain_integral     = saturated ? {ki_used, 4'd0} : integral_gain;
+    assign gain_proportional = saturated ? {kp_used, 8'd0} : proportional_gain;
+
+    // I + Ki e, the next integrator before its clamp
+    logic signed [28:0] integrator, integral;
+    assign integral = integrator + error * $signed({1'b0, gain_integral});
+
+    // I + (Ki + 64 Kp) e + rounding, the code inside the range, in one sum so that it has a
+    // single carry chain; 64 Kp e + rounding, the code when the integrator clamps low
+    logic signed [Width-1:0] ranged, low, high;
+    assign ranged = integrator + error * $signed({1'b0, gain_total}) + $signed(Round);
+    assign low    = error * $signed({1'b0, gain_proportional}) + $signed(Round);
+    assign high   = low + $signed(Width'(IntegratorMax));
+
+    // integrator clamp to the fine range, to avoid wind-up at either end
+    logic below, above;
+    logic signed [28:0] integrator_next;
+    assign below = integral[28];
+    assign above = !integral[28] && integral[27];
+    assign integrator_next = below ? '0 : above ? $signed(IntegratorMax) : integral;
+
+    // code rounded to 1/64 and clamped; the clamp reads only the top bits
+    logic signed [Width-1:0] total;
+    logic        [13:0]      code_sum, code_held;
 
     always_comb begin
-        center_wide     = $signed({{(IntegratorWidth + 1 - 14){1'b0}}, center});
-        integrator_low  = -(center_wide <<< IntegratorShift);
-        integrator_high = ((FineMax - center_wide) <<< IntegratorShift) + ((1 <<< IntegratorShift) - 1);
-        integrator_sum  = (IntegratorWidth + 1)'(integrator) + (IntegratorWidth + 1)'(step);
-        if (integrator_sum < integrator_low)       integrator_next = IntegratorWidth'(integrator_low);
-        else if (integrator_sum > integrator_high) integrator_next = IntegratorWidth'(integrator_high);
-        else                                       integrator_next = IntegratorWidth'(integrator_sum);
+        if (below)      total = low;
+        else if (above) total = high;
+        else            total = ranged;
+        if (total[Width-1])                  code_sum = 14'd0;
+        else if (|total[Width-2:Shift + 14]) code_sum = 14'(FineMax);
+        else                                 code_sum = total[Shift + 13:Shift];
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) integrator <= IntegratorPreset;
-        else        integrator <= integrator_next;
+        if (!rst_n) begin
+            integrator <= 29'(FINE_RESET * (1 << Shift));
+            code_held  <= 14'(FINE_RESET);
+        end else if (load) begin
+            integrator <= 29'({load_code, 13'd0});
+            code_held  <= load_code;
+        end else if (running) begin
+            integrator <= integrator_next;
+            code_held  <= code_sum;
+        end
     end
 
-    // sum, round to 1/64 code, clamp
-    logic signed [33:0] total, rounded;
+    assign fine_code = load ? load_code : (running ? code_sum : code_held);
 
-    always_comb begin
-        total = (34'(center_wide) <<< IntegratorShift) + (34'(proportional) <<< 6)
-              + 34'(integrator_next) + 34'(1 <<< (IntegratorShift - 1));
-        rounded = total >>> IntegratorShift;
-        if (rounded < 0)            fine_code = 14'd0;
-        else if (rounded > FineMax) fine_code = 14'(FineMax);
-        else                        fine_code = 14'(rounded);
-    end
+    // integrator rounded to 1/64 code
+    logic [15:0] integrator_rounded;
+    assign integrator_rounded = 16'((integrator + 29'(1 <<< (Shift - 1))) >>> Shift);
+    assign integrator_code = integrator_rounded[14] ? 14'(FineMax) : integrator_rounded[13:0];
 
 endmodule

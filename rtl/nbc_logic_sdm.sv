@@ -1,6 +1,6 @@
 // First-order error-feedback sigma-delta from the 8.6 fine code to the 8-bit DAC code
 module nbc_logic_sdm #(
-    parameter int unsigned FINE_PRESET = 128 * 64
+    parameter int unsigned FINE_RESET = 128 * 64
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -19,7 +19,7 @@ module nbc_logic_sdm #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            fine    <= 8'(FINE_PRESET >> 6);
+            fine    <= 8'(FINE_RESET >> 6);
             residue <= 6'd0;
         end else begin
             fine    <= level;

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+C {iopin.sym} -600 -2040 0 0 {name=p6 lab=vcc}
 C {iopin.sym} -600 -2000 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -1960 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -1920 0 0 {name=p3 lab=vbt}
@@ -24,11 +25,11 @@ C {lab_pin.sym} 820 -30 0 0 {name=l7 lab=vbl}
 C {lab_pin.sym} 780 0 0 0 {name=l8 lab=vbl}
 C {lab_pin.sym} 820 30 0 0 {name=l9 lab=elr}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=vss}
-T {latch tail reference, half a tail} 840 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RLR w=1e-06 l=1.985e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {latch tail reference, a quarter of a tail} 840 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RLR w=1e-06 l=2.449e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l11 lab=elr}
 C {lab_pin.sym} 1200 30 0 0 {name=l12 lab=vss}
-T {2 x 2.6 kohm} 1240 -60 0 0 0.2 0.2 {}
+T {4 x 1.6 kohm} 1240 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MC l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l13 lab=vbl}
 C {lab_pin.sym} 1580 0 0 0 {name=l14 lab=vdd}
@@ -55,3 +56,7 @@ C {sg13g2_pr/cap_cpara.sym} 3600 0 0 0 {name=C4 model=cparasitic C=1f spiceprefi
 C {lab_pin.sym} 3600 -30 0 0 {name=l25 lab=elr}
 C {lab_pin.sym} 3600 30 0 0 {name=l26 lab=vss}
 T {wire estimate} 3640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RXR w=1e-06 l=1.545e-04 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 370 0 0 {name=l27 lab=vcc}
+C {lab_pin.sym} 800 430 0 0 {name=l28 lab=elr}
+T {4 x the 10 kohm bleed of a tail, so the mirror ratio holds} 840 340 0 0 0.2 0.2 {}

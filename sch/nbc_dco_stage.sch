@@ -37,13 +37,13 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} 1580 0 0 0 {name=l14 lab=outn}
 C {lab_pin.sym} 1620 30 0 0 {name=l15 lab=latch}
 C {lab_pin.sym} 1620 0 0 0 {name=l16 lab=vss}
-T {latch pair, 0.15 to 0.35 mA} 1640 -60 0 0 0.2 0.2 {}
+T {latch pair, 0.05 to 0.46 mA over code, corner and temperature} 1640 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2000 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2020 -30 0 0 {name=l17 lab=outn}
 C {lab_pin.sym} 1980 0 0 0 {name=l18 lab=outp}
 C {lab_pin.sym} 2020 30 0 0 {name=l19 lab=latch}
 C {lab_pin.sym} 2020 0 0 0 {name=l20 lab=vss}
-T {latch pair, 0.15 to 0.35 mA} 2040 -60 0 0 0.2 0.2 {}
+T {latch pair, 0.05 to 0.46 mA over code, corner and temperature} 2040 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2400 0 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 2420 -30 0 0 {name=l21 lab=tail}
 C {lab_pin.sym} 2380 0 0 0 {name=l22 lab=vbt}
@@ -54,16 +54,16 @@ C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=RT w=4e-06 l=6.972e-06 model=rppd body=v
 C {lab_pin.sym} 2800 -30 0 0 {name=l25 lab=et}
 C {lab_pin.sym} 2800 30 0 0 {name=l26 lab=vss}
 T {470 ohm, 0.47 V degeneration at 1 mA} 2840 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3200 0 0 0 {name=QL model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 3200 0 0 0 {name=QL model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 3220 -30 0 0 {name=l27 lab=latch}
 C {lab_pin.sym} 3180 0 0 0 {name=l28 lab=vbl}
 C {lab_pin.sym} 3220 30 0 0 {name=l29 lab=el}
 C {lab_pin.sym} 3220 0 0 0 {name=l30 lab=vss}
-T {latch tail, 2x the reference diode} 3240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 0 0 0 {name=RL w=1e-06 l=9.789e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {latch tail, 4x the reference diode, so the reference takes a quarter} 3240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 0 0 0 {name=RL w=1e-06 l=5.919e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 -30 0 0 {name=l31 lab=el}
 C {lab_pin.sym} 3600 30 0 0 {name=l32 lab=vss}
-T {2.6 kohm, 0.39 V at the least latch current} 3640 -60 0 0 0.2 0.2 {}
+T {1.6 kohm; with RX the drop stays 0.36 to 1.0 V over code, corner and temperature} 3640 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l33 lab=outp}
 C {lab_pin.sym} 0 430 0 0 {name=l34 lab=vss}
@@ -88,3 +88,7 @@ C {sg13g2_pr/cap_cpara.sym} 2000 400 0 0 {name=C6 model=cparasitic C=1f spicepre
 C {lab_pin.sym} 2000 370 0 0 {name=l43 lab=el}
 C {lab_pin.sym} 2000 430 0 0 {name=l44 lab=vss}
 T {wire estimate} 2040 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=RX w=1e-06 l=3.843e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 370 0 0 {name=l45 lab=vcc}
+C {lab_pin.sym} 2400 430 0 0 {name=l46 lab=el}
+T {10 kohm bleed into RL: holds the latch tail above 0.35 V at its least current and lets RL be small enough that it stays out of saturation at its most} 2440 340 0 0 0.2 0.2 {}

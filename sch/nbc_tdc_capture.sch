@@ -81,5 +81,5 @@ T {internal wire} 320 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 520 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 600 490 0 0 {name=l45 lab=qb}
 C {lab_pin.sym} 600 550 0 0 {name=l46 lab=vss}
-T {output wire to the retiming flop} 620 450 0 0 0.2 0.2 {}
+T {output wire} 620 450 0 0 0.2 0.2 {}
 T {Flip-flop on the rising clk edge, qb = not d. A clocked inverter takes d while clk is low, then a TSPC stage and a clocked output stage. qb is dynamic while clk is low and holds for one reference cycle.} 900 520 0 0 0.25 0.25 {}

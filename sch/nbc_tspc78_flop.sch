@@ -92,3 +92,39 @@ C {sg13g2_pr/cap_cpara.sym} 1200 880 0 0 {name=C4 model=cparasitic C=2f spicepre
 C {lab_pin.sym} 1200 850 0 0 {name=l51 lab=q}
 C {lab_pin.sym} 1200 910 0 0 {name=l52 lab=vss}
 T {output wire to the next flop and the logic} 1230 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=lm12t lab=s1}
+C {lab_pin.sym} 1780 0 2 0 {name=lm12g lab=d}
+C {lab_pin.sym} 1820 30 0 0 {name=lm12d lab=vss}
+C {lab_pin.sym} 1820 0 0 0 {name=lm12b lab=vss}
+T {drives s1 low while d is high, so s1 never floats at vdd and d cannot lift it above} 1850 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 220 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 190 0 0 {name=lm13t lab=vdd}
+C {lab_pin.sym} 1780 220 2 0 {name=lm13g lab=clk}
+C {lab_pin.sym} 1820 250 0 0 {name=lm13d lab=s2}
+C {lab_pin.sym} 1820 220 0 0 {name=lm13b lab=vdd}
+T {precharges s2 with y, so clk falling cannot pull a floating s2 below vss. Wide enough to hold s2 at vdd against the rising clock through the gate of M6} 1850 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 440 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 410 0 0 {name=lm14t lab=vdd}
+C {lab_pin.sym} 1780 440 2 0 {name=lm14g lab=q}
+C {lab_pin.sym} 1820 470 0 0 {name=lm14d lab=qb}
+C {lab_pin.sym} 1820 440 0 0 {name=lm14b lab=vdd}
+T {keeper, holds a high qb while clk is low} 1850 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 660 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 630 0 0 {name=lm15t lab=qb}
+C {lab_pin.sym} 1780 660 2 0 {name=lm15g lab=q}
+C {lab_pin.sym} 1820 690 0 0 {name=lm15d lab=vss}
+C {lab_pin.sym} 1820 660 0 0 {name=lm15b lab=vss}
+T {keeper, holds a low qb, half of M14} 1850 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 880 0 0 {name=M16 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 850 0 0 {name=lm16t lab=x}
+C {lab_pin.sym} 1780 880 2 0 {name=lm16g lab=s1}
+C {lab_pin.sym} 1820 910 0 0 {name=lm16d lab=x}
+C {lab_pin.sym} 1820 880 0 0 {name=lm16b lab=vss}
+T {dummy, half of M3: s1 rises as d falls and takes back the charge that M3 leaves on a held-low x} 1850 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1070 0 0 {name=lm17t lab=y}
+C {lab_pin.sym} 1780 1100 2 0 {name=lm17g lab=d}
+C {lab_pin.sym} 1820 1130 0 0 {name=lm17d lab=y}
+C {lab_pin.sym} 1820 1100 0 0 {name=lm17b lab=vss}
+T {dummy, half of M5: d rising takes back the charge that M5 leaves on an evaluated y when x falls} 1850 1040 0 0 0.2 0.2 {}

@@ -1,5 +1,5 @@
 * nbc_div4: CML divide-by-four with I/Q outputs and CMOS converters
-.subckt nbc_div4 vcc vdd vss ib_cml ib_conv inp inn clk_i clk_q fb
+.subckt nbc_div4 vcc vdd vss ib_cml ib_conv inp inn clk_i clk_q fb tap_i
 
 * references
 Xbias vss ib_cml ib_conv nbc_div4_bias
@@ -30,4 +30,17 @@ Xf2 vcc vss ib_cml s2n s2 d2 d2n nbc_div4_buf2
 Xci vcc vdd vss ib_conv i in clk_i nbc_div4_conv
 Xcq vcc vdd vss ib_conv q qn clk_q nbc_div4_conv
 Xcf vcc vdd vss ib_conv m2 m2n fb nbc_div4_conv
+
+* Calibration tap of I for the PFD, and the same tap with its wire on Q, left open, so both
+* converters carry one load. The first stage is small against the driver's 1.5 um input.
+XMtapi1n tapi_n clk_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMtapi1p tapi_n clk_i vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMtapi2n tap_i tapi_n vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+XMtapi2p tap_i tapi_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+XCtapi tap_i vss cparasitic C=10f $ route to the PFD
+XMtapq1n tapq_n clk_q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMtapq1p tapq_n clk_q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMtapq2n tap_q tapq_n vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+XMtapq2p tap_q tapq_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+XCtapq tap_q vss cparasitic C=10f $ the same route, open at its end
 .ends nbc_div4

@@ -161,3 +161,108 @@ def test_excursions_need_both_levels():
     times = grid(1e-9)
     with pytest.raises(cmos.MeasureError):
         cmos.rail_excursions(times, [VDD] * len(times), 0.6, 150e-12)
+
+
+# device voltages
+
+CELLS = """.subckt pair vdd vss in out
+XMP out in vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMN out in mid vss sg13_lv_nmos w=1u l=0.13u
+XMS mid in vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+TOP = "Xone sup 0 drive load pair"
+
+
+def voltages(peak_mid, peak_sup, spike_at=None):
+    """Waves of one pair instance: mid dips to peak_mid while out sits high, then the supply rises to peak_sup."""
+    times = [k * 1e-12 for k in range(10)]
+    table = {"time": times, "sup": [1.2] * 10, "drive": [0.0] * 10,
+             "load": [1.2] * 10, "xone.mid": [0.0] * 10}
+    table["xone.mid"][4] = peak_mid
+    table["sup"][6] = peak_sup
+    if spike_at is not None:
+        table["load"][spike_at] = 2.0
+    return table
+
+
+def test_devices_and_their_nets():
+    found, nets = cmos.block_devices(CELLS, TOP)
+    assert [path for path, _, _ in found] == ["xone.xmp", "xone.xmn", "xone.xms"]
+    assert found[1][2] == ["load", "drive", "xone.mid", "0"]
+    assert nets == ["drive", "load", "sup", "xone.mid"]
+
+
+def test_devices_need_an_instance():
+    with pytest.raises(cmos.MeasureError):
+        cmos.block_devices(CELLS, "")
+
+
+def test_margin_of_an_inner_node_below_vss():
+    found, _ = cmos.block_devices(CELLS, TOP)
+    worst = cmos.device_margins(found, voltages(-0.2, 1.2), 0.0)
+    margin, path, _, pair, peak = worst[0]
+    # out at 1.2 V over mid at -0.2 V, drain to source of the upper nmos
+    assert (path, pair) == ("xone.xmn", "ds")
+    assert peak == pytest.approx(1.4)
+    assert margin == pytest.approx(-0.08)
+
+
+@pytest.mark.parametrize("mid, sup, device", [(-0.15, 1.25, "xone.xmn"), (-0.02, 1.45, "xone.xmp")])
+def test_worst_device_in_either_order(mid, sup, device):
+    found, _ = cmos.block_devices(CELLS, TOP)
+    for order in (found, found[::-1]):
+        worst = cmos.device_margins(order, voltages(mid, sup), 0.0)
+        assert worst[0][1] == device
+        assert worst[0][0] <= worst[-1][0]
+
+
+def test_margins_leave_out_the_start():
+    found, _ = cmos.block_devices(CELLS, TOP)
+    table = voltages(0.0, 1.2, spike_at=1)
+    assert cmos.device_margins(found, table, 0.0)[0][4] == pytest.approx(2.0)
+    assert cmos.device_margins(found, table, 2e-12)[0][4] == pytest.approx(1.2)
+
+
+def test_margins_refuse_missing_or_broken_waves():
+    found, _ = cmos.block_devices(CELLS, TOP)
+    table = voltages(0.0, 1.2)
+    with pytest.raises(cmos.MeasureError):
+        cmos.device_margins(found, table, 8.5e-12)
+    missing = dict(table)
+    del missing["xone.mid"]
+    with pytest.raises(cmos.MeasureError):
+        cmos.device_margins(found, missing, 0.0)
+    broken = dict(table, load=[float("nan")] * 10)
+    with pytest.raises(cmos.MeasureError):
+        cmos.device_margins(found, broken, 0.0)
+    untimed = {key: value for key, value in table.items() if key != "time"}
+    with pytest.raises(cmos.MeasureError):
+        cmos.device_margins(found, untimed, 0.0)
+
+
+def test_saves_go_before_the_end_of_control(tmp_path):
+    netlist = write(tmp_path / "pair.spice", CELLS)
+    deck = f"* deck\n{TOP}\nXother a 0 b c other\n.control\nrun\n.endc\n.end\n"
+    text, found, nets = cmos.with_device_saves(deck, netlist, "pair", "deck_nets")
+    lines = text.splitlines()
+    save = lines.index("wrdata deck_nets_0.txt v(drive) v(load) v(sup) v(xone.mid)")
+    assert lines[save + 1] == ".endc"
+    assert len(found) == 3
+    with pytest.raises(cmos.MeasureError):
+        cmos.with_device_saves(deck.replace(".endc\n", ""), netlist, "pair", "deck_nets")
+
+
+def test_saved_waves_are_read_back(tmp_path):
+    found, nets = cmos.block_devices(CELLS, TOP)
+    table = voltages(-0.2, 1.2)
+    rows = ["time " + " ".join(f"v({net})" for net in nets)]
+    rows += [" ".join(str(table[key][k]) for key in ["time"] + nets) for k in range(10)]
+    write(tmp_path / "deck_nets_0.txt", "\n".join(rows) + "\n")
+    worst = cmos.worst_of(tmp_path, "deck_nets", found, nets, 0.0)
+    assert worst[0][4] == pytest.approx(1.4)
+    write(tmp_path / "deck_nets_0.txt", rows[0] + "\n0 1 2\n")
+    with pytest.raises(cmos.MeasureError):
+        cmos.worst_of(tmp_path, "deck_nets", found, nets, 0.0)
+    with pytest.raises(cmos.MeasureError):
+        cmos.worst_of(tmp_path, "absent", found, nets, 0.0)

@@ -129,3 +129,154 @@ def test_bad_waveforms_fail():
         measure.crossings([0, 1], [0, 1], 0.5, "both")
     with pytest.raises(MeasurementError):
         measure.mean_period([1e-9])
+
+
+# lock and correction judged on what the logic uses
+
+DITHER = [0, 4, 2, 6, 1, 5, 3, 7]
+
+
+def tdc_read(phase):
+    """Count, sign and dither of an ideal TDC reading each phase (in steps) after its dither."""
+    dither = np.array([DITHER[k % 8] for k in range(len(phase))])
+    delayed = np.asarray(phase) - dither / 8
+    return np.floor(np.abs(delayed)), (delayed >= 0).astype(int), dither
+
+
+def decoded(phase):
+    return measure.decoded_errors(*tdc_read(phase))
+
+
+def test_decoded_error_adds_the_dither_back():
+    assert list(measure.decoded_errors([3, 3, 0], [1, 0, 0], [0, 4, 7])) == [3.5, -3.0, 0.375]
+    phase = np.linspace(-2.9, 2.9, 40)
+    assert np.max(np.abs(decoded(phase) - phase)) <= 0.5 + 1e-9
+
+
+def test_decoded_error_garbled_fails():
+    with pytest.raises(MeasurementError):
+        measure.decoded_errors([49], [1], [0])
+    with pytest.raises(MeasurementError):
+        measure.decoded_errors([3], [2], [0])
+    with pytest.raises(MeasurementError):
+        measure.decoded_errors([3], [1], [8])
+    with pytest.raises(MeasurementError):
+        measure.decoded_errors([3, 4], [1], [0])
+    with pytest.raises(MeasurementError):
+        measure.decoded_errors([float("nan")], [1], [0])
+
+
+def locked_phase(offset=0.0, cycles=30):
+    """Phase of a dithered loop at rest: a small wander about the offset, in steps."""
+    return offset + 0.2 * np.sin(np.arange(cycles) * 0.9)
+
+
+def test_locked_dithered_trace_passes():
+    phase = locked_phase()
+    verdict = measure.lock_verdict(decoded(phase), phase, np.full(30, 131.4) + 0.05, 131.4, 20)
+    assert verdict["locked"] and all(verdict["checks"].values())
+    assert abs(verdict["slope"]) < 0.05
+
+
+def test_phase_ramp_of_1000_ppm_fails_on_its_slope():
+    # 10 ps a cycle against a 48.6 ps step, centred so every cycle stays inside the window
+    step = 48.6e-12
+    phase = (np.arange(20) - 9.5) * 10e-12 / step
+    verdict = measure.lock_verdict(decoded(phase), phase, np.full(20, 127.1), 127.1, 20)
+    assert verdict["checks"]["phase"]
+    assert not verdict["checks"]["slope"] and not verdict["locked"]
+    assert verdict["slope"] == pytest.approx(10e-12 / step, rel=1e-6)
+    falling = measure.lock_verdict(decoded(-phase), -phase, np.full(20, 127.1), 127.1, 20)
+    assert not falling["checks"]["slope"] and falling["slope"] < 0
+
+
+def test_one_step_off_passes_and_beyond_the_window_fails():
+    phase = locked_phase(1.0)
+    assert measure.lock_verdict(decoded(phase), phase, np.full(30, 126.0), 126.0, 20)["locked"]
+    phase = locked_phase(-1.0)
+    assert measure.lock_verdict(decoded(phase), phase, np.full(30, 126.0), 126.0, 20)["locked"]
+    phase = locked_phase(2.6)
+    verdict = measure.lock_verdict(decoded(phase), phase, np.full(30, 126.0), 126.0, 20)
+    assert not verdict["checks"]["decoded"] and not verdict["locked"]
+
+
+def test_mean_code_one_code_off_fails():
+    phase = locked_phase()
+    verdict = measure.lock_verdict(decoded(phase), phase, np.full(30, 127.3), 126.3, 20)
+    assert verdict["code_error"] == pytest.approx(1.0)
+    assert not verdict["checks"]["code"] and not verdict["locked"]
+    verdict = measure.lock_verdict(decoded(phase), phase, np.full(30, 125.3), 126.3, 20)
+    assert not verdict["checks"]["code"]
+
+
+def test_lock_verdict_garbled_fails():
+    phase = locked_phase()
+    with pytest.raises(MeasurementError):
+        measure.lock_verdict(decoded(phase), phase, np.full(30, 126.0), 126.0, 40)
+    with pytest.raises(MeasurementError):
+        measure.lock_verdict(decoded(phase), phase[:-1], np.full(30, 126.0), 126.0, 20)
+    bad = phase.copy()
+    bad[25] = float("nan")
+    with pytest.raises(MeasurementError):
+        measure.lock_verdict(decoded(phase), bad, np.full(30, 126.0), 126.0, 20)
+    with pytest.raises(MeasurementError):
+        measure.lock_verdict(decoded(phase), phase, np.full(30, 126.0), float("nan"), 20)
+
+
+def test_correction_with_a_fractional_preset_on_either_side_of_the_bus_code():
+    # feedback early: the DCO is fast and the code must fall below the value it started from
+    phase = np.array([-2.1, -2.3, -2.4, -2.6])
+    below = measure.correction_verdict(phase, decoded(phase), [125.80, 125.66, 125.72, 125.58], 125.91)
+    assert below["right"] and below["moves"][0] == pytest.approx(-0.11)
+    above = measure.correction_verdict(phase, decoded(phase), [126.20, 126.05, 126.12, 125.98], 126.30)
+    assert above["right"]
+    # the same codes read against a start under them are wrong
+    wrong = measure.correction_verdict(phase, decoded(phase), [126.20, 126.05, 126.12, 125.98], 125.91)
+    assert not wrong["right"] and wrong["code"] == [False, False, False, False]
+    late = measure.correction_verdict(-phase, decoded(-phase), [126.0, 126.2, 126.1, 126.3], 125.91)
+    assert late["right"]
+
+
+def test_correction_follows_the_phase_not_the_increment():
+    phase = np.array([2.2, 2.4, 2.5])
+    verdict = measure.correction_verdict(phase, decoded(phase), [131.9, 131.7, 131.8], 131.41)
+    assert verdict["right"] and verdict["increments"][1] < 0
+
+
+def test_correction_sign_of_the_tdc():
+    phase = np.array([2.2, 2.4, 2.5])
+    flipped = -decoded(phase)
+    verdict = measure.correction_verdict(phase, flipped, [131.9, 132.0, 132.1], 131.41)
+    assert verdict["sign"] == [False, False, False] and not verdict["right"]
+    assert verdict["code"] == [True, True, True]
+
+
+def test_correction_garbled_fails():
+    with pytest.raises(MeasurementError):
+        measure.correction_verdict([0.0, 1.0], [0.5, 1.5], [126.0, 126.1], 125.9)
+    with pytest.raises(MeasurementError):
+        measure.correction_verdict([1.0, 1.0], [0.5], [126.0, 126.1], 125.9)
+    with pytest.raises(MeasurementError):
+        measure.correction_verdict([1.0], [1.5], [126.0], float("nan"))
+
+
+def test_response_error_of_model_against_bench():
+    bench = np.array([7.0, 5.0, 3.0, 1.5, 0.5, -0.2])
+    assert measure.response_error_pct(bench, bench) == 0
+    assert measure.response_error_pct(2 * bench, bench) == pytest.approx(100.0)
+    assert measure.response_error_pct(0.5 * bench, bench) == pytest.approx(50.0)
+    with pytest.raises(MeasurementError):
+        measure.response_error_pct(bench[:-1], bench)
+    with pytest.raises(MeasurementError):
+        measure.response_error_pct(bench, np.zeros(6))
+    with pytest.raises(MeasurementError):
+        measure.response_error_pct([float("nan")] * 6, bench)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst({"settling": 12.0, "transistor": 7.5}) == ("settling", 12.0)
+    assert measure.worst({"settling": 7.5, "transistor": 12.0}) == ("transistor", 12.0)
+    with pytest.raises(MeasurementError):
+        measure.worst({"settling": 7.5, "transistor": None})
+    with pytest.raises(MeasurementError):
+        measure.worst({})

@@ -12,6 +12,8 @@ Transient timepoints = 8638
 Accepted timepoints = 6479
 Rejected timepoints = 2141
 Total analysis time (seconds) = 571.001
+
+CPU time of the run (seconds) = 574.20
 """
 
 
@@ -20,6 +22,14 @@ def test_statistics_of_a_known_report():
     assert stats["accepted"] == 6479
     assert stats["seconds"] == pytest.approx(571.001)
     assert stats["ms_per_step"] == pytest.approx(88.13, abs=0.01)
+
+
+def test_cpu_of_the_run_is_read():
+    assert spice.run_statistics(REPORT)["cpu_seconds"] == pytest.approx(574.2)
+    with pytest.raises(spice.SimulationError):
+        spice.run_statistics(REPORT.replace("CPU time of the run", "CPU"))
+    with pytest.raises(spice.SimulationError):
+        spice.run_statistics(REPORT.replace("574.20", "0.00"))
 
 
 def test_rejected_points_are_not_counted_as_steps():
@@ -63,3 +73,15 @@ def test_other_failures_are_not_retried(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "_run_once", fake)
     with pytest.raises(spice.SimulationError):
         spice.run("* t\n.options method=trap\n.end\n", tmp_path, "deck")
+
+
+def test_a_real_run_reports_its_own_cpu(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(spice.pdk_root()))
+    spice.limit_jobs(1)
+    try:
+        text = spice.run("* rc\nV1 a 0 pulse(0 1 1n 1n 1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n"
+                         ".tran 10p 200n\n.control\nrun\nrusage all\n.endc\n.end\n", tmp_path, "rc")
+    finally:
+        spice._slots = None
+    stats = spice.run_statistics(text)
+    assert 0 < stats["cpu_seconds"] < 60 and stats["accepted"] > 100

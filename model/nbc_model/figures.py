@@ -1,0 +1,119 @@
+"""Figures of the model from the raw results of the cases."""
+import math
+
+import numpy as np
+
+from . import jitter, response
+from .dco import Dco
+from .tdc import Tdc
+
+BANDWIDTH_CENTRE_MHZ = 1.0
+
+
+class FigureError(RuntimeError):
+    pass
+
+
+def lock_time_us(rows, limit_us):
+    """Worst lock time; a case without lock counts as the run's limit."""
+    if not rows:
+        raise FigureError("no lock cases")
+    times = [limit_us if r["lock_us"] is None else r["lock_us"] for r in rows]
+    return max(times)
+
+
+LATENCY_RESIDUAL_LIMIT = 0.02
+
+
+def latency(probe, ref_hz):
+    """Loop latency in cycles from the quiet probe, fitted with kp and ki; raises when the probe
+    does not look like the sampled PI loop."""
+    if not probe or "response_re" not in probe:
+        raise FigureError("no latency probe was measured")
+    measured = np.array(probe["response_re"]) + 1j * np.array(probe["response_im"])
+    fit = response.fit_loop(probe["frequency_hz"], measured, ref_hz)
+    if fit["residual"] > LATENCY_RESIDUAL_LIMIT:
+        raise FigureError(f"the latency probe fits the sampled PI loop with a residual of {fit['residual']:.3f}")
+    return fit
+
+
+def loop_fits(rows, ref_hz, delay):
+    """Fitted loop and its bandwidth and margin for every trim and run temperature pair, with the
+    latency given."""
+    responses = []
+    for row in rows:
+        if row.get("run_c") is None:
+            raise FigureError(f"response at trim {row.get('trim_c')} C: {row.get('error', 'not measured')}")
+        responses.append((row["frequency_hz"], np.array(row["response_re"]) + 1j * np.array(row["response_im"])))
+    if not responses:
+        raise FigureError("no response was measured")
+    _, fitted = response.fit_loops(responses, ref_hz, delay=delay)
+    fits = []
+    for row, fit in zip(rows, fitted):
+        margin = response.phase_margin_deg(fit["kp"], fit["ki"], fit["delay"], ref_hz)
+        fits.append({"trim_c": row["trim_c"], "run_c": row["run_c"], **fit,
+                     "bw_mhz": response.bandwidth_hz(fit["kp"], fit["ki"], fit["delay"], ref_hz) / 1e6,
+                     "pm_deg": -180.0 if margin is None else margin,
+                     "peaking_db": response.peaking_db(fit["kp"], fit["ki"], fit["delay"], ref_hz)})
+    return fits
+
+
+def worst_bandwidth(fits):
+    """The bandwidth farthest from the 1 MHz centre."""
+    return max((f["bw_mhz"] for f in fits), key=lambda b: abs(b - BANDWIDTH_CENTRE_MHZ))
+
+
+def worst_margin(fits):
+    return min(f["pm_deg"] for f in fits)
+
+
+def ramp_figures(rows):
+    if len(rows) != 4:
+        raise FigureError(f"{len(rows)} ramps ran, not 4")
+    band_changes = sum(r["band_changes"] for r in rows)
+    drops = sum(r["lock_drops"] + r["slips"] for r in rows)
+    return band_changes, drops
+
+
+def reference_loss_figures(rows, stop_limit_us):
+    if not rows or "error" in rows[0]:
+        raise FigureError(rows[0]["error"] if rows else "no reference loss cases")
+    delay = max(stop_limit_us if r["lol_delay_us"] is None else r["lol_delay_us"] for r in rows)
+    relock = max(math.inf if r["relock_us"] is None else r["relock_us"] for r in rows)
+    return delay, relock, sum(r["lock_beside_lol"] for r in rows)
+
+
+def range_flagged(rows):
+    checks = [r for r in rows if "expected_band_fail" in r]
+    if len(checks) != 12:
+        raise FigureError(f"{len(checks)} band_fail checks ran, not 12")
+    return int(all(r["right"] for r in checks))
+
+
+def jitter_estimate(params, fits):
+    """Jitter by source at the corner, from the loop fitted where trim and run are at the corner's
+    temperature, in mode 1 at the centre of its band."""
+    if params.noise is None:
+        return None
+    home = [f for f in fits if f["trim_c"] == params.temp_c and f["run_c"] == params.temp_c]
+    if not home:
+        raise FigureError("no response measured at the corner temperature")
+    loop = home[0]
+    dco = Dco(params)
+    target = 32 * params.ref_hz
+    band = dco.nearest_band(target, params.temp_c)
+    code = dco.code_for(band, target, params.temp_c)
+    if code is None:
+        raise FigureError("the mode 1 target lies outside its nearest band")
+    gain = dco.gain(band, int(round(code)), params.temp_c)
+    step = Tdc(params).step(params.temp_c)
+    parts = jitter.estimate(loop, params.noise, params.ref_hz, target, step, gain)
+    return {"loop": loop, "dco_hz": target, "step_s": step, "gain_hz_per_code": gain,
+            "ps": {k: v * 1e12 for k, v in parts.items()}}
+
+
+def simulated_jitter_ps(rows, temp_c):
+    """Jitter of the time-domain model itself over the same band, tones left out, where trim and run
+    are at the corner's temperature (a check on the estimate, not the figure)."""
+    home = [r for r in rows if r.get("trim_c") == temp_c and r.get("run_c") == temp_c]
+    return home[0].get("jitter_simulated_ps") if home else None

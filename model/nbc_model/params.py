@@ -1,0 +1,211 @@
+"""Parameter file of the model (JSON, written by the model bench at each corner)."""
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TEMPERATURES_C = (-40.0, 27.0, 105.0)
+BANDS = 32
+CODES = 256
+
+
+class ParameterError(ValueError):
+    """A parameter file that is missing, unreadable or inconsistent."""
+
+
+@dataclass
+class Detail:
+    band: int
+    temps_c: list
+    codes: list
+    hz: list  # hz[temperature][code]
+
+
+@dataclass
+class Noise:
+    dco_offsets_hz: list
+    dco_dbc_hz: list
+    dac_codes_rms: float
+    reference_dbc_hz: float
+
+
+@dataclass
+class Parameters:
+    corner: str
+    temp_c: float
+    runs: str
+    ref_hz: float
+    edges_hz: list  # [band][0 or 1] at fine 0 and 255, corner temperature
+    detail: dict  # band -> Detail
+    tdc_step_s: float
+    tdc_step_by_temp_s: dict  # temperature -> step
+    tdc_taps: int
+    tdc_span_s: float
+    tdc_offset_steps: float
+    dither_eighths: int
+    divider_delay_s: float
+    noise: Noise | None = None
+    source: str = field(default="")
+
+
+def _get(tree, path, kind=float):
+    node = tree
+    for key in path.split("."):
+        if not isinstance(node, dict) or key not in node:
+            raise ParameterError(f"missing {path}")
+        node = node[key]
+    return _number(node, path) if kind is float else node
+
+
+def _number(value, path):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{path} must be a number, not {value!r}")
+    if not math.isfinite(value):
+        raise ParameterError(f"{path} must be finite")
+    return float(value)
+
+
+def _positive(value, path):
+    if value <= 0:
+        raise ParameterError(f"{path} must be positive, not {value}")
+    return value
+
+
+def parse_parameters(tree, source=""):
+    """Checks a parameter tree and returns Parameters, or raises ParameterError."""
+    if not isinstance(tree, dict):
+        raise ParameterError("the parameter file must hold one JSON object")
+
+    corner = _get(tree, "corner", kind=None)
+    if not isinstance(corner, str) or not corner:
+        raise ParameterError("corner must be a name")
+    temp_c = _get(tree, "temp_c")
+    if not -60 <= temp_c <= 150:
+        raise ParameterError(f"temp_c {temp_c} is outside -60 to 150 C")
+    ref_hz = _positive(_get(tree, "ref_hz"), "ref_hz")
+
+    # DCO band edges
+    edges = _get(tree, "dco.edges_hz", kind=None)
+    if not isinstance(edges, list) or len(edges) != BANDS:
+        raise ParameterError(f"dco.edges_hz must list {BANDS} bands")
+    edges_hz = []
+    for band, pair in enumerate(edges):
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise ParameterError(f"dco.edges_hz[{band}] must be [fine 0, fine 255]")
+        low, high = (_positive(_number(v, f"dco.edges_hz[{band}]"), f"dco.edges_hz[{band}]") for v in pair)
+        if high <= low:
+            raise ParameterError(f"dco.edges_hz[{band}]: fine 255 must be faster than fine 0")
+        edges_hz.append([low, high])
+
+    # DCO temperature detail
+    details = _get(tree, "dco.detail", kind=None)
+    if not isinstance(details, list) or not details:
+        raise ParameterError("dco.detail must list at least one band")
+    detail = {}
+    for index, item in enumerate(details):
+        where = f"dco.detail[{index}]"
+        if not isinstance(item, dict):
+            raise ParameterError(f"{where} must be an object")
+        band = item.get("band")
+        if not isinstance(band, int) or isinstance(band, bool) or not 0 <= band < BANDS:
+            raise ParameterError(f"{where}.band must be a band number 0 to 31")
+        temps = [_number(t, f"{where}.temps_c") for t in item.get("temps_c", [])]
+        codes = [_number(c, f"{where}.codes") for c in item.get("codes", [])]
+        if len(temps) != 3 or sorted(temps) != temps or len(set(temps)) != 3:
+            raise ParameterError(f"{where}.temps_c must be three rising temperatures")
+        if codes != [0.0, 128.0, 255.0]:
+            raise ParameterError(f"{where}.codes must be [0, 128, 255]")
+        table = item.get("hz")
+        if not isinstance(table, list) or len(table) != 3:
+            raise ParameterError(f"{where}.hz must have one row per temperature")
+        hz = []
+        for row_index, row in enumerate(table):
+            if not isinstance(row, list) or len(row) != 3:
+                raise ParameterError(f"{where}.hz[{row_index}] must have one value per code")
+            values = [_positive(_number(v, f"{where}.hz"), f"{where}.hz") for v in row]
+            if not values[0] < values[1] < values[2]:
+                raise ParameterError(f"{where}.hz[{row_index}] must rise with the code")
+            hz.append(values)
+        if band in detail:
+            raise ParameterError(f"{where}: band {band} is listed twice")
+        detail[band] = Detail(band, temps, codes, hz)
+
+    # TDC
+    step = _positive(_get(tree, "tdc.step_s"), "tdc.step_s")
+    if not 1e-12 <= step <= 200e-12:
+        raise ParameterError(f"tdc.step_s {step} is not a TDC step in seconds")
+    by_temp = {}
+    raw = tree["tdc"].get("step_by_temp_s", {})
+    if not isinstance(raw, dict):
+        raise ParameterError("tdc.step_by_temp_s must map temperatures to steps")
+    for key, value in raw.items():
+        try:
+            temp = float(key)
+        except ValueError:
+            raise ParameterError(f"tdc.step_by_temp_s key {key!r} is not a temperature") from None
+        by_temp[temp] = _positive(_number(value, "tdc.step_by_temp_s"), "tdc.step_by_temp_s")
+    taps = _get(tree, "tdc.taps")
+    if taps != int(taps) or not 8 <= taps <= 64:
+        raise ParameterError(f"tdc.taps must be a whole number of taps, not {taps}")
+    span = _positive(_get(tree, "tdc.span_s"), "tdc.span_s")
+    if abs(span / (taps * step) - 1) > 0.1:
+        raise ParameterError(f"tdc.span_s {span} disagrees with taps times step_s ({taps * step})")
+    offset = _get(tree, "tdc.offset_steps")
+    if abs(offset) > 4:
+        raise ParameterError(f"tdc.offset_steps {offset} is beyond 4 steps")
+    eighths = _get(tree, "tdc.dither_eighths")
+    if eighths != 8:
+        raise ParameterError("tdc.dither_eighths must be 8, as the logic decodes it")
+
+    delay = _get(tree, "divider.delay_s")
+    if not 0 <= delay < 5e-9:
+        raise ParameterError(f"divider.delay_s {delay} is outside 0 to 5 ns")
+
+    noise = None
+    if "noise" in tree:
+        noise = _parse_noise(tree["noise"])
+
+    return Parameters(corner=corner, temp_c=temp_c, runs=str(tree.get("runs", "")), ref_hz=ref_hz,
+                      edges_hz=edges_hz, detail=detail, tdc_step_s=step, tdc_step_by_temp_s=by_temp,
+                      tdc_taps=int(taps), tdc_span_s=span, tdc_offset_steps=offset,
+                      dither_eighths=int(eighths), divider_delay_s=delay, noise=noise, source=source)
+
+
+def _parse_noise(tree):
+    if not isinstance(tree, dict):
+        raise ParameterError("noise must be an object")
+    ring = tree.get("dco_dbc_hz")
+    if not isinstance(ring, dict):
+        raise ParameterError("missing noise.dco_dbc_hz")
+    offsets = [_positive(_number(v, "noise.dco_dbc_hz.offsets_hz"), "noise.dco_dbc_hz.offsets_hz")
+               for v in ring.get("offsets_hz", [])]
+    levels = [_number(v, "noise.dco_dbc_hz.dbc_hz") for v in ring.get("dbc_hz", [])]
+    if len(offsets) < 2 or len(offsets) != len(levels):
+        raise ParameterError("noise.dco_dbc_hz needs two or more offsets, each with a level")
+    if any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise ParameterError("noise.dco_dbc_hz.offsets_hz must rise")
+    if any(level > -40 for level in levels):
+        raise ParameterError("noise.dco_dbc_hz.dbc_hz holds a level above -40 dBc/Hz")
+    if "dac_current_noise_codes_rms" not in tree:
+        raise ParameterError("missing noise.dac_current_noise_codes_rms")
+    dac = _number(tree["dac_current_noise_codes_rms"], "noise.dac_current_noise_codes_rms")
+    if dac < 0:
+        raise ParameterError("noise.dac_current_noise_codes_rms must not be negative")
+    if "reference_floor_dbc_hz" not in tree:
+        raise ParameterError("missing noise.reference_floor_dbc_hz")
+    floor = _number(tree["reference_floor_dbc_hz"], "noise.reference_floor_dbc_hz")
+    if floor > -100:
+        raise ParameterError("noise.reference_floor_dbc_hz above -100 dBc/Hz")
+    return Noise(offsets, levels, dac, floor)
+
+
+def load_parameters(path):
+    """Reads and checks a parameter file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"no parameter file {path}")
+    try:
+        tree = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ParameterError(f"{path} is not valid JSON: {error}") from None
+    return parse_parameters(tree, source=str(path))

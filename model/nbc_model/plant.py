@@ -1,0 +1,204 @@
+"""DCO, dividers, PFD and TDC of the loop, advanced one reference cycle at a time."""
+import math
+
+import numpy as np
+
+from .dco import Dco
+from .noise import NoiseSources
+from .tdc import Tdc
+
+FS = 1e-15
+MAX_FB_TOGGLES = 7
+
+
+class Plant:
+    """The analog side of the loop as the logic sees it.
+
+    Time is in seconds and the DCO phase Φ in DCO cycles. Between rising reference edges the DCO
+    runs at f(band, fine, T) plus its noise, so Φ is piecewise linear. A feedback edge falls where
+    Φ(t - τ) = jN, with τ the divider delay, and the PFD pairs edges as a tri-state PFD does: the
+    earlier edge starts the chain and the later one captures it. cycle() is called a quarter
+    period after each rising reference edge, once the logic's outputs for that cycle have settled.
+    """
+
+    def __init__(self, params, seed=1, noise=True, temp_c=None):
+        self.params = params
+        self.dco = Dco(params)
+        self.tdc = Tdc(params)
+        self.taps = params.tdc_taps
+        self.eighths = params.dither_eighths
+        self.offset_steps = params.tdc_offset_steps
+        self.delay = params.divider_delay_s
+        self.temp = params.temp_c if temp_c is None else temp_c
+        self.step = self.tdc.step(self.temp)
+        self.noise = None
+        if noise and params.noise is not None:
+            self.noise = NoiseSources(params.noise, params.ref_hz, seed)
+        self.ref_offsets = None  # per-cycle reference phase in s, for modulation
+        self.ref_offset_index = 0
+        self.fb_scale = 1.0  # scale of the fb_clk frequency alone, to force a search error
+        self.divide = 32
+        self._cached = (None, None)
+        self._table = self._gains = None
+        self.reset_state()
+
+    def reset_state(self):
+        self.seg_t = 0.0
+        self.seg_phase = 0.0
+        self.seg_freq = 3.0e9
+        self.psi = 0.0
+        self.psi_t = 0.0
+        self.psi_freq = 3.0e9
+        self.next_fb = 1
+        self.next_toggle = 1
+        self.window_end = None
+        self.pfd_up = False
+        self.pfd_dn = False
+        self.pfd_start = 0.0
+        self.toggle = 0
+        self.therm = 0
+        self.sign = 0
+        self.prev_cal = 0
+        self.seq = 0
+        self.captures = 0
+        self.last_error_s = 0.0
+        self.last_count = 0
+
+    def set_temperature(self, temp):
+        self.temp = temp
+        self.step = self.tdc.step(temp)
+
+    def set_divide(self, divide):
+        """Change N; the edge counts restart from the present phase."""
+        if divide != self.divide:
+            self.divide = divide
+            self.next_fb = math.floor(self.seg_phase / divide) + 1
+            self.next_toggle = math.floor(2 * self.psi / divide) + 1
+
+    def cycle(self, t_edge, period, band, fine, dither, cal, ref_present=True):
+        """Advance to the rising reference edge at t_edge and return what the TDC and the feedback
+        clock give the logic: (therm, control, first toggle delay in fs, half period in fs).
+
+        band, fine and cal are the logic's outputs after that edge, dither the one that delayed
+        it. Without a reference edge (stopped reference) no capture is made.
+        """
+        # DCO phase at the edge, and the frequency until the next one
+        old_freq = self.seg_freq
+        phase = self.seg_phase + old_freq * (t_edge - self.seg_t)
+        dco = self.dco
+        if self._cached != (band, dco.version) or dco.table_stale(self.temp):
+            self._table = dco.table(band, self.temp)
+            self._gains = None
+            self._cached = (band, dco.version)
+        freq = self._table[fine]
+        ref_noise = 0.0
+        if self.noise is not None:
+            ring, dac, ref_noise = self.noise.draw()
+            if dac:
+                if self._gains is None:
+                    self._gains = np.gradient(np.asarray(self._table)).tolist()
+                freq += dac * self._gains[fine]
+            freq += ring
+        self.seg_t, self.seg_phase, self.seg_freq = t_edge, phase, freq
+
+        divide = self.divide
+        delay = self.delay
+        step = self.step
+        half = 0.5 * period
+        window_start = self.window_end if self.window_end is not None else t_edge - half
+        window_end = t_edge + half
+        self.window_end = window_end
+
+        # phase error of the nearest feedback edge, for the traces
+        ratio = (phase - old_freq * delay) / divide
+        self.last_error_s = -(ratio - round(ratio)) * divide / old_freq
+
+        # reference edge as the PFD sees it
+        ref_time = None
+        if ref_present:
+            offset = ref_noise
+            if self.ref_offsets is not None:
+                offset += self.ref_offsets[self.ref_offset_index]
+                self.ref_offset_index += 1
+            ref_time = t_edge + offset + (dither / self.eighths - self.offset_steps) * step
+
+        captures = 0
+        count = self.last_count
+        sign = self.sign
+        taps = self.taps
+        next_fb = self.next_fb
+        if self.prev_cal and ref_present:
+            # one I period (two DCO periods), the reference side delayed by the dither
+            interval = 2.0 / old_freq - (dither / self.eighths - self.offset_steps) * step
+            count, sign = min(int(interval / step), taps), 1
+            captures = 1
+            self.pfd_up = self.pfd_dn = False
+            while True:
+                target = next_fb * divide
+                edge = (t_edge - (phase - target) / old_freq if target <= phase
+                        else t_edge + (target - phase) / freq) + delay
+                if edge > window_end:
+                    break
+                next_fb += 1
+        else:
+            up, down, start = self.pfd_up, self.pfd_dn, self.pfd_start
+            ref_pending = ref_time is not None and ref_time > window_start
+            while True:
+                target = next_fb * divide
+                edge = (t_edge - (phase - target) / old_freq if target <= phase
+                        else t_edge + (target - phase) / freq) + delay
+                if ref_pending and ref_time <= edge:
+                    # reference edge
+                    ref_pending = False
+                    if down:
+                        count, sign = min(int((ref_time - start) / step), taps), 0
+                        captures += 1
+                        down = False
+                    elif not up:
+                        up, start = True, ref_time
+                    continue
+                if edge > window_end:
+                    break
+                # feedback edge
+                next_fb += 1
+                if up:
+                    count, sign = min(int((edge - start) / step), taps), 1
+                    captures += 1
+                    up = False
+                elif not down:
+                    down, start = True, edge
+            self.pfd_up, self.pfd_dn, self.pfd_start = up, down, start
+        self.next_fb = next_fb
+        self.prev_cal = cal
+        if captures:
+            self.captures += captures
+            if captures & 1:
+                self.toggle ^= 1
+            self.therm = (1 << count) - 1
+            self.sign = sign
+            self.last_count = count
+
+        # feedback clock toggles over the next period, from the start of this tick
+        psi = self.psi + self.psi_freq * (t_edge - self.psi_t)
+        psi_freq = freq * self.fb_scale
+        self.psi, self.psi_t, self.psi_freq = psi, t_edge, psi_freq
+        tick = t_edge + 0.5 * half
+        half_cycle = 0.5 * divide
+        toggles = 0
+        first = 0.0
+        next_toggle = self.next_toggle
+        last = tick + period
+        while toggles < MAX_FB_TOGGLES:
+            when = t_edge + (next_toggle * half_cycle - psi) / psi_freq + delay
+            if when > last:
+                break
+            if toggles == 0:
+                first = max(when - tick, 0.0)
+            toggles += 1
+            next_toggle += 1
+        self.next_toggle = next_toggle
+        self.seq ^= 1
+        control = ((self.therm >> 32) | (self.sign << 16) | (self.toggle << 17)
+                   | (toggles << 18) | (self.seq << 21))
+        return (self.therm & 0xFFFFFFFF, control, int(first / FS + 0.5),
+                int(half_cycle / psi_freq / FS + 0.5))

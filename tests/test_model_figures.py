@@ -1,0 +1,61 @@
+"""Figures of the command from a set of case results with known answers, without a simulator."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+from nbc_model import response  # noqa: E402
+from nbc_model.__main__ import derive  # noqa: E402
+from nbc_model.example import parameters  # noqa: E402
+from nbc_model.params import parse_parameters  # noqa: E402
+
+REF_HZ = 100e6
+
+
+def loop_row(kp, ki, delay, **extra):
+    bins = response.tone_bins(REF_HZ)
+    frequency = bins * REF_HZ / response.RECORD
+    measured = response.closed_loop(frequency, kp, ki, delay, REF_HZ)
+    return {"frequency_hz": frequency.tolist(), "response_re": measured.real.tolist(),
+            "response_im": measured.imag.tolist(), **extra}
+
+
+def results():
+    pairs = [(t, r) for t in (-40.0, 27.0, 105.0) for r in (-40.0, 27.0, 105.0)]
+    gains = {-40.0: 0.035, 27.0: 0.045, 105.0: 0.06}
+    return {
+        "lock": [{"lock_us": 13.7}, {"lock_us": 10.8}],
+        "latency_probe": loop_row(0.045, 0.00065, 3.0),
+        "response": [loop_row(gains[r], 0.0145 * gains[r], 3.0, trim_c=t, run_c=r, jitter_simulated_ps=3.0)
+                     for t, r in pairs],
+        "ramp": [{"band_changes": 0, "lock_drops": 0, "slips": 0}] * 4,
+        "reference_loss": [{"lol_delay_us": 0.11, "relock_us": 1.2, "lock_beside_lol": 0}] * 4,
+        "range": [{"expected_band_fail": 1, "right": True}] * 12,
+    }
+
+
+def test_derive_gives_every_figure(tmp_path):
+    params = parse_parameters(parameters())
+    values, notes = derive(params, results(), tmp_path)
+    fast = response.bandwidth_hz(0.06, 0.0145 * 0.06, 3.0, REF_HZ) / 1e6
+    slow = response.bandwidth_hz(0.035, 0.0145 * 0.035, 3.0, REF_HZ) / 1e6
+    assert values["bw_mhz"] == pytest.approx(fast if abs(fast - 1) > abs(slow - 1) else slow, rel=1e-3)
+    assert values["pm_deg"] == pytest.approx(min(response.phase_margin_deg(k, 0.0145 * k, 3.0, REF_HZ)
+                                                 for k in (0.035, 0.045, 0.06)), abs=0.1)
+    assert notes["latency_probe"]["delay"] == pytest.approx(3.0, abs=0.01)
+    assert values["lock_time_us"] == 13.7
+    assert values["ramp_lock_drops"] == 0
+    assert values["lol_delay_us"] == 0.11
+    assert values["range_fail_flagged"] == 1
+    assert 1.0 < values["jitter_ps"] < 12.0
+    assert (tmp_path / "phase_noise_tt.png").is_file()
+
+
+def test_derive_without_noise_gives_no_jitter(tmp_path):
+    tree = parameters()
+    del tree["noise"]
+    values, _ = derive(parse_parameters(tree), results(), tmp_path)
+    assert "jitter_ps" not in values
+    assert "bw_mhz" in values

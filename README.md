@@ -3,62 +3,89 @@
 nostrobeclock is an all-digital PLL on IHP SG13G2 for the PHY of an LPDDR-class DRAM controller.
 From a 100 MHz reference it makes a 2.8 or 3.2 GHz clock in a three-stage npn13G2 ring DCO, and a
 CML divide-by-two turns that into the 1.4 or 1.6 GHz I clock and its quarter-cycle strobe Q. A PFD
-and an inverter-chain TDC measure the phase error for a PI loop in SystemVerilog.
+and a 48-tap inverter-chain TDC measure the phase error for a calibrating PI loop in
+SystemVerilog, and a Python model of the loop drives the same RTL for the SoC team's verification.
 
 ```
- ref_pad ─► nbc_refrx ─► nbc_pfd (dither) ─► nbc_tdc ─► retiming ─► logic (RTL) ─► band[4:0], fine[7:0]
-                            ▲                                                            │
-                            │                                                            ▼
+ ref_pad ─► nbc_refrx ─► nbc_pfd (dither, cal path) ─► nbc_tdc ─► nbc_logic (RTL) ─► band[4:0], fine[7:0]
+                            ▲   ▲ tap_i                                               │
+                            │   └──────────────────────────────┐                      ▼
                             └── nbc_tspc78 ◄── conv_fb ◄── TFF2 ◄── TFF1 ◄── buffer ◄── nbc_dco ◄── nbc_bias
                                  (÷7, ÷8)                   │
                                                             └─ I, Q ─► conv_i, conv_q ─► nbc_drv ─► clk_i, clk_q
+                                                               (equal calibration taps on I and Q)
 ```
-
-The trim logic of the next step will read a whole I period with the TDC through a tap on I, with an
-equal dummy tap on Q to keep the two outputs balanced. Neither is built yet.
 
 The ring is tuned by a 5-bit MIM bank and by the current of a cross-coupled latch in each stage.
 The latch tail has a fixed part made from a PTAT current over an rsil replica of the ring load less
-a PTAT current over rppd, so the ring's own temperature drift and the rsil corner cancel, and the
-fine range follows the die as it warms.
+a PTAT current over rppd, so the ring's own temperature drift and the rsil corner cancel. The fine
+DAC's unit is PTAT, so the fine gain stays flat as the die warms. The logic measures its own loop
+gain, dithers the TDC so the detector stays linear in lock, and reads the TDC step in DCO periods
+again every 1024 cycles.
+
+## Start-up and modes
+
+After reset the logic waits for a write of CTRL with start set, and takes the mode (0 for N = 28,
+1 for N = 32) from that write. It then searches the band by counting feedback edges, presets the
+fine code from two counts while it reads one I period with the TDC, closes the loop with
+acquisition gains, centres the band, measures the fine gain, sets Kp and Ki from it, and declares
+lock after 64 clean cycles. The model puts this at 13.7 to 14.8 us from reset release. Hold freezes
+the filter and keeps lock. The registers, states and formats are in doc/logic.md.
+
+The bias lines of the ring are filtered against noise, and a fast charge bypasses the filters
+while the supplies come up: release reset at least 2 us after both supplies are within range
+(doc/dco.md).
 
 ## Status
 
-This is the first closed loop. Every analog block is transistors (schematics with estimated wire
-loads, nothing drawn yet), and the logic is the PI filter with its sigma-delta and TDC dither,
-started from preset codes. The sequencer, band search, trim, lock detection, the Python model,
-the divider layout and the faults are not built yet. `signoff/pending` lists each of them with
-every row that is not met, and CI prints it.
+Every analog block is transistors (schematics with estimated wire loads, nothing drawn yet), the
+logic is complete, and the model runs at every corner from block benches made at that corner.
+`signoff/pending` lists what is not met or not built, and CI prints it. Open now: device voltages
+(soa) on the TDC's capture clock gate and, at fast, a TSPC flop; the model comparison at tt
+(model_match); the divider's benches and layout; the logic's flow; the loop bench's CPU, at 31 to
+40 CPU-minutes a corner against a plan of 20 (the whole CI run spends 139). The circuit fault does
+not register in the last CI run, because the model bench stops under it at slow and fast, so CI is
+red until the bench prints the spare it measured there.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/nostrobeclock.toml`, bench `loop`
-(bench/loop.py), whose runs are in `build/signoff/nostrobeclock/spec/loop/CORNER/`. All are
-schematic-level transistor runs with the RTL in ngspice's d_cosim. No figure is from the model or
-an extracted layout yet.
+Figures from the CI run of `signoff run signoff/nostrobeclock.toml` (run folders
+`build/signoff/nostrobeclock/spec/BENCH/CORNER/`). Block figures are schematic transistor runs, loop figures come from the model
+with the RTL, and the lock rows from schematic transistors with the RTL in d_cosim. The datasheet
+(doc/datasheet.md) has the same rows from the CI run with their CPU.
 
-| Row | Limit | tt | slow | fast | Run |
+| Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| lock_typical | locked | locked, settled in 18 cycles | locked, 12 cycles | not judged locked | settle/settle.spice (behavioural DCO and dividers, transistor receiver, PFD and TDC) |
-| transistor_count | 0 | 0 | 0 | no operating point | transistor/ten.spice (whole transistor deck) |
-| transistor_sign | right on every cycle | 1 | 1 | no operating point | transistor/ten.spice |
-| power | at most 50 mW | 27.0 mW | 25.4 mW | no figure | transistor/ten.spice, both supplies over the ten cycles |
+| band_low | at most 2.6 GHz | 1.785 | 1.467 | 2.184 | schematic, DCO table |
+| band_high | at least 3.4 GHz | 4.868 | 3.889 | 6.007 | schematic, DCO table |
+| band_overlap | at least 30 % | 86.3 | 85.3 | 87.2 | schematic, DCO table |
+| fine_spare | at least 20 % | 1087 | 803 | 920 | schematic, -40/27/105 C |
+| tdc_span | at least 1 DCO period | 4.44 | 6.26 | 3.19 | schematic |
+| soa | at least 0 mV | -191 | -120 | -256 | schematic, not met |
+| jitter | at most 12 ps | | 9.81 | | model estimate from ISF and .noise |
+| bandwidth | 0.7 to 1.3 MHz | 1.08 | 1.13 | 1.16 | model with RTL |
+| phase_margin | at least 50 deg | 66.0 | 60.9 | 65.2 | model with RTL |
+| lock_time | at most 20 us | 14.72 | 14.82 | 14.82 | model with RTL |
+| ramp_band, ramp_lock | 0 | 0, 0 | 0, 0 | 0, 0 | model with RTL, four 10 ms ramps |
+| reference_loss | at most 1 us | 0.111 | 0.111 | 0.101 | model with RTL |
+| out_of_range | 1 | 1 | 1 | 1 | model with RTL |
+| lock_typical, lock_corners | locked | locked | locked | locked | schematic, settling run |
+| transistor_count | 0 | 0 | 0 | 0 | schematic, whole deck |
+| transistor_sign | 1 | 1 | 1 | 1 | schematic, whole deck |
+| model_match | at most 20 % | 35.0 | 17.9 | 9.9 | model against schematic runs, tt not met |
+| power | at most 50 mW | 28.0 | | | schematic, whole deck |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 
-The verdict is `SIGNOFF OPEN`. lock_typical and power are met. transistor_count and
-transistor_sign hold at tt and slow, and stand open in `signoff/pending` because the whole deck
-has no operating point at the fast corner yet. doc/plots/lock_transient_tt.png shows the settling
-run at tt, from three quarters of a DCO period (226 ps measured at the first closed-loop edge).
-
-The datasheet (doc/datasheet.md) has the block figures, the DCO tuning and temperature tables,
-device voltages and run times. doc/design_review.rst maps each design review finding to the test
-or run that covers it.
+The band window of the 80 and 120 MHz cases is the 100 MHz band ±2. The jitter figure is an
+estimate from simulated sensitivities and device noise, since ngspice's devices are silent in a
+transient.
 
 ## Running it
 
-The project needs ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys, the IHP SG13G2
-kit under `PDK_ROOT`, Python 3.11 with numpy and matplotlib, and `signoff`, the project's sign-off
-tool. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. While rows stand in
-`signoff/pending` its verdict is `SIGNOFF OPEN`.
+The project needs ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Verilator, Yosys, the
+IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb 2.1,
+and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is
+`SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` its verdict is `SIGNOFF OPEN`.
 
 On a fresh machine, the main job (the closed loop at the typical corner, which writes
 doc/plots/lock_transient_tt.png):
@@ -70,16 +97,32 @@ and the tests:
     make setup test
 
 CI runs `.ci/run`, which installs what it uses, builds the netlists and the RTL, runs `make test`,
-and then `signoff run signoff/nostrobeclock.toml`.
+and then `signoff run` on each configuration in `signoff/`.
 
 | Target | What it does |
 |---|---|
 | `make netlists` | xschem leaf cells to SPICE, joined with the blocks above them in build/netlist/ |
 | `make rtl` | compiles the logic for Icarus |
-| `make test` | pytest of the measurements, the logic and its d_cosim link |
+| `make test` | pytest of the measurements, the logic, its d_cosim link, the model and the benches' figures |
 | `make loop` | the loop bench at tt outside signoff, with its plot |
 | `make loop-full` | the whole transistor deck from a phase error, for a count of cycles (long) |
+| `make logic-bench` | the self-checking logic bench around the model, and the reset test |
+| `make model-example` | the model on its example parameters |
 | `make dco-temp`, `make dco-soa` | DCO over temperature, device voltages at the band and code ends |
+
+## The model
+
+The model is the package in `model/` (`nbc_model`). It reads a parameter file of block figures
+(the model bench writes one for each corner in its run folder; tests/cases/model_example.json is
+an example with made-up values) and runs the loop, one reference cycle a sample, around the RTL:
+
+    cd model && python3 -m nbc_model PARAMS.json --workdir DIR
+
+It prints each figure as `name = number` and writes its traces to DIR. The specification names
+Icarus for the model's RTL. The model runs the RTL in Verilator by default, because Icarus needs
+about 11 CPU-minutes for the four million-cycle ramps alone against a budget of 10 for the whole
+corner; `--simulator icarus` runs every case in Icarus, and the lock, reference-loss and range
+figures agree in both (doc/model.md). The logic bench and the reset test run in Icarus.
 
 ## Layout of the repository
 
@@ -87,8 +130,9 @@ and then `signoff run signoff/nostrobeclock.toml`.
 |---|---|
 | sch/ | xschem leaf cells |
 | spice/ | blocks above the leaf cells and the analog top |
-| rtl/ | the logic |
+| rtl/ | the logic, and its d_cosim wrapper for benches |
+| model/ | the Python loop model and its cocotb harness |
 | bench/ | bench scripts and their measurements |
-| tests/ | pytest, the Icarus testbench, test cases |
+| tests/ | pytest, Icarus testbenches, cocotb cases, test cases and faults |
 | signoff/ | configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, block notes, design failures, plots |
+| doc/ | datasheet, design review, block notes, design failures, attempts, plots |

@@ -3,182 +3,249 @@
 nostrobeclock is an integer-N all-digital PLL on IHP SG13G2. A three-stage npn13G2 ring DCO runs
 at 2.8 or 3.2 GHz from a 100 MHz reference, a CML toggle flip-flop divides it into the 1.4 or
 1.6 GHz I clock and its quadrature Q, and a second toggle stage and a TSPC divide-by-7 or 8 bring
-the feedback back to 100 MHz. A PFD and a 48-tap inverter-chain TDC measure the phase error for a
-PI filter in SystemVerilog.
+the feedback back to 100 MHz. A PFD with a dithered reference and a 48-tap inverter-chain TDC
+measure the phase error for a calibrating PI loop in SystemVerilog.
 
-This is the first cut. Every analog block is transistors, the logic is the PI loop with a fixed
-start, and the loop locks at the typical corner. Calibration, the sequencer and the model are not
-built yet. Every figure below says where it comes from. All are schematic runs (no block is drawn
-yet) or RTL runs; none is from the model, which does not exist yet.
+Every analog block is a schematic with estimated wire loads; no block is drawn yet. Each figure
+below says whether it comes from a schematic transistor run, the RTL, or the model, and names its
+run. Figures marked "CI run" come from `signoff run signoff/nostrobeclock.toml` in CI, whose run
+folders are `build/signoff/nostrobeclock/spec/BENCH/CORNER/`.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | ref_pad | in | 100 MHz reference from a 50 ohm source |
+| rst_n | in | asynchronous reset, released synchronously to the reference |
+| reg_wr, reg_addr[2:0], reg_wdata[15:0] | in | register write, sampled on the rising reference edge |
+| reg_rdata[15:0] | out | readback of the addressed register |
 | clk_i, clk_q | out | 1.4 or 1.6 GHz CMOS clocks into 150 fF, Q a quarter cycle after I |
+| lock, lol | out | lock, and loss of lock from the feedback-clock watchdog |
 | vdd, vcc, vss | supply | 1.2 V ±5 %, 2.5 V ±5 %, ground |
 
-In this cut the logic's parameters (mode, preset band and fine code, Kp, Ki) stand in for the
-register block, and the analog top (spice/nbc_top.spice) brings the code, dither and TDC buses out
-to the logic, which runs as RTL beside it.
+## Registers
+
+| Address | Register | Contents |
+|---|---|---|
+| 0 | CTRL | start (bit 0), mode (bit 1: 0 for N = 28, 1 for N = 32, taken from the first write with start), hold (bit 2) |
+| 1 | STATUS | lock, lol, band_fail, slip (sticky until read), sequencer state (7:4), locked once, cal_fail, fail_step |
+| 2 | BAND | band in use (4:0), window low (9:5) and high (14:10), 0 and 31 after reset |
+| 3 | FINE | fine code, 8.6 |
+| 4 | TRIM_GAIN | measured fine gain G in TDC steps per code per reference cycle, 4.12 |
+| 5 | TRIM_TDC | TDC steps per DCO period, in eighths |
+| 6, 7 | reserved | read 0, writes ignored |
+
+The bit fields, the sequencer states and the calibration bounds are in doc/logic.md.
+
+## Start-up
+
+Release reset at least 2 us after both supplies are within range. The bias lines of the ring are
+filtered against noise, and a fast charge bypasses the filters until a timer releases them. Every
+bias output is within 1 % of its final current by 2.05 us from the start of a 1 us supply ramp at
+every corner and crossing, and by 0.6 us after the end of 10 to 100 us ramps (schematic,
+bench/dco_startup.py, runs/bias/startup_CORNER, doc/dco.md). Then write the band window if the SoC uses one, and CTRL with
+start and the mode. The sequence runs on its own:
+
+| Step | Cycles (RTL testbench, tt figures) |
+|---|---|
+| Bias, DCO and dividers settle | 100 |
+| Band search, five steps of 4 settling and 64 counted cycles | 340 |
+| Frequency preset from two 128-cycle counts, 64 reads of the I period meanwhile | 334 |
+| Loop closed with acquisition gains, band centring, gain trim, settling, 64 clean cycles | about 580 |
+
+Lock came 13.5 us after the start write in the RTL testbench (runs/logic/tb), and 14.7 to 14.8 us
+from reset release at every corner in the model with the RTL (runs/integ/model_CORNER/model).
+A target beyond the DCO's reach, or a band outside the window, sets band_fail; a calibration step
+that can't succeed ends in the FAIL state with cal_fail and the step in fail_step. For the
+window, the 100 MHz band ±2 catches 80 and 120 MHz at every corner; ±4 does not at slow in mode 1,
+where band 0 reaches 3.84 GHz.
+
+doc/plots/lock_from_reset_tt.png shows one lock from the start write at tt in mode 1 (model with
+the RTL, on the parameter file of runs/integ/model_tt, made by nbc_model's --lock-plot as
+doc/model.md says): lock rises 13.69 us after the start write.
+
+Hold freezes the filter and keeps lock. After a hold release, and after the reference returns
+from a stop, the loop re-acquires with the band kept. lol rises within 0.12 us of a stopped
+reference, and lock never stands beside it.
 
 ## Blocks
 
-| Block | Supply | Contents | Current at tt | Notes |
-|---|---|---|---|---|
-| nbc_bias | 2.5 V | two ln(8) VT cores (rppd and rsil replica) with start-up | 1.07 mA | doc/dco.md |
-| nbc_dco | 2.5 V, codes 1.2 V | three npn13G2 stages with latch tuning, 5-bit cap_cmim bank, 8-bit segmented DAC | 4.4 mA | doc/dco.md |
-| nbc_div4 | 2.5 V, outputs 1.2 V | input buffer, TFF1, TFF2 with dummy, three converters | 3.84 mA, 0.64 mA | doc/div4.md |
-| nbc_tspc78 | 1.2 V | Johnson counter of TSPC flops with a retiming flop | 43 uA at 800 MHz | doc/cmos_blocks.md |
-| nbc_refrx | 1.2 V | Schmitt trigger and taper | 9.6 uA | doc/cmos_blocks.md |
-| nbc_pfd | 1.2 V | dither delay, kit-flop PFD with delayed reset | 24 uA | doc/tdc.md |
-| nbc_tdc | 1.2 V | 48-tap chain, own 10-transistor capture flops, arbiter, retiming | 187 uA | doc/tdc.md |
-| nbc_drv | 1.2 V | four-inverter taper into 150 fF | 0.61 mA each | doc/cmos_blocks.md |
-
-The block currents come from each block's own bench at tt (schematic, the decks named in the block
-notes). The divider's bench used a stand-in for its bias currents.
+| Block | Supply | Contents | Notes |
+|---|---|---|---|
+| nbc_bias | 2.5 V | two ln(8) VT cores (rppd and rsil replica) with start-up, filtered mirror gates for the ring's currents | doc/dco.md |
+| nbc_dco | 2.5 V, codes 1.2 V | three npn13G2 stages with latch tuning, 5-bit cap_cmim bank, 8-bit segmented DAC | doc/dco.md |
+| nbc_div4 | 2.5 V, outputs 1.2 V | input buffer, TFF1, TFF2 with dummy, three converters, equal calibration taps on I and Q | doc/div4.md |
+| nbc_tspc78 | 1.2 V | Johnson counter of TSPC flops with a retiming flop | doc/cmos_blocks.md |
+| nbc_refrx | 1.2 V | Schmitt trigger and taper | doc/cmos_blocks.md |
+| nbc_pfd | 1.2 V | dither delay, kit-flop PFD with delayed reset, calibration flops on the I tap (204 MOS) | doc/tdc.md |
+| nbc_tdc | 1.2 V | 48-tap chain, arbiter and symmetric stop gate, capture flops holding the word, one retiming flop (751 MOS) | doc/tdc.md |
+| nbc_drv | 1.2 V | four-inverter taper into 150 fF | doc/cmos_blocks.md |
+| nbc_logic | 1.2 V | sequencer, band search, preset, trims, PI with sigma-delta, lock, watchdog, registers (11,474 generic cells, 846 flops in Yosys) | doc/logic.md |
 
 ## DCO tuning
 
-Schematic runs of nbc_bias and nbc_dco with nbc_div4 on its route as the ring's load, from the
-survey that the loop bench makes at each corner before it closes the loop (bench/loop.py, runs
-under `dco/` of the bench's run folder; the figures are from the CI run of the loop bench).
-
-| Band, fine 128 | tt | slow | fast |
-|---|---|---|---|
-| 0 | 3.931 GHz | 3.202 GHz | 4.808 GHz |
-| 4 | 3.571 GHz | 2.916 GHz | 4.372 GHz |
-| 8 | 3.189 GHz | 2.609 GHz | 3.909 GHz |
-| 12 | 2.937 GHz | 2.403 GHz | 3.606 GHz |
-| 16 | 2.609 GHz | 2.136 GHz | 3.204 GHz |
-| 20 | 2.433 GHz | 1.990 GHz | 2.994 GHz |
-| 24 | 2.242 GHz | 1.833 GHz | 2.763 GHz |
-| 28 | 2.109 GHz | 1.722 GHz | 2.603 GHz |
-| 31 | 2.042 GHz | 1.666 GHz | 2.497 GHz |
-
-| Fine code | 0 | 64 | 128 | 192 | 255 |
-|---|---|---|---|---|---|
-| tt, band 8 | 2.901 GHz | 3.041 GHz | 3.189 GHz | 3.347 GHz | 3.514 GHz |
-| slow, band 0 | 2.896 GHz | 3.047 GHz | 3.202 GHz | 3.355 GHz | 3.502 GHz |
-| fast, band 16 | 2.924 GHz | 3.073 GHz | 3.204 GHz | 3.342 GHz | 3.487 GHz |
-
-3.2 GHz lies at band 8, fine 132.3 at tt, at band 0, fine 127.1 at slow and at band 16, fine
-125.9 at fast. The slow corner reaches 3.2 GHz only in its top band, which is the case of DR-2: the
-span of the plan (1.8 to 4.6 GHz at typical) is not reached yet, because the ring tops out at
-about 4.3 GHz at tt. The fine range of band 8 at tt is 19.3 % of its centre, so the fine LSB is
-about 2.4 MHz, above the 1.9 MHz of the plan. doc/plots/dco_tuning_tt.png shows the tuning curves at tt from bench/dco_tuning.py (decks in
-runs/dco/tt_b*_f*/), with the ring output on nbc_dco_load, a copy of the divider's input. That load
-reads about 0.4 % above the real divider (3.201 against 3.189 GHz at band 8, fine 128). The span
-there is 1.854 GHz (band 31, fine 0) to 4.325 GHz (band 0, fine 255).
-
-## Temperature (first evidence for DR-1)
-
-`make dco-temp` (bench/dco_temp.py), band 8 at tt, schematic, with the ring output loaded by
-nbc_dco_load (a copy of the divider's input pair and its route). Decks in runs/dco/tt_b8_f*_t*/.
-
-| Temperature | Fine 0 | Fine 128 | Fine 255 | Fine range |
-|---|---|---|---|---|
-| -40 C | 2.959 GHz | 3.203 GHz | 3.470 GHz | 15.95 % |
-| 27 C | 2.911 GHz | 3.201 GHz | 3.528 GHz | 19.28 % |
-| 105 C | 2.832 GHz | 3.165 GHz | 3.532 GHz | 22.09 % |
-
-At the centre code the ring drifts by 1.19 % over -40 to 105 C, inside the 3 % budget of the
-plan. At fine 0 it drifts 4.36 % and at fine 255 1.74 %. The fine gain changes by about ±16 %
-over temperature, outside the ±12 % budget. These are not rows yet. fine_spare comes with the
-model bench at every corner.
-
-## Device voltages (first evidence for DR-11)
-
-`make dco-soa` (bench/dco_soa.py), nbc_bias and nbc_dco at tt, schematic, over the last cycles of
-a run at each code. Decks in runs/dco/soa_tt_b*_f*/.
-
-| Band, fine | Worst device | Its voltage | Margin | Least HBT Vce margin |
-|---|---|---|---|---|
-| 0, 0 | band buffer pmos, drain-source | 1.200 V | 120 mV | 496 mV |
-| 0, 255 | band buffer pmos, drain-source | 1.200 V | 120 mV | 435 mV |
-| 31, 0 | bank switch nmos (xbank1.xm4n), drain-gate | 1.205 V | 115 mV | 500 mV |
-| 31, 255 | bank switch nmos (xbank1.xm3p), drain-gate | 1.205 V | 115 mV | 440 mV |
-
-The least margin is 114.7 mV, against the 1.32 V lv MOS limit. Only tt was run. At the fast corner
-(1.26 V) the logic devices alone lose 60 mV of that, and the bank switch swing has not been run
-there. The divider's own check, made while it was designed, found 1.318 V on a converter output
-nmos at fast, 2 mV inside the limit (doc/div4.md), and the driver output reaches 1.298 V at fast
-(doc/cmos_blocks.md). The row soa comes with the model bench.
-
-## Closed loop
-
-The loop bench (bench/loop.py) runs at each corner inside `signoff run`. It surveys the DCO with
-the divider as its load, reads the TDC step from a six-cycle transistor run, finds the preset band
-and code for 3.2 GHz (mode 1), sets Kp and Ki of the plan from the measured fine gain and TDC step
-(fc = 0.70 MHz, fz = fc/3), and then makes two runs in parallel. Figures from the CI run, run
-folders `build/signoff/nostrobeclock/spec/loop/CORNER/`, all schematic.
+Schematic runs of nbc_bias and nbc_dco with the divider's input as the ring's load, from the model
+bench at each corner (fine 0 and 255 of every band, runs/integ/model_CORNER/dco/).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| TDC step (tdc/) | 33.45 ps | 48.63 ps | 24.09 ps |
-| Preset band, fine code | 8, 132.31 | 0, 127.13 | 16, 125.91 |
-| G (TDC steps a code a cycle) | 0.224 | 0.154 | 0.273 |
-| Kp, Ki (codes a step) | 0.197, 0.00288 | 0.285, 0.00418 | 0.161, 0.00236 |
-| Whole deck DCO at the preset (transistor/pre.spice) | 3.2014 GHz | 3.2027 GHz | no operating point |
-| Settling run: error at the first closed-loop edge | 226 ps | 222 ps | 250 ps |
-| Settling run: cycles to within 3 TDC steps | 18 | 12 | 57 |
-| Settling run: error over the last 20 cycles, mean and span | -8.0 ps, 10.7 ps | 3.4 ps, 14.8 ps | -19.3 ps, 30.4 ps |
-| Settling run: locked (settle/settle.spice) | yes | yes | no |
-| Ten cycles: feedback less reference edges (transistor/ten.spice) | 0 | 0 | no figure |
-| Ten cycles: error at the PFD, first to last | -350 to -260 ps | -513 to -368 ps | no figure |
-| Ten cycles: fine code against the preset | 130 to 131 against 132.31 | 124 to 125 against 127.13 | no figure |
-| Ten cycles: correction of the right sign | every cycle | every cycle | no figure |
-| Power, both supplies, over the ten cycles | 27.0 mW | 25.4 mW | no figure |
+| Contiguous coverage | 1.785 to 4.868 GHz | 1.467 to 3.889 GHz | 2.184 to 6.007 GHz |
+| Least overlap of adjacent bands | 86.3 % | 85.3 % | 87.2 % |
+| Fine spare at the bands of 2.8 and 3.2 GHz, -40 to 105 C | 1087 % | 803 % | 920 % |
 
-The settling run has a behavioural DCO (XSPICE d_osc on the surveyed curve of the chosen band) and
-divider (d_fdiv by 32), with the receiver, PFD, TDC and retiming on transistors and the RTL in
-d_cosim. It starts the feedback three quarters of a DCO period late at the edge where the loop
-closes, and runs 60 reference cycles. It counts as locked when the TDC reads within 3 steps on
-each of the last 20 cycles, the phase at the PFD inputs moves by no more than 6 steps over them,
-and the band never changes. The fast run's figures come from reading its settle.txt after the run,
-because the bench stopped on the whole deck's operating point before printing them.
+From bench/dco.py (doc/dco.md, runs/dco/final/): the band step is 3.30 % at the top and 1.89 % at
+the bottom at tt, the fine range at a band's centre is 20 to 27 % over the corners, the worst drift
+at a fixed code over -40 to 105 C is 1.46 % at tt, 1.97 % at slow and 1.86 % at fast, and the fine
+gain changes by at most ±2.5 %. At slow, 3.4 GHz lies at band 1, code 121, and at fast 2.6 GHz at
+band 29, code 130. doc/plots/dco_tuning_tt.png shows the tuning curves at tt.
 
-The ten cycles of the whole transistor deck start with the feedback 10 TDC steps off, in the
-direction the DCO drifts at its preset code, so the needed correction keeps its sign. A first run
-with the reference held low finds where the feedback edges fall.
+## TDC
 
-At fast, the whole deck finds no operating point with either integration method. The bias core's
-npn13G2 (xtop.xbias.xqa1) stops the transient operating point at its first time point. The DCO
-with the divider alone converges there. This is the open item of transistor_count and
-transistor_sign.
+Schematic runs of nbc_pfd and nbc_tdc (bench/tdc.py, runs/tdc/r2/CORNER/ for the step, span and
+transfer, runs/tdc/CORNER/ for the dither and calibration runs of the previous trim, doc/tdc.md).
 
-The full transistor settling run (`make loop-full CYCLES=12`, the whole deck from three quarters
-of a DCO period at tt, runs/loop/full12_tt/full/full.spice, schematic) ran 12 judged reference
-cycles in 2167 s at 76.5 ms a step, after a 445 s first run
-(43 CPU-minutes in all). The phase error at the PFD went 219, 205, 179, 156, 134, 117, 105, 81, 64, 52, 47, 36 ps,
-with the fine code at 134, 134, 134, 133, 133, 134, 133, 133, 132, 133, 133, 133 against the preset 132.31. It was within 3 TDC steps from cycle 7 on, but twelve cycles are too few to show a held lock, so it is not counted as locked. A 40-cycle run
-was started first and stopped unfinished after about 70 CPU-minutes, to leave the machine to CI.
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Step | 32.90 ps | 46.59 ps | 23.68 ps |
+| Span in DCO periods at 2.8 GHz | 4.42 | 6.26 | 3.18 |
+| Zero offset | +0.013 step | +0.011 step | +0.016 step |
+| Worst decoded error less phase over ±3 steps | 0.189 step | 0.245 step | 0.238 step |
+| Wrong signs over ±3 steps | 0 of 24 | 0 of 24 | 0 of 24 |
+| Dither edge with the code toggling 0 and 7, against the code held | 0.01 ps | not run | 0.00 ps |
+| Calibration read of one I period, worst error | +0.03 step | +0.31 step | +0.56 step |
 
-## Run time (DR-5)
+Removing the per-bit retiming bank brought the TDC from 1,211 to 751 MOS and a six-cycle PFD and
+TDC run from 79.8 to 61.8 ms a step under the same load (runs/tdc/timing).
 
-Measured in the CI run (ngspice's own usage report of each run, one thread a run, 8 cores shared
-by three corners and a fourth run outside CI). The whole deck has about 1,700 MOS devices (1,211 in
-the TDC) and 90 HBTs.
+## Loop
 
-| Run at tt | Simulated | Steps | ms a step | Wall time |
+Model with the RTL, from block figures of the same corner (runs/integ/model_CORNER/model). The
+bandwidth and margin are the worst over every pair of trim and run temperatures of -40, 27 and
+105 C, measured by modulating the reference phase on the noisy quantised loop.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Bandwidth | 1.08 MHz | 1.14 MHz | 1.17 MHz |
+| Phase margin | 67.2 deg | 63.0 deg | 64.7 deg |
+| Lock from reset release | 14.72 us | 14.69 us | 14.78 us |
+| Band changes and lock drops on four 10 ms ramps | 0, 0 | 0, 0 | 0, 0 |
+| Reference stopped to lol | 0.111 us | 0.111 us | 0.111 us |
+| band_fail right in every range case | yes | yes (runs/integ/range_slow) | yes |
+
+The logic's loop latency is 2.5 reference cycles; the model's full-step probe reads 3.0 cycles in
+its own convention (doc/model.md).
+
+## Jitter
+
+An estimate at slow from the ring's impulse sensitivity, .noise at the cycle's bias points, the
+TDC step and the model's measured loop (runs/integ/model_slow, bench/model_noise.py): 9.79 ps rms
+over 100 kHz to 50 MHz, against the limit of 12 ps and the stretch goal of 8 ps. The ring reads
+-86.1 dBc/Hz at 1 MHz free-running. In the estimate of runs/dco/r2/a4 the parts were 5.6 ps from
+the ring, 6.3 ps from code noise on the latch bias line and about 3.6 ps from the TDC. ngspice's
+devices are silent in a transient, so this is not a simulated random jitter.
+doc/plots/phase_noise_slow.png shows the phase noise by source.
+
+## Closed loop on transistors
+
+The loop bench (bench/loop.py) fits a behavioural DCO at the corner, then runs ten reference
+cycles of the whole transistor deck with the RTL and, after it, the settling run (behavioural DCO
+and dividers, transistor receiver, PFD and TDC, RTL in d_cosim). Last, the model runs from the
+same closure as each of the two. Schematic, from the last CI run
+(build/signoff/nostrobeclock/spec/loop/CORNER/).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Settling run start: phase, frequency | 230.8 ps, -1.00 code | 230.9 ps, -1.00 code | 234.3 ps, +1.00 code |
+| Inside the lock window from cycle | 7 | 5 | 26 |
+| Held 20 cycles: decoded error within | 0.62 step | 0.88 step | 1.00 step |
+| Held 20 cycles: phase within, slope | 0.23 step, +0.0010 step a cycle | 0.28 step, +0.0005 | 0.73 step, -0.0035 |
+| Held 20 cycles: mean code against lock | -0.066 | -0.007 | +0.018 |
+| Locked (lock_typical, lock_corners) | yes | yes | yes |
+| Ten cycles: feedback less reference edges | 0 | 0 | 0 |
+| Ten cycles: decoded sign and code move right on every cycle | yes | yes | yes |
+| Whole deck against the fitted curve at the preset | -0.00 code | -0.75 code | +0.66 code |
+| Power over the ten cycles, both supplies | 27.99 mW | 26.19 mW | 29.12 mW |
+| Model against the settling run | 17.7 % | 17.9 % | 9.9 % |
+| Model against the ten cycles | 35.0 % | 10.3 % | 1.4 % |
+| model_match (worst of the two, at most 20 %) | 35.0 %, not met | 17.9 % | 9.9 % |
+
+The settling run starts with a frequency error of one fine code in the direction that the whole
+deck differs from the fitted curve, and runs 80 cycles: 50 in the acquisition gear, 10 tracking
+cycles and 20 held cycles. The logic's gear counter starts at 50 rather than the 100 after a real
+closure, because the model from the same closure is within a step of lock after about 30 cycles.
+The ten cycles start two TDC steps off in the direction of the drift. doc/plots/lock_transient_tt.png
+shows the settling run at tt with the model's phase (a loop bench run at tt of the same circuits).
+
+The model comparison builds the logic with the same presets, gains and gear under cocotb, gives
+the model's plant the fitted DCO line at the preset code moved by the same frequency error and the
+bench's TDC step, and places the feedback edge the same number of steps off at the same edge after
+the release. The figure is the rms difference of the per-cycle phase at the PFD over the rms of the
+run's phase. At tt the whole deck's step from code 128 to 129 reads about 3.9 MHz with a slow
+settling part, against 3.06 MHz for the DCO alone, and within two steps of lock that difference is
+as large as the response (doc/attempts/model_match-3.md).
+
+## Device voltages
+
+The model bench checks every device of the analog blocks over a cycle at band 0 and 31 and fine 0
+and 255, and the PFD and TDC in the TDC bench's deck. The least margin against the kit's 1.32 V is
+negative at every corner: -191 mV at tt, -120 mV at slow and -256 mV at fast, on the TDC's capture
+clock gate, whose upper nmos xtdc.xboth.xmn4 holds 1.511, 1.440 and 1.576 V from drain to source
+after the reset (schematic, CI run, build/signoff/nostrobeclock/spec/model/CORNER/tdc/offset.spice).
+The blocks that the ring drives keep +23 mV at tt and +112 mV at slow, and at fast a TSPC flop's
+xm3 reaches 1.365 V (-45 mV, soa/soa_b0_f255.spice of the same run). The ring and bias alone keep
+113.5 mV at tt, 170.7 mV at slow and 55.3 mV at fast (bench/dco_soa.py, runs/dco/final/). The
+attempts so far are in doc/attempts/soa-1 to soa-9.
+
+## Crossings
+
+Each block's shortest bench was run once outside CI where the specification's ranges cross:
+slow models at -40 C (slow-cold), fast models at 105 C on the low supplies of 1.14 and 2.375 V
+(fast-hot-low), and the passives on the other side of the transistors (slow-passives-fast,
+fast-passives-slow). The benches take these as corner names (bench/spice.py). All figures are
+schematic.
+
+| Block and figure | slow-cold | fast-hot-low | slow-passives-fast | fast-passives-slow |
 |---|---|---|---|---|
-| Whole transistor deck, first 34 ns (transistor/pre.spice) | 34 ns | 5,623 | 90.1 | 513 s |
-| Whole transistor deck, ten cycles (transistor/ten.spice) | 150 ns | 25,095 | 84.4 | 2,123 s |
-| Settling run, 60 cycles (settle/settle.spice) | about 600 ns | 18,761 | 75.8 | 1,429 s |
+| Bias: all outputs within 1 % from a 1 us ramp | 1.91 us | 1.52 us | 1.74 us | 1.58 us |
+| Divider: divides over 2.0 to 4.4 GHz | yes | yes | yes | yes |
+| Divider: I/Q skew near 3.2 GHz, worst | -2.78 ps | -1.04 ps | 0.98 ps | -1.27 ps |
+| TSPC: divides by 7 and 8, worst lv voltage | yes, 1.274 V | yes, 1.236 V | yes, 1.258 V | yes, 1.358 V |
+| Receiver: delay rise/fall, worst lv voltage | 293/291 ps, 1.231 V | 199/190 ps, 1.177 V | 288/285 ps, 1.208 V | 171/166 ps, 1.306 V |
+| Driver: worst lv voltage | 1.206 V | 1.178 V | 1.195 V | 1.307 V |
+| TDC: step | 46.48 ps | 30.02 ps | 46.03 ps | 24.10 ps |
+| TDC: zero offset, worst window | +0.011, -0.183 step | +0.014, -0.228 step | +0.011, -0.166 step | +0.016, +0.272 step |
+| TDC: wrong signs | 0 | 0 | 0 | 0 |
 
-The first 20 ns of the whole deck took about 300 s (3,300 steps at 90 ms). On a quiet machine the
-same deck ran at 79 ms a step (runs/loop/try/a/transistor/pre.spice). The TDC sets the cost of
-both runs: the settling run, which has no analog oscillator, takes as long a step as the whole
-deck.
+Runs: runs/bias/startup_CROSSING (bench/dco_startup.py), runs/div4/div4_CROSSING_c* (bench/div4.py
+with its stand-in bias), runs/cmos/CROSSING (bench/cmos.py), runs/tdcx/CROSSING (bench/tdc.py
+--transfer). The DCO was run at the cold and hot crossings earlier (doc/dco.md).
 
-| CPU per CI run | CPU-minutes |
-|---|---|
-| Loop bench at tt (survey, TDC step, settling run, ten cycles) | 81.9 |
-| Loop bench at slow | 75.2 |
-| Loop bench at fast (stopped at the whole deck's operating point) | about 40 |
-| Build and pytest | about 1 |
-| Total | about 200, 55 minutes of wall time on 8 cores |
+Every block works at every crossing. Three cases miss a figure. The TSPC's worst device reads
+1.358 V at fast-passives-slow, as at fast (the soa row). The TDC's worst window reads +0.272 step
+at fast-passives-slow, where the limit at the corners is 0.25. And the divider's bench runs on a
+stand-in bias that gives it about 97 uA hot, where nbc_bias gives 146 uA at fast-hot-low, so the
+divider has not been run at the current it gets when hot.
 
-The spec check took 3,006 s of the CI run. On a 2-core machine the three corners would take about
-two hours, over CI's limit, so a later step must shorten the TDC's cost in these runs.
+## Run time
+
+CPU-minutes of each bench and corner in the last CI run (`.ci/run` on a clean clone, signoff run
+on an 8-core machine with the corners of a bench in parallel; ngspice's own CPU of each run, as
+each bench prints it, and the model's cocotb runs).
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| model (block measurements and model) | 6.29 (3.40 and 2.88) | 7.91 (5.25 and 2.66) | 5.77 (3.41 and 2.37) |
+| loop: fits | 2.93 | 3.41 | 5.29 |
+| loop: ten whole-deck cycles | 17.12 (27,719 steps, 37.1 ms a step) | 15.42 (26,878 steps, 34.3 ms) | 20.85 (28,702 steps, 43.5 ms) |
+| loop: settling run, 80 cycles | 11.71 (25,003 steps, 28.0 ms a step) | 11.62 (24,496 steps, 28.3 ms) | 12.51 (25,934 steps, 28.9 ms) |
+| loop, in all | 32.0 | 30.7 | 39.6 |
+| logic (no corner) | 0.6 | | |
+
+The whole CI run spent 139 CPU-minutes in 43 minutes, within the 200 that a CI run may spend, of
+which 48 s are the tests and 232 s the two faults. The model bench is within its plan of 10 a
+corner. The loop bench is not within its plan of 20: the whole deck's ten cycles need about 27,000
+steps at 50 steps a DCO cycle, and every step evaluates every device. In that run the circuit fault
+did not register: under the planted rppd replica fine_spare fell to -69 % at tt, but the model
+bench stopped at slow (no operating point in the latch line's .noise deck) and at fast (no band
+holds 2.8 GHz in its fine range), so those corners gave no value and signoff's fault check failed.
+The CI run is therefore red until the bench prints the spare it measured in such a case.

@@ -1,97 +1,385 @@
 # DCO and its bias
 
 The DCO is a three-stage differential ring of npn13G2 stages on 250 ohm rsil loads. Each stage has
-an input pair on a 1 mA tail and a cross-coupled latch pair on a tail of about 0.2 to 0.35 mA. Both
-tails are npn13G2 mirror outputs degenerated in rppd (0.47 V on the input tail at 27 C, at least
-0.39 V on the latch tail), so the emitter nodes at 1.5 to 1.6 V never reach an lv device. The
-latch pair's negative conductance slows the stage, so the latch current sets the frequency: less
-latch current, higher frequency.
+an input pair on a 1 mA tail and a cross-coupled latch pair whose tail runs from about 45 to 460 uA
+over code, corner and temperature. Both tails are npn13G2 mirror outputs degenerated in rppd. A 10
+k bleed from vcc into the latch tail's 1.6 k emitter resistor keeps its drop between 0.36 and 1.0 V
+over that 10:1 range of current, and the latch reference diode has the same bleed at a quarter of
+the current, so the 4:1 mirror ratio holds. The latch pair's negative conductance slows the stage,
+so the latch current sets the frequency: less latch current, higher frequency. Stage 1 drives the
+divider, and stages 2 and 3 carry a copy of the divider's input pair (nbc_dco_load) so that the
+three stages see the same load.
 
-## Tuning
+## Band bank
 
-The band code switches a 5-bit binary cap_cmim bank (units of about 8 fF, 2.3 um square) on each
-side of every stage through sg13_lv_nmos switches to vss. An open switch is held at 0.6 V by a
-300 k/300 k rhigh divider from the inverted band bit, so its drain swings about 0.3 to 0.9 V and
-no lv device sees more than 1.32 V. A closed switch returns its divider to 0 V, so the divider
-draws current only while its bit is off.
+Each side of every stage has a 5-bit binary cap_cmim bank switched to vss by sg13_lv_nmos
+(1.5 um per unit of capacitance). An open switch node is held at the off level through one 150 k
+rhigh. The off level of each bit is a line at half of vdd, made by a 300 k/300 k divider on the
+inverted band bit in nbc_dco_bandbuf and shared by the three banks. When the bit is on the line
+sits at 0 V, so no current flows through the node resistors, and an open switch sees its drain
+swing around 0.6 V.
+
+The node-side parasitic of the resistor, the wire and the switch drain does not shrink with the
+bit, so an open LSB keeps a larger share of its capacitor than an open MSB. The capacitors are
+sized from an AC run of one bank side at 3 GHz (runs/dco/exp/bankac2_tt/ac.spice) so that every
+bit adds the same capacitance per unit:
+
+| Bit | Capacitor | Switch | Added per unit at tt (AC) |
+|---|---|---|---|
+| 0 | 10.3 fF | 1 x 1.5 um | 7.26 fF |
+| 1 | 18.4 fF | 2 x 1.5 um | 7.05 fF |
+| 2 | 34.7 fF | 4 x 1.5 um | 7.03 fF |
+| 3 | 67.3 fF | 8 x 1.5 um | 7.01 fF |
+| 4 | 132.5 fF | 16 x 1.5 um | 7.00 fF |
+
+Bit 0 is set 3.5 % above the others in the AC run, because in oscillation it came out about that
+much weaker than in the AC run. At slow and fast the bits stay within 3.4 % of each other in the
+same AC run (runs/dco/exp/bankac2_slow/, bankac2_fast/). One bank side reads 48 fF with every bit
+open and 266 fF with every bit closed. A fixed 88 fF cap_cmim on each ring node completes the band
+plan.
+
+The first bank held each switch node with two 300 k rhigh resistors to its own divider. Their
+node-side parasitic (about 4.7 fF each) left 66 fF on every ring node with the bank open, which
+capped the ring at 4.33 GHz at tt and made the LSB step half the size of the MSB's per unit (band 7
+to 8 stepped 6.7 %).
+
+## Fine DAC
 
 The fine code sinks current from the latch reference diode (nbc_dco_ref), which the three latch
-tails mirror at 2:1. The DAC is segmented: fine7..6 drive three thermometer segments of 64 units
-and fine5..0 six binary segments, all sg13_lv_nmos unit sources of 0.31 uA (a PTAT unit, from
-ib_fine into a 40-unit diode). An hv NMOS cascode with its gate on vdd separates the DAC from the
-1.45 V reference node, so the DAC's own nodes stay below 0.4 V. Fine code up takes more current
-out of the latch reference and raises the frequency.
+tails mirror at 4:1. The DAC is segmented: fine7..6 drive three thermometer segments of 64 units
+and fine5..0 six binary segments, all sg13_lv_nmos unit sources of 0.175 uA from ib_fine (7 uA)
+into a 40-unit diode. Each segment's switch is sized with it (0.5 um per unit), so every closed
+switch drops the same few tens of millivolts and the thermometer and binary parts match. fine0..5
+drive their switch gates directly (16 um of gate on fine5), and only fine7..6 pass through the
+decode in nbc_dco_finebuf. An hv NMOS cascode with its gate on vdd keeps the DAC's own
+nodes below 0.4 V. Fine code up takes more current out of the latch reference and raises the
+frequency.
 
-Every code input passes through a small inverter in nbc_dco_bandbuf or nbc_dco_finebuf.
+The DAC unit is two thirds PTAT over the rsil replica and one third PTAT over rppd. A unit from the
+rppd core alone made the fine range grow from 16 % cold to 22 % hot, and one from the rsil core
+alone let it shrink by 13 % from 27 to 105 C at slow. The mix holds the fine gain within ±2.5 %.
 
 ## Bias
 
 nbc_bias contains two ln(8) VT cores of npn13G2 with hv PMOS mirrors, each with a start-up that
 injects current while a copy of the core current is missing. Core A runs on rppd (25 uA, constant
-gm) and gives ib_tail, ib_fine, ib_cml and ib_conv. Core B runs on an rsil replica of 4.16 ring
-loads (52 uA). The latch reference is 6.5 I_B over rsil less 7 I_A over rppd, so the latch tail
-falls with temperature as the rsil loads rise and the ring frequency holds. The small-signal
-coefficient (4VT/R_L per stage) left 13.8% of drift, so the two halves were scaled up together
-until the drift at the band centre fell to about 1%.
+gm) and gives ib_tail, ib_cml and ib_conv. Core B runs on an rsil replica of 4.16 ring loads
+(52 uA). The latch reference is 3.58 I_B over rsil less 4.15 I_A over rppd, so the latch tail falls
+as the rsil loads rise with temperature and the ring frequency holds.
 
 | Port | Block | Current at 27 C (tt) | Terminated in |
 |---|---|---|---|
 | ib_cml | nbc_bias to nbc_div4 | 100 uA, from vcc | nbc_div4's own diode |
 | ib_conv | nbc_bias to nbc_div4 | 100 uA, from vcc | nbc_div4's own diode, below 1.2 V |
 | ib_tail | nbc_bias to nbc_dco | 125 uA, PTAT over rppd | npn diode at 1.27 V, mirrored 8:1 to each input tail |
-| ib_latch | nbc_bias to nbc_dco | 163 uA, rsil PTAT less rppd PTAT | npn diode at 1.45 V, mirrored 2:1 to each latch tail |
-| ib_fine | nbc_bias to nbc_dco | 12.5 uA, PTAT over rppd | lv NMOS diode at 0.34 V, 1/40 is the DAC unit |
+| ib_latch | nbc_bias to nbc_dco | 88 uA at fine 0, rsil PTAT less rppd PTAT | npn diode, mirrored 4:1 to each latch tail |
+| ib_fine | nbc_bias to nbc_dco | 7 uA, 4.6 from core B and 2.4 from core A | lv NMOS diode, 1/40 is the DAC unit |
+
+The tail, latch and fine outputs (MOT, MOL, MOF, MOS through the NMOS mirror MNS1/MNS2, and
+MOFA) take their gates from filtered copies of the core lines: 272 k of rhigh into 5.4 pF of
+cap_cmim, returned to vcc on the PMOS lines and to vss on the NMOS mirror line. The pole sits near
+100 kHz at tt. Without it the core noise reached the latch reference through mirror gains of 3.6
+and 4.2, and the latch line carried 0.85 fine codes rms over 100 kHz to 50 MHz. MOS itself stays
+on the core line, so the subtracted half of the latch reference passes one pole, not two, and the
+two halves settle together at power-up. The input tails are filtered as well because core A's
+noise reached the ring through the tails and, with the opposite sign, through the latch line, and
+filtering only one of them left the other uncancelled. ib_cml and ib_conv stay on the core line.
+The filters sit on bias lines that never switch, so the fine DAC's own segments are not slowed.
+
+The filters would hold the outputs back at power-up, because each filter cap starts at the rail and
+its charging current flows out of the core's diode node and pulls the core low until the cap is
+charged. A fast charge therefore shorts the three filter resistors (RFA, RFB, RFN) while the bias
+starts. Each resistor has a complementary pair of 2 um by 0.5 um hv switches across it, the NMOS on
+fc and the PMOS on fcb. Both switches are on from the supply ramp. Two 0.5 um by 5 um PMOS in
+series, one on each core line (MTA, MTB), charge the 0.12 pF timer cap tmr with 0.09 to 0.15 uA, so
+the timer runs only once both cores conduct. When tmr passes the threshold of MI1P, fc falls
+through the weak MI1N into 0.2 pF, and then fcb rises through the weak MI2P into its own 0.2 pF.
+Each gate takes about 0.3 us to move, so the switch charge barely moves the lines (see the failure
+note on the fast-charge release). tmr, fc and fcb sit at the rails afterwards and draw no current.
+
+Once released, each switch has its gate at a rail and both ends at the same voltage, so it
+carries no current and the filter keeps its pole. Only junction leakage remains. At the end of the
+start-up run the offset across each filter resistor is at most 0.40 uV (slow, 105 C), and the
+output currents are those of the bias without the fast charge to four digits at every corner and
+crossing. The noise at the DCO's tail, latch and fine reference nodes (.noise from 1 kHz to
+100 MHz at the operating point) is within 0.03 % of that of the bias without the switches at
+every frequency, at tt, slow and fast-hot-low (runs/bias/noise/CORNER_new/ against
+CORNER_base/), so the filter corner has not moved.
+
+A power dip has not been simulated. When vcc falls, MTB's drain diode to its well discharges tmr
+only to about a diode drop, so after a short dip the timer starts part-way up and the next fast
+charge is shorter, by up to about 1 us on the ramp rates above. The filtered lines then finish
+on their own time constant.
+
+Decks that hold the bias find their operating point by gmin stepping at tt, slow, fast and
+fast-hot-low. The DCO point deck (band 8, fine 0) took 143 to 822 Newton iterations from the
+schematic (runs/biasop/summary.txt). No node of the bias lacks a DC path. At slow, fast and
+fast-hot-low the kit's npn13G2 and hv PMOS models fail the direct solve from zero in decks of one
+or two devices, and the DCO fed from ideal sources fails it too, so no change inside the bias can
+remove the fallback there. At tt the DCO alone converges directly, but with the bias whether
+Newton lands directly changed with unrelated small edits, so the bias was left as it is (see the
+failure note on the bias operating point).
 
 Port order: nbc_bias is `vcc vdd vss ib_cml ib_conv ib_tail ib_latch ib_fine`, and nbc_dco is
 `vcc vdd vss ib_tail ib_latch ib_fine band0 .. band4 fine0 .. fine7 outp outn`. The top joins
 the three DCO bias nets by name and nothing else may load them.
 
-## Measured (schematic, tt)
+## Testbench
 
-Every figure comes from a transient of nbc_bias and nbc_dco with outp/outn loaded by
-nbc_dco_load (bench/dco.py, decks under runs/dco/). A run takes about 15 s.
+bench/dco.py runs nbc_bias and nbc_dco with outp/outn on nbc_dco_load (or on nbc_div4 with its
+route, `divider=True`) and measures the mean period of the differential output over six cycles
+after five. The time step is a 50th of the expected period from a fitted curve at each corner, and
+a ring more than 4 % faster than expected is run again with the step from the first run. The
+transient starts from the operating point with a 20 ps kick.
 
-| Band | Fine 0 | Fine 128 | Fine 255 |
+A point costs about 3.5 CPU-seconds at tt, 3.2 at slow and 3.9 at fast with one other run beside
+it (runs/dco/exp/klu_tt/, klu_slow/, klu_fast/), and 4.2 to 4.6 on average in the band survey, two
+at a time on a shared machine and with 16 slow points run twice (625 steps, runs/dco/final/
+edges.log). KLU gives the same frequency as the default solver to 10 kHz and saves about 5 %.
+
+Against a 60 ns run at tt, band 10, fine 128, the bench reads 3.2117 GHz where the ring settles at
+3.2107 GHz, 0.03 % or a third of a fine LSB high (runs/dco/settle/). The settling we saw is on the
+input tail line with its 0.6 pF filter. With nbc_div4 as the load the same run settles within 5 ns
+at 3.1987 GHz, 0.37 % below the dummy load. Reaching 3 CPU-seconds would need fewer devices
+evaluated each step: in an earlier cut, plain resistors in place of the 40 bank rhigh saved a third
+of the run time (runs/dco/exp/abl_*).
+
+## Measured (schematic)
+
+Every figure in this section is from the schematic, with outp/outn on nbc_dco_load. Band edges
+are from runs/dco/final/edges.log (decks in runs/dco/CORNER_bBAND_fFINE/dco.spice), at each
+corner's own supplies and temperature.
+
+### Band edges
+
+Frequencies in GHz.
+
+| Band | tt, fine 0 | tt, fine 255 | slow, fine 0 | slow, fine 255 | fast, fine 0 | fast, fine 255 |
+|---|---|---|---|---|---|---|
+| 0 | 3.890 | 4.871 | 3.190 | 3.892 | 4.713 | 6.009 |
+| 1 | 3.757 | 4.725 | 3.087 | 3.788 | 4.551 | 5.822 |
+| 2 | 3.632 | 4.579 | 2.986 | 3.678 | 4.400 | 5.640 |
+| 3 | 3.513 | 4.444 | 2.893 | 3.580 | 4.256 | 5.470 |
+| 4 | 3.399 | 4.305 | 2.799 | 3.471 | 4.120 | 5.299 |
+| 5 | 3.293 | 4.183 | 2.714 | 3.380 | 3.991 | 5.146 |
+| 6 | 3.194 | 4.063 | 2.633 | 3.288 | 3.873 | 4.999 |
+| 7 | 3.098 | 3.952 | 2.556 | 3.204 | 3.758 | 4.860 |
+| 8 | 3.009 | 3.836 | 2.482 | 3.110 | 3.651 | 4.719 |
+| 9 | 2.923 | 3.735 | 2.412 | 3.033 | 3.548 | 4.594 |
+| 10 | 2.844 | 3.637 | 2.347 | 2.956 | 3.453 | 4.475 |
+| 11 | 2.766 | 3.544 | 2.283 | 2.885 | 3.360 | 4.360 |
+| 12 | 2.695 | 3.453 | 2.223 | 2.811 | 3.274 | 4.249 |
+| 13 | 2.624 | 3.368 | 2.165 | 2.745 | 3.190 | 4.144 |
+| 14 | 2.559 | 3.287 | 2.111 | 2.681 | 3.112 | 4.046 |
+| 15 | 2.495 | 3.209 | 2.058 | 2.619 | 3.035 | 3.950 |
+| 16 | 2.439 | 3.133 | 2.012 | 2.556 | 2.967 | 3.857 |
+| 17 | 2.380 | 3.061 | 1.963 | 2.500 | 2.897 | 3.769 |
+| 18 | 2.326 | 2.993 | 1.918 | 2.445 | 2.833 | 3.687 |
+| 19 | 2.272 | 2.927 | 1.873 | 2.393 | 2.768 | 3.606 |
+| 20 | 2.224 | 2.864 | 1.833 | 2.341 | 2.710 | 3.530 |
+| 21 | 2.174 | 2.803 | 1.792 | 2.292 | 2.650 | 3.455 |
+| 22 | 2.129 | 2.746 | 1.754 | 2.246 | 2.596 | 3.385 |
+| 23 | 2.083 | 2.689 | 1.716 | 2.200 | 2.541 | 3.316 |
+| 24 | 2.043 | 2.636 | 1.683 | 2.157 | 2.493 | 3.251 |
+| 25 | 2.001 | 2.583 | 1.648 | 2.115 | 2.442 | 3.187 |
+| 26 | 1.962 | 2.534 | 1.615 | 2.074 | 2.396 | 3.127 |
+| 27 | 1.923 | 2.485 | 1.583 | 2.035 | 2.349 | 3.067 |
+| 28 | 1.888 | 2.440 | 1.554 | 1.997 | 2.307 | 3.012 |
+| 29 | 1.851 | 2.394 | 1.523 | 1.960 | 2.263 | 2.956 |
+| 30 | 1.818 | 2.351 | 1.495 | 1.925 | 2.223 | 2.904 |
+| 31 | 1.784 | 2.308 | 1.467 | 1.890 | 2.182 | 2.852 |
+
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| 0 | 3.549 GHz | 3.885 GHz | 4.258 GHz |
-| 8 | 2.872 GHz | 3.159 GHz | 3.481 GHz |
-| 16 | 2.349 GHz | 2.589 GHz | 2.860 GHz |
-| 24 | 2.019 GHz | 2.228 GHz | 2.465 GHz |
-| 31 | 1.838 GHz | 2.030 GHz | 2.248 GHz |
+| Contiguous span | 1.784 to 4.871 GHz | 1.467 to 3.892 GHz | 2.182 to 6.009 GHz |
+| Band step at the top (band 0 to 1) | 3.30 % | 3.02 % | 3.37 % |
+| Largest band step | 3.30 % | 3.24 % | 3.37 % |
+| Band step at the bottom (band 30 to 31) | 1.89 % | 1.90 % | 1.85 % |
+| Band step, band 7 to 8 | 2.99 % | 3.02 % | 2.95 % |
+| Least overlap of adjacent bands, of the narrower fine range | 86.2 % | 85.3 % | 87.2 % |
+| Fine range at the centre (band 0, 16, 31) | 22.4, 24.9, 25.6 % | 19.8, 23.8, 25.2 % | 24.2, 26.1, 26.6 % |
+| 2.6 GHz (band, code, measured) | 19, 134, 2.5891 GHz | 11, 141, 2.6049 GHz | 29, 130, 2.5889 GHz |
+| 2.8 GHz | 16, 139, 2.7888 GHz | 8, 136, 2.8082 GHz | 25, 128, 2.7871 GHz |
+| 3.2 GHz | 10, 121, 3.1902 GHz | 3, 121, 3.2135 GHz | 19, 137, 3.1858 GHz |
+| 3.4 GHz | 8, 127, 3.3902 GHz | 1, 121, 3.4166 GHz | 16, 130, 3.3870 GHz |
 
-3.2 GHz is band 8, fine 144 (3.198 GHz, runs/dco/tt_b8_f144/dco.spice), and 2.8 GHz is band 14,
-fine 118 (2.801 GHz, runs/dco/tt_b14_f118/dco.spice). The fine range at the band 8 centre is 19%
-(±9.6%), which puts the LSB at about 2.4 MHz. The curves are in plots/dco_tuning_tt.png.
+Band steps and the fine range are taken on the mean of the fine 0 and fine 255 frequencies of a
+band. The band and code for each target come from the edges, and that code was then run
+(runs/dco/final/targets.log, decks in runs/dco/CORNER_bBAND_fFINE/). At slow, 3.4 GHz lies at
+code 121 of band 1, and at fast 2.6 GHz at code 130 of band 29, both well inside the middle
+half (64 to 192). The fine LSB at 3.2 GHz is about 3.1 MHz at tt. The curves at tt are in
+plots/dco_tuning_tt.png (bench/dco_tuning.py, runs/dco/final/tuning_tt.log).
 
-Band 8 over temperature (bench/dco_temp.py):
+The DAC is monotonic across its segment boundaries at tt, band 10 (runs/dco/final/dnl_tt.log): codes
+62 to 65 step by 2.9, 2.8 and 2.9 MHz, 127 to 128 by 3.1 MHz and 191 to 192 by 3.4 MHz. With one
+switch size for every segment, the 64-unit segments dropped twice the voltage of the largest binary
+one and the step from 63 to 64 was only 0.7 MHz.
 
-| Temperature | Fine 0 | Fine 128 | Fine 255 | Fine range |
+### Temperature
+
+bench/dco_temp.py at the bands that hold 2.8 and 3.2 GHz nearest the centre code at each corner,
+fine 0, 128 and 255 at -40, 27 and 105 C with the corner's supplies and models (runs/dco/final/
+temp_CORNER.log, decks in runs/dco/CORNER_bBAND_fFINE_tTEMP/). Drift is the spread over the
+three temperatures at one code, in % of the 27 C value. The fine gain change is half the spread of
+f(255) - f(0) over temperature, in % of its mean.
+
+| Corner | Band | Temperature | Fine 0 (GHz) | Fine 128 (GHz) | Fine 255 (GHz) | Fine range |
+|---|---|---|---|---|---|---|
+| tt | 10 | -40 C | 2.8255 | 3.1833 | 3.5909 | 24.04 % |
+| tt | 10 | 27 C | 2.8440 | 3.2117 | 3.6374 | 24.70 % |
+| tt | 10 | 105 C | 2.8284 | 3.2024 | 3.6109 | 24.44 % |
+| tt | 10 | drift | 0.65 % | 0.88 % | 1.28 % | gain ±1.80 % |
+| tt | 16 | -40 C | 2.4214 | 2.7318 | 3.0869 | 24.36 % |
+| tt | 16 | 27 C | 2.4388 | 2.7590 | 3.1326 | 25.15 % |
+| tt | 16 | 105 C | 2.4296 | 2.7583 | 3.1266 | 25.27 % |
+| tt | 16 | drift | 0.71 % | 0.99 % | 1.46 % | gain ±2.32 % |
+| slow | 3 | -40 C | 2.9240 | 3.2532 | 3.6209 | 21.42 % |
+| slow | 3 | 27 C | 2.9290 | 3.2688 | 3.6521 | 22.12 % |
+| slow | 3 | 105 C | 2.8925 | 3.2327 | 3.5803 | 21.27 % |
+| slow | 3 | drift | 1.25 % | 1.10 % | 1.97 % | gain ±2.50 % |
+| slow | 8 | -40 C | 2.4949 | 2.7826 | 3.1060 | 21.96 % |
+| slow | 8 | 27 C | 2.5037 | 2.8033 | 3.1459 | 22.91 % |
+| slow | 8 | 105 C | 2.4817 | 2.7880 | 3.1099 | 22.53 % |
+| slow | 8 | drift | 0.88 % | 0.74 % | 1.27 % | gain ±2.48 % |
+| fast | 19 | -40 C | 2.7680 | 3.1564 | 3.6062 | 26.56 % |
+| fast | 19 | 27 C | 2.7955 | 3.1905 | 3.6573 | 27.01 % |
+| fast | 19 | 105 C | 2.7945 | 3.1963 | 3.6661 | 27.27 % |
+| fast | 19 | drift | 0.98 % | 1.25 % | 1.64 % | gain ±1.95 % |
+| fast | 25 | -40 C | 2.4424 | 2.7871 | 3.1872 | 26.72 % |
+| fast | 25 | 27 C | 2.4664 | 2.8173 | 3.2339 | 27.24 % |
+| fast | 25 | 105 C | 2.4661 | 2.8241 | 3.2472 | 27.66 % |
+| fast | 25 | drift | 0.97 % | 1.31 % | 1.86 % | gain ±2.38 % |
+
+| Corner | Band | Fine spare (least) | Where |
+|---|---|---|---|
+| tt | 10 | 1337 % | lock at 27 C, end at -40 C |
+| tt | 16 | 1142 % | lock at -40 C, end at 105 C |
+| slow | 3 | 863 % | lock at 27 C, end at 105 C |
+| slow | 8 | 1461 % | lock at 27 C, end at -40 C |
+| fast | 19 | 905 % | lock at -40 C, end at 105 C |
+| fast | 25 | 867 % | lock at -40 C, end at 105 C |
+
+The fine spare is the reach of the fine code at the end temperature, from f(128) there toward the
+frequency held since the lock at f(128) of the lock temperature, less the move needed, in % of the
+move. The worst drift at a fixed code is 1.97 % (slow, band 3, fine 255) and the worst fine gain
+change ±2.5 % (slow, band 3).
+
+### Device voltages
+
+bench/dco_soa.py over the last seven cycles at band 0 and 31, fine 0 and 255, nbc_bias and nbc_dco
+(runs/dco/final/soa_*.log, decks in runs/dco/soa_CORNER_bBAND_fFINE[_tTEMP]/). The last two rows
+are crossings: slow models at -40 C and fast models at 105 C, each with its corner's supplies.
+
+| Corner | Least margin | Device | Least lv MOS margin | Least HBT Vce margin |
 |---|---|---|---|---|
-| -40 C | 2.920 GHz | 3.160 GHz | 3.424 GHz | 16.0% |
-| 27 C | 2.872 GHz | 3.159 GHz | 3.481 GHz | 19.3% |
-| 105 C | 2.796 GHz | 3.124 GHz | 3.485 GHz | 22.1% |
+| tt | 113.5 mV | xdco.xbank2.xm0n (lv NMOS dg 1.206 V, band 31, fine 0) | 114 mV | 497 mV (xdco.xstage2.xqt) |
+| slow | 170.7 mV | xdco.xbank3.xm0n (lv NMOS dg 1.149 V, band 31, fine 0) | 171 mV | 370 mV (xdco.xstage2.xql) |
+| fast | 55.3 mV | xdco.xbank2.xm0p (lv NMOS dg 1.265 V, band 31, fine 0) | 55 mV | 281 mV (xdco.xstage1.xqt) |
+| slow models, -40 C | 175.3 mV | xdco.xbank2.xm0p (lv NMOS dg 1.145 V, band 31, fine 0) | 175 mV | 540 mV (xdco.xstage2.xqt) |
+| fast models, 105 C | 49.8 mV | xdco.xbank3.xm0n (lv NMOS dg 1.270 V, band 31, fine 0) | 50 mV | 212 mV (xdco.xstage1.xql) |
 
-At the segment boundaries of band 8 the code steps are small but positive: fine 63 to 64 moves
-3.01162 to 3.01176 GHz and fine 127 to 128 moves 3.15848 to 3.1589 GHz. Only these two boundaries
-have been run.
+The least lv margin is always a closed bank switch, whose gate sits at vdd against a drain a few
+mV below 0, so it is set by the supply. hv devices and the supply ramp are not checked.
 
-The drift at fine 128 is 1.2% from -40 to 105 C, 4.3% at fine 0 and 1.8% at fine 255.
+Operating points at band 8 (runs/dco/headroom/, summary in runs/dco/final/headroom.log) give the
+latch tail a drop of 0.37 V at the least (slow, 105 C, fine 255) and 0.99 V at the most (fast,
+-40 C, fine 0), where its base sits 0.21 V above its collector. Slow models at -40 C, a crossing,
+give 0.35 V there. The input tails keep 0.36 to 0.61 V.
 
-Supply at band 8, fine 144 (operating point): the DCO takes 4.41 mA from vcc (11.0 mW, of which
-0.6 mA is the two dummy divider inputs) and 43 uA from vdd. nbc_bias takes 1.07 mA from vcc
-(2.7 mW), of which 0.3 mA goes on into the DCO references and 0.2 mA to the divider.
+### Bias start-up and supply
 
-Device voltages over the last cycles at band 0 and 31, fine 0 and 255 (bench/dco_soa.py): the
-least margin is 115 mV, on a closed bank switch (gate 1.2 V against a drain a few mV below 0), and
-the lv logic sits at its 1.2 V supply with 120 mV. The HBT with the least Vce margin keeps 435 mV.
+bench/dco_startup.py ramps both supplies from zero in 1 us with the DCO's references and fine DAC
+as loads and runs 60 us. It gives, for each output, the time from the start of the ramp at which
+the current first passes half its final value and the time after which it stays within 1 % of it,
+with the release of the fast charge (fc through half the supply) and the largest move of each
+output from half a microsecond before the release on. It fails unless every output is within 1 % by
+2 us after the end of the ramp. The table gives the latest output of the five (schematic, run
+folders runs/bias/startup_CORNER/, figures in runs/bias/sweep4.log).
 
-The bias starts from a 1 us ramp of both supplies at slow and -40 C (bench/dco_startup.py): ib_tail
-passes 50 uA at 0.81 us and settles at 92 uA.
+| Corner | Half current | Within 1 % | Fast charge released | Release step, ib_latch / others | ib_tail | ib_latch (fine 0) | ib_cml, ib_conv | Supply current |
+|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 1.15 us | 1.63 us | 2.77 us | 0.17 / 0.07 % | 130.3 uA | 88.5 uA | 104.6 uA | 0.88 mA |
+| slow, 105 C | 1.29 us | 2.05 us | 3.12 us | 0.16 / 0.06 % | 148.7 uA | 53.5 uA | 119.6 uA | 0.91 mA |
+| fast, -40 C | 1.03 us | 1.39 us | 2.48 us | 0.18 / 0.14 % | 111.9 uA | 128.8 uA | 89.8 uA | 0.85 mA |
+| slow-cold (ss, -40 C) | 1.32 us | 1.91 us | 3.21 us | 0.23 / 0.10 % | 92.0 uA | 91.5 uA | 73.8 uA | 0.67 mA |
+| fast-hot-low (ff, 105 C, 2.375 V) | 1.07 us | 1.52 us | 2.31 us | 0.19 / 0.06 % | 181.2 uA | 83.4 uA | 145.8 uA | 1.14 mA |
+| slow-passives-fast (ss, 105 C, bcs) | 1.18 us | 1.74 us | 2.37 us | 0.32 / 0.08 % | 180.9 uA | 84.8 uA | 145.6 uA | 1.14 mA |
+| fast-passives-slow (ff, -40 C, wcs) | 1.10 us | 1.58 us | 3.32 us | 0.19 / 0.14 % | 92.1 uA | 90.1 uA | 73.9 uA | 0.68 mA |
 
-## Not done yet
+So every output is within 1 % of its final value 1.1 us after the supplies are up (2.1 us after
+they start to rise), and the release that follows moves ib_latch by at most 0.32 % (0.27 uA at
+slow-passives-fast), which the filter takes out with its own time constant. Without the fast
+charge, at slow-cold, ib_tail passed half its final current at 7.8 us and stayed within 1 % only
+from 20.0 us, and the unfiltered ib_cml from 9.3 us (previous schematic,
+runs/bias/explore/base_slow_m40/).
 
-Only tt has been run, plus the start-up at slow cold. The binary bank has an uneven step at band
-7 to 8 (about 6.7% against 2.6% on average), because the per-node parasitics and off-bias
-dividers do not scale with the bit weight. The fine range grows from 16% cold to 22% hot, about
-±16% of fine gain against the ±12% budget. The bias takes more than its 1 mW budget. The voltage
-check covers lv MOS and HBT Vce in steady oscillation, not hv devices or the supply ramp.
+With slower supply ramps the timer can run out before the supply is up, since the cores
+conduct from about 1.1 V of vcc. The outputs then follow the rising supply through the filters,
+whose time constant is short against the ramp. Every output is still within 1 % by 0.6 us after
+the end of the ramp (schematic, runs/bias/startup_CORNER_rampNu/, figures in runs/bias/sweep4.log):
+
+| Ramp | Corner | Within 1 % | Fast charge released |
+|---|---|---|---|
+| 10 us | slow-cold | 9.10 us | 9.98 us |
+| 10 us | fast-hot-low | 10.58 us | 7.03 us |
+| 30 us | slow-cold | 26.19 us | 23.79 us |
+| 30 us | fast-hot-low | 26.80 us | 16.66 us |
+| 100 us | slow-cold | 89.88 us | 71.28 us |
+| 100 us | fast-hot-low | 85.49 us | 46.42 us |
+
+Reset can therefore be released 2 us after both supplies are within range, for ramps of 1 to
+100 us. The DCO bench's frequencies at band 8, fine 0 are unchanged by the fast charge (3.0097,
+3.6517 and 2.4819 GHz at tt, fast and slow, runs/bias/dco_CORNER_b8f0/).
+
+The final currents equal those of the previous schematic without the fast charge to four digits
+(runs/bias/base/startup_CORNER/, figures at the end of runs/bias/sweep.log), as they must, since
+the filters and the open switches carry no DC current.
+
+The supply current is that of nbc_bias with the reference's 0.04 mA bleed. At tt the bias takes
+about 0.84 mA from vcc (2.1 mW), of which 0.42 mA goes on into the DCO references and the divider.
+The DCO takes about 5.0 mA (12.6 mW) at band 0, fine 128, including 0.6 mA in its two dummy divider
+inputs and 0.6 mA in the latch tail bleeds (bench supply current 6.17 mA less the bias and the
+bench's own divider input, runs/dco/final/tuning_tt.log).
+
+### Noise
+
+The jitter row is judged at slow on an estimate from sensitivities and device noise, not a
+transient jitter run. The model bench's noise step (bench/model_noise.py) takes the ring's ISF
+from charge kicks and the node noise from .noise at twelve points of the cycle, and the code
+noise from .noise of the latch reference line divided by its move for one code. We ran that
+step at slow, band 3, fine 128 and then the model (its response case only) with the slow parameters
+(runs/dco/r2/noise_est.py):
+
+| Bias | Code noise | Ring | Code noise part | Jitter estimate | Run |
+|---|---|---|---|---|---|
+| unfiltered | 0.845 codes | 5.26 ps | 22.4 ps | 23.4 ps | runs/modelbench/slow/ |
+| gate filters, 272 k and 5.4 pF | 0.226 codes | 5.62 ps | 6.25 ps | 9.32 ps | runs/dco/r2/a4/ |
+
+The TDC (3.3 ps) and sigma-delta (2.3 ps) parts are the model's. The four attempts are in the
+attempts notes for the jitter row. What is left on the latch line above 1 MHz is about 35 nV/
+sqrt(Hz) against 1.26 mV a code, the channel noise of MOL and MNS2 and the thermal noise of the
+6.4 k reference emitter resistor. A gate filter does not reach it.
+
+## Open items
+
+- The bias takes 2.1 mW against the 1 mW of the power budget. Its outputs alone carry 1.05 mW,
+  and the latch reference spends 0.21 mA more on the difference of its two PTAT currents. The
+  DCO takes 12.6 mW, at its 12.5 mW budget, since the latch tail bleeds were added.
+- When cold at fine 0 the latch tail's base still sits 0.21 V above its collector at fast, and
+  0.35 V at the slow-cold crossing, which is mild quasi-saturation.
+- The jitter estimate at slow is 9.32 ps against the 12 ps limit and misses the 8 ps stretch.
+  The stretch needs the latch line's floor halved, by source degeneration of MOL and MNS2 with
+  their reference devices, or a larger latch reference and DAC unit at more bias power.
+- The fine DAC's major carry disturbs the latch line. A step from fine 127 to 128 at slow, band 3
+  (code lines through 200 ohm with 50 ps edges) moves the line by about 60 codes 2 to 4 ns after
+  the step, and it is still 6 to 8 codes off 8 to 10 ns after it, with the old and the new bias
+  alike (runs/dco/r2/dacstep/step_old.spice, step_new.spice). The loop sits near fine 128 and
+  changes the code every 10 ns, so this must be fixed (see the failure note on the DAC carry).
+  Steering switches into a second cascode brought the same step to 0.03 codes at 8 to 10 ns
+  without moving the frequency at a fixed code, but the model bench's held-ring noise run then
+  lost its operating point at one of its twelve points, so the change was taken back. The cells
+  as tried are in runs/dco/r2/steer/sch/.
+- The fast-corner operating point of bias, DCO, nbc_div4 and nbc_tspc78 fails on the TSPC flops'
+  dynamic nodes, which float with the clock held high (see the failure note on the TSPC
+  operating point). `.ic` on those nodes and a two-point transient in place of op find it.
+- A frequency point costs 3.2 to 3.9 CPU-seconds, not yet 3.

@@ -106,6 +106,27 @@ It moves to -2 ps at 5 GHz because the balance is made of fixed capacitance.
 The slow and fast figures come from `div4_slow_c*` and `div4_fast_c*`. They use the stand-in
 bias, so their currents, power and delay are not yet those of nbc_bias.
 
+The same nine points were run once at each crossing of the ranges (`--corner` takes the
+crossing's name), still with the stand-in bias. The decks are under `runs/div4/div4_CROSSING_c*`,
+and "near 3.2 GHz" is the 267 fF point.
+
+| Crossing | Correct division (every point tested) | Skew near 3.2 GHz, mean / worst edge | Worst edge over the range | fb delay near 3.2 GHz | vcc / vdd power |
+|---|---|---|---|---|---|
+| slow-cold (ss, -40 C, wcs) | 1.50 to 4.95 GHz, clk_i and clk_q stop at 6.24 GHz | -2.26 / -2.78 ps at 3.18 GHz | -3.76 ps at 3.77 GHz | 391 ps | 7.41 / 0.62 mW |
+| fast-hot-low (ff, 105 C, low supplies) | 1.57 to 6.59 GHz | -0.34 / -1.04 ps at 3.34 GHz | -2.31 ps at 6.59 GHz | 271 ps | 9.62 / 0.90 mW |
+| slow-passives-fast (ss, 105 C, bcs) | 1.55 to 4.97 GHz, clk_i and clk_q stop at 6.20 GHz | 0.31 / 0.98 ps at 3.24 GHz | 1.29 ps at 2.45 GHz | 367 ps | 8.21 / 0.79 mW |
+| fast-passives-slow (ff, -40 C, wcs) | 1.53 to 6.60 GHz | -0.22 / -1.27 ps at 3.28 GHz | -3.32 ps at 5.18 GHz | 252 ps | 10.81 / 0.98 mW |
+
+At 6.2 GHz in the slow models, TFF1 still divides (the CML I toggles every two ring periods and fb
+divides by four), but clk_i and clk_q no longer switch (clk_i stays between 1.10 and 1.17 V). The
+duty cycle of clk_i grows with frequency in the slow models, to 0.62 at 4.95 GHz at slow-cold.
+
+The stand-in's mirrors carry about 76, 97, 89 and 98 uA at these crossings (a third of its supply
+current), while nbc_bias gives ib_cml of 73.8, 145.8, 145.6 and 73.9 uA there (runs/bias/
+startup_CROSSING/). The constant-gm current is PTAT, so it moves more with temperature than the
+stand-in does, and the hot crossings will run the divider at 1.5 to 1.6 times the stand-in's
+current once it is fed from nbc_bias.
+
 The largest HBT collector-emitter voltage over a run is 1.461 V at slow, 1.487 V at tt and
 1.525 V at fast (feedback buffer of TFF2). The largest lv MOS terminal-pair voltage is 1.190 V at
 slow, 1.255 V at tt and 1.318 V at fast. That last one is the drain of a converter output NMOS,
