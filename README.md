@@ -43,9 +43,9 @@ logic is complete, and the model runs at every corner from block benches made at
 `signoff/pending` lists what is not met or not built, and CI prints it. Open now: device voltages
 (soa) on the TDC's capture clock gate and, at fast, a TSPC flop; the model comparison at tt
 (model_match); the divider's benches and layout; the logic's flow; the loop bench's CPU, at 31 to
-40 CPU-minutes a corner against a plan of 20 (the whole CI run spends 139). The circuit fault does
-not register in the last CI run, because the model bench stops under it at slow and fast, so CI is
-red until the bench prints the spare it measured there.
+43 CPU-minutes a corner against a plan of 20. Both faults register: under the planted rppd replica
+the model bench read fine_spare -69.0, -72.7 and -67.5 % at tt, slow and fast in the last CI
+run.
 
 ## Results
 
