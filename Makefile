@@ -12,7 +12,7 @@ BLOCKS := nbc_bias nbc_dco nbc_div4 nbc_tspc78 nbc_pfd nbc_tdc nbc_refrx nbc_drv
 LEAF_SCH := $(wildcard sch/*.sch)
 LEAF_NET := $(patsubst sch/%.sch,$(NETDIR)/leaf/%.spice,$(LEAF_SCH))
 
-.PHONY: all setup netlists rtl test loop loop-full timing dco-temp dco-soa logic-bench model-example clean
+.PHONY: all setup netlists lvs-netlists layout rtl test loop loop-full timing dco-temp dco-soa logic-bench model-example clean
 all: netlists rtl
 
 netlists: $(LEAF_NET) $(foreach b,$(BLOCKS),$(NETDIR)/$(b).spice)
@@ -35,6 +35,33 @@ $(NETDIR)/%.spice: $(LEAF_NET) $(wildcard spice/*.spice)
 	    for f in $(NETDIR)/leaf/$*_*.spice; do [ -f "$$f" ] && cat "$$f"; done; \
 	    cat spice/$*.spice; } > $@; \
 	else echo "no schematic or SPICE file for block $*"; exit 1; fi
+
+# LVS schematics: the leaf netlists without their estimated wire loads
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/nbc_*.tcl))
+
+lvs-netlists: $(foreach c,$(LAYOUT_CELLS),$(NETDIR)/lvs/$(c).spice)
+
+$(NETDIR)/lvs/%.spice: $(NETDIR)/leaf/%.spice
+	@mkdir -p $(@D)
+	sed '/ cparasitic /d' $< > $@
+
+# Drawn cells: Magic places the kit's devices and the wires, then KLayout adds the EXTBlock
+# that Magic leaves off its rppd resistors.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_DIR := $(BUILD)/layout
+
+layout: $(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds) lvs-netlists
+
+$(LAYOUT_DIR)/kit/npn13G2.gds: layout/npn_cells.py
+	@mkdir -p $(@D)
+	klayout -zz -r $< -rd out=$(@D)
+
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/devices.tcl layout/extblock.py $(LAYOUT_DIR)/kit/npn13G2.gds
+	@rm -f $@
+	LAYOUT_BUILD=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(LAYOUT_DIR)/$*.log 2>&1
+	@if grep -q '^Error' $(LAYOUT_DIR)/$*.log || [ ! -f $@ ]; then grep -i -A3 error $(LAYOUT_DIR)/$*.log; echo "Magic did not draw $*"; rm -f $@; exit 1; fi
+	@grep '^$*:' $(LAYOUT_DIR)/$*.log
+	klayout -zz -r layout/extblock.py -rd gds=$@
 
 RTL := $(wildcard rtl/*.sv)
 
