@@ -12,7 +12,7 @@ BLOCKS := nbc_bias nbc_dco nbc_div4 nbc_tspc78 nbc_pfd nbc_tdc nbc_refrx nbc_drv
 LEAF_SCH := $(wildcard sch/*.sch)
 LEAF_NET := $(patsubst sch/%.sch,$(NETDIR)/leaf/%.spice,$(LEAF_SCH))
 
-.PHONY: all setup netlists lvs-netlists layout rtl test loop loop-full timing dco-temp dco-soa logic-bench model-example clean
+.PHONY: all setup netlists lvs-netlists layout layout-plot rtl test loop loop-full timing dco-temp dco-soa logic-bench model-example clean
 all: netlists rtl
 
 netlists: $(LEAF_NET) $(foreach b,$(BLOCKS),$(NETDIR)/$(b).spice)
@@ -62,6 +62,10 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/devices.tcl layout/extblock.py $(LAYOUT
 	@if grep -q '^Error' $(LAYOUT_DIR)/$*.log || [ ! -f $@ ]; then grep -i -A3 error $(LAYOUT_DIR)/$*.log; echo "Magic did not draw $*"; rm -f $@; exit 1; fi
 	@grep '^$*:' $(LAYOUT_DIR)/$*.log
 	klayout -zz -r layout/extblock.py -rd gds=$@
+
+# the committed picture of the drawn cells
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd cells="$(LAYOUT_CELLS)" -rd gds_dir=$(LAYOUT_DIR) -rd png=doc/plots/layout_div4_leaf.png
 
 RTL := $(wildcard rtl/*.sv)
 

@@ -19,6 +19,7 @@ source $build_dir/kit/npn13G2_pins.tcl
 array set placed {}
 
 proc start_cell {name} {
+    set ::top_cell $name
     load $name -silent
     select top cell
     delete
@@ -66,13 +67,12 @@ proc pin {name pin} {
     if {[info exists ::npn_pin($cell,$pin)]} {
         lassign $::npn_pin($cell,$pin) px py
     } else {
-        set top [cellname list self]
         load $cell
         # a box left from the other cell keeps findlabel from moving it
         box values 0 0 0 0
         findlabel $pin
         lassign [box values] px py
-        load $top
+        load $::top_cell
     }
     switch -- $orient {
         0   { set at [list [expr {$x + $px}] [expr {$y + $py}]] }

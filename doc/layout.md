@@ -1,0 +1,150 @@
+# Layout flow
+
+Every drawn cell of nostrobeclock is a short Tcl script that Magic runs in batch. The script
+places the kit's devices by their origin, asks for pin positions by name, and draws straight
+wires, vias and port labels between them. There is no router and no generator of our own: MOS,
+rppd and cap_cmim come from Magic's IHP device generators, and npn13G2 from the kit's cells.
+The first two cells drawn this way are the leaf cells `nbc_div4_bias` and `nbc_div4_buf`.
+
+![nbc_div4_bias and nbc_div4_buf](plots/layout_div4_leaf.png)
+
+The picture is written by `make layout-plot` (layout/plot.py) from build/layout.
+
+## Files
+
+| File | Purpose |
+|---|---|
+| layout/devices.tcl | procs for devices, pins, wires, vias, ties and ports; sourced by every cell script |
+| layout/npn_cells.py | KLayout: writes build/layout/kit/npn13G2.gds (cells npn13G2_nx1 to _nx3) and their pin table |
+| layout/extblock.py | KLayout: adds EXTBlock to the rppd resistors in a GDS that Magic wrote |
+| layout/CELL.tcl | one drawn cell; its name is the leaf schematic's |
+| layout/plot.py | KLayout: renders drawn cells into one PNG |
+
+`make layout` builds every `layout/nbc_*.tcl` into build/layout/CELL.gds and CELL.mag (with the
+device cells beside them and Magic's log in CELL.log), and writes the LVS schematics
+build/netlist/lvs/CELL.spice. An LVS schematic is the leaf netlist without its `cparasitic`
+lines, which are estimated wire loads for simulation only. A new cell needs only its script in
+layout/ and its leaf schematic in sch/.
+
+## Writing a cell
+
+A cell script looks like this (from nbc_div4_bias):
+
+```tcl
+source [file dirname [info script]]/devices.tcl
+start_cell nbc_div4_bias
+
+npn  q0 1 31.5 5.5
+rppd r0 36.0 6.0 1.0 9.37
+
+lassign [pin q0 E] ex ey
+lassign [pin r0 R1] r1x r1y
+track metal2 0.3 [list $ex $ey 33.6 $ey 33.6 $r1y $r1x $r1y]
+
+label_port vss metal1 0.5 0
+finish_cell nbc_div4_bias
+quit -noprompt
+```
+
+Coordinates are in um. Each device is placed with its own origin at the given point, which is
+the emitter centre of an npn13G2 (the middle emitter for Nx=3) and the centre of a generated
+device. Wires are then drawn from `pin` results, so a change of device size moves the wires with
+it. Ports are labelled on metal in the top cell, in the order of the schematic's port list.
+
+Layers are Magic's names: metal1 to metal5, metal6 for TopMetal1, via1 to via4, via5 for
+TopVia1. A cap_cmim has its top plate (the first terminal in the netlist, pin C1) on TopMetal1
+and its bottom plate (C2) on Metal5, so both need a via stack to reach Metal1.
+
+## Procs of devices.tcl
+
+| Proc | Arguments | Does |
+|---|---|---|
+| start_cell | name | opens an empty top cell |
+| npn | name nx x y ?orient? | npn13G2 with Nx = nx (1 to 3) |
+| mos | name type x y w l ?ng? ?orient? | sg13_lv_nmos or sg13_lv_pmos (type nmos or pmos), gate contact on top only, no vias |
+| rppd | name x y w l ?orient? | one rppd with square contacts (b=0); repeat the call for m |
+| cmim | name x y w l | one cap_cmim |
+| place | name cell x y ?orient? | any cell by its origin; the four procs above use it |
+| pin | name pin | pin centre in the top cell: E, B, C of an npn; D, S, G of a MOS; R1, R2 of an rppd; C1, C2 of a cap |
+| rect | layer x1 y1 x2 y2 | one rectangle |
+| track | layer width {x y x y ...} | a wire through the points, every leg straight, ends extended by half the width |
+| via | from to x y | via stack from metal level from to to (1 to 6), one cut a level, pads big enough for the area rules |
+| ptap | x1 y1 x2 y2 | substrate tie: contacts in the box, pSD and Metal1 around |
+| ntap | x1 y1 x2 y2 | well tie: contacts in the box, nSD and NWell around |
+| label_port | name layer x y | port label on metal |
+| finish_cell | name | writes build/layout/NAME.mag with its device cells, and NAME.gds |
+
+`orient` is 0, h (mirrored left to right), v or 180; `pin` refuses the others. The mirror image
+of a device is placed with h at the mirrored x, as q2 and r1 of nbc_div4_buf are.
+
+## Checking a cell
+
+The drawn cells are judged from their GDS by signoff, in a configuration of kind analog. Until a
+cell has its place in the project's configurations, a scratch file under build/ serves. It needs
+`kind`, `kit`, three corners (tt and two extremes) for the kind to validate, which were copied
+from the corners of nbc_div4's locked limits, and the library:
+
+```toml
+[library]
+cells = ["nbc_div4_bias", "nbc_div4_buf"]
+layout = "build/layout/{cell}.gds"
+schematic = "build/netlist/lvs/{cell}.spice"
+```
+
+No limits file or lock is needed for drc and lvs alone (the lock check is left out by `--only`).
+
+```
+make netlists layout
+signoff run build/scratch.toml --only drc,lvs
+signoff extract build/scratch.toml nbc_div4_buf
+```
+
+The extracted netlist is build/extracted/CELL.spice, with capacitance only. Times on this
+machine, with one CPU (`taskset -c 0`): npn_cells.py 3 s once, Magic and extblock.py under 3 s a
+cell, DRC 14 s and LVS 1 s for both cells, extraction 1.4 s.
+
+## Cells drawn
+
+| Cell | Size | Devices | DRC | LVS |
+|---|---|---|---|---|
+| nbc_div4_bias | 37.0 x 12.0 um (444 um2) | npn13G2 Nx=1, rppd 1/9.37, cap_cmim 10x10 and 8x8, lv NMOS 4/0.5 | clean | 5 devices, 3 ports match |
+| nbc_div4_buf | 17.2 x 33.1 um (571 um2) | npn13G2 Nx=1 pair, Nx=3 tail, rppd 1/9.37 x 3, rppd 1/3.6 x 2 | clean | 6 devices (the three tail resistors as one), 7 ports match |
+
+In nbc_div4_buf the pair, its loads, the input and output wires and the emitter node are mirror
+images about the tail's centre line, which carries the common emitter wire. Only vb leaves on
+the left. The extracted wiring gives 0.897 fF on both y and yn, 0.603 and 0.608 fF on a and an,
+and 3.10 fF on ne, against the schematic's estimates of 4, 4 and 2 fF that also hold the wires
+between cells (extracted layout, `signoff extract` of the scratch configuration above).
+
+## Traps
+
+- Magic's npn13G2 generator writes GDS that the kit's deck refuses. npn_cells.py copies the kit's
+  fixed npn13G2 cell from sg13g2_pr.gds for Nx=1, and takes Nx=2 and 3 from the kit's KLayout
+  PCell, since the fixed library has Nx=1 only. Magic reads them after `gds readonly true`, so
+  their layers reach the output GDS unchanged. Their pins come from the kit's own text labels.
+- Magic writes rppd without EXTBlock (111/0), and LVS then finds no resistor. extblock.py adds it
+  to the GDS, which is why the GDS and not the .mag is the judged layout.
+- rppd needs `bar 0`, which gives rows of square contacts as in the netlists' b=0. The
+  generator's default bar contacts lack 0.05 um of Metal1 around them (CntB.h1, three errors on
+  nbc_div4_bias). devices.tcl always sets it.
+- Keep an rppd's body and heads clear of an npn13G2's pSD outline: the 0.9 um rules from TRANS
+  (npnG2.d1, npnG2.d2) and EXTB.c fail otherwise (doc/failures/layout-resistor-near-npn.md).
+- The MOS generator's gate contact pad and the strips of a narrow device are below Metal1's
+  minimum area (M1.d, 0.09 um2) until a wire lands on them, and its default vias leave Metal2
+  stubs below M2.d. mos draws no vias, and every pin used must get a wire.
+- With l = 0.13 um the gate contact pad comes within 0.18 um of a wire that leaves the drain or
+  source strip upwards (M1.b). Leave such strips downwards, which is why mos draws no bottom gate
+  contact.
+- `cellname list self` gives the selected cell, not the top cell, after a `getcell`. pin loads
+  each device cell to read its label, so it returns to the top cell by the name that start_cell
+  kept. A `findlabel` also needs a fresh `box` after the `load`, or the box does not move.
+- `writeall force` writes every cell in memory into the current folder, and complains about the
+  startup cell "(UNNAMED)". start_cell deletes that cell, and finish_cell writes from
+  build/layout.
+- Magic's `wire`, `port`, `route` and `path` are commands, so the procs are named track and
+  label_port.
+- A well tie of 1 um width is said to be needed for NBL.a. A 0.3 um wide ntap beside a pmos passed
+  the deck here, so the rule was not met in practice; it may hold for the kit's ntap1 PCell,
+  which these scripts do not use.
+- KLayout's DRC takes more than one thread; run signoff under `taskset -c 0` while another job
+  needs the machine.
