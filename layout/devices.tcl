@@ -1,7 +1,4 @@
-# Placement and wiring procs for the drawn nbc cells, sourced by each cell script in Magic
-#
-# Every coordinate is in um. A device is placed by its own origin, and pin returns a
-# pin's centre in the top cell, so the cell scripts never depend on a device's outline.
+# Device, pin and wiring procs for the drawn nbc cells, in um, sourced by each cell script
 
 units microns
 snap internal
@@ -23,7 +20,7 @@ proc start_cell {name} {
     load $name -silent
     select top cell
     delete
-    # the startup cell would otherwise stop writeall
+    # writeall complains about the startup cell
     cellname delete (UNNAMED)
 }
 

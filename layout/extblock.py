@@ -1,5 +1,4 @@
-# Adds EXTBlock (111/0) over every rppd that Magic wrote, as the kit's own rppd has it.
-# Magic's GDS leaves the layer out, and without it the kit's LVS sees no resistor.
+# Adds to a GDS from Magic the EXTBlock (111/0) that its rppd resistors lack
 import sys
 
 import pya
@@ -14,6 +13,8 @@ psd = layout.layer(14, 0)
 salblock = layout.layer(28, 0)
 extblock = layout.layer(111, 0)
 count = 0
+
+# Without EXTBlock the extraction sees no resistor. The kit's own rppd has it over pSD and SalBlock.
 for cell in layout.each_cell():
     if cell.name.startswith("rppd_"):
         body = pya.Region(cell.shapes(psd)) + pya.Region(cell.shapes(salblock))
