@@ -45,6 +45,11 @@ $(NETDIR)/lvs/%.spice: $(NETDIR)/leaf/%.spice
 	@mkdir -p $(@D)
 	sed '/ cparasitic /d' $< > $@
 
+# the top cell's LVS schematic: its joined netlist, leaf cells included, without wire loads
+$(NETDIR)/lvs/nbc_div4.spice: $(NETDIR)/nbc_div4.spice
+	@mkdir -p $(@D)
+	sed '/ cparasitic /d' $< > $@
+
 # Drawn cells: Magic places the kit's devices and the wires, then KLayout adds the EXTBlock
 # that Magic leaves off its rppd resistors.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -62,6 +67,9 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/devices.tcl layout/extblock.py $(LAYOUT
 	@if grep -q '^Error' $(LAYOUT_DIR)/$*.log || [ ! -f $@ ]; then grep -i -A3 error $(LAYOUT_DIR)/$*.log; echo "Magic did not draw $*"; rm -f $@; exit 1; fi
 	@grep '^$*:' $(LAYOUT_DIR)/$*.log
 	klayout -zz -r layout/extblock.py -rd gds=$@
+
+# the top places the built leaf cells
+$(LAYOUT_DIR)/nbc_div4.gds: $(filter-out $(LAYOUT_DIR)/nbc_div4.gds,$(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds))
 
 # the committed picture of the drawn cells
 layout-plot: layout
