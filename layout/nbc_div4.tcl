@@ -1,0 +1,365 @@
+# nbc_div4: top cell, the I path left and the Q path right as mirror images about x = 0
+source [file dirname [info script]]/devices.tcl
+addpath $build_dir
+start_cell nbc_div4
+
+# Box of a cell in its own coordinates, and of a placed instance in the top cell
+proc cellbox {cell} {
+    load $cell
+    select top cell
+    set values [box values]
+    load $::top_cell
+    return $values
+}
+
+proc cellpin {cell port} {
+    load $cell
+    box values 0 0 0 0
+    findlabel $port
+    set values [lrange [box values] 0 1]
+    load $::top_cell
+    return $values
+}
+
+proc bounds {name} {
+    lassign $::placed($name) cell x y orient
+    lassign [cellbox $cell] x1 y1 x2 y2
+    switch -- $orient {
+        0 { return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]] }
+        h { return [list [expr {$x - $x2}] [expr {$y + $y1}] [expr {$x - $x1}] [expr {$y + $y2}]] }
+        default { error "bounds: orientation $orient of $name is not handled" }
+    }
+}
+
+proc left {name} { return [lindex [bounds $name] 0] }
+proc right {name} { return [lindex [bounds $name] 2] }
+proc top {name} { return [lindex [bounds $name] 3] }
+proc px {name port} { return [lindex [pin $name $port] 0] }
+proc py {name port} { return [lindex [pin $name $port] 1] }
+
+# Write the top and its own device cells only. The leaf cells' .mag files belong to their
+# own scripts, which may be writing them at the same moment.
+proc save_top {name} {
+    select top cell
+    puts "$name: [box width] x [box height] um"
+    set here [pwd]
+    file mkdir $::build_dir
+    cd $::build_dir
+    foreach instance [array names ::placed] {
+        set cell [lindex $::placed($instance) 0]
+        if {[string match sg13_* $cell]} {
+            load $cell
+            save $cell
+        }
+    }
+    load $name
+    save $name
+    gds write $name.gds
+    cd $here
+}
+
+# Signal wires: Metal3 along x, Metal4 along y, Metal5 along x over the cells
+proc m3 {points} { track metal3 0.3 $points }
+proc m4 {x y1 y2} { track metal4 0.3 [list $x $y1 $x $y2] }
+proc m5 {points} { track metal5 0.3 $points }
+
+# an edge port on Metal3 out to a Metal4 column
+proc edge_to_column {name port x} {
+    lassign [pin $name $port] px py
+    m3 [list $px $py $x $py]
+    via 3 4 $x $py
+}
+
+# a bottom port on Metal2 down to a Metal3 track
+proc bottom_to_track {name port y} {
+    lassign [pin $name $port] px py
+    set pad [expr {$py - 0.45}]
+    track metal2 0.3 [list $px $py $px $pad]
+    via 2 4 $px $pad
+    m4 $px $pad $y
+    via 3 4 $px $y
+}
+
+# an edge port on Metal1 out to a via stack at x
+proc m1_edge_to {name port x to} {
+    lassign [pin $name $port] px py
+    track metal1 0.24 [list $px $py $x $py]
+    via 1 $to $x $py
+}
+
+set gap 3.0
+set latch_half [lindex [cellbox nbc_div4_latch] 2]
+set latch2_half [lindex [cellbox nbc_div4_latch2] 2]
+set buf_half [lindex [cellbox nbc_div4_buf] 2]
+set buf2_half [lindex [cellbox nbc_div4_buf2] 2]
+set cbuf_half [lindex [cellbox nbc_div4_cbuf] 2]
+
+# Row 0: input buffer on the axis
+place Xin nbc_div4_cbuf 0 0
+
+# Row 1: TFF1, the slave on the axis, the master left, the feedback buffer right
+set y1 [expr {[top Xin] + 2.5}]
+place Xs1 nbc_div4_latch 0 $y1
+place Xm1 nbc_div4_latch [expr {-2.0 * $latch_half - $gap}] $y1
+place Xf1 nbc_div4_buf [expr {$latch_half + $gap + $buf_half}] $y1 h
+
+# Row 2: I buffer and Q dummy mirrored, the load between them. The load's i port sits
+# left of the gap columns of TFF1.
+set y_b0 [expr {[top Xs1] + 1.0}]
+set y_b1 [expr {$y_b0 + 0.8}]
+set y_b2 [expr {$y_b1 + 0.8}]
+set y2 [expr {$y_b2 + 1.5}]
+set col_a [expr {-$latch_half - 2.0}]
+set col_b [expr {-$latch_half - 1.0}]
+set load_x [expr {$col_a - 1.5 - [lindex [cellpin nbc_div4_load i] 0]}]
+place Xload nbc_div4_load $load_x $y2
+set row2_half [expr {-$load_x + 1.0 + $cbuf_half}]
+place Xbi nbc_div4_cbuf [expr {-$row2_half}] $y2
+place Xbq nbc_div4_cbuf $row2_half $y2 h
+
+# Row 3: TFF2 above the I buffer, mirrored so its clock inputs face the axis
+set y_c0 [expr {[top Xbi] + 1.0}]
+set y_c1 [expr {$y_c0 + 0.8}]
+set y_c2 [expr {$y_c1 + 0.8}]
+set y3 [expr {$y_c2 + 1.5}]
+place Xs2 nbc_div4_latch2 [expr {-$row2_half}] $y3 h
+place Xm2 nbc_div4_latch2 [expr {-$row2_half + 2.0 * $latch2_half + $gap}] $y3 h
+place Xf2 nbc_div4_buf2 [expr {[left Xs2] - $gap - $buf2_half}] $y3
+
+# Row 0, left of the input buffer: bias, its ib_cml stack under the ib_cml trunk
+set ib_x [expr {[left Xm1] - 4.0}]
+place Xbias nbc_div4_bias [expr {$ib_x - 27.6}] 0
+puts "placed: row 1 at $y1, row 2 at $y2, row 3 at $y3"
+
+# TFF1 clocks: ck1 and ck1n from the input buffer tracks, which span its width
+set ck1_y [py Xin y]
+set ck1n_y [py Xin yn]
+set outer_a [expr {[left Xm1] - 2.0}]
+set outer_b [expr {[left Xm1] - 1.0}]
+via 3 4 $col_a $ck1n_y
+m4 $col_a $ck1n_y [py Xs1 ck]
+edge_to_column Xs1 ck $col_a
+via 3 4 $col_b $ck1_y
+m4 $col_b $ck1_y [py Xs1 ckn]
+edge_to_column Xs1 ckn $col_b
+set in_left [expr {[left Xin] + 0.15}]
+m3 [list $in_left $ck1_y $outer_a $ck1_y]
+via 3 4 $outer_a $ck1_y
+m4 $outer_a $ck1_y [py Xm1 ck]
+edge_to_column Xm1 ck $outer_a
+m3 [list $in_left $ck1n_y $outer_b $ck1n_y]
+via 3 4 $outer_b $ck1n_y
+m4 $outer_b $ck1n_y [py Xm1 ckn]
+edge_to_column Xm1 ckn $outer_b
+
+# i and in: master outputs across the left gap into the slave, on up to channel B.
+# q and qn are their mirror images in the right gap. The feedback buffer's inputs hang
+# on q and qn, so i and in carry the same pieces of wire as open stubs.
+set an_y [py Xf1 an]
+set leg_y [py Xs1 qn]
+set leg_x [expr {[right Xf1] + 1.0}]
+foreach side {-1 1} {
+    set a [expr {$side * -$col_a}]
+    set b [expr {$side * -$col_b}]
+    if {$side < 0} {
+        edge_to_column Xm1 q $a
+        edge_to_column Xs1 d $a
+        edge_to_column Xm1 qn $b
+        edge_to_column Xs1 dn $b
+    } else {
+        edge_to_column Xs1 q $a
+        edge_to_column Xs1 qn $b
+        m1_edge_to Xf1 an $a 4
+    }
+    m4 $a $an_y $y_b1
+    via 3 4 $a $y_b1
+    m4 $b $leg_y $y_b2
+    via 3 4 $b $y_b2
+    set x [expr {$side * $leg_x}]
+    via 4 5 $b $leg_y
+    m5 [list $b $leg_y $x $leg_y]
+    via 1 5 $x $leg_y
+    set port_x [expr {$side * [px Xf1 a]}]
+    track metal1 0.24 [list $x $leg_y $x $an_y $port_x $an_y]
+}
+
+# d1 and d1n: feedback buffer outputs over the latches to the master's inputs
+set d1_y [expr {[top Xf1] + 1.5}]
+foreach {port level column master} [list y 0 $outer_a d yn 0.8 $outer_b dn] {
+    lassign [pin Xf1 $port] x y
+    set run_y [expr {$d1_y + $level}]
+    via 1 4 $x $y
+    m4 $x $y $run_y
+    via 4 5 $x $run_y
+    m5 [list $x $run_y $column $run_y]
+    via 4 5 $column $run_y
+    m4 $column $run_y [py Xm1 $master]
+    edge_to_column Xm1 $master $column
+}
+
+# Channel B: i, in, q, qn as mirrored tracks, the I buffer and its dummy hung on them
+set i_end [expr {[px Xbi a] - 1.0}]
+foreach side {-1 1} {
+    set a [expr {$side * -$col_a}]
+    set in_start [expr {$side * -[px Xload in]}]
+    m3 [list $a $y_b1 [expr {$side * -$i_end}] $y_b1]
+    m3 [list $in_start $y_b2 [expr {$side * -$i_end}] $y_b2]
+}
+bottom_to_track Xbi a $y_b1
+bottom_to_track Xbi an $y_b2
+bottom_to_track Xbq a $y_b1
+bottom_to_track Xbq an $y_b2
+bottom_to_track Xload i $y_b1
+bottom_to_track Xload in $y_b2
+
+# dq and dqn: dummy buffer outputs to the load
+set x [expr {[right Xload] + 2.0}]
+foreach {port load_port} {y dq yn dqn} {
+    set y [py Xbq $port]
+    lassign [pin Xload $load_port] lx ly
+    m3 [list [expr {[left Xbq] + 0.15}] $y $x $y]
+    via 3 4 $x $y
+    m4 $x $y $ly
+    via 3 4 $x $ly
+    m3 [list $x $ly $lx $ly]
+    set x [expr {$x + 1.0}]
+}
+
+# TFF2 clocks: ck2 and ck2n from the I buffer tracks
+set ck2_y [py Xbi y]
+set ck2n_y [py Xbi yn]
+set gap_a [expr {[right Xs2] + 1.0}]
+set gap_b [expr {[right Xs2] + 2.0}]
+set side_a [expr {[right Xm2] + 1.0}]
+set side_b [expr {[right Xm2] + 2.0}]
+via 3 4 $gap_b $ck2n_y
+m4 $gap_b $ck2n_y [py Xs2 ck]
+edge_to_column Xs2 ck $gap_b
+via 3 4 $gap_a $ck2_y
+m4 $gap_a $ck2_y [py Xs2 ckn]
+edge_to_column Xs2 ckn $gap_a
+set bi_right [expr {[right Xbi] - 0.15}]
+m3 [list $bi_right $ck2_y $side_b $ck2_y]
+via 3 4 $side_b $ck2_y
+m4 $side_b $ck2_y [py Xm2 ck]
+edge_to_column Xm2 ck $side_b
+m3 [list $bi_right $ck2n_y $side_a $ck2n_y]
+via 3 4 $side_a $ck2n_y
+m4 $side_a $ck2n_y [py Xm2 ckn]
+edge_to_column Xm2 ckn $side_a
+
+# m2 and m2n: master outputs across the gap into the slave, on up over TFF2
+set m2_y [expr {[top Xm2] + 1.0}]
+edge_to_column Xm2 q $gap_b
+edge_to_column Xs2 d $gap_b
+edge_to_column Xm2 qn $gap_a
+edge_to_column Xs2 dn $gap_a
+m4 $gap_b [py Xm2 q] $m2_y
+m4 $gap_a [py Xm2 qn] [expr {$m2_y + 0.8}]
+
+# s2 and s2n: slave outputs down to the feedback buffer inputs under it
+set out_a [expr {[left Xs2] - 1.0}]
+set out_b [expr {[left Xs2] - 2.0}]
+edge_to_column Xs2 q $out_b
+m4 $out_b [py Xs2 q] $y_c1
+via 3 4 $out_b $y_c1
+m3 [list $out_b $y_c1 [px Xf2 an] $y_c1]
+bottom_to_track Xf2 an $y_c1
+edge_to_column Xs2 qn $out_a
+m4 $out_a [py Xs2 qn] $y_c2
+via 3 4 $out_a $y_c2
+m3 [list $out_a $y_c2 [px Xf2 a] $y_c2]
+bottom_to_track Xf2 a $y_c2
+
+# d2 and d2n: feedback buffer outputs over the latches to the master's inputs
+set d2_y [expr {[top Xf2] + 1.5}]
+set x_f2 [lindex $placed(Xf2) 1]
+foreach {port offset level column master} [list y 1.5 0 $side_b d yn -1.5 0.8 $side_a dn] {
+    set x [expr {$x_f2 + $offset}]
+    set y [py Xf2 $port]
+    set run_y [expr {$d2_y + $level}]
+    via 3 4 $x $y
+    m4 $x $y $run_y
+    via 4 5 $x $run_y
+    m5 [list $x $run_y $column $run_y]
+    via 4 5 $column $run_y
+    m4 $column $run_y [py Xm2 $master]
+    edge_to_column Xm2 $master $column
+}
+
+# ib_cml: trunk on Metal4 from the bias up through the channels
+lassign [bounds Xbias] bias_x1
+set ib_bottom -1.2
+set y_a [expr {$y1 - 1.25}]
+m4 $ib_x $ib_bottom $y_c0
+foreach y [list $ib_bottom $y_a $y_b0 $y_c0] {
+    via 3 4 $ib_x $y
+}
+lassign [pin Xin vb] x y
+track metal2 0.3 [list $x $y $x $ib_bottom]
+via 2 3 $x $ib_bottom
+m3 [list $x $ib_bottom $ib_x $ib_bottom]
+foreach name {Xm1 Xs1} {
+    lassign [pin $name vb] x y
+    m3 [list $x $y $x $y_a]
+}
+set vb_x [expr {[right Xf1] + 2.2}]
+m1_edge_to Xf1 vb $vb_x 4
+m4 $vb_x [py Xf1 vb] $y_a
+via 3 4 $vb_x $y_a
+m3 [list $ib_x $y_a $vb_x $y_a]
+bottom_to_track Xbi vb $y_b0
+bottom_to_track Xbq vb $y_b0
+m3 [list [px Xbi vb] $y_b0 [px Xbq vb] $y_b0]
+foreach name {Xm2 Xs2} {
+    lassign [pin $name vb] x y
+    m3 [list $x $y $x $y_c0]
+}
+bottom_to_track Xf2 vb $y_c0
+m3 [list [px Xf2 vb] $y_c0 [px Xm2 vb] $y_c0]
+
+# Rails: each row's vss and vcc on Metal1 across the row to Metal2 trunks at both sides
+set x_min [expr {min([left Xf2], [left Xbi], $bias_x1) - 6.0}]
+set x_max [expr {max([right Xbq], [right Xf1]) + 6.0}]
+set trunk_vss [list [expr {$x_min + 1.0}] [expr {$x_max - 1.0}]]
+set trunk_vcc [list [expr {$x_min + 4.0}] [expr {$x_max - 4.0}]]
+set y_low -3.0
+set y_high [expr {max([top Xm2], [top Xf2]) + 3.0}]
+foreach x [concat $trunk_vss $trunk_vcc] {
+    track metal2 2.0 [list $x $y_low $x $y_high]
+}
+proc rail {y net {x1 {}} {x2 {}}} {
+    global x_min x_max
+    if {$x1 eq ""} { set x1 $x_min }
+    if {$x2 eq ""} { set x2 $x_max }
+    rect metal1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    foreach x [set ::trunk_$net] {
+        if {$x > $x1 && $x < $x2} {
+            via 1 2 [expr {$x - 0.5}] $y
+            via 1 2 [expr {$x + 0.5}] $y
+        }
+    }
+}
+rail [py Xin vss] vss
+rail [py Xin vcc] vcc
+rail [py Xs1 vss] vss
+rail [py Xs1 vcc] vcc
+rail [py Xf1 vcc] vcc [left Xf1]
+rail [py Xbi vss] vss
+rail [py Xbi vcc] vcc
+rail [py Xs2 vss] vss
+rail [py Xs2 vcc] vcc
+rail [py Xf2 vcc] vcc $x_min [right Xf2]
+
+# ports in the schematic's order
+label_port vcc metal2 [lindex $trunk_vcc 0] $y_low
+label_port vss metal2 [lindex $trunk_vss 0] $y_low
+label_port ib_cml metal4 $ib_x $ib_bottom
+foreach {name port} {inp a inn an} {
+    lassign [pin Xin $port] x y
+    track metal2 0.3 [list $x $y $x $y_low]
+    label_port $name metal2 $x $y_low
+}
+
+save_top nbc_div4
+quit -noprompt
