@@ -1,7 +1,10 @@
 # nbc_div4: top cell, the I path left and the Q path right as mirror images about x = 0
 source [file dirname [info script]]/devices.tcl
-addpath $build_dir
 start_cell nbc_div4
+
+# Leaf cells are read from their build; the path comes after start_cell, which would
+# otherwise load the previous top from there
+addpath $build_dir
 
 # Box of a cell in its own coordinates, and of a placed instance in the top cell
 proc cellbox {cell} {
@@ -105,7 +108,8 @@ place Xf1 nbc_div4_buf [expr {$latch_half + $gap + $buf_half}] $y1 h
 
 # Row 2: I buffer and Q dummy mirrored, the load between them. The load's i port sits
 # left of the gap columns of TFF1.
-set y_b0 [expr {[top Xs1] + 1.0}]
+set y_bc [expr {[top Xs1] + 1.0}]
+set y_b0 [expr {$y_bc + 0.8}]
 set y_b1 [expr {$y_b0 + 0.8}]
 set y_b2 [expr {$y_b1 + 0.8}]
 set y2 [expr {$y_b2 + 1.5}]
@@ -117,14 +121,24 @@ set row2_half [expr {-$load_x + 1.0 + $cbuf_half}]
 place Xbi nbc_div4_cbuf [expr {-$row2_half}] $y2
 place Xbq nbc_div4_cbuf $row2_half $y2 h
 
+# Converters outside the buffers with their outputs outwards, columns to their inputs
+# in the gap
+set conv_box [cellbox nbc_div4_conv]
+set conv_gap 4.0
+set conv_right [expr {[left Xbi] - $conv_gap}]
+place Xci nbc_div4_conv [expr {$conv_right + [lindex $conv_box 0]}] $y2 h
+place Xcq nbc_div4_conv [expr {-$conv_right - [lindex $conv_box 0]}] $y2
+
 # Row 3: TFF2 above the I buffer, mirrored so its clock inputs face the axis
-set y_c0 [expr {[top Xbi] + 1.0}]
+set y_cc [expr {[top Xbi] + 1.0}]
+set y_c0 [expr {$y_cc + 0.8}]
 set y_c1 [expr {$y_c0 + 0.8}]
 set y_c2 [expr {$y_c1 + 0.8}]
 set y3 [expr {$y_c2 + 1.5}]
 place Xs2 nbc_div4_latch2 [expr {-$row2_half}] $y3 h
 place Xm2 nbc_div4_latch2 [expr {-$row2_half + 2.0 * $latch2_half + $gap}] $y3 h
 place Xf2 nbc_div4_buf2 [expr {[left Xs2] - $gap - $buf2_half}] $y3
+place Xcf nbc_div4_conv [expr {[right Xm2] + 2.0 + $gap - [lindex $conv_box 0]}] $y3
 
 # Row 0, left of the input buffer: bias, its ib_cml stack under the ib_cml trunk
 set ib_x [expr {[left Xm1] - 4.0}]
@@ -198,12 +212,26 @@ foreach {port level column master} [list y 0 $outer_a d yn 0.8 $outer_b dn] {
 }
 
 # Channel B: i, in, q, qn as mirrored tracks, the I buffer and its dummy hung on them
-set i_end [expr {[px Xbi a] - 1.0}]
+set conv_a [expr {$conv_right + 1.0}]
+set conv_an [expr {$conv_right + 2.0}]
+set conv_bias [expr {$conv_right + 3.0}]
 foreach side {-1 1} {
     set a [expr {$side * -$col_a}]
     set in_start [expr {$side * -[px Xload in]}]
-    m3 [list $a $y_b1 [expr {$side * -$i_end}] $y_b1]
-    m3 [list $in_start $y_b2 [expr {$side * -$i_end}] $y_b2]
+    set x [expr {$side * -$conv_a}]
+    m3 [list $a $y_b1 $x $y_b1]
+    via 3 4 $x $y_b1
+    set x [expr {$side * -$conv_an}]
+    m3 [list $in_start $y_b2 $x $y_b2]
+    via 3 4 $x $y_b2
+}
+foreach {name side} {Xci -1 Xcq 1} {
+    set x [expr {$side * -$conv_a}]
+    m4 $x $y_b1 [py $name a]
+    edge_to_column $name a $x
+    set x [expr {$side * -$conv_an}]
+    m4 $x $y_b2 [py $name an]
+    edge_to_column $name an $x
 }
 bottom_to_track Xbi a $y_b1
 bottom_to_track Xbi an $y_b2
@@ -318,14 +346,94 @@ foreach name {Xm2 Xs2} {
 bottom_to_track Xf2 vb $y_c0
 m3 [list [px Xf2 vb] $y_c0 [px Xm2 vb] $y_c0]
 
+# ib_conv: trunk on Metal4 from the bias to channel B, a riser in the gap beside the
+# I converter up to channel C
+lassign [pin Xbias ib_conv] x y
+set ibc_x [expr {$x + 0.6}]
+m4 $ibc_x $y $y_bc
+via 3 4 $ibc_x $y_bc
+set riser [expr {$conv_bias}]
+m3 [list [px Xci vbc] $y_bc [px Xcq vbc] $y_bc]
+bottom_to_track Xci vbc $y_bc
+bottom_to_track Xcq vbc $y_bc
+via 3 4 $riser $y_bc
+m4 $riser $y_bc $y_cc
+via 3 4 $riser $y_cc
+m3 [list $riser $y_cc [px Xcf vbc] $y_cc]
+bottom_to_track Xcf vbc $y_cc
+
+# m2 and m2n: over TFF2 to the feedback converter
+set cf_a [expr {[left Xcf] - 1.0}]
+set cf_an [expr {[left Xcf] - 2.0}]
+foreach {column level x port} [list $gap_b 0 $cf_a a $gap_a 0.8 $cf_an an] {
+    set y [expr {$m2_y + $level}]
+    via 3 4 $column $y
+    m3 [list $column $y $x $y]
+    via 3 4 $x $y
+    m4 $x $y [py Xcf $port]
+    edge_to_column Xcf $port $x
+}
+
+# Calibration taps: two inverters after each converter, the Q tap the mirror image of
+# the I tap and left open. Gates face each other across the input line.
+proc tap {prefix name side} {
+    global y2
+    lassign [pin $name y] out_x out_y
+    set n_orient [expr {$side > 0 ? "h" : "0"}]
+    set p_orient [expr {$side > 0 ? "180" : "v"}]
+    set in_y [expr {$y2 + 2.9}]
+    set low_y [expr {$y2 + 0.8}]
+    set high_y [expr {$y2 + 5.8}]
+    set vdd_y [expr {$y2 + 7.0}]
+    set start [expr {$out_x + $side * 1.0}]
+    set x1 [expr {$start + $side * 1.5}]
+    set x2 [expr {$x1 + $side * 2.6}]
+    foreach {stage x wn wp} [list 1 $x1 0.3 0.6 2 $x2 0.8 1.6] {
+        set n ${prefix}${stage}n
+        set p ${prefix}${stage}p
+        mos $n nmos $x [expr {$y2 + 1.6}] $wn 0.13 1 $n_orient
+        mos $p pmos $x [expr {$y2 + 3.7 + $wp / 2.0 + 0.125}] $wp 0.13 1 $p_orient
+        lassign [pin $n G] gx gy
+        lassign [pin $p G] hx hy
+        rect metal1 [expr {$gx - 0.13}] $gy [expr {$gx + 0.13}] $hy
+        lassign [pin $n S] sx sy
+        rect metal1 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] $y2
+        lassign [pin $p S] sx sy
+        rect metal1 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] $vdd_y
+        set node [expr {$x + $side * 1.0}]
+        lassign [pin $n D] dx dy
+        rect metal1 [expr {$dx - 0.1}] $dy [expr {$dx + 0.1}] $low_y
+        track metal1 0.2 [list $dx $low_y $node $low_y $node $high_y]
+        lassign [pin $p D] dx dy
+        rect metal1 [expr {$dx - 0.1}] $dy [expr {$dx + 0.1}] $high_y
+        track metal1 0.2 [list $dx $high_y $node $high_y]
+    }
+    # input, and the hop from the first output to the second gate
+    track metal2 0.3 [list $out_x $out_y $start $out_y $start $in_y]
+    via 1 2 $start $in_y
+    track metal1 0.2 [list $start $in_y $x1 $in_y]
+    track metal1 0.2 [list [expr {$x1 + $side * 1.0}] $in_y $x2 $in_y]
+    # rails: substrate tie on vss, well tie on vdd
+    set outer [expr {$x2 + $side * 1.3}]
+    ptap [expr {min($start, $outer)}] [expr {$y2 - 0.15}] [expr {max($start, $outer)}] [expr {$y2 + 0.15}]
+    rect metal1 $start [expr {$y2 - 0.3}] $outer [expr {$y2 + 0.3}]
+    rect metal1 $start [expr {$vdd_y - 0.3}] $outer [expr {$vdd_y + 0.3}]
+    ntap [expr {min($x1, $x2) - 0.5}] [expr {$vdd_y - 0.15}] [expr {max($x1, $x2) + 0.5}] [expr {$vdd_y + 0.15}]
+    rect nwell [expr {min($x1, $x2) - 0.9}] [expr {$y2 + 3.2}] [expr {max($x1, $x2) + 0.9}] [expr {$vdd_y + 0.46}]
+    return [list [expr {$x2 + $side * 1.0}] $vdd_y $outer]
+}
+lassign [tap XMtapi Xci -1] tap_i_x tap_vdd_y tap_left
+lassign [tap XMtapq Xcq 1] tap_q_x tap_vdd_y tap_right
+
 # Rails: each row's vss and vcc on Metal1 across the row to Metal2 trunks at both sides
-set x_min [expr {min([left Xf2], [left Xbi], $bias_x1) - 6.0}]
-set x_max [expr {max([right Xbq], [right Xf1]) + 6.0}]
-set trunk_vss [list [expr {$x_min + 1.0}] [expr {$x_max - 1.0}]]
-set trunk_vcc [list [expr {$x_min + 4.0}] [expr {$x_max - 4.0}]]
+set x_min [expr {min([left Xf2], $tap_left, $bias_x1) - 10.0}]
+set x_max [expr {max([right Xcf], $tap_right) + 10.0}]
+set trunk_vcc [list [expr {$x_min + 1.0}] [expr {$x_max - 1.0}]]
+set trunk_vss [list [expr {$x_min + 4.0}] [expr {$x_max - 4.0}]]
+set trunk_vdd [list [expr {$x_min + 7.0}] [expr {$x_max - 7.0}]]
 set y_low -3.0
 set y_high [expr {max([top Xm2], [top Xf2]) + 3.0}]
-foreach x [concat $trunk_vss $trunk_vcc] {
+foreach x [concat $trunk_vss $trunk_vcc $trunk_vdd] {
     track metal2 2.0 [list $x $y_low $x $y_high]
 }
 proc rail {y net {x1 {}} {x2 {}}} {
@@ -350,16 +458,45 @@ rail [py Xbi vcc] vcc
 rail [py Xs2 vss] vss
 rail [py Xs2 vcc] vcc
 rail [py Xf2 vcc] vcc $x_min [right Xf2]
+rail [py Xci vcc] vcc $x_min [right Xci]
+rail [py Xcq vcc] vcc [left Xcq]
+rail [py Xcf vcc] vcc [left Xcf]
+rail $tap_vdd_y vdd [expr {[lindex $trunk_vdd 0] - 1.0}] $tap_left
+rail $tap_vdd_y vdd $tap_right [expr {[lindex $trunk_vdd 1] + 1.0}]
+
+# the two vdd trunks joined under the cell
+set join_y [expr {$y_low + 0.6}]
+foreach x $trunk_vdd {
+    via 2 3 $x $join_y
+}
+m3 [concat [lindex $trunk_vdd 0] $join_y [lindex $trunk_vdd 1] $join_y]
+
+# vdd of the converters on Metal2 out to the inner trunks
+foreach {name x} [list Xci [lindex $trunk_vdd 0] Xcq [lindex $trunk_vdd 1] Xcf [lindex $trunk_vdd 1]] {
+    lassign [pin $name vdd] px py
+    track metal2 0.6 [list $px $py $x $py]
+}
 
 # ports in the schematic's order
 label_port vcc metal2 [lindex $trunk_vcc 0] $y_low
+label_port vdd metal2 [lindex $trunk_vdd 0] $y_low
 label_port vss metal2 [lindex $trunk_vss 0] $y_low
 label_port ib_cml metal4 $ib_x $ib_bottom
+label_port ib_conv metal4 $ibc_x [expr {[py Xbias ib_conv] + 1.0}]
 foreach {name port} {inp a inn an} {
     lassign [pin Xin $port] x y
     track metal2 0.3 [list $x $y $x $y_low]
     label_port $name metal2 $x $y_low
 }
+lassign [pin Xci y] x y
+label_port clk_i metal2 [expr {$x - 0.5}] $y
+lassign [pin Xcq y] x y
+label_port clk_q metal2 [expr {$x + 0.5}] $y
+lassign [pin Xcf y] x y
+set fb_x [expr {[right Xcf] + 1.0}]
+track metal2 0.3 [list $x $y $fb_x $y]
+label_port fb metal2 $fb_x $y
+label_port tap_i metal1 $tap_i_x [expr {$y2 + 2.0}]
 
 save_top nbc_div4
 quit -noprompt
