@@ -347,7 +347,8 @@ bottom_to_track Xf2 vb $y_c0
 m3 [list [px Xf2 vb] $y_c0 [px Xm2 vb] $y_c0]
 
 # ib_conv: trunk on Metal4 from the bias to channel B, a riser in the gap beside the
-# I converter up to channel C
+# I converter up to channel C. The riser runs beside the I converter's input columns, so
+# the Q side gets the same riser as an open stub.
 lassign [pin Xbias ib_conv] x y
 set ibc_x [expr {$x + 0.6}]
 m4 $ibc_x $y $y_bc
@@ -356,8 +357,10 @@ set riser [expr {$conv_bias}]
 m3 [list [px Xci vbc] $y_bc [px Xcq vbc] $y_bc]
 bottom_to_track Xci vbc $y_bc
 bottom_to_track Xcq vbc $y_bc
-via 3 4 $riser $y_bc
-m4 $riser $y_bc $y_cc
+foreach x [list $riser [expr {-$riser}]] {
+    via 3 4 $x $y_bc
+    m4 $x $y_bc $y_cc
+}
 via 3 4 $riser $y_cc
 m3 [list $riser $y_cc [px Xcf vbc] $y_cc]
 bottom_to_track Xcf vbc $y_cc
@@ -420,10 +423,10 @@ proc tap {prefix name side} {
     rect metal1 $start [expr {$vdd_y - 0.3}] $outer [expr {$vdd_y + 0.3}]
     ntap [expr {min($x1, $x2) - 0.5}] [expr {$vdd_y - 0.15}] [expr {max($x1, $x2) + 0.5}] [expr {$vdd_y + 0.15}]
     rect nwell [expr {min($x1, $x2) - 0.9}] [expr {$y2 + 3.2}] [expr {max($x1, $x2) + 0.9}] [expr {$vdd_y + 0.46}]
-    return [list [expr {$x2 + $side * 1.0}] $vdd_y $outer]
+    return [list $start $out_y [expr {$x2 + $side * 1.0}] $vdd_y $outer]
 }
-lassign [tap XMtapi Xci -1] tap_i_x tap_vdd_y tap_left
-lassign [tap XMtapq Xcq 1] tap_q_x tap_vdd_y tap_right
+lassign [tap XMtapi Xci -1] clk_i_x clk_y tap_i_x tap_vdd_y tap_left
+lassign [tap XMtapq Xcq 1] clk_q_x clk_y tap_q_x tap_vdd_y tap_right
 
 # Rails: each row's vss and vcc on Metal1 across the row to Metal2 trunks at both sides
 set x_min [expr {min([left Xf2], $tap_left, $bias_x1) - 10.0}]
@@ -477,26 +480,43 @@ foreach {name x} [list Xci [lindex $trunk_vdd 0] Xcq [lindex $trunk_vdd 1] Xcf [
     track metal2 0.6 [list $px $py $x $py]
 }
 
+# Outputs out to the cell's sides on Metal3: clk_i and tap_i left, clk_q, the open tap of
+# Q and fb right
+set tap_y [expr {$y2 + 4.3}]
+foreach {x edge} [list $clk_i_x $x_min $clk_q_x $x_max] {
+    via 2 3 $x $clk_y
+    m3 [list $x $clk_y $edge $clk_y]
+}
+foreach {x edge} [list $tap_i_x $x_min $tap_q_x $x_max] {
+    via 1 3 $x $tap_y
+    m3 [list $x $tap_y $edge $tap_y]
+}
+lassign [pin Xcf y] x fb_y
+set fb_x [expr {[right Xcf] + 1.0}]
+track metal2 0.3 [list $x $fb_y $fb_x $fb_y]
+via 2 3 $fb_x $fb_y
+m3 [list $fb_x $fb_y $x_max $fb_y]
+
+# ib_cml and ib_conv trunks down to the bottom edge
+m4 $ib_x $ib_bottom $y_low
+lassign [pin Xbias ib_conv] x y
+m4 $ibc_x $y $y_low
+
 # ports in the schematic's order
 label_port vcc metal2 [lindex $trunk_vcc 0] $y_low
 label_port vdd metal2 [lindex $trunk_vdd 0] $y_low
 label_port vss metal2 [lindex $trunk_vss 0] $y_low
-label_port ib_cml metal4 $ib_x $ib_bottom
-label_port ib_conv metal4 $ibc_x [expr {[py Xbias ib_conv] + 1.0}]
+label_port ib_cml metal4 $ib_x $y_low
+label_port ib_conv metal4 $ibc_x $y_low
 foreach {name port} {inp a inn an} {
     lassign [pin Xin $port] x y
     track metal2 0.3 [list $x $y $x $y_low]
     label_port $name metal2 $x $y_low
 }
-lassign [pin Xci y] x y
-label_port clk_i metal2 [expr {$x - 0.5}] $y
-lassign [pin Xcq y] x y
-label_port clk_q metal2 [expr {$x + 0.5}] $y
-lassign [pin Xcf y] x y
-set fb_x [expr {[right Xcf] + 1.0}]
-track metal2 0.3 [list $x $y $fb_x $y]
-label_port fb metal2 $fb_x $y
-label_port tap_i metal1 $tap_i_x [expr {$y2 + 2.0}]
+label_port clk_i metal3 [expr {$x_min + 0.2}] $clk_y
+label_port clk_q metal3 [expr {$x_max - 0.2}] $clk_y
+label_port fb metal3 [expr {$x_max - 0.2}] $fb_y
+label_port tap_i metal3 [expr {$x_min + 0.2}] $tap_y
 
 save_top nbc_div4
 quit -noprompt
