@@ -148,3 +148,94 @@ between cells (extracted layout, `signoff extract` of the scratch configuration 
   which these scripts do not use.
 - KLayout's DRC takes more than one thread; run signoff under `taskset -c 0` while another job
   needs the machine.
+
+## Top cell floorplan
+
+The top cell `nbc_div4` (layout/nbc_div4.tcl) places the built leaf cells by `place` and draws
+only the calibration taps, the wires and the rails. Its I path lies left and its Q path right of
+a vertical axis at x = 0 as mirror images, so i and in see the same wire as q and qn.
+
+```
+            I side                 x = 0                 Q side
+ row 3            [Xf2] [Xs2] [Xm2]  [Xcf]                          TFF2, fb converter
+       --- channel C: ib_conv, ib_cml, s2, s2n --------------------
+ row 2  [tap][Xci]  [Xbi]    [Xload]    [Xbq]  [Xcq][tap]           buffers, converters
+       --- channel B: ib_conv, ib_cml, i | q, in | qn -------------
+ row 1               [Xm1]  [Xs1]  [Xf1]                            TFF1
+       --- channel A: ib_cml ----------------------------------------
+ row 0   [Xbias]            [Xin]                                   input buffer
+         ib_conv ib_cml    inp inn    (bottom edge)
+ vcc, vss and vdd trunks on Metal2 at both sides
+```
+
+The slave Xs1 and the input buffer sit on the axis. The master Xm1 is left of the slave and the
+feedback buffer Xf1 right of it, so the master's outputs (i, in) and the slave's outputs (q, qn)
+face each other across Xs1 in two mirrored gaps. Each gap carries two Metal4 columns up to
+channel B, where i and in run left and q and qn run right as mirrored Metal3 tracks to the I
+buffer Xbi, the Q dummy Xbq and the converters Xci and Xcq. The feedback buffer's inputs hang
+on q and qn, so i and in carry the same pieces as open stubs: the column below the slave output
+and a Metal5 leg over the master the length of the qn leg over Xf1. The ib_conv riser beside the
+I converter's input columns has an open twin beside the Q converter.
+
+TFF2 sits above the I buffer, whose output tracks span the cell and feed the TFF2 clock columns
+directly. It is mirrored left to right so its clock inputs face the axis, and the feedback
+converter Xcf is right of it. The bias is at the bottom left, under the ib_cml and ib_conv Metal4
+trunks that rise to the channels. ib_cml reaches the vb of every CML cell by Metal3 branches in
+channels A, B and C, and ib_conv the vbc of the three converters in channels B and C.
+
+Each row's vss and vcc are Metal1 lines over the cells' own rails, joined at both sides to Metal2
+trunks (2 um wide). vdd comes from the converters' Metal2 rails and the taps' well ties to a vdd
+trunk at each side, and the two vdd trunks are joined on Metal3 under the cell. Signals run on
+Metal3 along x, on Metal4 along y, and on Metal5 where they cross a cell.
+
+The two calibration taps are drawn in the top cell, two inverters each beside the converter
+output, the Q tap the mirror image of the I tap with its output left open on a Metal3 wire of the
+same length as tap_i's.
+
+| Port | Edge | Layer |
+|---|---|---|
+| vcc, vss, vdd | bottom, on the left trunks (also reachable on the right trunks) | Metal2 |
+| ib_cml, ib_conv | bottom, left of centre | Metal4 |
+| inp, inn | bottom, under the input buffer | Metal2 |
+| clk_i, tap_i | left | Metal3 |
+| clk_q, fb | right | Metal3 |
+
+The cell is 186.3 x 172.3 um. It is DRC clean in the kit's deck and its LVS matches the joined
+netlist without wire loads (162 devices, 11 ports), from `signoff run build/scratch-top.toml
+--only drc,lvs` with the cells nbc_div4 and nbc_div4_load.
+
+### Extracted wiring
+
+Capacitance of the flat extracted layout on each net, wire and leaf cell wiring together and
+coupling included, from `signoff extract build/scratch-top.toml nbc_div4` (extracted layout):
+
+| Net | Total (fF) | To vss (fF) | Net | Total (fF) | To vss (fF) |
+|---|---|---|---|---|---|
+| i | 22.90 | 8.92 | q | 20.29 | 7.58 |
+| in | 23.81 | 10.84 | qn | 20.54 | 9.13 |
+| clk_i | 3.91 | 2.17 | clk_q | 3.91 | 2.17 |
+| tap_i | 2.23 | 1.14 | tap_q | 2.23 | 1.14 |
+
+I carries 2.61 fF more than Q on i and 3.26 fF more on in, on top of the 4 fF MIM of nbc_div4_load.
+Most of it is the balance load's own connection: without its two drops the same extraction gives
+i 20.98 and in 21.74 fF, so the drops, Metal2 stubs, via stacks and TopMetal1 leads of the two
+4 fF capacitors add 1.93 and 2.07 fF. The rest, 0.68 fF on i and 1.20 fF on in, comes from the
+slave's input wiring against the feedback buffer's and from the i-in coupling, which is 0.37 fF
+higher than q-qn. The balance was tuned with ideal capacitors, so it should be tuned again on the
+extracted netlist (doc/failures/layout-iq-balance-wiring.md).
+
+### Traps of the top cell
+
+- `start_cell` loads a cell of the same name if Magic can find one. With build/layout on the
+  search path the second run loaded the previous top, and `delete` left its subcells in place,
+  so every leaf cell placed after the first rebuild appeared twice and the deck reported hundreds
+  of device errors. The path is added after `start_cell`.
+- `writeall force` writes every cell in memory, which for the top includes the leaf cells that
+  other scripts write at the same time. The top saves only itself and its own device cells.
+- Magic's cap_cmim generator stops at 2 um (6.3 fF), while the kit's deck allows 1.14 um (MIM.a)
+  and 1.3 um2 (MIM.f). nbc_div4_load passes `wmin` and `lmin` of 1.14 to draw 1.58 um (4.0 fF).
+- A `track` ends half its width past its last point. A Metal1 wire from a MOS strip of the tap
+  inverters came within 0.14 um of the gate pad that way (M1.b), so those stubs are drawn as
+  rectangles from the pin.
+- Nets on the two sides that are joined nowhere else stay two nets: the first vdd trunks split
+  vdd into the I side and the Q side in LVS.
