@@ -13,7 +13,7 @@ LEAF_SCH := $(wildcard sch/*.sch)
 LEAF_NET := $(patsubst sch/%.sch,$(NETDIR)/leaf/%.spice,$(LEAF_SCH))
 
 .PHONY: all setup netlists lvs-netlists layout layout-plot rtl test loop loop-full timing dco-temp dco-soa logic-bench model-example clean
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(LEAF_NET) $(foreach b,$(BLOCKS),$(NETDIR)/$(b).spice)
 
@@ -68,12 +68,14 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/devices.tcl layout/extblock.py $(LAYOUT
 	@grep '^$*:' $(LAYOUT_DIR)/$*.log
 	klayout -zz -r layout/extblock.py -rd gds=$@
 
+$(LAYOUT_DIR)/nbc_div4_latch.gds $(LAYOUT_DIR)/nbc_div4_latch2.gds: layout/cml_latch.tcl
+
 # the top places the built leaf cells
 $(LAYOUT_DIR)/nbc_div4.gds: $(filter-out $(LAYOUT_DIR)/nbc_div4.gds,$(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds))
 
-# the committed picture of the drawn cells
+# the committed picture of the drawn divider
 layout-plot: layout
-	klayout -zz -r layout/plot.py -rd cells="$(LAYOUT_CELLS)" -rd gds_dir=$(LAYOUT_DIR) -rd png=doc/plots/layout_div4_leaf.png
+	klayout -zz -r layout/plot.py -rd cells="nbc_div4" -rd gds_dir=$(LAYOUT_DIR) -rd png=doc/plots/layout_div4.png
 
 RTL := $(wildcard rtl/*.sv)
 

@@ -25,8 +25,7 @@ for name in cells:
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-color", "#000000")
-view.set_config("default-text-size", "1.5")
+view.set_config("text-visible", "false")
 index = view.create_layout(True)
 view.cellview(index).layout().assign(sheet)
 view.cellview(index).cell_name = "sheet"

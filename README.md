@@ -104,7 +104,7 @@ and then `signoff run` on each configuration in `signoff/`.
 | `make netlists` | xschem leaf cells to SPICE, joined with the blocks above them in build/netlist/ |
 | `make rtl` | compiles the logic for Icarus |
 | `make layout` | draws the cells of layout/ in Magic into build/layout/, and their LVS schematics (doc/layout.md) |
-| `make layout-plot` | the picture of the drawn cells in doc/plots/ |
+| `make layout-plot` | the picture of the drawn divider in doc/plots/ |
 | `make test` | pytest of the measurements, the logic, its d_cosim link, the model and the benches' figures |
 | `make loop` | the loop bench at tt outside signoff, with its plot |
 | `make loop-full` | the whole transistor deck from a phase error, for a count of cycles (long) |

@@ -4,11 +4,11 @@ Every drawn cell of nostrobeclock is a short Tcl script that Magic runs in batch
 places the kit's devices by their origin, asks for pin positions by name, and draws straight
 wires, vias and port labels between them. There is no router and no generator of our own: MOS,
 rppd and cap_cmim come from Magic's IHP device generators, and npn13G2 from the kit's cells.
-The first two cells drawn this way are the leaf cells `nbc_div4_bias` and `nbc_div4_buf`.
+The divider nbc_div4, with its nine leaf cells, is drawn this way.
 
-![nbc_div4_bias and nbc_div4_buf](plots/layout_div4_leaf.png)
+![nbc_div4, 186.3 x 172.3 um](plots/layout_div4.png)
 
-The picture is written by `make layout-plot` (layout/plot.py) from build/layout.
+The picture of the whole divider is written by `make layout-plot` (layout/plot.py) from build/layout.
 
 ## Files
 
@@ -105,10 +105,22 @@ cell, DRC 14 s and LVS 1 s for both cells, extraction 1.4 s.
 
 ## Cells drawn
 
-| Cell | Size | Devices | DRC | LVS |
-|---|---|---|---|---|
-| nbc_div4_bias | 37.0 x 12.0 um (444 um2) | npn13G2 Nx=1, rppd 1/9.37, cap_cmim 10x10 and 8x8, lv NMOS 4/0.5 | clean | 5 devices, 3 ports match |
-| nbc_div4_buf | 17.2 x 33.1 um (571 um2) | npn13G2 Nx=1 pair, Nx=3 tail, rppd 1/9.37 x 3, rppd 1/3.6 x 2 | clean | 6 devices (the three tail resistors as one), 7 ports match |
+| Cell | Size (um) | DRC | LVS |
+|---|---|---|---|
+| nbc_div4_bias | 37.0 x 12.0 | clean | 5 devices, 3 ports match |
+| nbc_div4_buf | 17.2 x 33.1 | clean | 6 devices, 7 ports match |
+| nbc_div4_buf2 | 14.8 x 35.0 | clean | 6 devices, 7 ports match |
+| nbc_div4_cbuf | 30.8 x 33.1 | clean | 12 devices, 7 ports match |
+| nbc_div4_latch | 13.0 x 42.6 | clean | 10 devices, 9 ports match |
+| nbc_div4_latch2 | 13.0 x 44.5 | clean | 10 devices, 9 ports match |
+| nbc_div4_conv | 29.3 x 18.4 | clean | 19 devices, 7 ports match |
+| nbc_div4_load | 18.9 x 20.3 | clean | 4 devices, 5 ports match |
+| nbc_div4 | 186.3 x 172.3 | clean | 162 devices, 11 ports match |
+
+Repeated resistors and fingers are merged before the count. Every leaf cell is symmetric about
+its vertical centre line in its differential parts. The leaf cells' own wiring is already close
+to the schematic's estimates before the wires between cells: the cbuf outputs carry 3.75 fF of
+the 4 fF estimate, and the latch emitter nodes 3.0 to 3.6 fF against 2 fF.
 
 In nbc_div4_buf the pair, its loads, the input and output wires and the emitter node are mirror
 images about the tail's centre line, which carries the common emitter wire. Only vb leaves on
