@@ -82,10 +82,11 @@ transient.
 
 ## Running it
 
-The project needs ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Verilator, Yosys, the
-IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb 2.1,
-and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is
-`SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` its verdict is `SIGNOFF OPEN`.
+The project needs ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Verilator, Yosys, Magic,
+Netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib,
+pytest and cocotb 2.1, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last
+line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` its verdict is
+`SIGNOFF OPEN`.
 
 On a fresh machine, the main job (the closed loop at the typical corner, which writes
 doc/plots/lock_transient_tt.png):
