@@ -133,17 +133,19 @@ def prepare(workdir):
     return workdir
 
 
-def run(deck_text, workdir, name="deck", timeout=3600):
+def run(deck_text, workdir, name="deck", timeout=3600, gear=True):
     """Write and run one deck in batch mode. Returns the log text; raises on any error.
 
     Trapezoidal integration can stop an npn13G2 with a NaN from its self-heating node and a
     time step of 1e-23 s (seen at the fast corner, -40 C). Such a deck is run once more with
     Gear integration, which reads a ring about 0.6 % slower at tt, and its log says so.
+    gear=False leaves that to the caller, for a deck of many transients where only one stopped.
     """
     try:
         return _run_once(deck_text, workdir, name, timeout)
     except SimulationError as error:
-        if "Timestep too small" not in str(error) or not re.search(r"^\.options method=trap", deck_text, re.MULTILINE):
+        if not gear or "Timestep too small" not in str(error) or not re.search(
+                r"^\.options method=trap", deck_text, re.MULTILINE):
             raise
     gear = re.sub(r"^\.options method=trap", ".options method=gear", deck_text, flags=re.MULTILINE)
     text = _run_once(gear, workdir, name, timeout)

@@ -42,10 +42,11 @@ Every analog block is transistors (schematics with estimated wire loads, nothing
 logic is complete, and the model runs at every corner from block benches made at that corner.
 `signoff/pending` lists what is not met or not built, and CI prints it. Open now: device voltages
 (soa) on the TDC's capture clock gate and, at fast, a TSPC flop; the model comparison at tt
-(model_match); the divider's benches and layout; the logic's flow; the loop bench's CPU, at 31 to
-40 CPU-minutes a corner against a plan of 20 (the whole CI run spends 139). The circuit fault does
-not register in the last CI run, because the model bench stops under it at slow and fast, so CI is
-red until the bench prints the spare it measured there.
+(model_match); the I/Q skew bench and the divider's layout, which the divider rows wait for; the
+logic's flow; the loop bench's CPU, at 31 to 40 CPU-minutes a corner against a plan of 20 (the
+whole CI run spends 139). The circuit fault does not register in the last CI run, because the model
+bench stops under it at slow and fast, so CI is red until the bench prints the spare it measured
+there.
 
 ## Results
 

@@ -134,6 +134,77 @@ which is kicked above vdd before each falling edge. These values come from a fla
 every device in the netlist, measured over one bench run at each corner. The check script is not
 part of the repository yet.
 
+## Sign-off bench
+
+The bench `divider` (`bench/divider.py`, a command bench in signoff/nostrobeclock.toml) drives
+nbc_div4 and nbc_tspc78 from the DCO itself: nbc_dco with nbc_bias, set to a frequency by its band
+and fine code lines, with the 15 fF route capacitors of nbc_top between ring and divider. Every
+output carries its next stage. clk_i and clk_q drive nbc_drv into 150 fF, fb drives nbc_tspc78,
+whose output drives the PFD's feedback buffer and multiplexer, and tap_i drives the clocks of the
+PFD's two calibration flops. Those are the kit cells of nbc_pfd, joined as there, and they gave
+the same edges as the whole nbc_pfd within 0.001 ps for 60 % of its CPU (tt, 3.1 GHz,
+runs/divider/pfd_whole and pfd_inputs). The reference, calibration and dither lines are held low.
+
+Each point is one transient from a kick of the ring. The TSPC counter starts by `.ic` in state
+1100, where a runt on its clock while the divider leaves rest can only move it to 1110, a state of
+both cycles. The mode line starts low and rises 16 ring periods in, between the counter's first
+and second choice of mode, so the counter's first whole output period is counted at divide by 7
+and its second at divide by 8. A run is judged over 77 ring periods, and a run that the ring's
+frequency left short of them runs again longer.
+
+Every count is in periods of the ring itself, read between its rising differential crossings.
+A point divides correctly when, from the third ring period on, every rising-edge period of clk_i
+and clk_q is 2 ring periods and of fb 4, the two periods of the TSPC output are 28 and then 32,
+none of them is more than 0.25 ring period off (a miscount is at least 1), no output starts late
+or stops before the end, and every period swings from below 20 % to above 80 % of vdd. The
+measurement is `bench/divider_measure.py`, with its tests in tests/test_divider_measure.py and the
+bench's own in tests/test_divider_bench.py.
+
+The points are 2.0, 3.1 and 4.4 GHz. Where the far point on one side fails while 3.1 GHz divides,
+the bench also runs 2.3 or 3.9 GHz, just outside the specification's range, so that the figure
+still tells whether the range holds 2.4 or 3.8 GHz. `f_low_ghz` and `f_high_ghz` are the lowest
+and highest frequency of the unbroken run of correct points around 3 GHz. A target beyond the
+DCO's reach at the corner runs at the DCO's slowest code (band 31, fine 0) or fastest code (band 0,
+fine 255), and the log says that the divider was not tried beyond it. Band 0 is the bank with
+every capacitor off and fine 255 the largest latch current, so no code of the ring goes faster.
+A faster ring of our own, such as the bench ring of `bench/div4.py`, would reach 4.4 GHz at slow,
+but it is not the stage that drives the divider in the chip, and the DCO reaches beyond both ends
+of the specification's range at every corner (3.83 GHz at slow and 2.18 GHz at fast), so the bench
+keeps to the DCO.
+
+Runs at 0 C and above integrate by Gear and colder ones (fast) by trapezoidal integration, with 30
+steps a ring period and at most 12 ps a step. Gear reads the ring about 1 % slower than trapezoidal
+integration, which reads it 0.2 % slower than at 50 steps a period, so the tt and slow frequencies
+below read about 1 % low and the fast ones 0.2 % low. A point that stops on an HBT's self-heating
+NaN runs again alone by the other method, then with 0.8 of its step (doc/failures/divider-bench-
+hbt-nan.md).
+
+```
+signoff sim signoff/nostrobeclock.toml divider --corner tt
+python3 bench/divider.py --corner slow
+python3 bench/divider.py --corner tt --block div4
+```
+
+Schematic, with estimated wire loads, from `signoff sim` at each corner (run folders
+build/signoff/nostrobeclock.sim.divider/spec/divider/CORNER, kept as runs/divider/signoff_CORNER).
+Every point divided correctly in both modes, so the figures are the same for divide by 7 and by 8.
+
+| Corner | Points (GHz) | f_low_ghz | f_high_ghz | Largest miss | Integration | CPU |
+|---|---|---|---|---|---|---|
+| tt | 2.003, 3.095, 4.381 | 2.003 | 4.381 | 0.006 ring period | Gear | 1.83 CPU-minutes |
+| slow | 2.029, 3.120, 3.832 (fastest code) | 2.029 | 3.832 | 0.089 ring period (clk_i) | Gear | 1.67 CPU-minutes |
+| fast | 2.175 (slowest code), 3.118, 4.429 | 2.175 | 4.429 | 0.006 ring period | trapezoidal | 1.97 CPU-minutes |
+
+CPU is the whole bench process with its ngspice runs, two at a time, at a machine load of 2 to 3.
+The rows divider_low and divider_high are for the extracted divider and stay pending until it is
+drawn.
+
+With `--block div4` the same bench judges nbc_div4 alone (clk_i, clk_q and fb, 24 ring periods a
+point, the TSPC a load at divide by 8). It takes nbc_div4 from signoff's netlist and the other
+blocks from build/netlist, so it can serve a configuration of kind analog on the drawn divider
+(figure div4.f_high_ghz). On the schematic at tt it gave 2.003 to 4.381 GHz in 0.70 CPU-minutes
+(runs/divider/div4_tt).
+
 ## Calibration tap (not built yet)
 
 The trim will read a whole I period with the TDC, so a 1.2 V copy of I must run from the I
