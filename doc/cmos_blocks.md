@@ -15,7 +15,7 @@ The divider is a four-flop Johnson counter of TSPC flops (nbc_tspc78_flop), clos
 
     d0 = not(q3 or (q2 and not(q0 and div8)))
 
-With div8 high this is the plain twisted ring (d0 = not q3) with one extra term that breaks the parasitic cycle, so it counts 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001. With div8 low the gate becomes nor(q2, q3), which drops the state 0000 and counts by 7. We checked all 16 states of both ratios by enumeration: every state joins the main cycle within five clocks, so the divider needs no reset. q3 is high for four clocks in both ratios.
+With div8 high this is the plain twisted ring (d0 = not q3) with one extra term that breaks the parasitic cycle, so it counts 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001. With div8 low the gate becomes nor(q2, q3), which takes 1110 straight to 0111, drops the state 1111 and counts by 7. We checked all 16 states of both ratios by enumeration: every state joins the main cycle within five clocks, so the divider needs no reset. q3 is high for four clocks in both ratios.
 
 The counter's own q3 is never sent out. A separate retiming flop (nbc_tspc78_outflop) samples q3 on the next clock, so the rising out edge comes from clk through two stages only: the retiming flop's third stage (qb falls as soon as clk rises, since y is already precharged) and its output inverter. The counter logic has no part in that edge, and the output inverter is sized for the PFD's flip-flop clock pin and its wire (10 fF on the bench).
 

@@ -205,10 +205,9 @@ blocks from build/netlist, so it can serve a configuration of kind analog on the
 (figure div4.f_high_ghz). On the schematic at tt it gave 2.003 to 4.381 GHz in 0.70 CPU-minutes
 (runs/divider/div4_tt).
 
-## Calibration tap (not built yet)
+## Calibration tap
 
-The trim will read a whole I period with the TDC, so a 1.2 V copy of I must run from the I
-converter to nbc_tdc. When that tap is added, Q gets an identical tap buffer with the same wire
-load, so that clk_i and clk_q stay equally loaded. A gate and 10 fF of wire on one 500 ohm output
-alone would delay I by about 3.5 ps, more than half the 6 ps skew limit. The skew bench and the
-extracted run must carry both loads.
+The trim reads a whole I period with the TDC, so a 1.2 V copy of I runs from the I converter to
+nbc_pfd (tap_i, two inverters small against the driver's input). Q carries an identical tap with
+the same wire, left open at its end, so clk_i and clk_q see one load. A gate and 10 fF of wire on
+one output alone would delay I by about 3.5 ps, more than half the 6 ps skew limit.
