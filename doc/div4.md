@@ -205,6 +205,34 @@ blocks from build/netlist, so it can serve a configuration of kind analog on the
 (figure div4.f_high_ghz). On the schematic at tt it gave 2.003 to 4.381 GHz in 0.70 CPU-minutes
 (runs/divider/div4_tt).
 
+## Extracted divider
+
+With the divider drawn (doc/layout.md), signoff extracts nbc_div4 with capacitance only, and every
+bench of signoff/nostrobeclock.toml and signoff/nbc_div4.toml runs that netlist. From `signoff sim`
+of the benches `divider` (nostrobeclock, run folders build/signoff/simdiv-CORNER) and `div4`
+(nbc_div4, build/signoff/simdiv4-CORNER and build/signoff/nbc_div4.sim.div4), extracted layout:
+
+| Corner | divider f_low_ghz | divider f_high_ghz | div4 f_high_ghz | div4 CPU |
+|---|---|---|---|---|
+| tt | 1.999 | 4.360 | 4.360 | 0.62 CPU-minutes |
+| slow | 2.024 | 3.108 | 3.107 | 1.13 CPU-minutes |
+| fast | 2.170 | 4.409 | 4.410 | about 0.7 CPU-minutes |
+
+At slow the DCO's fastest codes give 3.80 and 3.81 GHz. There every period of clk_i, clk_q and fb
+is right, but clk_i starts toggling 2.41 ring periods into the judged window, which opens at the
+third ring period after the ring starts from rest, so the bench counts the point as failed and the
+range ends at 3.11 GHz. On the schematic the same points passed. Two causes are likely and neither
+is shown yet: the extra 2.6 and 3.3 fF that the layout puts on i and in (doc/failures/
+layout-iq-balance-wiring.md) slow the I side, and the converter's level shift (7.6 kohm and 100 fF)
+needs a few cycles to reach its operating point after a start from rest.
+
+The extracted divider alone was also run at the four crossings with nbc_bias (`python3
+bench/divider.py --block div4 --corner CROSSING` on build/extracted/nbc_div4.spice, runs/divider/
+div4x_CROSSING): 2.012 to 3.956 GHz at slow-cold and 2.185 to 4.368 GHz at fast-hot-low. At
+slow-passives-fast 4.139 GHz fails with the same late first edge of clk_i, so the range reads 2.805
+GHz alone (the bench's lowest point there is 2.805 GHz). At fast-passives-slow the bench's code
+estimate puts its far point at 3.221 GHz, short of the DCO's fastest code, so 3.8 GHz was not tried.
+
 ## Calibration tap
 
 The trim reads a whole I period with the TDC, so a 1.2 V copy of I runs from the I converter to
