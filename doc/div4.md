@@ -216,7 +216,7 @@ of the benches `divider` (nostrobeclock, run folders build/signoff/simdiv-CORNER
 |---|---|---|---|---|
 | tt | 1.999 | 4.360 | 4.360 | 0.62 CPU-minutes |
 | slow | 2.024 | 3.108 | 3.107 | 1.13 CPU-minutes |
-| fast | 2.170 | 4.409 | 4.410 | about 0.7 CPU-minutes |
+| fast | 2.170 | 4.409 | 4.410 | 0.76 CPU-minutes |
 
 At slow the DCO's fastest codes give 3.80 and 3.81 GHz. There every period of clk_i, clk_q and fb
 is right, but clk_i starts toggling 2.41 ring periods into the judged window, which opens at the
