@@ -38,14 +38,14 @@ while the supplies come up: release reset at least 2 us after both supplies are 
 
 ## Status
 
-Every analog block is transistors (schematics with estimated wire loads, nothing drawn yet), the
-logic is complete, and the model runs at every corner from block benches made at that corner.
-`signoff/pending` lists what is not met or not built, and CI prints it. Open now: device voltages
-(soa) on the TDC's capture clock gate and, at fast, a TSPC flop; the model comparison at tt
-(model_match); the divider's benches and layout; the logic's flow; the loop bench's CPU, at 31 to
-43 CPU-minutes a corner against a plan of 20. Both faults register: under the planted rppd replica
-the model bench read fine_spare -69.0, -72.7 and -67.5 % at tt, slow and fast in the last CI
-run.
+Every analog block is transistors. The divider nbc_div4 is drawn in Magic (doc/layout.md), DRC
+clean and matching its schematic, and every bench runs its extracted netlist. The other blocks are
+schematics with estimated wire loads. The logic is complete, and the model runs at every corner
+from block benches made at that corner. `signoff/pending` lists what is not met or not built, and
+CI prints it. Open now: device voltages (soa) on the TDC's capture clock gate and, at fast, a
+TSPC flop; the model comparison at tt (model_match); the divider's top frequency at slow, where
+clk_i of the extracted divider starts late at 3.8 GHz; the I/Q skew; the divider's circuit fault;
+the logic's flow; the loop bench's CPU, about 34 to 43 CPU-minutes a corner against a plan of 20.
 
 ## Results
 
