@@ -6,9 +6,10 @@ at 2.8 or 3.2 GHz from a 100 MHz reference, a CML toggle flip-flop divides it in
 the feedback back to 100 MHz. A PFD with a dithered reference and a 48-tap inverter-chain TDC
 measure the phase error for a calibrating PI loop in SystemVerilog.
 
-Every analog block is a schematic with estimated wire loads; no block is drawn yet. Each figure
-below says whether it comes from a schematic transistor run, the RTL, or the model, and names its
-run. Figures marked "CI run" come from `signoff run signoff/nostrobeclock.toml` in CI, whose run
+The divider nbc_div4 is drawn, and every bench runs its extracted netlist (capacitance only).
+Every other analog block is a schematic with estimated wire loads. Each figure below says whether
+it comes from an extracted layout, a schematic transistor run, the RTL, or the model, and names
+its run. Figures marked "CI run" come from `signoff run signoff/nostrobeclock.toml` in CI, whose run
 folders are `build/signoff/nostrobeclock/spec/BENCH/CORNER/`.
 
 ## Ports
@@ -116,6 +117,29 @@ transfer, runs/tdc/CORNER/ for the dither and calibration runs of the previous t
 
 Removing the per-bit retiming bank brought the TDC from 1,211 to 751 MOS and a six-cycle PFD and
 TDC run from 79.8 to 61.8 ms a step under the same load (runs/tdc/timing).
+
+## Divider
+
+nbc_div4 is drawn in Magic (doc/layout.md): 186.3 x 172.3 um (32,107 um2), DRC clean in the kit's
+deck and matching its schematic in LVS (162 devices, 11 ports), in `signoff run
+signoff/nbc_div4.toml`. I and Q are laid out as mirror images. The extraction still puts 2.61 fF
+more on i and 3.26 fF more on in than on q and qn, on top of the 4 fF balance capacitors
+(doc/failures/layout-iq-balance-wiring.md).
+
+Extracted divider, driven by the DCO and loaded by its next stages (benches divider and div4,
+doc/div4.md), in both modes:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Lowest frequency of correct division | 1.999 GHz | 2.024 GHz | 2.170 GHz |
+| Highest frequency of correct division | 4.360 GHz | 3.108 GHz, not met | 4.409 GHz |
+| nbc_div4 alone, highest frequency (divides) | 4.360 GHz | 3.107 GHz, not met | 4.410 GHz |
+| Divider delay, ring to I at 3.2 GHz (model bench, tt) | 58.3 ps | | |
+
+The lowest frequency is the DCO's slowest code at fast and the highest its fastest code at tt
+and fast. At slow, clk_i of the extracted divider starts toggling 2.41 ring periods into the judged
+window at 3.80 and 3.81 GHz while every period is right, and the bench counts that as a failure
+(signoff sim runs build/signoff/simdiv-slow and simdiv4-slow). The I/Q skew is not measured yet.
 
 ## Loop
 
