@@ -49,10 +49,11 @@ the logic's flow; the loop bench's CPU, about 34 to 43 CPU-minutes a corner agai
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/nostrobeclock.toml` (run folders
-`build/signoff/nostrobeclock/spec/BENCH/CORNER/`). Block figures are schematic transistor runs, loop figures come from the model
-with the RTL, and the lock rows from schematic transistors with the RTL in d_cosim. The datasheet
-(doc/datasheet.md) has the same rows from the CI run with their CPU.
+Figures from the CI run of `signoff run` on signoff/nostrobeclock.toml and signoff/nbc_div4.toml
+(run folders `build/signoff/NAME/spec/BENCH/CORNER/`). Block figures are transistor runs of the
+schematics with the extracted divider, loop figures come from the model with the RTL, and the lock
+rows from transistors with the RTL in d_cosim. The datasheet (doc/datasheet.md) has the same rows
+from the CI run with their CPU.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -61,20 +62,26 @@ with the RTL, and the lock rows from schematic transistors with the RTL in d_cos
 | band_overlap | at least 30 % | 86.3 | 85.3 | 87.2 | schematic, DCO table |
 | fine_spare | at least 20 % | 1087 | 803 | 920 | schematic, -40/27/105 C |
 | tdc_span | at least 1 DCO period | 4.44 | 6.26 | 3.19 | schematic |
-| soa | at least 0 mV | -191 | -120 | -256 | schematic, not met |
-| jitter | at most 12 ps | | 9.81 | | model estimate from ISF and .noise |
-| bandwidth | 0.7 to 1.3 MHz | 1.08 | 1.13 | 1.16 | model with RTL |
-| phase_margin | at least 50 deg | 66.0 | 60.9 | 65.2 | model with RTL |
-| lock_time | at most 20 us | 14.72 | 14.82 | 14.82 | model with RTL |
+| soa | at least 0 mV | -191 | -120 | -256 | schematic and extracted divider, not met |
+| divider_low | at most 2.4 GHz | 1.999 | 2.024 | 2.170 | extracted divider, DCO drive |
+| divider_high | at least 3.8 GHz | 4.360 | 3.108 | 4.409 | extracted divider, slow not met |
+| divides (nbc_div4) | at least 3.8 GHz | 4.360 | 3.107 | 4.410 | extracted divider alone, slow not met |
+| jitter | at most 12 ps | | 9.71 | | model estimate from ISF and .noise |
+| bandwidth | 0.7 to 1.3 MHz | 1.08 | 1.14 | 1.18 | model with RTL |
+| phase_margin | at least 50 deg | 66.9 | 61.8 | 64.2 | model with RTL |
+| lock_time | at most 20 us | 14.63 | 14.76 | 14.76 | model with RTL |
 | ramp_band, ramp_lock | 0 | 0, 0 | 0, 0 | 0, 0 | model with RTL, four 10 ms ramps |
 | reference_loss | at most 1 us | 0.111 | 0.111 | 0.101 | model with RTL |
 | out_of_range | 1 | 1 | 1 | 1 | model with RTL |
-| lock_typical, lock_corners | locked | locked | locked | locked | schematic, settling run |
-| transistor_count | 0 | 0 | 0 | 0 | schematic, whole deck |
-| transistor_sign | 1 | 1 | 1 | 1 | schematic, whole deck |
-| model_match | at most 20 % | 35.0 | 17.9 | 9.9 | model against schematic runs, tt not met |
-| power | at most 50 mW | 28.0 | | | schematic, whole deck |
+| lock_typical, lock_corners | locked | locked | locked | locked | settling run, transistor receiver, PFD and TDC |
+| transistor_count | 0 | 0 | 0 | 0 | whole deck, extracted divider |
+| transistor_sign | 1 | 1 | 1 | 1 | whole deck, extracted divider |
+| model_match | at most 20 % | 31.4 | 30.1 | 16.5 | model against transistor runs, tt and slow not met |
+| power | at most 50 mW | 27.9 | | | whole deck, extracted divider |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus |
+
+The drawn divider is DRC clean and matches its schematic (162 devices). The I/Q skew rows are not
+measured in CI yet.
 
 The band window of the 80 and 120 MHz cases is the 100 MHz band ±2. The jitter figure is an
 estimate from simulated sensitivities and device noise, since ngspice's devices are silent in a

@@ -174,24 +174,24 @@ doc/plots/phase_noise_slow.png shows the phase noise by source.
 The loop bench (bench/loop.py) fits a behavioural DCO at the corner, then runs ten reference
 cycles of the whole transistor deck with the RTL and, after it, the settling run (behavioural DCO
 and dividers, transistor receiver, PFD and TDC, RTL in d_cosim). Last, the model runs from the
-same closure as each of the two. Schematic, from the last CI run
+same closure as each of the two. Schematic blocks with the extracted divider, from the last CI run
 (build/signoff/nostrobeclock/spec/loop/CORNER/).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Settling run start: phase, frequency | 230.8 ps, -1.00 code | 230.9 ps, -1.00 code | 234.3 ps, +1.00 code |
+| Settling run start: phase, frequency | 232.7 ps, -1.00 code | 229.6 ps, -1.00 code | 234.4 ps, +1.00 code |
 | Inside the lock window from cycle | 7 | 5 | 26 |
-| Held 20 cycles: decoded error within | 0.62 step | 0.88 step | 1.00 step |
-| Held 20 cycles: phase within, slope | 0.23 step, +0.0010 step a cycle | 0.28 step, +0.0005 | 0.73 step, -0.0035 |
-| Held 20 cycles: mean code against lock | -0.066 | -0.007 | +0.018 |
+| Held 20 cycles: decoded error within | 0.62 step | 0.50 step | 1.00 step |
+| Held 20 cycles: phase within, slope | 0.33 step, -0.0046 step a cycle | 0.08 step, +0.0022 | 0.73 step, -0.0022 |
+| Held 20 cycles: mean code against lock | -0.017 | +0.006 | +0.003 |
 | Locked (lock_typical, lock_corners) | yes | yes | yes |
 | Ten cycles: feedback less reference edges | 0 | 0 | 0 |
 | Ten cycles: decoded sign and code move right on every cycle | yes | yes | yes |
-| Whole deck against the fitted curve at the preset | -0.00 code | -0.75 code | +0.66 code |
-| Power over the ten cycles, both supplies | 27.99 mW | 26.19 mW | 29.12 mW |
-| Model against the settling run | 17.7 % | 17.9 % | 9.9 % |
-| Model against the ten cycles | 35.0 % | 10.3 % | 1.4 % |
-| model_match (worst of the two, at most 20 %) | 35.0 %, not met | 17.9 % | 9.9 % |
+| Whole deck against the fitted curve at the preset | -0.23 code | -0.69 code | +0.73 code |
+| Power over the ten cycles, both supplies | 27.90 mW | 26.09 mW | 29.03 mW |
+| Model against the settling run | 12.6 % | 20.6 % | 11.2 % |
+| Model against the ten cycles | 31.4 % | 30.1 % | 16.5 % |
+| model_match (worst of the two, at most 20 %) | 31.4 %, not met | 30.1 %, not met | 16.5 % |
 
 The settling run starts with a frequency error of one fine code in the direction that the whole
 deck differs from the fitted curve, and runs 80 cycles: 50 in the acquisition gear, 10 tracking
@@ -254,22 +254,24 @@ divider has not been run at the current it gets when hot.
 
 CPU-minutes of each bench and corner in the last CI run (`.ci/run` on a clean clone, signoff run
 on an 8-core machine with the corners of a bench in parallel; ngspice's own CPU of each run, as
-each bench prints it, and the model's cocotb runs).
+each bench prints it, and the model's cocotb runs). The machine also ran a helper's I/Q skew runs
+during it, about two cores, so the figures a step may read a little high.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| model (block measurements and model) | 6.29 (3.40 and 2.88) | 7.91 (5.25 and 2.66) | 5.77 (3.41 and 2.37) |
-| loop: fits | 2.93 | 3.41 | 5.29 |
-| loop: ten whole-deck cycles | 17.12 (27,719 steps, 37.1 ms a step) | 15.42 (26,878 steps, 34.3 ms) | 20.85 (28,702 steps, 43.5 ms) |
-| loop: settling run, 80 cycles | 11.71 (25,003 steps, 28.0 ms a step) | 11.62 (24,496 steps, 28.3 ms) | 12.51 (25,934 steps, 28.9 ms) |
-| loop, in all | 32.0 | 30.7 | 39.6 |
-| logic (no corner) | 0.6 | | |
+| model (block measurements and model) | 5.27 (3.14 and 2.13) | 7.06 (4.75 and 2.31) | 5.34 (3.19 and 2.14) |
+| loop: fits | 3.20 | 3.18 | 5.08 |
+| loop: ten whole-deck cycles | 14.12 (26,217 steps, 33.4 ms a step) | 14.14 (26,323 steps, 33.3 ms) | 19.80 (28,798 steps, 41.2 ms) |
+| loop: settling run, 80 cycles | 11.27 (24,965 steps, 27.0 ms a step) | 10.91 (24,591 steps, 26.6 ms) | 11.74 (25,913 steps, 27.1 ms) |
+| loop, in all | 28.9 | 28.5 | 38.3 |
+| divider | 1.72 | 2.05 | 1.98 |
+| div4 (signoff/nbc_div4.toml) | 0.66 | 1.14 | 0.69 |
+| logic (no corner) | 0.53 | | |
 
-The whole CI run spent 139 CPU-minutes in 43 minutes, within the 200 that a CI run may spend, of
-which 48 s are the tests and 232 s the two faults. The model bench is within its plan of 10 a
-corner. The loop bench is not within its plan of 20: the whole deck's ten cycles need about 27,000
-steps at 50 steps a DCO cycle, and every step evaluates every device. In that run the circuit fault
-did not register: under the planted rppd replica fine_spare fell to -69 % at tt, but the model
-bench stopped at slow (no operating point in the latch line's .noise deck) and at fast (no band
-holds 2.8 GHz in its fine range), so those corners gave no value and signoff's fault check failed.
-The CI run is therefore red until the bench prints the spare it measured in such a case.
+The whole CI run spent 139.6 CPU-minutes (user and system time of `.ci/run` and everything under
+it) in 47.5 minutes, within the 200 that a CI run may spend, of which 44 s are the tests and 303 s
+of wall time the two faults of the PLL. Under the planted rppd replica the model bench read
+fine_spare -69.0, -72.7 and -67.5 % at tt, slow and fast, and the layout fault failed LVS of the
+drawn divider. The model bench is within its plan of 10 a corner and the divider bench within its
+3. The loop bench is not within its plan of 20: the whole deck's ten cycles need about 27,000
+steps at 50 steps a DCO cycle, and every step evaluates every device.
