@@ -134,6 +134,72 @@ which is kicked above vdd before each falling edge. These values come from a fla
 every device in the netlist, measured over one bench run at each corner. The check script is not
 part of the repository yet.
 
+## I/Q skew
+
+The skew rows are judged by `bench/iq_skew.py`, the command bench `iq_skew` of
+signoff/nostrobeclock.toml. Under signoff, nbc_div4 is the netlist that signoff extracts from
+build/layout/nbc_div4.gds. It is clocked by nbc_dco with nbc_bias, with 15 fF of route on each
+ring output as in nbc_top. i_cmos and q_cmos (the ports clk_i and clk_q) each drive an nbc_drv
+with 150 fF, fb drives nbc_tspc78 in mode 32, and tap_i carries 10 fF of route and 6 fF for the
+clock pins of the PFD's two calibration flops. The Q tap's dummy is inside the cell.
+
+The bench first finds the band and fine code for 3.2 GHz. It runs the ring once at the code that
+the DCO's tuning estimate gives, scales the estimate to the frequency found there, and takes the
+band and code of the scaled estimate. The skew run must then put the ring within 1 % of 3.2 GHz,
+or it is run once more with the code corrected from its own frequency. The skew is the clk_q
+rising edge less the nearest clk_i rising edge less a quarter of the mean I period, at vdd/2,
+averaged over 8 I cycles after 4 settling ones (bench/quadrature.py). It is positive when Q is
+late. Each mismatch sample searches its own ring, because its search and skew decks share one
+circuit text and so draw the same devices. Every deck starts from the nominal operating point at
+its band and code by .nodeset, because some samples find none from zero
+(doc/failures/iq-skew-mismatch-operating-point.md).
+
+The skew alternates by 0.7 ps between odd and even I cycles and has settled from the third I
+cycle on. Long runs at tt read -5.081 ps at 50 steps a DCO cycle and -5.084 ps at 200
+(runs/iq_skew/long_tt_50, long_tt_200, an earlier state of the bench with the same window). The
+PFD flops drawn as sg13g2_dfrbpq_1 in place of their 6 fF moved the skew by less than 0.001 ps
+(runs/iq_skew/flops_tt).
+
+### Results
+
+Nominal runs of `signoff sim signoff/nostrobeclock.toml iq_skew --corner tt,slow,fast --samples 0
+-j 2 --out build/signoff/iq_skew_nominal` (extracted layout, run folders
+build/signoff/iq_skew_nominal/spec/iq_skew/CORNER). The schematic column is the same bench run by
+hand on the schematic netlist with its estimated wire loads (runs/iq_skew/schematic_CORNER).
+
+| Corner | Skew, extracted | Skew, schematic | Band, fine | Ring | CPU of the run |
+|---|---|---|---|---|---|
+| tt | -5.09 ps | -0.72 ps | 10, 132 | 3.1995 GHz | 20.0 s |
+| slow | -8.98 ps, missed | -5.95 ps | 3, 128 | 3.2059 GHz | 35.3 s |
+| fast | -4.17 ps | -0.32 ps | 18, 125 | 3.1973 GHz | 24.1 s |
+
+The CPU includes the nominal operating points and the search. The machine's load average was 13
+to 14 during that run.
+
+Mismatch, 30 samples at tt from `signoff sim signoff/nostrobeclock.toml iq_skew --corner tt
+--samples 30 -j 2 --out build/signoff/iq_skew_samples` (extracted layout, run folders
+build/signoff/iq_skew_samples/spec/iq_skew/tt_sample_1 to tt_sample_30):
+
+| Figure | Value |
+|---|---|
+| Mean | -7.19 ps |
+| Sigma | 13.60 ps |
+| Mean less and plus 3 sigma | -47.98 ps and +33.60 ps, missed |
+| Least and greatest sample | -33.14 ps (sample 26) and +11.48 ps (sample 18) |
+| Ring in the skew runs | 3.198 to 3.216 GHz |
+| CPU | 650.7 s (10.8 CPU-minutes) for the 30, 19.2 to 27.9 s a run, 5.8 minutes on two cores |
+
+The nominal run in the same folder (tt) again read -5.09 ps in 21.5 s. At the driver outputs the
+samples read a mean of -7.48 ps and a sigma of 13.47 ps, so the drivers add little. Note that
+mismatch moves the ring a long way: at band 10, fine 139 the samples ran at 2.76 to 3.92 GHz where
+the nominal ring runs at 3.22 GHz, so the 30 samples used bands 4 to 18 for 3.2 GHz.
+
+Both skew rows are missed and the divider was not changed. The layout makes Q about 4.4 ps
+earlier than the schematic at tt, which follows from the heavier I wiring
+(doc/failures/layout-iq-balance-wiring.md). The slow corner misses in the schematic already
+(doc/failures/div4-iq-skew-slow.md). In the one sample taken apart, the mismatch spread came mostly
+from the converters (doc/failures/div4-iq-skew-mismatch.md).
+
 ## Calibration tap (not built yet)
 
 The trim will read a whole I period with the TDC, so a 1.2 V copy of I must run from the I

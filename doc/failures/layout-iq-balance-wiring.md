@@ -2,8 +2,9 @@
 
 The extracted top cell carries 2.61 fF more on i than on q and 3.26 fF more on in than on qn, in
 addition to the 4 fF balance capacitors (`signoff extract` of nbc_div4, extracted layout). The
-4 fF balance moved the skew by 4.4 ps in the schematic, so clk_q would come some 3 ps early. This
-is an estimate; the extracted netlist has not been simulated.
+4 fF balance moved the skew by 4.4 ps in the schematic, so clk_q would come some 3 ps early. In
+the I/Q skew bench the extracted divider gives -5.09 ps at tt against -0.72 ps for the schematic,
+with -4.63 ps already at the CML outputs (doc/div4.md, I/Q skew).
 
 Cause: the balance was tuned with ideal capacitors on i and in. Drawn as cap_cmim, each
 capacitor needs a drop from channel B, a Metal2 stub, a via stack and a TopMetal1 lead, which add
