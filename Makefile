@@ -12,7 +12,7 @@ BLOCKS := nbc_bias nbc_dco nbc_div4 nbc_tspc78 nbc_pfd nbc_tdc nbc_refrx nbc_drv
 LEAF_SCH := $(wildcard sch/*.sch)
 LEAF_NET := $(patsubst sch/%.sch,$(NETDIR)/leaf/%.spice,$(LEAF_SCH))
 
-.PHONY: all setup netlists lvs-netlists layout layout-plot rtl test loop loop-full timing dco-temp dco-soa logic-bench model-example clean
+.PHONY: all setup netlists lvs-netlists layout layout-plot rtl test loop loop-full timing dco-temp dco-soa logic-bench model-example model-params model-lock clean
 all: netlists rtl layout
 
 netlists: $(LEAF_NET) $(foreach b,$(BLOCKS),$(NETDIR)/$(b).spice)
@@ -86,7 +86,7 @@ $(BUILD)/rtl/nbc_logic_cosim.vvp: $(RTL)
 	iverilog -g2012 -s nbc_logic_cosim -o $@ $(RTL)
 
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy scipy matplotlib "cocotb>=2.1"
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy scipy matplotlib "cocotb>=2.1" setuptools wheel
 
 test: netlists rtl
 	$(PYTHON) -m pytest -q tests
@@ -114,6 +114,22 @@ logic-bench: rtl
 # the model on its example parameters, as the SoC team runs it
 model-example:
 	cd model && $(PYTHON) -m nbc_model ../tests/cases/model_example.json --workdir ../$(BUILD)/model/example
+
+# The package's parameter files, one a corner, from the model bench's block measurements on
+# transistors (with the extracted divider). Long: several CPU-minutes a corner, outside CI.
+# signoff sim exits 1 whenever a row of the bench is missed (soa), so the copy step checks that
+# the bench wrote its parameter file in the emptied run folder instead.
+MODEL_CORNERS := tt slow fast
+model-params: netlists rtl layout
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/nostrobeclock.toml model --corner $$corner --out $(BUILD)/model-params/$$corner; \
+	  $(PYTHON) bench/model_params.py --corner $$corner \
+	    $(BUILD)/model-params/$$corner/spec/model/$$corner/params.json model/nbc_model/params/$$corner.json || exit 1; \
+	done
+
+# lock from reset on the packaged typical parameters, the datasheet's plot
+model-lock:
+	PYTHONPATH=model $(PYTHON) model/examples/lock_from_reset.py tt --workdir $(BUILD)/model/lock_tt --plot doc/plots/lock_from_reset_tt.png
 
 clean:
 	rm -rf $(BUILD)

@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import cases, figures, jitter, plots
-from .params import ParameterError, load_parameters
+from .params import ParameterError, load_parameters, resolve
 from .simulation import SimulationError, model_sources, run_cases
 
 ORDER = ("jitter_ps", "bw_mhz", "pm_deg", "lock_time_us", "ramp_band_changes", "ramp_lock_drops",
@@ -79,7 +79,7 @@ def lock_plot(args, params, workdir):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nbc_model", description=__doc__)
-    parser.add_argument("params", help="parameter file (JSON)")
+    parser.add_argument("params", help="parameter file (JSON), or tt, slow or fast for the packaged one")
     parser.add_argument("--workdir", required=True, help="folder for the build, logs and results")
     parser.add_argument("--cases", default="all", help=f"all, or a comma list of {', '.join(cases.CASES)}")
     parser.add_argument("--rtl", help="folder with nbc_logic.sv (default: rtl/ of this repository)")
@@ -105,6 +105,7 @@ def main(argv=None):
     except ParameterError as error:
         print(f"nbc_model: {error}", file=sys.stderr)
         return 2
+    args.params = str(resolve(args.params))
 
     workdir = Path(args.workdir)
     started = time.time()

@@ -199,9 +199,25 @@ def _parse_noise(tree):
     return Noise(offsets, levels, dac, floor)
 
 
+CORNERS = ("tt", "slow", "fast")
+PACKAGED = Path(__file__).resolve().parent / "params"
+
+
+def packaged(corner):
+    """Path of the parameter file that the package carries for a corner."""
+    if corner not in CORNERS:
+        raise ParameterError(f"no packaged parameters for corner {corner!r}; corners: {', '.join(CORNERS)}")
+    return PACKAGED / f"{corner}.json"
+
+
+def resolve(name):
+    """A parameter file's path, or a corner name for the packaged file of that corner."""
+    return packaged(name) if name in CORNERS and not Path(name).is_file() else Path(name)
+
+
 def load_parameters(path):
-    """Reads and checks a parameter file."""
-    path = Path(path)
+    """Reads and checks a parameter file, or the packaged file of a corner name."""
+    path = resolve(str(path))
     if not path.is_file():
         raise ParameterError(f"no parameter file {path}")
     try:

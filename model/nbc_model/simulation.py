@@ -14,8 +14,11 @@ class SimulationError(RuntimeError):
 
 
 def default_rtl():
-    candidate = PACKAGE.parent.parent / "rtl"
-    return candidate if (candidate / "nbc_logic.sv").is_file() else None
+    """The logic installed with the package, or rtl/ of the repository that holds it."""
+    for candidate in (PACKAGE / "rtl", PACKAGE.parent.parent / "rtl"):
+        if (candidate / "nbc_logic.sv").is_file():
+            return candidate
+    return None
 
 
 def rtl_sources(rtl_dir):

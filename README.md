@@ -118,21 +118,43 @@ and then `signoff run` on each configuration in `signoff/`.
 | `make loop-full` | the whole transistor deck from a phase error, for a count of cycles (long) |
 | `make logic-bench` | the self-checking logic bench around the model, and the reset test |
 | `make model-example` | the model on its example parameters |
+| `make model-params` | the package's parameter files of tt, slow and fast from the model bench (long) |
+| `make model-lock` | lock from reset on the packaged tt parameters, doc/plots/lock_from_reset_tt.png |
 | `make dco-temp`, `make dco-soa` | DCO over temperature, device voltages at the band and code ends |
 
 ## The model
 
-The model is the package in `model/` (`nbc_model`). It reads a parameter file of block figures
-(the model bench writes one for each corner in its run folder; tests/cases/model_example.json is
-an example with made-up values) and runs the loop, one reference cycle a sample, around the RTL:
+The model is the Python package `nbc_model`, a sampled loop with one sample a reference cycle
+around the real RTL, which cocotb drives in Verilator (or Icarus). It installs with pip from the
+repository and carries the logic and one parameter file for each corner:
 
-    cd model && python3 -m nbc_model PARAMS.json --workdir DIR
+    pip install .            # from a checkout of this repository
+    nbc-model tt --workdir run_tt
 
-It prints each figure as `name = number` and writes its traces to DIR. The specification names
-Icarus for the model's RTL. The model runs the RTL in Verilator by default, because Icarus needs
-about 11 CPU-minutes for the four million-cycle ramps alone against a budget of 10 for the whole
-corner; `--simulator icarus` runs every case in Icarus, and the lock, reference-loss and range
-figures agree in both (doc/model.md). The logic bench and the reset test run in Icarus.
+The installed model needs Verilator (or Icarus with `--simulator icarus`) on the PATH. The first
+argument is `tt`, `slow` or `fast` for the packaged parameters, or the path of a parameter file of
+your own (doc/model.md lists its fields; tests/cases/model_example.json is an example with made-up
+values). The command prints each figure as `name = number`, such as `lock_time_us` and `bw_mhz`,
+and writes figures.json, results.json and its traces to the work folder. `--cases lock,response`
+runs a part of the cases, and `--seed N` another draw of the noise.
+
+The packaged files model/nbc_model/params/CORNER.json are written by `make model-params`, which runs
+the model bench's block measurements on transistors at each corner (with the extracted divider)
+through signoff and copies the result with its generator named in the file. No bench reads them.
+
+The lock transient from reset is reproduced by the example model/examples/lock_from_reset.py:
+
+    python3 model/examples/lock_from_reset.py tt --mode 1 --plot lock_tt.png
+
+It runs one lock from reset in the 3.2 GHz mode (`--mode 0` for 2.8 GHz), prints the time from the
+start write to lock, and draws band, fine code and phase error against time, as in
+doc/plots/lock_from_reset_tt.png.
+
+The specification names Icarus for the model's RTL. The model runs the RTL in Verilator by default,
+because Icarus needs about 11 CPU-minutes for the four million-cycle ramps alone against a budget
+of 10 for the whole corner; `--simulator icarus` runs every case in Icarus, and the lock,
+reference-loss and range figures agree in both (doc/model.md). The logic bench and the reset test
+run in Icarus.
 
 ## Layout of the repository
 

@@ -62,8 +62,11 @@ window, the 100 MHz band ±2 catches 80 and 120 MHz at every corner; ±4 does no
 where band 0 reaches 3.84 GHz.
 
 doc/plots/lock_from_reset_tt.png shows one lock from the start write at tt in mode 1 (model with
-the RTL, on the parameter file of runs/integ/model_tt, made by nbc_model's --lock-plot as
-doc/model.md says): lock rises 13.69 us after the start write.
+the RTL, on the packaged tt parameters, made by `make model-lock` with the example
+model/examples/lock_from_reset.py in build/model/lock_tt): lock rises 13.65 us after the start
+write.
+
+![Lock from reset at tt, model with RTL](plots/lock_from_reset_tt.png)
 
 Hold freezes the filter and keeps lock. After a hold release, and after the reference returns
 from a stop, the loop re-acquires with the band kept. lol rises within 0.12 us of a stopped
@@ -99,6 +102,8 @@ the bottom at tt, the fine range at a band's centre is 20 to 27 % over the corne
 at a fixed code over -40 to 105 C is 1.46 % at tt, 1.97 % at slow and 1.86 % at fast, and the fine
 gain changes by at most ±2.5 %. At slow, 3.4 GHz lies at band 1, code 121, and at fast 2.6 GHz at
 band 29, code 130. doc/plots/dco_tuning_tt.png shows the tuning curves at tt.
+
+![DCO tuning curves at tt, schematic](plots/dco_tuning_tt.png)
 
 ## TDC
 
@@ -169,6 +174,8 @@ the ring, 6.3 ps from code noise on the latch bias line and about 3.6 ps from th
 devices are silent in a transient, so this is not a simulated random jitter.
 doc/plots/phase_noise_slow.png shows the phase noise by source.
 
+![Phase noise by source at slow, model estimate](plots/phase_noise_slow.png)
+
 ## Closed loop on transistors
 
 The loop bench (bench/loop.py) fits a behavioural DCO at the corner, then runs ten reference
@@ -199,6 +206,8 @@ cycles and 20 held cycles. The logic's gear counter starts at 50 rather than the
 closure, because the model from the same closure is within a step of lock after about 30 cycles.
 The ten cycles start two TDC steps off in the direction of the drift. doc/plots/lock_transient_tt.png
 shows the settling run at tt with the model's phase (a loop bench run at tt of the same circuits).
+
+![Settling run at tt, transistors with the RTL, and the model](plots/lock_transient_tt.png)
 
 The model comparison builds the logic with the same presets, gains and gear under cocotb, gives
 the model's plant the fitted DCO line at the preset code moved by the same frequency error and the

@@ -104,11 +104,16 @@ values have the shape of the typical corner but are not a measurement.
 
 ## Running
 
-    cd model && python3 -m nbc_model ../tests/cases/model_example.json --workdir ../runs/model/example
+    pip install .                                   # from the repository root
+    nbc-model tt --workdir runs/model/tt            # or: cd model && python3 -m nbc_model ...
 
-or, after `pip install ./model`, `nbc-model PARAMS.json --workdir DIR`. Options: `--cases` (all, or
-a comma list of lock, response, ramp, reference_loss, range), `--rtl DIR` (default rtl/ of this
-repository), `--seed N` and `--simulator verilator|icarus`.
+The first argument is a corner (tt, slow or fast) for the parameter file the package carries, or
+a parameter file's path. The package carries the logic (rtl/*.sv) and
+the files model/nbc_model/params/CORNER.json, which `make model-params` writes from the model
+bench's block measurements at each corner (bench/model_params.py adds the generator's name). In a
+checkout the model reads rtl/ of the repository. Options: `--cases` (all, or a comma list of lock,
+response, ramp, reference_loss, range), `--rtl DIR`, `--seed N` and
+`--simulator verilator|icarus`.
 
 Verilator is the default because Icarus runs this logic at about 6,000 cycles a second, so the four
 ramps alone would take eleven minutes. The two simulators gave identical rows for the lock,
@@ -121,15 +126,16 @@ jitter by source, CPU per case) and results.json (every case's raw rows) into th
 with a noise section phase_noise_CORNER.png. It exits with 2 for a bad parameter file and with 1 when
 a case or the simulation fails. Run limits are counts of cycles, never seconds.
 
-The datasheet's plot of the lock transient (doc/plots/lock_from_reset_tt.png) is made with
-`--lock-plot PATH [--mode 0|1]` (mode 1 by default), which runs one lock from reset at the parameter
+The datasheet's plot of the lock transient (doc/plots/lock_from_reset_tt.png) is made by
+`make model-lock`, which runs the example model/examples/lock_from_reset.py on the packaged tt
+parameters. The same run is `--lock-plot PATH [--mode 0|1]` of the command (mode 1 by default). It runs one lock from reset at the parameter
 file's temperature with the table as measured, traces every cycle from the start write, and draws the
 band, the fine code on the bus and the phase error at the PFD in TDC steps (clipped to the 48 taps),
 with the first rise of lock and any time with lol high marked. It prints `lock_from_start_us` and
-exits with 1 when the run fails or no lock comes within 4,000 cycles. The plot at tt was made from
-runs/integ/model_tt/params.json in runs/model/r2/lock_tt and shows lock 13.69 us after the start
-write. The lock case behind lock_time_us moves the table across a band step and forces search
-errors, so its worst start (14.72 us from reset release in runs/integ/model_tt) lies above this one.
+exits with 1 when the run fails or no lock comes within 4,000 cycles. The plot at tt (build/model/lock_tt)
+shows lock 13.65 us after the start write. The lock case behind lock_time_us moves the table across
+a band step and forces search errors, so its worst start (14.63 us at tt in the model bench) lies
+above this one.
 
 ## The model bench
 
