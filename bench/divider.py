@@ -45,8 +45,16 @@ STEPS_PER_CYCLE = 30
 ESTIMATE_HEADROOM = 1.05
 MAX_STEP = 12e-12
 
+# At a crossing the estimate of the corner it starts from can be far off (band 6 fine 141, set
+# for 4.4 GHz, ran at 3.22 GHz at fast-passives-slow). A point whose ring falls short of its
+# target by more than RETARGET, on the side that narrows the sweep, runs once more at the code
+# that the estimate scaled by its own frequency gives.
+RETARGET = 0.03
+
 # Run plan in ring periods from the first ring edge. I, Q and the TSPC clock are judged from
-# JUDGE_START on, once the ring has its swing. The counter's first edge came 13.5 ring periods in
+# JUDGE_START on. The ring has its swing from its first period (0.220 V of a settled 0.224 V at
+# slow), so the periods before JUDGE_START are the divider's own start from its operating point,
+# where the first fb period at slow came 4.7 ring periods long. The counter's first edge came 13.5 ring periods in
 # at the latest (fast, 4.4 GHz). The mode line rises between the counter's first and
 # second choice of mode (the second and ninth TSPC clocks), so its first whole period is counted
 # at divide by 7 and its second at divide by 8.
@@ -62,6 +70,14 @@ RETRY_MARGIN = 1.15
 
 SIGNALS = {"i": "i_cmos", "q": "q_cmos", "fb": "fb4", "tspc": "fb"}
 RATIOS = {"i": 2, "q": 2, "fb": 4}
+
+# nbc_div4's supply currents are read across sense resistors, and its power is averaged over
+# whole fb periods of the judged window. A zero-volt source in each supply took five times the
+# Newton iterations of the same deck without (slow, 6 ns), while 0.1 ohm left them unchanged and
+# drops less than 1 mV. ib_cml and ib_conv come from nbc_bias on the common vcc.
+SENSE_OHMS = 0.1
+SUPPLIES = {"vcc": ("v(vcc)", "v(vcc_div4)"), "vdd": ("v(vdd)", "v(vdd_div4)")}
+POWER_PERIODS = 4
 
 
 class BenchError(RuntimeError):
@@ -91,23 +107,60 @@ def estimate(band, fine, corner):
     return dco.estimate(band, fine, spice.CROSSINGS.get(corner, (corner, {}))[0])
 
 
-def codes_for(target, corner):
+def codes_for(target, corner, scale=1.0):
     """(band, fine, end) for a target in Hz: the band whose centre code lies nearest, and the fine
-    code nearest the target in it. Beyond the DCO's reach the code is its fastest or slowest
-    setting, and end says "top" or "bottom"; otherwise end is None."""
-    if target >= estimate(0, model_dco.FINE_MAX, corner):
+    code nearest the target in it, by the estimate times scale. Beyond the DCO's reach the code is
+    its fastest or slowest setting, and end says "top" or "bottom"; otherwise end is None."""
+    def guess(band, fine):
+        return scale * estimate(band, fine, corner)
+
+    if target >= guess(0, model_dco.FINE_MAX):
         return 0, model_dco.FINE_MAX, "top"
-    if target <= estimate(model_dco.BANDS - 1, 0, corner):
+    if target <= guess(model_dco.BANDS - 1, 0):
         return model_dco.BANDS - 1, 0, "bottom"
-    band = min(range(model_dco.BANDS),
-               key=lambda b: abs(math.log(estimate(b, model_dco.FINE_CENTRE, corner) / target)))
-    fine = min(range(model_dco.FINE_MAX + 1), key=lambda f: abs(math.log(estimate(band, f, corner) / target)))
+    band = min(range(model_dco.BANDS), key=lambda b: abs(math.log(guess(b, model_dco.FINE_CENTRE) / target)))
+    fine = min(range(model_dco.FINE_MAX + 1), key=lambda f: abs(math.log(guess(band, f) / target)))
     return band, fine, None
 
 
-def point_for(target, corner):
-    band, fine, end = codes_for(target * 1e9, corner)
-    return {"target_ghz": target, "band": band, "fine": fine, "end": end, "estimate": estimate(band, fine, corner)}
+def point_for(target, corner, scale=1.0):
+    band, fine, end = codes_for(target * 1e9, corner, scale)
+    return {"target_ghz": target, "band": band, "fine": fine, "end": end,
+            "estimate": scale * estimate(band, fine, corner), "scale": scale}
+
+
+def retargets(points, results, corner):
+    """(index, point) for each point to run again from its own frequency, and a log line for each.
+
+    A point short of its target by more than RETARGET is one below a target above the middle, above
+    a target below it, or off either way at the middle. Its new code comes from the estimate
+    scaled by the frequency that the point showed over the one expected at its code. A point
+    whose new code is its old one is kept.
+    """
+    chosen, lines = [], []
+    taken = {(point["band"], point["fine"]) for point in points}
+    for index, (point, result) in enumerate(zip(points, results)):
+        if "f_ghz" not in result:
+            continue
+        miss = result["f_ghz"] / point["target_ghz"] - 1
+        if point["target_ghz"] > MIDDLE_GHZ:
+            short = miss < -RETARGET
+        elif point["target_ghz"] < MIDDLE_GHZ:
+            short = miss > RETARGET
+        else:
+            short = abs(miss) > RETARGET
+        if not short:
+            continue
+        scale = point.get("scale", 1.0) * result["f_ghz"] * 1e9 / point["estimate"]
+        again = point_for(point["target_ghz"], corner, scale)
+        if (again["band"], again["fine"]) in taken:
+            continue
+        taken.add((again["band"], again["fine"]))
+        lines.append(f"band {point['band']} fine {point['fine']} ran at {result['f_ghz']:.3f} GHz for a target of "
+                     f"{point['target_ghz']:g} GHz, so the target runs again at band {again['band']} fine "
+                     f"{again['fine']}, from the estimate times {scale:.3f}")
+        chosen.append((index, again))
+    return chosen, lines
 
 
 def distinct(points):
@@ -122,8 +175,8 @@ def near_points(corner, far, results):
     """The near point of each side whose far point fails while the middle divides, and a log line
     for each such side."""
     chosen, lines = [], []
-    middle = point_for(MIDDLE_GHZ, corner)
-    inside = next(i for i, p in enumerate(far) if (p["band"], p["fine"]) == (middle["band"], middle["fine"]))
+    inside = next(i for i, p in enumerate(far) if p["target_ghz"] == MIDDLE_GHZ)
+    middle = far[inside]
     if not results[inside]["ok"]:
         return chosen, lines
     for side, target in enumerate(NEAR_GHZ):
@@ -131,7 +184,11 @@ def near_points(corner, far, results):
         index = next(i for i, p in enumerate(far) if p["target_ghz"] == edge)
         if results[index]["ok"]:
             continue
-        near = point_for(target, corner)
+        # the estimate scaled to the far point's own frequency, where the run gave one
+        scale = far[index].get("scale", 1.0)
+        if "f_ghz" in results[index]:
+            scale *= results[index]["f_ghz"] * 1e9 / far[index]["estimate"]
+        near = point_for(target, corner, scale)
         if (near["band"], near["fine"]) in ((far[index]["band"], far[index]["fine"]), (middle["band"], middle["fine"])):
             lines.append(f"the far point for {edge:g} GHz fails and {target:g} GHz has no code of its own, so it "
                          "was not run")
@@ -194,8 +251,10 @@ def top_lines(ports, whole_pfd=False):
         instance("Xdco", "nbc_dco", ports, {"outp": "dco_p", "outn": "dco_n", **bands}),
         "XCroute_p dco_p 0 cparasitic C=15f",
         "XCroute_n dco_n 0 cparasitic C=15f",
-        instance("Xdiv", "nbc_div4", ports, {"inp": "dco_p", "inn": "dco_n", "clk_i": "i_cmos",
-                                             "clk_q": "q_cmos", "fb": "fb4"}),
+        f"Rsense_vcc vcc vcc_div4 {SENSE_OHMS:g}",
+        f"Rsense_vdd vdd vdd_div4 {SENSE_OHMS:g}",
+        instance("Xdiv", "nbc_div4", ports, {"vcc": "vcc_div4", "vdd": "vdd_div4", "inp": "dco_p", "inn": "dco_n",
+                                             "clk_i": "i_cmos", "clk_q": "q_cmos", "fb": "fb4"}),
         instance("Xtspc", "nbc_tspc78", ports, {"clk": "fb4", "out": "fb"}),
         instance("Xdrv_i", "nbc_drv", ports, {"in": "i_cmos", "out": "clk_i"}),
         instance("Xdrv_q", "nbc_drv", ports, {"in": "q_cmos", "out": "clk_q"}),
@@ -215,6 +274,10 @@ TSPC_START = """.ic v(xtspc.xflop0.x)=0 v(xtspc.xflop0.y)={vdd} v(xtspc.xflop1.x
 + v(xtspc.xflop3.x)={vdd} v(xtspc.xflop3.y)=0 v(xtspc.xflop3.s3)={vdd-0.36}
 + v(xtspc.xretime.x)={vdd} v(xtspc.xretime.y)=0 v(xtspc.xretime.s3)={vdd-0.36}
 + v(xtspc.q0)={vdd} v(xtspc.q1)={vdd} v(xtspc.q2)=0 v(xtspc.q3)=0 v(fb)=0"""
+
+
+def supply_columns():
+    return [column for pair in SUPPLIES.values() for column in pair]
 
 
 def plan_cycles(block):
@@ -240,7 +303,7 @@ def point_control(point, index, name, vdd, block, length, step_scale=1.0):
     stop = length * plan_cycles(block) * period
     lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               f"wrdata {name}_point{index}.txt v(dco_p) v(dco_n) "
-              + " ".join(f"v({net})" for net in SIGNALS.values()),
+              + " ".join(f"v({net})" for net in SIGNALS.values()) + " " + " ".join(supply_columns()),
               "destroy all"]
     return lines, stop
 
@@ -293,9 +356,9 @@ rusage all
 
 # measurement
 
-def judge_run(table, vdd, block):
-    """Ring frequency and the verdict of every output from one point's waveforms, or the ring
-    periods that the run held where that is short of its plan."""
+def judge_run(table, vdd, block, vcc=None):
+    """Ring frequency, the verdict of every output and, with vcc given, nbc_div4's power from one
+    point's waveforms, or the ring periods that the run held where that is short of its plan."""
     time_axis = table["time"]
     ring = divider_measure.ring_edges(time_axis, table["v(dco_p)"] - table["v(dco_n)"])
     plan = plan_cycles(block)
@@ -312,6 +375,17 @@ def judge_run(table, vdd, block):
         phases, full = divider_measure.output_counts(time_axis, table[f"v({SIGNALS[output]})"], vdd, ring, start)
         result["outputs"][output] = divider_measure.judge(phases, full, expected, start, plan) + (phases,)
     result["ok"] = all(verdict[0] for verdict in result["outputs"].values())
+    if vcc is not None:
+        stop = JUDGE_START + POWER_PERIODS * ((plan - JUDGE_START) // POWER_PERIODS)
+        volts = {"vcc": vcc, "vdd": vdd}
+        missing = [column for column in supply_columns() if column not in table]
+        if missing:
+            raise divider_measure.MeasurementError(f"no supply voltage {', '.join(missing)} in the run")
+        result["power_mw"] = {}
+        for supply, (source, block_side) in SUPPLIES.items():
+            current = (table[source] - table[block_side]) / SENSE_OHMS
+            result["power_mw"][supply] = 1e3 * divider_measure.mean_power(time_axis, current, volts[supply],
+                                                                         ring[JUDGE_START], ring[stop])
     return result
 
 
@@ -352,15 +426,16 @@ def run_deck(corner, points, workdir, name, block, lengths=None, whole_pfd=False
         if "Timestep too small" not in str(error):
             raise
         stopped = error
-    vdd, _ = model_dco.supplies(corner)
+    vdd, vcc = model_dco.supplies(corner)
     results = []
     for index, stop in enumerate(stops):
         table = measure.read_wrdata(workdir / f"{name}_point{index}.txt",
-                                    ["v(dco_p)", "v(dco_n)"] + [f"v({n})" for n in SIGNALS.values()])
+                                    ["v(dco_p)", "v(dco_n)"] + [f"v({n})" for n in SIGNALS.values()]
+                                    + supply_columns())
         if stopped and not reached(table, stop):
             results.append({"stopped": float(table["time"][-1])})
             continue
-        result = judge_run(table, vdd, block)
+        result = judge_run(table, vdd, block, vcc)
         result["deck"] = str(workdir / f"{name}.spice")
         result["method"] = method if step_scale == 1 else f"{method} at {step_scale:g} of the step"
         results.append(result)
@@ -453,12 +528,25 @@ def main():
     try:
         results = measure_points(corner, points, workdir, args.block, args.workers, args.whole_pfd)
         if not args.targets:
+            again, lines = retargets(points, results, corner)
+            for line in lines:
+                log(line)
+            # a retargeted point takes the place of its first run, which still counts in the range
+            earlier = [(points[index], results[index]) for index, _ in again]
+            if again:
+                rerun = measure_points(corner, [point for _, point in again], workdir, args.block, args.workers,
+                                       args.whole_pfd, "retarget")
+                for (index, point), result in zip(again, rerun):
+                    points[index], results[index] = point, result
             near, lines = near_points(corner, points, results)
             for line in lines:
                 log(line)
             if near:
                 results += measure_points(corner, near, workdir, args.block, args.workers, args.whole_pfd, "near")
                 points += near
+            for point, result in earlier:
+                points.append(point)
+                results.append(result)
     except (spice.SimulationError, measure.MeasurementError, divider_measure.MeasurementError, BenchError) as error:
         log(f"the divider could not be measured: {error}")
         return 1
@@ -483,6 +571,14 @@ def main():
         return 0
     print(f"f_low_ghz = {low:.3f}")
     print(f"f_high_ghz = {high:.3f}")
+
+    middle = next(r for p, r in zip(points, results) if p["target_ghz"] == MIDDLE_GHZ) if not args.targets else None
+    if middle and middle["ok"]:
+        log(f"nbc_div4 power at {middle['f_ghz']:.3f} GHz, averaged over whole fb periods of the judged window")
+        for supply, milliwatts in middle["power_mw"].items():
+            print(f"div4_{supply}_mw = {milliwatts:.3f}")
+    elif middle:
+        log("the middle point does not divide correctly, so no power is printed")
     return 0
 
 

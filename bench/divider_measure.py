@@ -138,3 +138,21 @@ def division_range(points, inside):
     while high < len(points) - 1 and points[high + 1][1]:
         high += 1
     return frequencies[low], frequencies[high]
+
+
+def mean_power(time, current, volts, start, stop):
+    """Mean power in W that a block draws from a supply of volts between start and stop, from the
+    current that flows into it."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2:
+        raise MeasurementError("time and current must be arrays of equal length, at least two")
+    if not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("current must be finite and time increasing")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    charge = float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+    return volts * charge / (stop - start)

@@ -24,8 +24,12 @@ def table(counter=(28, 32), cycles=80):
     for ratio in counter + (counter[-1],):
         output[(time >= rise * PERIOD) & (time < (rise + 12) * PERIOD)] = VDD
         rise += ratio
+    # nbc_div4 draws 4 mA from vcc and 0.5 mA from vdd, the latter with a ripple at the I rate
+    ripple = 0.2e-3 * np.sin(np.pi * time / PERIOD)
     return {"time": time, "v(dco_p)": 2.3 + ring, "v(dco_n)": 2.3 - ring, "v(i_cmos)": square(2, 0.2),
-            "v(q_cmos)": square(2, 0.7), "v(fb4)": square(4, 0.4), "v(fb)": output}
+            "v(q_cmos)": square(2, 0.7), "v(fb4)": square(4, 0.4), "v(fb)": output,
+            "v(vcc)": np.full_like(time, 2.5), "v(vcc_div4)": 2.5 - 4e-3 * divider.SENSE_OHMS + 0 * time,
+            "v(vdd)": np.full_like(time, VDD), "v(vdd_div4)": VDD - (0.5e-3 + ripple) * divider.SENSE_OHMS}
 
 
 def test_run_known_answer():
@@ -69,3 +73,56 @@ def test_points_beyond_reach_take_the_end_codes():
     bottom = divider.point_for(2.0, "fast")
     assert (bottom["band"], bottom["fine"], bottom["end"]) == (31, 0, "bottom")
     assert divider.point_for(3.1, "tt")["end"] is None
+
+
+# power of nbc_div4
+
+def test_power_known_answer():
+    result = divider.judge_run(table(), VDD, "divider", vcc=2.5)
+    assert result["power_mw"]["vcc"] == pytest.approx(10.0, rel=1e-3)
+    assert result["power_mw"]["vdd"] == pytest.approx(0.6, rel=1e-2)
+
+
+def test_power_needs_both_supplies():
+    for column in divider.supply_columns():
+        run = table()
+        del run[column]
+        with pytest.raises(divider.divider_measure.MeasurementError):
+            divider.judge_run(run, VDD, "divider", vcc=2.5)
+
+
+# codes from the estimate scaled by the frequency a point showed
+
+def test_far_point_short_of_its_target_runs_again_at_the_fastest_code():
+    points = divider.distinct([divider.point_for(t, "fast") for t in (2.0, 3.1, 4.4)])
+    # fast-passives-slow: the ring ran at 0.73 of the fast estimate
+    results = [{"f_ghz": 1.514, "ok": True}, {"f_ghz": 2.212, "ok": True}, {"f_ghz": 3.221, "ok": True}]
+    again, lines = divider.retargets(points, results, "fast")
+    chosen = dict(again)
+    assert sorted(chosen) == [1, 2] and len(lines) == 2
+    assert (chosen[2]["band"], chosen[2]["fine"], chosen[2]["end"]) == (0, 255, "top")
+    assert chosen[1]["estimate"] == pytest.approx(3.1e9, rel=0.03)
+    assert chosen[1]["band"] < points[1]["band"]
+
+
+def test_points_beyond_their_targets_are_kept():
+    points = divider.distinct([divider.point_for(t, "tt") for t in (2.0, 3.1, 4.4)])
+    assert divider.retargets(points, [{"f_ghz": f} for f in (1.99, 3.09, 4.36)], "tt")[0] == []
+    # a faster ring widens the sweep at the top and narrows it at the bottom
+    again, _ = divider.retargets(points, [{"f_ghz": f} for f in (2.6, 3.12, 5.5)], "tt")
+    assert [index for index, _ in again] == [0]
+    # 1.3 times the estimate puts even the slowest code above 2.0 GHz
+    assert (again[0][1]["band"], again[0][1]["fine"], again[0][1]["end"]) == (31, 0, "bottom")
+    again, _ = divider.retargets(points, [{"f_ghz": f} for f in (1.5, 3.12, 4.0)], "tt")
+    assert [index for index, _ in again] == [2]
+
+
+def test_near_point_takes_the_scale_of_its_far_point():
+    points = divider.distinct([divider.point_for(t, "slow") for t in (2.0, 3.1, 4.4)])
+    assert points[2]["end"] == "top"
+    failing = [{"ok": True, "f_ghz": 2.02}, {"ok": True, "f_ghz": 3.11}, {"ok": False, "f_ghz": 3.70}]
+    near, lines = divider.near_points("slow", points, failing)
+    assert near == [] and "no code of its own" in lines[0]
+    failing[2]["f_ghz"] = 4.4
+    near, _ = divider.near_points("slow", points, failing)
+    assert near[0]["estimate"] == pytest.approx(3.9e9, rel=0.03)

@@ -211,3 +211,41 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
     with pytest.raises(MeasurementError):
         divider_measure.judge([1.0, 3.0], [True], 2, 10, 0)
 
+
+
+# supply power
+
+def test_power_of_a_supply_with_ripple():
+    time = np.linspace(0, 10e-9, 2001)
+    current = 2e-3 + 1e-3 * np.sin(2 * np.pi * time / 1e-9)
+    assert divider_measure.mean_power(time, current, 2.5, 1e-9, 9e-9) == pytest.approx(5e-3, rel=1e-4)
+    # half a ripple period more moves the mean, so the window is really used
+    assert divider_measure.mean_power(time, current, 2.5, 1e-9, 8.5e-9) > 5.05e-3
+    assert divider_measure.mean_power(time, -current, 2.5, 1e-9, 9e-9) == pytest.approx(-5e-3, rel=1e-4)
+
+
+def test_power_window_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    current = np.array([0.0, 1.0, 1.0, 3.0])
+    # 0.25 to 2.5 s: mean of the linear current, interpolated at both ends
+    expected = (0.75 * (0.25 + 1) / 2 + 1.0 + 0.5 * (1 + 2) / 2) / 2.25
+    assert divider_measure.mean_power(time, current, 1.0, 0.25, 2.5) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("window", [(-1e-9, 5e-9), (2e-9, 11e-9), (5e-9, 5e-9), (6e-9, 5e-9)])
+def test_power_window_outside_the_run_fails(window):
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        divider_measure.mean_power(time, np.full_like(time, -1e-3), 1.2, *window)
+
+
+def test_power_garbled_current_fails():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full_like(time, -1e-3)
+    current[40] = np.nan
+    with pytest.raises(MeasurementError):
+        divider_measure.mean_power(time, current, 1.2, 1e-9, 9e-9)
+    with pytest.raises(MeasurementError):
+        divider_measure.mean_power(time, current[:50], 1.2, 1e-9, 4e-9)
+    with pytest.raises(MeasurementError):
+        divider_measure.mean_power(time[::-1], np.full_like(time, -1e-3), 1.2, 1e-9, 4e-9)
