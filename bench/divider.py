@@ -171,6 +171,15 @@ def distinct(points):
     return sorted(found.values(), key=lambda p: p["estimate"])
 
 
+def measured_scale(points, results, target):
+    """The scale of the estimate that the run nearest the target in frequency showed, or 1."""
+    runs = [(point, result) for point, result in zip(points, results) if "f_ghz" in result]
+    if not runs:
+        return 1.0
+    point, result = min(runs, key=lambda run: abs(math.log(run[1]["f_ghz"] / target)))
+    return point.get("scale", 1.0) * result["f_ghz"] * 1e9 / point["estimate"]
+
+
 def near_points(corner, far, results):
     """The near point of each side whose far point fails while the middle divides, and a log line
     for each such side."""
@@ -184,11 +193,7 @@ def near_points(corner, far, results):
         index = next(i for i, p in enumerate(far) if p["target_ghz"] == edge)
         if results[index]["ok"]:
             continue
-        # the estimate scaled to the far point's own frequency, where the run gave one
-        scale = far[index].get("scale", 1.0)
-        if "f_ghz" in results[index]:
-            scale *= results[index]["f_ghz"] * 1e9 / far[index]["estimate"]
-        near = point_for(target, corner, scale)
+        near = point_for(target, corner, measured_scale(far, results, target))
         if (near["band"], near["fine"]) in ((far[index]["band"], far[index]["fine"]), (middle["band"], middle["fine"])):
             lines.append(f"the far point for {edge:g} GHz fails and {target:g} GHz has no code of its own, so it "
                          "was not run")
@@ -559,11 +564,17 @@ def main():
     for point, result in sorted(zip(points, results), key=lambda pair: pair[0]["estimate"]):
         log(describe(point, result))
     for point, result in zip(points, results):
-        if point["end"]:
-            edge = "fastest" if point["end"] == "top" else "slowest"
+        if not point["end"]:
+            continue
+        edge = "fastest" if point["end"] == "top" else "slowest"
+        short = result["f_ghz"] < point["target_ghz"] if point["end"] == "top" else result["f_ghz"] > point["target_ghz"]
+        if short:
             log(f"{point['target_ghz']:g} GHz lies beyond the DCO's reach at {corner}: its {edge} code (band "
                 f"{point['band']}, fine {point['fine']}) runs at {result['f_ghz']:.3f} GHz, and the divider was not "
                 f"tried {'above' if point['end'] == 'top' else 'below'} it")
+        else:
+            log(f"the DCO's {edge} code (band {point['band']}, fine {point['fine']}) runs at {result['f_ghz']:.3f} GHz "
+                f"at {corner}, beyond the target of {point['target_ghz']:g} GHz")
     try:
         low, high = divider_measure.division_range([(r["f_ghz"], r["ok"]) for r in results], INSIDE_GHZ)
     except divider_measure.MeasurementError as error:

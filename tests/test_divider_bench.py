@@ -117,6 +117,25 @@ def test_points_beyond_their_targets_are_kept():
     assert [index for index, _ in again] == [2]
 
 
+def test_near_point_takes_the_scale_of_the_nearest_run():
+    points = divider.distinct([divider.point_for(t, "slow") for t in (2.0, 3.1, 4.4)])
+    # the middle ran 8 % fast and the far point 28 % fast: the middle lies nearer 3.9 GHz
+    results = [{"ok": True, "f_ghz": 2.6}, {"ok": True, "f_ghz": 1.08 * points[1]["estimate"] / 1e9},
+               {"ok": False, "f_ghz": 1.28 * points[2]["estimate"] / 1e9}]
+    near, _ = divider.near_points("slow", points, results)
+    assert near[0]["scale"] == pytest.approx(1.08)
+    assert near[0]["estimate"] == pytest.approx(3.9e9, rel=0.02)
+
+
+def test_measured_scale_picks_the_nearest_run_in_either_order():
+    points = [{"estimate": 3.0e9, "scale": 1.0}, {"estimate": 4.0e9, "scale": 1.0}]
+    for measured, expected in (((3.3, 5.2), 1.1), ((3.0, 4.2), 1.05)):
+        results = [{"f_ghz": f} for f in measured]
+        assert divider.measured_scale(points, results, 3.9) == pytest.approx(expected)
+        assert divider.measured_scale(points[::-1], results[::-1], 3.9) == pytest.approx(expected)
+    assert divider.measured_scale(points, [{"stopped": 1e-9}, {"stopped": 1e-9}], 3.9) == 1.0
+
+
 def test_near_point_takes_the_scale_of_its_far_point():
     points = divider.distinct([divider.point_for(t, "slow") for t in (2.0, 3.1, 4.4)])
     assert points[2]["end"] == "top"
