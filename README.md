@@ -44,7 +44,7 @@ schematics with estimated wire loads. The logic is complete, and the model runs 
 from block benches made at that corner. `signoff/pending` lists what is not met or not built, and
 CI prints it. Open now: device voltages (soa) on the TDC's capture clock gate and, at fast, a
 TSPC flop; the model comparison at tt (model_match); the divider's top frequency at slow, where
-clk_i of the extracted divider starts late at 3.8 GHz; the I/Q skew; the divider's circuit fault;
+the I converter of the extracted divider is starved and clk_i starts late at 3.8 GHz; the I/Q skew;
 the logic's flow; the loop bench's CPU, about 34 to 43 CPU-minutes a corner against a plan of 20.
 
 ## Results

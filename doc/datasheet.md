@@ -134,12 +134,16 @@ doc/div4.md), in both modes:
 | Lowest frequency of correct division | 1.999 GHz | 2.024 GHz | 2.170 GHz |
 | Highest frequency of correct division | 4.360 GHz | 3.108 GHz, not met | 4.409 GHz |
 | nbc_div4 alone, highest frequency (divides) | 4.360 GHz | 3.107 GHz, not met | 4.410 GHz |
+| nbc_div4 power from vcc / vdd at 3.08 to 3.11 GHz (divider bench) | 10.69 / 0.75 mW | 10.73 / 0.41 mW | 10.07 / 0.94 mW |
 | Divider delay, ring to I at 3.2 GHz (model bench, tt) | 58.3 ps | | |
 
 The lowest frequency is the DCO's slowest code at fast and the highest its fastest code at tt
-and fast. At slow, clk_i of the extracted divider starts toggling 2.41 ring periods into the judged
-window at 3.80 and 3.81 GHz while every period is right, and the bench counts that as a failure
-(signoff sim runs build/signoff/simdiv-slow and simdiv4-slow). The I/Q skew is not measured yet.
+and fast. At slow, clk_i of the extracted divider gives its first judged edge 2.41 ring periods
+late at 3.81 GHz while every later period is right, and the bench counts that as a failure. The I
+converter is starved there (its pair's tail node at 38 mV), so its first output pulse after the
+start is a runt (doc/failures/div4-converter-tail-slow.md). The power figures are nbc_div4's own,
+without ib_cml and ib_conv, from `signoff sim` of the benches (run folders
+build/signoff/divrange-divider-CORNER and divrange-div4-CORNER), extracted layout.
 
 ## Loop
 
@@ -226,12 +230,13 @@ Each block's shortest bench was run once outside CI where the specification's ra
 slow models at -40 C (slow-cold), fast models at 105 C on the low supplies of 1.14 and 2.375 V
 (fast-hot-low), and the passives on the other side of the transistors (slow-passives-fast,
 fast-passives-slow). The benches take these as corner names (bench/spice.py). All figures are
-schematic.
+schematic except the row of the extracted divider.
 
 | Block and figure | slow-cold | fast-hot-low | slow-passives-fast | fast-passives-slow |
 |---|---|---|---|---|
 | Bias: all outputs within 1 % from a 1 us ramp | 1.91 us | 1.52 us | 1.74 us | 1.58 us |
 | Divider: divides over 2.0 to 4.4 GHz | yes | yes | yes | yes |
+| Extracted divider with nbc_bias: range of correct division (GHz) | 2.012 to 3.956 | 2.184 to 4.368 | 2.062 to 3.840, 4.139 fails | 1.514 to 4.459 |
 | Divider: I/Q skew near 3.2 GHz, worst | -2.78 ps | -1.04 ps | 0.98 ps | -1.27 ps |
 | TSPC: divides by 7 and 8, worst lv voltage | yes, 1.274 V | yes, 1.236 V | yes, 1.258 V | yes, 1.358 V |
 | Receiver: delay rise/fall, worst lv voltage | 293/291 ps, 1.231 V | 199/190 ps, 1.177 V | 288/285 ps, 1.208 V | 171/166 ps, 1.306 V |
@@ -241,14 +246,17 @@ schematic.
 | TDC: wrong signs | 0 | 0 | 0 | 0 |
 
 Runs: runs/bias/startup_CROSSING (bench/dco_startup.py), runs/div4/div4_CROSSING_c* (bench/div4.py
-with its stand-in bias), runs/cmos/CROSSING (bench/cmos.py), runs/tdcx/CROSSING (bench/tdc.py
+with its stand-in bias), build/signoff/divrange-x-CROSSING (bench/divider.py --block div4 on the
+extracted divider, the one row of extracted layout), runs/cmos/CROSSING (bench/cmos.py), runs/tdcx/CROSSING (bench/tdc.py
 --transfer). The DCO was run at the cold and hot crossings earlier (doc/dco.md).
 
-Every block works at every crossing. Three cases miss a figure. The TSPC's worst device reads
+Every block works at every crossing. Two cases miss a figure. The TSPC's worst device reads
 1.358 V at fast-passives-slow, as at fast (the soa row). The TDC's worst window reads +0.272 step
-at fast-passives-slow, where the limit at the corners is 0.25. And the divider's bench runs on a
-stand-in bias that gives it about 97 uA hot, where nbc_bias gives 146 uA at fast-hot-low, so the
-divider has not been run at the current it gets when hot.
+at fast-passives-slow, where the limit at the corners is 0.25. The extracted divider with nbc_bias
+holds 2.4 to 3.8 GHz at every crossing, with little to spare at slow-passives-fast. There it
+divides at 3.840 GHz, but not at 4.139 GHz, where clk_i starts late as at slow, nor at the DCO's
+fastest code of 5.020 GHz, where clk_i does not toggle. With
+nbc_bias it draws 14.06 mW from vcc at fast-hot-low (3.119 GHz), against 10.69 mW at tt.
 
 ## Run time
 

@@ -160,6 +160,17 @@ or stops before the end, and every period swings from below 20 % to above 80 % o
 measurement is `bench/divider_measure.py`, with its tests in tests/test_divider_measure.py and the
 bench's own in tests/test_divider_bench.py.
 
+The ring has its swing from its first period after the kick (0.220 V differential in its first
+period at slow against 0.224 V settled), so the first three ring periods that are not judged are
+the divider's own start from its operating point. Every period after them is judged, 21 of them
+with `--block div4` and 74 in the divider bench.
+
+At the middle point the bench also prints the power that nbc_div4 draws from each supply
+(`div4_vcc_mw`, `div4_vdd_mw`). Both currents are read across 0.1 ohm sense resistors in the
+divider's supply lines and averaged over whole fb periods of the judged window. A zero-volt source
+in their place made ngspice take five times the Newton iterations. ib_cml and ib_conv are not
+included, because nbc_bias sources them from the common vcc.
+
 The points are 2.0, 3.1 and 4.4 GHz. Where the far point on one side fails while 3.1 GHz divides,
 the bench also runs 2.3 or 3.9 GHz, just outside the specification's range, so that the figure
 still tells whether the range holds 2.4 or 3.8 GHz. `f_low_ghz` and `f_high_ghz` are the lowest
@@ -167,6 +178,15 @@ and highest frequency of the unbroken run of correct points around 3 GHz. A targ
 DCO's reach at the corner runs at the DCO's slowest code (band 31, fine 0) or fastest code (band 0,
 fine 255), and the log says that the divider was not tried beyond it. Band 0 is the bank with
 every capacitor off and fine 255 the largest latch current, so no code of the ring goes faster.
+At a crossing the DCO can run far from the estimate of the corner that the crossing starts
+from, so a point whose ring falls more than 3 % short of its target (below it at 4.4 or 3.9 GHz,
+above it at 2.0 or 2.3 GHz, either way at 3.1 GHz) runs once more at the code of the estimate
+scaled by the frequency it showed. Its first run still counts in the range. A near point takes
+the scale of the run nearest it in frequency. At fast-passives-slow, for example, the code set
+for 4.4 GHz ran at 3.22 GHz, and the retargeted point is the DCO's fastest code at 4.46 GHz. At
+the three corners every point lands within 3 % of its target or at an end code, so no point runs
+twice there.
+
 A faster ring of our own, such as the bench ring of `bench/div4.py`, would reach 4.4 GHz at slow,
 but it is not the stage that drives the divider in the chip, and the DCO reaches beyond both ends
 of the specification's range at every corner (3.83 GHz at slow and 2.18 GHz at fast), so the bench
@@ -209,29 +229,59 @@ blocks from build/netlist, so it can serve a configuration of kind analog on the
 
 With the divider drawn (doc/layout.md), signoff extracts nbc_div4 with capacitance only, and every
 bench of signoff/nostrobeclock.toml and signoff/nbc_div4.toml runs that netlist. From `signoff sim`
-of the benches `divider` (nostrobeclock, run folders build/signoff/simdiv-CORNER) and `div4`
-(nbc_div4, build/signoff/simdiv4-CORNER and build/signoff/nbc_div4.sim.div4), extracted layout:
+of the benches `divider` (nostrobeclock, run folders build/signoff/divrange-divider-CORNER) and
+`div4` (nbc_div4, build/signoff/divrange-div4-CORNER), extracted layout. Power is nbc_div4's own at
+the middle point of the divider bench (3.082, 3.108 and 3.108 GHz), and CPU is the whole bench.
 
-| Corner | divider f_low_ghz | divider f_high_ghz | div4 f_high_ghz | div4 CPU |
-|---|---|---|---|---|
-| tt | 1.999 | 4.360 | 4.360 | 0.62 CPU-minutes |
-| slow | 2.024 | 3.108 | 3.107 | 1.13 CPU-minutes |
-| fast | 2.170 | 4.409 | 4.410 | 0.76 CPU-minutes |
+| Corner | divider f_low_ghz | divider f_high_ghz | div4 f_high_ghz | vcc / vdd power | divider CPU | div4 CPU |
+|---|---|---|---|---|---|---|
+| tt | 1.999 | 4.360 | 4.360 | 10.69 / 0.75 mW | 2.02 CPU-minutes | 0.73 CPU-minutes |
+| slow | 2.024 | 3.108 | 3.107 | 10.73 / 0.41 mW | 1.96 CPU-minutes | 0.97 CPU-minutes |
+| fast | 2.170 | 4.409 | 4.410 | 10.07 / 0.94 mW | 2.09 CPU-minutes | 0.87 CPU-minutes |
 
-At slow the DCO's fastest codes give 3.80 and 3.81 GHz. There every period of clk_i, clk_q and fb
-is right, but clk_i starts toggling 2.41 ring periods into the judged window, which opens at the
-third ring period after the ring starts from rest, so the bench counts the point as failed and the
-range ends at 3.11 GHz. On the schematic the same points passed. Two causes are likely and neither
-is shown yet: the extra 2.6 and 3.3 fF that the layout puts on i and in (doc/failures/
-layout-iq-balance-wiring.md) slow the I side, and the converter's level shift (7.6 kohm and 100 fF)
-needs a few cycles to reach its operating point after a start from rest.
+At slow the DCO's fastest code gives 3.81 GHz. There every period of clk_i, clk_q and fb is
+right, but clk_i gives its first judged rising edge 2.41 ring periods into the window, so the
+point fails and the range ends at 3.11 GHz. The ring is not the cause, because it has its swing
+from its first period. The I converter is: at slow the gates of its NMOS pair sit at 0.51 V, the
+pair's tail node at 38 mV, and its first stage swings only 0.22 to 0.82 V, so the first low pulse
+of clk_i after the start is a runt (doc/failures/div4-converter-tail-slow.md). A shorter level
+shift in nbc_div4_conv (10.5 um in place of 14.46 um) gave 3.815 GHz in the divider bench and
+3.812 GHz in div4 on a hand-changed copy of the extracted netlist (doc/attempts/divider_high-1.md
+and divides-1.md). That change is not in the design yet.
 
 The extracted divider alone was also run at the four crossings with nbc_bias (`python3
-bench/divider.py --block div4 --corner CROSSING` on build/extracted/nbc_div4.spice, runs/divider/
-div4x_CROSSING): 2.012 to 3.956 GHz at slow-cold and 2.185 to 4.368 GHz at fast-hot-low. At
-slow-passives-fast 4.139 GHz fails with the same late first edge of clk_i, so the range reads 2.805
-GHz alone (the bench's lowest point there is 2.805 GHz). At fast-passives-slow the bench's code
-estimate puts its far point at 3.221 GHz, short of the DCO's fastest code, so 3.8 GHz was not tried.
+bench/divider.py --block div4 --corner CROSSING` with SIGNOFF_NETLIST set to the extracted
+netlist, run folders build/signoff/divrange-x-CROSSING):
+
+| Crossing | Points (GHz) | f_low_ghz | f_high_ghz | CPU |
+|---|---|---|---|---|
+| slow-cold | 2.012, 3.158, 3.956 (fastest code) | 2.012 | 3.956 | 0.91 CPU-minutes |
+| fast-hot-low | 2.184 (slowest code), 3.119, 4.368 | 2.184 | 4.368 | 0.80 CPU-minutes |
+| slow-passives-fast | 2.062 (slowest code), 2.805, 3.225, 3.840, 4.139 and 5.020 fail | 2.062 | 3.840 | 1.73 CPU-minutes |
+| fast-passives-slow | 1.514 (slowest code), 2.212, 3.177, 3.221, 4.459 (fastest code) | 1.514 | 4.459 | 2.69 CPU-minutes |
+
+At slow-passives-fast 4.139 GHz fails with the same late first edge of clk_i as at slow, and at
+5.020 GHz (the fastest code) clk_i does not toggle at all while fb still divides. The 3.840 GHz
+point passes with a worst miss of 0.100 ring period in clk_i. With the retargeted points the
+fast-passives-slow case now reaches the DCO's fastest code, and every point divides.
+
+## Planted fault
+
+The fault `div4_latch_starved` of signoff/nostrobeclock.toml (tests/faults/div4_latch_starved.patch)
+draws the TFF1 latch with one tail resistor in place of three and with 4.4 kohm loads in place of
+1 kohm, in the schematic and the layout, which stay DRC clean and match in LVS. It must fail
+divider_high. In a patched copy the divider bench gave the following, extracted layout (run
+folders build/signoff/divfault-CORNER of that copy, which was not kept):
+
+| Corner | Middle point | Near and far points | f_high_ghz |
+|---|---|---|---|
+| tt | 3.087 GHz right (worst miss 0.167) | 3.917 and 4.360 GHz divide by 6 | 3.087 |
+| fast | 3.108 GHz right | 3.902 GHz miscounts, 4.409 GHz divides by 6 | 3.108 |
+| slow | 3.107 GHz divides by 6 | 3.815 GHz divides by 6 | none printed |
+
+At slow even the middle point fails, so the bench prints no range there. The load length was
+chosen between 14.4 um, with which fast still divided at 3.902 GHz, and 17.0 um, with which the tt
+middle point failed.
 
 ## Calibration tap
 
