@@ -54,8 +54,8 @@ RETARGET = 0.03
 # Run plan in ring periods from the first ring edge. I, Q and the TSPC clock are judged from
 # JUDGE_START on. The ring has its swing from its first period (0.220 V of a settled 0.224 V at
 # slow), so the periods before JUDGE_START are the divider's own start from its operating point,
-# where the first fb period at slow came 4.7 ring periods long. The counter's first edge came 13.5 ring periods in
-# at the latest (fast, 4.4 GHz). The mode line rises between the counter's first and
+# where the first fb period at slow came 4.7 ring periods long. The counter's first edge came
+# 13.5 ring periods in at the latest (fast, 4.4 GHz). The mode line rises between the counter's first and
 # second choice of mode (the second and ninth TSPC clocks), so its first whole period is counted
 # at divide by 7 and its second at divide by 8.
 JUDGE_START = 3
@@ -135,7 +135,7 @@ def retargets(points, results, corner):
     A point short of its target by more than RETARGET is one below a target above the middle, above
     a target below it, or off either way at the middle. Its new code comes from the estimate
     scaled by the frequency that the point showed over the one expected at its code. A point
-    whose new code is its old one is kept.
+    whose new code has run already is kept.
     """
     chosen, lines = [], []
     taken = {(point["band"], point["fine"]) for point in points}
