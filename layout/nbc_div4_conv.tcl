@@ -1,9 +1,9 @@
-# nbc_div4_conv: CML to CMOS converter, front end mirrored about x = 0, inverters on the right
+# nbc_div4_conv: CML to CMOS converter, front end mirrored about x = 0, divider and inverters on the right
 source [file dirname [info script]]/devices.tcl
 start_cell nbc_div4_conv
 
-set left -12.2
-set right 17.1
+set left -18.2
+set right 28.1
 set top 17.8
 
 # Via1 on a strip or bar whose own Metal1 is too close to a neighbour for the 0.4 um
@@ -13,32 +13,70 @@ proc cut1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# third strip of a two-finger device, the mirror image of D0 about the device centre
-proc strip2 {name} {
-    lassign $::placed($name) cell x y
-    lassign [pin $name D0] dx dy
-    return [list [on_grid [expr {2 * $x - $dx}]] $dy]
+# Metal2 over a resistor contact that is wired on Metal1 only, for the area of the
+# generator's own Metal2 (M2.d)
+proc rpad {name pin} {
+    lassign [pin $name $pin] x y
+    set inward [expr {$pin eq "R1" ? -1 : 1}]
+    rect metal2 [expr {$x - 0.25}] [expr {$y - $inward * 0.1}] [expr {$x + 0.25}] [expr {$y + $inward * 0.3}]
 }
 
-# front end: followers, level shifts, caps
-npn  q1 1 -7.85 13.0
-npn  q2 1 7.85 13.0 h
-rppd r1 -3.6 8.5 0.5 14.46
-rppd r2 3.6 8.5 0.5 14.46 h
-cmim c1 -7.3 5.0 8.2 8.2
-cmim c2 7.3 5.0 8.2 8.2
+# strips of a device with 2 or 4 fingers, left to right: the generator labels all but the
+# last, which is the mirror image of D0 about the device centre
+proc strips {name} {
+    lassign $::placed($name) cell x y orient
+    lassign [pin $name D0] dx dy
+    set last [list [on_grid [expr {2 * $x - $dx}]] $dy]
+    set found [list [list $dx $dy]]
+    foreach label {S1 D2 S3} {
+        lassign [pin $name $label] sx sy
+        if {$sy == $dy} { lappend found [list $sx $sy] }
+    }
+    lappend found $last
+    return [lsort -real -index 0 $found]
+}
 
-# sinks and tail, gates on top
-mos m1 nmos -2.2 2.7 4 0.5
+# drains of a device with an even finger count: every other strip from the first
+proc drains {name} {
+    set found {}
+    foreach {drain source} [concat [strips $name] {{}}] { lappend found $drain }
+    return $found
+}
+
+proc sources {name} {
+    set found {}
+    foreach {drain source} [strips $name] {
+        if {$source ne ""} { lappend found $source }
+    }
+    return $found
+}
+
+# front end: followers, coupling caps, tail, pair and mirror load
+set xq 9.5
+npn  q1 1 [expr {-$xq}] 13.0
+npn  q2 1 $xq 13.0 h
+cmim c1 [expr {-$xq}] 5.0 8.2 8.2
+cmim c2 $xq 5.0 8.2 8.2
 mos m5 nmos 0 2.7 4 0.5 2
-mos m2 nmos 2.2 2.7 4 0.5 1 h
+set xp 1.75
+mos m4 nmos [expr {-$xp}] 6.6 2 0.26 4 v
+mos m3 nmos $xp 6.6 2 0.26 4 v
+mos m7 pmos [expr {-$xp}] 9.2 1.5 0.26 4
+mos m6 pmos $xp 9.2 1.5 0.26 4 h
 
-# pair with gates at the bottom, mirror load with gates on top; the generator's w is
-# the width of one finger
-mos m4 nmos -0.88 6.6 2 0.13 2 v
-mos m3 nmos 0.88 6.6 2 0.13 2 v
-mos m7 pmos -0.88 9.2 1.5 0.13 2
-mos m6 pmos 0.88 9.2 1.5 0.13 2 h
+# follower loads outside the caps, gate bias resistors between the caps and the pair
+rppd r1 -15.0 8.5 0.5 14.46
+rppd r3 -16.7 8.5 0.5 14.46
+rppd r2 15.0 8.5 0.5 14.46 h
+rppd r4 16.7 8.5 0.5 14.46 h
+set xr5 4.4
+rppd r5 [expr {-$xr5}] 4.85 0.5 7.23
+rppd r6 $xr5 4.85 0.5 7.23 h
+
+# gate bias divider on the right
+rppd r7 18.9 8.5 0.5 14.46
+rppd r8 20.6 8.5 0.5 14.46
+rppd r9 22.3 8.5 0.5 14.46
 
 # rails: vss on a substrate tie, vcc on Metal1, vdd on Metal2 below it
 ptap [expr {$left + 0.3}] -0.15 [expr {$right - 0.3}] 0.15
@@ -53,44 +91,47 @@ foreach q {q1 q2} {
     rect metal1 [expr {$cx - 0.2}] $cy [expr {$cx + 0.2}] $top
 }
 
-# sources to vss
-foreach name {m1 m2} {
-    lassign [pin $name S] sx sy
-    rect metal1 [expr {$sx - 0.13}] 0 [expr {$sx + 0.13}] $sy
-}
+# tail: source to vss, gates to vbc at the bottom edge on Metal2
 lassign [pin m5 S1] sx sy
 rect metal1 -0.13 0 0.13 $sy
-
-# vbc: one bar over the three gates, down to the bottom edge on Metal2
-lassign [pin m1 G] g1x gy
-lassign [pin m2 G] g2x gy
+lassign [pin m5 G0] g1x gy
+lassign [pin m5 G1] g2x gy
 track metal1 0.2 [list [expr {$g1x - 0.13}] $gy [expr {$g2x + 0.13}] $gy]
 set vbc_y [expr {$gy + 0.175}]
 via 1 2 0 $vbc_y
 track metal2 0.3 [list 0 $vbc_y 0 -0.15]
 
-# ts: tail drains straight up to the pair sources, joined at the pair
+# ts: tail drains up to a Metal2 bar across the pair sources
 set tail_via 4.2
 set pair_via 6.0
-foreach {tail pair} [list [pin m5 D0] m4 [strip2 m5] m3] {
+foreach tail [drains m5] {
     lassign $tail tx ty
-    lassign [pin $pair S1] px py
     cut1 $tx $tail_via
-    cut1 $px $pair_via
-    track metal2 0.26 [list $tx $tail_via $px $pair_via]
+    track metal2 0.26 [list $tx $tail_via $tx $pair_via]
 }
-track metal2 0.26 [list -0.88 $pair_via 0.88 $pair_via]
+set ts_points {}
+foreach name {m4 m3} {
+    foreach source [sources $name] {
+        lassign $source px py
+        cut1 $px $pair_via
+        lappend ts_points $px
+    }
+}
+set ts_points [lsort -real $ts_points]
+track metal2 0.26 [list [lindex $ts_points 0] $pair_via [lindex $ts_points end] $pair_via]
 
 # pair and load drains meet on a bar between the rows
 set bar_y 8.025
 foreach {n p} {m4 m7 m3 m6} {
-    lassign [pin $n D0] nx ny
-    lassign [strip2 $n] nx2 ny
-    lassign [pin $p D0] px py
-    lassign [strip2 $p] px2 py
-    set xs [lsort -real [list $nx $nx2]]
+    set xs {}
+    foreach drain [drains $n] {
+        lassign $drain x ny
+        lappend xs $x
+    }
+    lassign [lindex [drains $p] 0] px py
+    set xs [lsort -real $xs]
     rect metal1 [expr {[lindex $xs 0] - 0.13}] [expr {$bar_y - 0.15}] \
-        [expr {[lindex $xs 1] + 0.13}] [expr {$bar_y + 0.15}]
+        [expr {[lindex $xs end] + 0.13}] [expr {$bar_y + 0.15}]
     foreach x $xs {
         rect metal1 [expr {$x - 0.13}] $ny [expr {$x + 0.13}] $py
     }
@@ -98,32 +139,63 @@ foreach {n p} {m4 m7 m3 m6} {
 
 # mirror gates: one bar over both loads, tied to da outside m6
 lassign [pin m7 G0] gx gy
-set da_x 1.95
+set da_x 3.75
 track metal1 0.2 [list [expr {$gx - 0.13}] $gy $da_x $gy]
-track metal1 0.26 [list $da_x $gy $da_x $bar_y 1.4 $bar_y]
+track metal1 0.26 [list $da_x $gy $da_x $bar_y 3.0 $bar_y]
 
-# pair gates: ga and gan bars out to the sink drains
-foreach {pair sink} {m4 m1 m3 m2} {
+# load sources to vdd through the well tie
+set tap_y 10.55
+ntap -3.3 [expr {$tap_y - 0.15}] 3.3 [expr {$tap_y + 0.15}]
+foreach name {m7 m6} {
+    foreach source [sources $name] {
+        lassign $source sx sy
+        cut1 $sx 9.5
+        cut1 $sx $tap_y
+        track metal2 0.26 [list $sx 9.5 $sx $tap_y]
+    }
+}
+track metal1 0.3 [list 0 $tap_y 0 $vdd_y]
+via 1 2 0 $vdd_y
+rect nwell -3.85 8.03 3.85 [expr {$tap_y + 0.46}]
+
+# ga and gan: pair gates out to a via beside the pair, up to the top of the bias
+# resistor, and on to the bottom plate of the cap
+set gate_x 3.75
+foreach {pair res side} {m4 r5 -1 m3 r6 1} {
     lassign [pin $pair G0] ax py
-    lassign [pin $pair G1] bx py
-    lassign [pin $sink D] sx sy
-    set xs [lsort -real [list $ax $bx $sx]]
+    lassign [pin $pair G3] bx py
+    set vx [expr {$side * $gate_x}]
+    set xs [lsort -real [list $ax $bx $vx]]
     track metal1 0.2 [list [lindex $xs 0] $py [lindex $xs 2] $py]
-    via 1 2 $sx $py
+    via 1 2 $vx $py
+    lassign [pin $res R1] rx ry
+    track metal2 0.3 [list $vx $py $vx $ry $rx $ry]
+    set px [expr {$side * ($xr5 + 1.4)}]
+    track metal2 0.3 [list $rx $ry $px $ry]
+    via 2 5 $px $ry
 }
 
-# ga and gan: sink drain, resistor foot, bottom plate stack
-foreach {sink res pair} {m1 r1 m4 m2 r2 m3} {
-    lassign [pin $sink D] sx sy
-    lassign [pin $res R2] rx ry
-    lassign [pin $pair G0] gx gy
-    cut1 $sx $ry
-    track metal2 0.26 [list $sx $ry $sx $gy]
-    track metal2 0.3 [list $sx $ry $rx $ry]
-    via 2 5 $rx $ry
+# vg: bias resistor feet joined on Metal3 under the tail, on to the divider
+lassign [pin r5 R2] v1x vy
+lassign [pin r6 R2] v2x vy
+lassign [pin r7 R2] v7x v7y
+lassign [pin r8 R2] v8x v8y
+foreach x [list $v1x $v2x $v7x $v8x] {
+    via 2 3 $x $vy
 }
+track metal3 0.3 [list $v1x $vy $v8x $vy]
+lassign [pin r8 R1] x1 y1
+lassign [pin r9 R1] x2 y2
+track metal1 0.3 [list $x1 $y1 $x2 $y2]
+lassign [pin r9 R2] x y
+track metal1 0.3 [list $x $y $x 0]
+foreach {name pin} {r8 R1 r9 R1 r9 R2} {
+    rpad $name $pin
+}
+lassign [pin r7 R1] x y
+track metal2 0.3 [list $x $y $x $vdd_y]
 
-# fa and fan: emitter, resistor head and top plate stack
+# fa and fan: emitter, follower load head and top plate stack
 foreach {q res cap} {q1 r1 c1 q2 r2 c2} {
     lassign [pin $q E] ex ey
     lassign [pin $res R1] rx ry
@@ -134,18 +206,18 @@ foreach {q res cap} {q1 r1 c1 q2 r2 c2} {
     track metal6 1.64 [list $ex $cy $ex $ey]
 }
 
-# load sources to vdd through the well tie
-set tap_y 10.55
-ntap -1.3 [expr {$tap_y - 0.15}] 1.3 [expr {$tap_y + 0.15}]
-foreach name {m7 m6} {
-    lassign [pin $name S1] sx sy
-    cut1 $sx 9.5
-    cut1 $sx $tap_y
-    track metal2 0.26 [list $sx 9.5 $sx $tap_y]
+# follower loads: feet joined, far heads to vss outside
+foreach {upper lower side} {r1 r3 -1 r2 r4 1} {
+    lassign [pin $upper R2] x1 y1
+    lassign [pin $lower R2] x2 y2
+    track metal1 0.3 [list $x1 $y1 $x2 $y2]
+    lassign [pin $lower R1] x y
+    set out [expr {$x + $side * 0.9}]
+    track metal1 0.3 [list $x $y $out $y $out 0]
+    foreach {name pin} [list $upper R2 $lower R2 $lower R1] {
+        rpad $name $pin
+    }
 }
-track metal1 0.3 [list 0 $tap_y 0 $vdd_y]
-via 1 2 0 $vdd_y
-rect nwell -1.85 8.03 1.85 [expr {$tap_y + 0.46}]
 
 # inputs: both run from the left edge to the centre on Metal3, far apart, then out to the
 # bases as mirror images, so a and an carry nearly equal wire lengths
@@ -160,22 +232,24 @@ via 1 3 0.6 $by
 track metal1 0.24 [list -0.6 $by $b1x $by]
 track metal1 0.24 [list 0.6 $by $b2x $by]
 
-# db: along the gap between the rows, up past m6 and above c2 to the inverters
-set db_up 1.5
+# db: the left drains' bar out on Metal3 over the right half and the gan riser, up past m6
+# and on to the inverters
+set db_up 4.3
 set db_y 10.55
-set db_x 12.5
-cut1 -0.88 $bar_y
-track metal2 0.3 [list -1.1 $bar_y $db_up $bar_y $db_up $db_y $db_x $db_y]
+set db_x 23.5
+set db_from [lindex [lindex [drains m4] end] 0]
+via 1 3 $db_from $bar_y
+track metal3 0.3 [list $db_from $bar_y $db_up $bar_y $db_up $db_y $db_x $db_y]
 
-# inverter chain right of q2 at the height of db: NMOS gates on top, PMOS gates at the
-# bottom, facing across a 0.4 um channel that carries the hops from each output to the
+# inverter chain right of the divider at the height of db: NMOS gates on top, PMOS gates at
+# the bottom, facing across a 0.4 um channel that carries the hops from each output to the
 # next gate
 set hop_y $db_y
-set inv_x {13.25 14.65 16.05}
+set inv_x {24.35 25.75 27.15}
 set vss2_y [expr {$hop_y - 2.75}]
 set tap2_y [expr {$hop_y + 4.05}]
-foreach {n p w_n w_p} {m8 m9 1 2 m10 m11 0.5 1 m12 m13 1.5 3} x $inv_x {
-    mos $n nmos $x [expr {$hop_y - 0.2 - $w_n / 2.0 - 0.205}] $w_n 0.13 1 h
+foreach {n p w_n l_n w_p} {m8 m9 1 0.13 2 m10 m11 1 0.26 1 m12 m13 1.5 0.13 3} x $inv_x {
+    mos $n nmos $x [expr {$hop_y - 0.2 - $w_n / 2.0 - 0.205}] $w_n $l_n 1 h
     mos $p pmos $x [expr {$hop_y + 0.2 + $w_p / 2.0 + 0.205}] $w_p 0.13 1 180
     rect metal1 [expr {$x - 0.13}] [expr {$hop_y - 0.36}] [expr {$x + 0.13}] [expr {$hop_y + 0.36}]
     lassign [pin $n S] sx sy
@@ -188,7 +262,7 @@ foreach {n p w_n w_p} {m8 m9 1 2 m10 m11 0.5 1 m12 m13 1.5 3} x $inv_x {
     cut1 $px $py
     track metal2 0.26 [list $nx $ny $nx $py]
 }
-via 1 2 $db_x $hop_y
+via 1 3 $db_x $hop_y
 track metal1 0.2 [list $db_x $hop_y [lindex $inv_x 0] $hop_y]
 
 # each output on to the next gate, y out on the right edge
