@@ -47,7 +47,8 @@ SETTLE_CYCLES = 4
 MEASURED_CYCLES = 8
 SKEW_STEPS = 50
 
-SAVED = ["dco_p", "dco_n", "i_cmos", "q_cmos", "clk_i", "clk_q"]
+# the CML outputs of TFF1 as well, so that a sample's skew splits into the latches' and the converters' parts
+SAVED = ["dco_p", "dco_n", "i_cmos", "q_cmos", "clk_i", "clk_q", "xdiv.i", "xdiv.in", "xdiv.q", "xdiv.qn"]
 
 
 class BenchError(RuntimeError):
@@ -270,10 +271,13 @@ def skew_run(corner, workdir, band, fine, nodeset, settle, cycles, steps=SKEW_ST
     time, ring, clk_i, clk_q = quadrature.read_run(Path(workdir) / "skew.txt", "v(dco_p)", "v(dco_n)",
                                                   "v(i_cmos)", "v(q_cmos)")
     found = quadrature.quadrature_skew(time, ring, clk_i, clk_q, vdd / 2, settle, cycles)
-    data = measure.read_wrdata(Path(workdir) / "skew.txt", ["v(clk_i)", "v(clk_q)"])
+    data = measure.read_wrdata(Path(workdir) / "skew.txt", ["v(clk_i)", "v(clk_q)", "v(xdiv.i)", "v(xdiv.in)",
+                                                            "v(xdiv.q)", "v(xdiv.qn)"])
     at_drivers = quadrature.quadrature_skew(time, ring, data["v(clk_i)"], data["v(clk_q)"], vdd / 2,
                                             settle, cycles)
-    return found, at_drivers, stats
+    at_cml = quadrature.quadrature_skew(time, ring, data["v(xdiv.i)"] - data["v(xdiv.in)"],
+                                        data["v(xdiv.q)"] - data["v(xdiv.qn)"], 0.0, settle, cycles)
+    return found, {"drivers": at_drivers, "cml": at_cml}, stats
 
 
 def main():
@@ -295,7 +299,7 @@ def main():
         band, fine, search_cpu = search(corner, workdir, start)
         log(f"band {band} fine {fine} for {TARGET_HZ / 1e9:.1f} GHz, search {search_cpu:.1f} CPU-s")
         for attempt in range(SKEW_RUNS):
-            found, at_drivers, stats = skew_run(corner, workdir, band, fine, start.at(band, fine), args.settle,
+            found, others, stats = skew_run(corner, workdir, band, fine, start.at(band, fine), args.settle,
                                                 args.cycles, args.steps)
             ring_hz = 1 / found["ring_period_s"]
             if abs(ring_hz / TARGET_HZ - 1) <= FREQUENCY_TOLERANCE:
@@ -315,7 +319,8 @@ def main():
     log(f"ring {1e-9 / found['ring_period_s']:.4f} GHz, I {1e-9 / found['i_period_s']:.4f} GHz, "
         f"skew over I cycles {args.settle} to {args.settle + args.cycles - 1}: mean {skews.mean():.3f} ps, "
         f"least {skews.min():.3f} ps, most {skews.max():.3f} ps")
-    log(f"at the driver outputs: mean {at_drivers['skew_s'] * 1e12:.3f} ps")
+    log(f"at the driver outputs: mean {others['drivers']['skew_s'] * 1e12:.3f} ps")
+    log(f"at the CML outputs i and q: mean {others['cml']['skew_s'] * 1e12:.3f} ps")
     log(f"skew run {workdir / 'skew.spice'}: {stats['accepted']:.0f} steps, {stats['ms_per_step']:.2f} ms a step, "
         f"{stats['cpu_seconds']:.1f} CPU-s")
     log(f"CPU of the run: {cpu_seconds():.1f} s, load {os.getloadavg()[0]:.1f}")

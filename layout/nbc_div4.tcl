@@ -106,8 +106,7 @@ place Xs1 nbc_div4_latch 0 $y1
 place Xm1 nbc_div4_latch [expr {-2.0 * $latch_half - $gap}] $y1
 place Xf1 nbc_div4_buf [expr {$latch_half + $gap + $buf_half}] $y1 h
 
-# Row 2: I buffer and Q dummy mirrored, the load between them. The load's i port sits
-# left of the gap columns of TFF1.
+# Row 2: I buffer and Q dummy mirrored, the dummy clock load between them
 set y_bc [expr {[top Xs1] + 1.0}]
 set y_b0 [expr {$y_bc + 0.8}]
 set y_b1 [expr {$y_b0 + 0.8}]
@@ -115,7 +114,7 @@ set y_b2 [expr {$y_b1 + 0.8}]
 set y2 [expr {$y_b2 + 1.5}]
 set col_a [expr {-$latch_half - 2.0}]
 set col_b [expr {-$latch_half - 1.0}]
-set load_x [expr {$col_a - 1.5 - [lindex [cellpin nbc_div4_load i] 0]}]
+set load_x [expr {$col_a - 3.2}]
 place Xload nbc_div4_load $load_x $y2
 set row2_half [expr {-$load_x + 1.0 + $cbuf_half}]
 place Xbi nbc_div4_cbuf [expr {-$row2_half}] $y2
@@ -217,7 +216,7 @@ set conv_an [expr {$conv_right + 2.0}]
 set conv_bias [expr {$conv_right + 3.0}]
 foreach side {-1 1} {
     set a [expr {$side * -$col_a}]
-    set in_start [expr {$side * -[px Xload in]}]
+    set in_start [expr {$side * -$col_b}]
     set x [expr {$side * -$conv_a}]
     m3 [list $a $y_b1 $x $y_b1]
     via 3 4 $x $y_b1
@@ -237,8 +236,6 @@ bottom_to_track Xbi a $y_b1
 bottom_to_track Xbi an $y_b2
 bottom_to_track Xbq a $y_b1
 bottom_to_track Xbq an $y_b2
-bottom_to_track Xload i $y_b1
-bottom_to_track Xload in $y_b2
 
 # dq and dqn: dummy buffer outputs to the load
 set x [expr {[right Xload] + 2.0}]

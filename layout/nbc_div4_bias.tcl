@@ -3,7 +3,7 @@ source [file dirname [info script]]/devices.tcl
 start_cell nbc_div4_bias
 
 # devices, left to right
-mos  m0 nmos 1.5 4.0 4 0.5
+mos  m0 nmos 2.2 4.0 4 1.0 2
 cmim c1 9.6 6.0 8 8
 cmim c0 20.6 6.0 10 10
 npn  q0 1 31.5 5.5
@@ -13,12 +13,13 @@ rppd r0 36.0 6.0 1.0 9.37
 ptap 0.3 -0.15 36.7 0.15
 rect metal1 0 -0.3 37.0 0.3
 
-# ib_conv: NMOS diode, up to the top plate of c1
-lassign [pin m0 G] gx gy
-lassign [pin m0 D] dx dy
-lassign [pin m0 S] sx sy
+# ib_conv: NMOS diode, both drains up to the gate bar, on to the top plate of c1
+lassign [pin m0 G0] gx gy
+lassign [pin m0 D0] dx dy
+lassign [pin m0 S1] sx sy
+set dx2 [on_grid [expr {2 * $sx - $dx}]]
 track metal1 0.26 [list $sx $sy $sx 0]
-track metal1 0.2 [list $gx $gy $dx $gy $dx $dy]
+track metal1 0.2 [list $dx $dy $dx $gy $dx2 $gy $dx2 $dy]
 track metal1 0.2 [list $gx $gy $gx 7.2 3.6 7.2]
 via 1 6 3.6 7.2
 track metal6 1.64 {3.6 7.2 9.6 7.2}

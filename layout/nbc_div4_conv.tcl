@@ -2,8 +2,8 @@
 source [file dirname [info script]]/devices.tcl
 start_cell nbc_div4_conv
 
-set left -18.2
-set right 28.1
+set left -20.7
+set right 30.6
 set top 17.8
 
 # Via1 on a strip or bar whose own Metal1 is too close to a neighbour for the 0.4 um
@@ -28,8 +28,8 @@ proc strips {name} {
     lassign [pin $name D0] dx dy
     set last [list [on_grid [expr {2 * $x - $dx}]] $dy]
     set found [list [list $dx $dy]]
-    foreach label {S1 D2 S3} {
-        lassign [pin $name $label] sx sy
+    for {set k 1} {$k < 8} {incr k} {
+        lassign [pin $name [expr {$k % 2 ? "S" : "D"}]$k] sx sy
         if {$sy == $dy} { lappend found [list $sx $sy] }
     }
     lappend found $last
@@ -51,32 +51,42 @@ proc sources {name} {
     return $found
 }
 
+# last gate contact of a device with an even finger count
+proc lastgate {name} {
+    for {set k 7} {$k > 0} {incr k -1} {
+        lassign [pin $name G$k] gx gy
+        lassign [pin $name G0] g0x g0y
+        if {$gy == $g0y} { return [list $gx $gy] }
+    }
+    error "lastgate: $name has one gate"
+}
+
 # front end: followers, coupling caps, tail, pair and mirror load
-set xq 9.5
+set xq 12.0
 npn  q1 1 [expr {-$xq}] 13.0
 npn  q2 1 $xq 13.0 h
 cmim c1 [expr {-$xq}] 5.0 8.2 8.2
 cmim c2 $xq 5.0 8.2 8.2
-mos m5 nmos 0 2.7 4 0.5 2
-set xp 1.75
-mos m4 nmos [expr {-$xp}] 6.6 2 0.26 4 v
-mos m3 nmos $xp 6.6 2 0.26 4 v
-mos m7 pmos [expr {-$xp}] 9.2 1.5 0.26 4
-mos m6 pmos $xp 9.2 1.5 0.26 4 h
+mos m5 nmos 0 2.7 4 1.0 4
+set xp 3.03
+mos m4 nmos [expr {-$xp}] 6.6 2 0.26 8 v
+mos m3 nmos $xp 6.6 2 0.26 8 v
+mos m7 pmos [expr {-$xp}] 9.2 1.5 0.26 8
+mos m6 pmos $xp 9.2 1.5 0.26 8 h
 
 # follower loads outside the caps, gate bias resistors between the caps and the pair
-rppd r1 -15.0 8.5 0.5 14.46
-rppd r3 -16.7 8.5 0.5 14.46
-rppd r2 15.0 8.5 0.5 14.46 h
-rppd r4 16.7 8.5 0.5 14.46 h
-set xr5 4.4
+rppd r1 -17.5 8.5 0.5 14.46
+rppd r3 -19.2 8.5 0.5 14.46
+rppd r2 17.5 8.5 0.5 14.46 h
+rppd r4 19.2 8.5 0.5 14.46 h
+set xr5 7.0
 rppd r5 [expr {-$xr5}] 4.85 0.5 7.23
 rppd r6 $xr5 4.85 0.5 7.23 h
 
 # gate bias divider on the right
-rppd r7 18.9 8.5 0.5 14.46
-rppd r8 20.6 8.5 0.5 14.46
-rppd r9 22.3 8.5 0.5 14.46
+rppd r7 21.4 8.5 0.5 14.46
+rppd r8 23.1 8.5 0.5 14.46
+rppd r9 24.8 8.5 0.5 14.46
 
 # rails: vss on a substrate tie, vcc on Metal1, vdd on Metal2 below it
 ptap [expr {$left + 0.3}] -0.15 [expr {$right - 0.3}] 0.15
@@ -91,30 +101,44 @@ foreach q {q1 q2} {
     rect metal1 [expr {$cx - 0.2}] $cy [expr {$cx + 0.2}] $top
 }
 
-# tail: source to vss, gates to vbc at the bottom edge on Metal2
-lassign [pin m5 S1] sx sy
-rect metal1 -0.13 0 0.13 $sy
+# tail: sources to vss, gates to vbc at the bottom edge on Metal2, between the first
+# drain and source so that it misses the ts risers
+foreach source [sources m5] {
+    lassign $source sx sy
+    rect metal1 [expr {$sx - 0.13}] 0 [expr {$sx + 0.13}] $sy
+}
 lassign [pin m5 G0] g1x gy
-lassign [pin m5 G1] g2x gy
+lassign [lastgate m5] g2x gy
 track metal1 0.2 [list [expr {$g1x - 0.13}] $gy [expr {$g2x + 0.13}] $gy]
-set vbc_y [expr {$gy + 0.175}]
-via 1 2 0 $vbc_y
-track metal2 0.3 [list 0 $vbc_y 0 -0.15]
+set vbc_x [lindex [pin m5 G1] 0]
+set vbc_y [expr {$gy + 0.05}]
+via 1 2 $vbc_x $vbc_y
+track metal2 0.3 [list $vbc_x $vbc_y $vbc_x -0.15]
 
-# ts: tail drains up to a Metal2 bar across the pair sources
+# ts: tail drains up to a Metal2 bar across the pair sources. A drain that comes up close
+# beside a source jogs onto it, to leave no Metal2 notch under the bar.
 set tail_via 4.2
 set pair_via 6.0
-foreach tail [drains m5] {
-    lassign $tail tx ty
-    cut1 $tx $tail_via
-    track metal2 0.26 [list $tx $tail_via $tx $pair_via]
-}
+set jog_y 5.2
 set ts_points {}
 foreach name {m4 m3} {
     foreach source [sources $name] {
         lassign $source px py
         cut1 $px $pair_via
         lappend ts_points $px
+    }
+}
+foreach tail [drains m5] {
+    lassign $tail tx ty
+    cut1 $tx $tail_via
+    set near [lindex [lsort -real -command {apply {{a b} {
+        upvar tx tx
+        expr {abs($a - $tx) < abs($b - $tx) ? -1 : 1}
+    }}} $ts_points] 0]
+    if {abs($near - $tx) < 0.6} {
+        track metal2 0.26 [list $tx $tail_via $tx $jog_y $near $jog_y $near $pair_via]
+    } else {
+        track metal2 0.26 [list $tx $tail_via $tx $pair_via]
     }
 }
 set ts_points [lsort -real $ts_points]
@@ -139,13 +163,13 @@ foreach {n p} {m4 m7 m3 m6} {
 
 # mirror gates: one bar over both loads, tied to da outside m6
 lassign [pin m7 G0] gx gy
-set da_x 3.75
+set da_x 6.35
 track metal1 0.2 [list [expr {$gx - 0.13}] $gy $da_x $gy]
-track metal1 0.26 [list $da_x $gy $da_x $bar_y 3.0 $bar_y]
+track metal1 0.26 [list $da_x $gy $da_x $bar_y [expr {$da_x - 0.75}] $bar_y]
 
 # load sources to vdd through the well tie
 set tap_y 10.55
-ntap -3.3 [expr {$tap_y - 0.15}] 3.3 [expr {$tap_y + 0.15}]
+ntap -5.9 [expr {$tap_y - 0.15}] 5.9 [expr {$tap_y + 0.15}]
 foreach name {m7 m6} {
     foreach source [sources $name] {
         lassign $source sx sy
@@ -156,14 +180,14 @@ foreach name {m7 m6} {
 }
 track metal1 0.3 [list 0 $tap_y 0 $vdd_y]
 via 1 2 0 $vdd_y
-rect nwell -3.85 8.03 3.85 [expr {$tap_y + 0.46}]
+rect nwell -6.45 8.03 6.45 [expr {$tap_y + 0.46}]
 
 # ga and gan: pair gates out to a via beside the pair, up to the top of the bias
 # resistor, and on to the bottom plate of the cap
-set gate_x 3.75
+set gate_x 6.3
 foreach {pair res side} {m4 r5 -1 m3 r6 1} {
     lassign [pin $pair G0] ax py
-    lassign [pin $pair G3] bx py
+    lassign [lastgate $pair] bx py
     set vx [expr {$side * $gate_x}]
     set xs [lsort -real [list $ax $bx $vx]]
     track metal1 0.2 [list [lindex $xs 0] $py [lindex $xs 2] $py]
@@ -234,9 +258,9 @@ track metal1 0.24 [list 0.6 $by $b2x $by]
 
 # db: the left drains' bar out on Metal3 over the right half and the gan riser, up past m6
 # and on to the inverters
-set db_up 4.3
+set db_up 6.9
 set db_y 10.55
-set db_x 23.5
+set db_x 26.0
 set db_from [lindex [lindex [drains m4] end] 0]
 via 1 3 $db_from $bar_y
 track metal3 0.3 [list $db_from $bar_y $db_up $bar_y $db_up $db_y $db_x $db_y]
@@ -245,12 +269,12 @@ track metal3 0.3 [list $db_from $bar_y $db_up $bar_y $db_up $db_y $db_x $db_y]
 # the bottom, facing across a 0.4 um channel that carries the hops from each output to the
 # next gate
 set hop_y $db_y
-set inv_x {24.35 25.75 27.15}
-set vss2_y [expr {$hop_y - 2.75}]
-set tap2_y [expr {$hop_y + 4.05}]
-foreach {n p w_n l_n w_p} {m8 m9 1 0.13 2 m10 m11 1 0.26 1 m12 m13 1.5 0.13 3} x $inv_x {
+set inv_x {26.85 28.25 29.65}
+set vss2_y [expr {$hop_y - 3.2}]
+set tap2_y [expr {$hop_y + 5.2}]
+foreach {n p w_n l_n w_p l_p} {m8 m9 1 0.13 4 0.26 m10 m11 1 0.26 1 0.13 m12 m13 1.5 0.13 3 0.13} x $inv_x {
     mos $n nmos $x [expr {$hop_y - 0.2 - $w_n / 2.0 - 0.205}] $w_n $l_n 1 h
-    mos $p pmos $x [expr {$hop_y + 0.2 + $w_p / 2.0 + 0.205}] $w_p 0.13 1 180
+    mos $p pmos $x [expr {$hop_y + 0.2 + $w_p / 2.0 + 0.205}] $w_p $l_p 1 180
     rect metal1 [expr {$x - 0.13}] [expr {$hop_y - 0.36}] [expr {$x + 0.13}] [expr {$hop_y + 0.36}]
     lassign [pin $n S] sx sy
     rect metal1 [expr {$sx - 0.13}] $vss2_y [expr {$sx + 0.13}] $sy
@@ -294,7 +318,7 @@ rect nwell [expr {[lindex $inv_x 0] - 0.72}] $hop_y [expr {[lindex $inv_x 2] + 0
 label_port vcc metal1 [expr {$left + 0.5}] $top
 label_port vdd metal2 [expr {$left + 0.5}] $vdd_y
 label_port vss metal1 [expr {$left + 0.5}] 0
-label_port vbc metal2 0 -0.15
+label_port vbc metal2 $vbc_x -0.15
 label_port a metal3 [expr {$left + 0.2}] $a_y
 label_port an metal3 [expr {$left + 0.2}] $an_y
 label_port y metal2 [expr {$right - 0.2}] $hop_y

@@ -4,20 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {balance on I, dummy clock load on Q} -400 -400 0 0 0.3 0.3 {}
+T {dummy clock load on Q} -400 -400 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p0 lab=vss}
-C {iopin.sym} -400 -260 0 0 {name=p1 lab=i}
-C {iopin.sym} -400 -220 0 0 {name=p2 lab=in}
-C {iopin.sym} -400 -180 0 0 {name=p3 lab=dq}
-C {iopin.sym} -400 -140 0 0 {name=p4 lab=dqn}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=1.58e-6 l=1.58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l0 lab=i}
-C {lab_pin.sym} 0 30 0 0 {name=l1 lab=vss}
-T {4.0 fF: Q carries the always-on feedback pair, I only the slave track pair} 40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=1.58e-6 l=1.58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 400 30 0 0 {name=l3 lab=vss}
-T {4.0 fF: the same on the other side of I} 440 50 0 0 0.15 0.15 {}
+C {iopin.sym} -400 -180 0 0 {name=p1 lab=dq}
+C {iopin.sym} -400 -140 0 0 {name=p2 lab=dqn}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C3 model=cap_cmim w=4.42e-6 l=4.42e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l4 lab=dq}
 C {lab_pin.sym} 800 30 0 0 {name=l5 lab=vss}

@@ -17,9 +17,9 @@ Xbi vcc vss ib_cml i in ck2 ck2n nbc_div4_cbuf
 Xbq vcc vss ib_cml q qn dq dqn nbc_div4_cbuf
 
 * The feedback buffer on Q is always on, while the slave track pair on I is off when I
-* switches, so Q sees more load. 4 fF on I balances that to within 1 ps at tt, and
-* 30 fF on the dummy followers stands for the clock input of TFF2.
-Xload vss i in dq dqn nbc_div4_load
+* switches, so Q sees more load. The drawn wiring of i and in, which is longer than that of
+* q and qn, balances it. 30 fF on the dummy followers stands for the clock input of TFF2.
+Xload vss dq dqn nbc_div4_load
 
 * TFF2
 Xm2 vcc vss ib_cml ck2 ck2n d2 d2n m2 m2n nbc_div4_latch2
