@@ -2,9 +2,9 @@
 source [file dirname [info script]]/devices.tcl
 start_cell nbc_div4_conv
 
-set left -20.7
-set right 30.6
-set top 17.8
+set left -18.2
+set right 28.1
+set top 25.3
 
 # Via1 on a strip or bar whose own Metal1 is too close to a neighbour for the 0.4 um
 # pads of via. The Metal2 pad gives the endcap that a 0.26 um track end lacks (M2.c1).
@@ -62,31 +62,31 @@ proc lastgate {name} {
 }
 
 # front end: followers, coupling caps, tail, pair and mirror load
-set xq 12.0
-npn  q1 1 [expr {-$xq}] 13.0
-npn  q2 1 $xq 13.0 h
+set xq 9.5
+npn  q1 1 [expr {-$xq}] 20.5
+npn  q2 1 $xq 20.5 h
 cmim c1 [expr {-$xq}] 5.0 8.2 8.2
 cmim c2 $xq 5.0 8.2 8.2
-mos m5 nmos 0 2.7 4 1.0 4
-set xp 3.03
-mos m4 nmos [expr {-$xp}] 6.6 2 0.26 8 v
-mos m3 nmos $xp 6.6 2 0.26 8 v
-mos m7 pmos [expr {-$xp}] 9.2 1.5 0.26 8
-mos m6 pmos $xp 9.2 1.5 0.26 8 h
+mos m5 nmos 0 4.7 8 1.0 2
+set xp 1.75
+mos m4 nmos [expr {-$xp}] 11.6 4 0.26 4 v
+mos m3 nmos $xp 11.6 4 0.26 4 v
+mos m7 pmos [expr {-$xp}] 15.95 3 0.26 4
+mos m6 pmos $xp 15.95 3 0.26 4 h
 
 # follower loads outside the caps, gate bias resistors between the caps and the pair
-rppd r1 -17.5 8.5 0.5 14.46
-rppd r3 -19.2 8.5 0.5 14.46
-rppd r2 17.5 8.5 0.5 14.46 h
-rppd r4 19.2 8.5 0.5 14.46 h
-set xr5 7.0
+rppd r1 -15.0 8.5 0.5 14.46
+rppd r3 -16.7 8.5 0.5 14.46
+rppd r2 15.0 8.5 0.5 14.46 h
+rppd r4 16.7 8.5 0.5 14.46 h
+set xr5 4.4
 rppd r5 [expr {-$xr5}] 4.85 0.5 7.23
 rppd r6 $xr5 4.85 0.5 7.23 h
 
 # gate bias divider on the right
-rppd r7 21.4 8.5 0.5 14.46
-rppd r8 23.1 8.5 0.5 14.46
-rppd r9 24.8 8.5 0.5 14.46
+rppd r7 18.9 8.5 0.5 14.46
+rppd r8 20.6 8.5 0.5 14.46
+rppd r9 22.3 8.5 0.5 14.46
 
 # rails: vss on a substrate tie, vcc on Metal1, vdd on Metal2 below it
 ptap [expr {$left + 0.3}] -0.15 [expr {$right - 0.3}] 0.15
@@ -110,16 +110,16 @@ foreach source [sources m5] {
 lassign [pin m5 G0] g1x gy
 lassign [lastgate m5] g2x gy
 track metal1 0.2 [list [expr {$g1x - 0.13}] $gy [expr {$g2x + 0.13}] $gy]
-set vbc_x [lindex [pin m5 G1] 0]
-set vbc_y [expr {$gy + 0.05}]
+set vbc_x [lindex [pin m5 G0] 0]
+set vbc_y [expr {$gy - 0.1}]
 via 1 2 $vbc_x $vbc_y
 track metal2 0.3 [list $vbc_x $vbc_y $vbc_x -0.15]
 
 # ts: tail drains up to a Metal2 bar across the pair sources. A drain that comes up close
 # beside a source jogs onto it, to leave no Metal2 notch under the bar.
-set tail_via 4.2
-set pair_via 6.0
-set jog_y 5.2
+set tail_via 8.2
+set pair_via 10.0
+set jog_y 9.3
 set ts_points {}
 foreach name {m4 m3} {
     foreach source [sources $name] {
@@ -145,7 +145,7 @@ set ts_points [lsort -real $ts_points]
 track metal2 0.26 [list [lindex $ts_points 0] $pair_via [lindex $ts_points end] $pair_via]
 
 # pair and load drains meet on a bar between the rows
-set bar_y 8.025
+set bar_y 14.025
 foreach {n p} {m4 m7 m3 m6} {
     set xs {}
     foreach drain [drains $n] {
@@ -163,28 +163,28 @@ foreach {n p} {m4 m7 m3 m6} {
 
 # mirror gates: one bar over both loads, tied to da outside m6
 lassign [pin m7 G0] gx gy
-set da_x 6.35
+set da_x 3.75
 track metal1 0.2 [list [expr {$gx - 0.13}] $gy $da_x $gy]
 track metal1 0.26 [list $da_x $gy $da_x $bar_y [expr {$da_x - 0.75}] $bar_y]
 
 # load sources to vdd through the well tie
-set tap_y 10.55
-ntap -5.9 [expr {$tap_y - 0.15}] 5.9 [expr {$tap_y + 0.15}]
+set tap_y 18.05
+ntap -3.3 [expr {$tap_y - 0.15}] 3.3 [expr {$tap_y + 0.15}]
 foreach name {m7 m6} {
     foreach source [sources $name] {
         lassign $source sx sy
-        cut1 $sx 9.5
+        cut1 $sx 15.5
         cut1 $sx $tap_y
-        track metal2 0.26 [list $sx 9.5 $sx $tap_y]
+        track metal2 0.26 [list $sx 15.5 $sx $tap_y]
     }
 }
 track metal1 0.3 [list 0 $tap_y 0 $vdd_y]
 via 1 2 0 $vdd_y
-rect nwell -6.45 8.03 6.45 [expr {$tap_y + 0.46}]
+rect nwell -3.85 [expr {$bar_y + 0.005}] 3.85 [expr {$tap_y + 0.46}]
 
 # ga and gan: pair gates out to a via beside the pair, up to the top of the bias
 # resistor, and on to the bottom plate of the cap
-set gate_x 6.3
+set gate_x 3.75
 foreach {pair res side} {m4 r5 -1 m3 r6 1} {
     lassign [pin $pair G0] ax py
     lassign [lastgate $pair] bx py
@@ -245,8 +245,8 @@ foreach {upper lower side} {r1 r3 -1 r2 r4 1} {
 
 # inputs: both run from the left edge to the centre on Metal3, far apart, then out to the
 # bases as mirror images, so a and an carry nearly equal wire lengths
-set a_y 14.9
-set an_y 10.95
+set a_y 22.4
+set an_y 18.45
 lassign [pin q1 B] b1x by
 lassign [pin q2 B] b2x by
 track metal3 0.3 [list [expr {$left + 0.15}] $a_y -0.6 $a_y -0.6 $by]
@@ -258,9 +258,9 @@ track metal1 0.24 [list 0.6 $by $b2x $by]
 
 # db: the left drains' bar out on Metal3 over the right half and the gan riser, up past m6
 # and on to the inverters
-set db_up 6.9
+set db_up 4.3
 set db_y 10.55
-set db_x 26.0
+set db_x 23.5
 set db_from [lindex [lindex [drains m4] end] 0]
 via 1 3 $db_from $bar_y
 track metal3 0.3 [list $db_from $bar_y $db_up $bar_y $db_up $db_y $db_x $db_y]
@@ -269,7 +269,7 @@ track metal3 0.3 [list $db_from $bar_y $db_up $bar_y $db_up $db_y $db_x $db_y]
 # the bottom, facing across a 0.4 um channel that carries the hops from each output to the
 # next gate
 set hop_y $db_y
-set inv_x {26.85 28.25 29.65}
+set inv_x {24.35 25.75 27.15}
 set vss2_y [expr {$hop_y - 3.2}]
 set tap2_y [expr {$hop_y + 5.2}]
 foreach {n p w_n l_n w_p l_p} {m8 m9 1 0.13 4 0.26 m10 m11 1 0.26 1 0.13 m12 m13 1.5 0.13 3 0.13} x $inv_x {

@@ -60,30 +60,30 @@ C {lab_pin.sym} 2000 330 0 0 {name=l27 lab=vb1}
 C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=R9 w=0.5e-6 l=14.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 270 0 0 {name=l28 lab=vb1}
 C {lab_pin.sym} 2400 330 0 0 {name=l29 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M3 l=0.26u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M3 l=0.26u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l30 lab=da}
 C {lab_pin.sym} -20 600 0 0 {name=l31 lab=gan}
 C {lab_pin.sym} 20 630 0 0 {name=l32 lab=ts}
 C {lab_pin.sym} 20 600 0 0 {name=l33 lab=vss}
 T {input pair, 8 times the area of a 4/0.13 pair for its offset} 40 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M4 l=0.26u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M4 l=0.26u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l34 lab=db}
 C {lab_pin.sym} 380 600 0 0 {name=l35 lab=ga}
 C {lab_pin.sym} 420 630 0 0 {name=l36 lab=ts}
 C {lab_pin.sym} 420 600 0 0 {name=l37 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M5 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M5 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l38 lab=ts}
 C {lab_pin.sym} 780 600 0 0 {name=l39 lab=vbc}
 C {lab_pin.sym} 820 630 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 820 600 0 0 {name=l41 lab=vss}
 T {2:1 with the 8/1 diode, 0.2 mA tail; 16 um2 because the delay follows the tail current} 840 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M6 l=0.26u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M6 l=0.26u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 0 {name=l42 lab=da}
 C {lab_pin.sym} 1180 600 0 0 {name=l43 lab=da}
 C {lab_pin.sym} 1220 570 0 0 {name=l44 lab=vdd}
 C {lab_pin.sym} 1220 600 0 0 {name=l45 lab=vdd}
 T {mirror load, 8 times the area for its offset} 1240 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=M7 l=0.26u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=M7 l=0.26u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 630 0 0 {name=l46 lab=db}
 C {lab_pin.sym} 1580 600 0 0 {name=l47 lab=da}
 C {lab_pin.sym} 1620 570 0 0 {name=l48 lab=vdd}
