@@ -69,7 +69,8 @@ cmim c1 [expr {-$xq}] 5.0 8.2 8.2
 cmim c2 $xq 5.0 8.2 8.2
 mos m5 nmos 0 4.7 8 1.0 2
 set xp 1.75
-mos m4 nmos [expr {-$xp}] 11.6 4 0.26 4 v
+# m4 is 3 % wider than m3 for the designed offset of the schematic, its top edge level with m3
+mos m4 nmos [expr {-$xp}] 11.5375 4.125 0.26 4 v
 mos m3 nmos $xp 11.6 4 0.26 4 v
 mos m7 pmos [expr {-$xp}] 15.95 3 0.26 4
 mos m6 pmos $xp 15.95 3 0.26 4 h

@@ -66,7 +66,7 @@ C {lab_pin.sym} -20 600 0 0 {name=l31 lab=gan}
 C {lab_pin.sym} 20 630 0 0 {name=l32 lab=ts}
 C {lab_pin.sym} 20 600 0 0 {name=l33 lab=vss}
 T {input pair, 8 times the area of a 4/0.13 pair for its offset} 40 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M4 l=0.26u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M4 l=0.26u w=16.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l34 lab=db}
 C {lab_pin.sym} 380 600 0 0 {name=l35 lab=ga}
 C {lab_pin.sym} 420 630 0 0 {name=l36 lab=ts}
@@ -163,3 +163,4 @@ C {lab_pin.sym} 0 1830 0 0 {name=l99 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 400 1800 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 400 1770 0 0 {name=l100 lab=vb1}
 C {lab_pin.sym} 400 1830 0 0 {name=l101 lab=vss}
+T {M4 3 % wider than M3: about 3 mV of designed offset, so that y rests high when the inputs stand balanced at DC} 440 650 0 0 0.15 0.15 {}
