@@ -245,7 +245,8 @@ def search(corner, workdir, start):
     estimate scaled to it. Returns (band, fine, CPU seconds)."""
     band, fine = first_guess(corner)
     name = "search"
-    text = spice.run(search_deck(corner, band, fine, name, start.at(band, fine)), workdir, name)
+    text = run_started(lambda nodeset: search_deck(corner, band, fine, name, nodeset), start.at(band, fine),
+                       workdir, name)
     found = ring_frequency(Path(workdir) / f"{name}.txt")
     scale = found / dco.estimate(band, fine, corner)
     log(f"band {band} fine {fine}: {found / 1e9:.4f} GHz, {scale:.4f} times the estimate, "
@@ -253,6 +254,18 @@ def search(corner, workdir, start):
     if abs(found / TARGET_HZ - 1) > FREQUENCY_TOLERANCE / 2:
         band, fine = first_guess(corner, scale)
     return band, fine, spice.run_statistics(text)["cpu_seconds"]
+
+
+# A mismatch sample whose Newton run, led by the nominal nodes, ends on an HBT's thermal NaN can
+# still have an operating point of its own, so such a deck runs once more from zero.
+def run_started(deck, nodeset, workdir, name):
+    try:
+        return spice.run(deck(nodeset), workdir, name)
+    except spice.SimulationError as error:
+        if not nodeset:
+            raise
+        log(f"{name} failed from the nominal operating point ({str(error).splitlines()[0][:120]}), run again from zero")
+    return spice.run(deck(""), workdir, name)
 
 
 # bench
@@ -266,7 +279,8 @@ def cpu_seconds():
 def skew_run(corner, workdir, band, fine, nodeset, settle, cycles, steps=SKEW_STEPS):
     """The skew figures of one run at a band and code."""
     vdd, _ = model_dco.supplies(corner)
-    text = spice.run(skew_deck(corner, band, fine, nodeset, settle, cycles, steps), workdir, "skew")
+    text = run_started(lambda given: skew_deck(corner, band, fine, given, settle, cycles, steps), nodeset, workdir,
+                       "skew")
     stats = spice.run_statistics(text)
     time, ring, clk_i, clk_q = quadrature.read_run(Path(workdir) / "skew.txt", "v(dco_p)", "v(dco_n)",
                                                   "v(i_cmos)", "v(q_cmos)")
