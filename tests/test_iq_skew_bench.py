@@ -66,3 +66,30 @@ def test_first_guess_holds_the_target_near_the_centre():
     assert faster > band
     assert 1.19 * iq_skew.dco.estimate(faster, code, "tt") == pytest.approx(iq_skew.TARGET_HZ, rel=2e-3)
     assert abs(code - 128) < 20
+
+
+def test_a_deck_that_fails_from_the_nominal_start_runs_again_from_zero(tmp_path, monkeypatch):
+    given = []
+
+    def run(text, workdir, name):
+        given.append(text)
+        if len(given) == 1:
+            raise iq_skew.spice.SimulationError("Timestep too small")
+        return "log"
+
+    monkeypatch.setattr(iq_skew.spice, "run", run)
+    assert iq_skew.run_started(lambda nodeset: f"deck {nodeset}", ".nodeset v(a)=1", tmp_path, "search") == "log"
+    assert given == ["deck .nodeset v(a)=1", "deck "]
+
+
+def test_a_deck_that_fails_from_zero_is_not_run_again(tmp_path, monkeypatch):
+    calls = []
+
+    def run(text, workdir, name):
+        calls.append(text)
+        raise iq_skew.spice.SimulationError("no operating point")
+
+    monkeypatch.setattr(iq_skew.spice, "run", run)
+    with pytest.raises(iq_skew.spice.SimulationError):
+        iq_skew.run_started(lambda nodeset: "deck", "", tmp_path, "skew")
+    assert len(calls) == 1

@@ -12,7 +12,7 @@ current-mode logic on rppd loads from the 2.5 V supply, with 0.3 V single-ended 
 | vdd | supply | 1.2 V, converter CMOS stages |
 | vss | supply | ground |
 | ib_cml | in | 100 uA sourced from vcc, constant-gm; terminated in an npn13G2 diode with 2.5 kohm rppd degeneration (node near 1.0 V) |
-| ib_conv | in | 100 uA sourced from vcc; terminated in an lv NMOS diode (node near 0.55 V) |
+| ib_conv | in | 100 uA sourced from vcc; terminated in an 8/1 lv NMOS diode (node near 0.52 V at tt) |
 | inp, inn | in | ring stage output, common mode vcc minus 0.2 to 0.4 V, 0.3 to 0.5 V single-ended |
 | clk_i | out | DCO/2, CMOS |
 | clk_q | out | DCO/2, CMOS, a quarter cycle after clk_i |
@@ -37,15 +37,26 @@ dummy so both phases see the same buffer input. The master output of TFF2 goes t
 converter.
 
 The feedback buffer on Q is always on, while the slave track pair that I drives is off when I
-switches. Q therefore sees more load, which made Q 4.2 ps late at 1.6 GHz. `nbc_div4_load` puts
-4 fF on each side of I to balance it, and 30 fF on the dummy followers to stand for the clock
-input of TFF2.
+switches. Q therefore sees more load, which made Q 4.2 ps late at 1.6 GHz in the first schematic.
+In the drawn divider the wiring of i and in is longer than that of q and qn (0.7 and 1.2 fF more)
+and that difference balances it, so there is no balance capacitor. `nbc_div4_load` holds only
+30 fF on each dummy follower, which stands for the clock input of TFF2.
 
-Each converter (`nbc_div4_conv`) has npn followers on vcc, a 7.6 kohm rppd level shift bypassed
-by 100 fF of MIM, and sinks of 100 uA mirrored from ib_conv. The gates of the lv NMOS pair sit
-near 0.8 V, so no lv device needs more than vdd across it. The pair has a PMOS mirror load and is
-followed by three inverters. Because the shift current follows 1/R of rppd, the shift voltage
-stays constant over process.
+Each converter (`nbc_div4_conv`) takes its inputs through npn followers on vcc, each loaded by
+15.2 kohm of rppd (0.1 mA), and couples them onto the gates of an lv NMOS pair through 100 fF
+of MIM. The gates are biased at 2/3 of vdd by a divider of three rppd units and 3.85 kohm to each
+gate, so the pair sits near 0.8 V and no lv device needs more than vdd across it. No DC current
+flows in the gate resistors, so the followers, their loads and the divider add no offset. The
+time constant of the coupling, with the pair's gate, is 0.56 ns. After a start from rest it has
+settled to 0.5 % by the bench's first measured I cycle, and the coupled square wave still holds
+72 % of its swing at the end of a half period of I at 1.6 GHz and 28 % for fb at 0.5 GHz. The
+pair (16/0.26 um) has a PMOS mirror load (12/0.26 um) and a 0.2 mA tail (16/1 um, 2:1 with the
+8/1 diode of ib_conv), and is followed by three inverters. The pair device on ga is 3 % wider
+(16.5 um), about 3 mV of designed offset, because with balanced gates at DC the converter had no
+rest state and the divider bench found no operating point at slow
+(doc/failures/div4-conv-rest-state.md). y rests high. The first converter shifted its
+inputs down by 0.76 V through rppd from MOS sinks, and the sinks' mismatch became tens of
+millivolts of offset (doc/failures/div4-iq-skew-mismatch.md).
 
 All tails are npn13G2 with `Nx` equal to the number of 100 uA units and the same rppd unit
 (0.25 V) repeated with `m`, so the ratios to the ib_cml diode are exact. As the currents follow
@@ -83,7 +94,9 @@ to the rising edge of fb.
 
 ## Results
 
-Schematic, with estimated wire loads, at tt unless stated. Decks are under `runs/div4/`.
+Schematic, with estimated wire loads, at tt unless stated. Decks are under `runs/div4/`. These
+figures were made with the first converter (rppd level shift from MOS sinks) and the 4 fF
+balance on I, and were not run again with the present converter.
 
 | Figure | Value | Deck |
 |---|---|---|
@@ -226,6 +239,15 @@ is shown yet: the extra 2.6 and 3.3 fF that the layout puts on i and in (doc/fai
 layout-iq-balance-wiring.md) slow the I side, and the converter's level shift (7.6 kohm and 100 fF)
 needs a few cycles to reach its operating point after a start from rest.
 
+With the AC-coupled converter the same bench at slow divides from 2.024 to 3.815 GHz, the DCO's
+fastest code, where every output starts on time (first TSPC edge at 14.56 ring periods) and the
+largest miss is 0.024 ring period on clk_q (`signoff sim signoff/nostrobeclock.toml divider
+--corner slow --out build/signoff/iqbal-div-slow2`, extracted layout, 2.43 CPU-minutes at a load
+of 7.6). At tt it gives 1.998 to 4.360 GHz (build/signoff/iqbal-div-tt, before the designed
+offset of the pair). The late first edge came from the level shift of the first converter, whose
+7.6 kohm and 100 fF had to settle after the start from rest. The crossings below were not run
+again.
+
 The extracted divider alone was also run at the four crossings with nbc_bias (`python3
 bench/divider.py --block div4 --corner CROSSING` on build/extracted/nbc_div4.spice, runs/divider/
 div4x_CROSSING): 2.012 to 3.956 GHz at slow-cold and 2.185 to 4.368 GHz at fast-hot-low. At
@@ -258,50 +280,167 @@ averaged over 8 I cycles after 4 settling ones (bench/quadrature.py). It is posi
 late. Each mismatch sample searches its own ring, because its search and skew decks share one
 circuit text and so draw the same devices. Every deck starts from the nominal operating point at
 its band and code by .nodeset, because some samples find none from zero
-(doc/failures/iq-skew-mismatch-operating-point.md).
+(doc/failures/iq-skew-mismatch-operating-point.md). A deck that still fails from those nodes runs
+once more from zero, which sample 6 of the present divider needed.
 
-The skew alternates by 0.7 ps between odd and even I cycles and has settled from the third I
-cycle on. Long runs at tt read -5.081 ps at 50 steps a DCO cycle and -5.084 ps at 200
+The bench also reads the skew at the CML outputs i and q of TFF1, from their differential
+crossings, and logs it, so that a sample's skew splits into the latches' part and the
+converters' part.
+
+With the first converter the skew alternated by 0.7 ps between odd and even I cycles, and with
+the AC-coupled one it alternates by 1.7 ps at tt and 3.2 ps at slow, at the rate at which TFF2
+toggles. It has settled from the third I cycle on, and the mean is taken over an even count.
+The first converter's long runs at tt read -5.081 ps at 50 steps a DCO cycle and -5.084 ps at 200
 (runs/iq_skew/long_tt_50, long_tt_200, an earlier state of the bench with the same window). The
 PFD flops drawn as sg13g2_dfrbpq_1 in place of their 6 fF moved the skew by less than 0.001 ps
 (runs/iq_skew/flops_tt).
 
 ### Results
 
-Nominal runs of `signoff sim signoff/nostrobeclock.toml iq_skew --corner tt,slow,fast --samples 0
--j 2 --out build/signoff/iq_skew_nominal` (extracted layout, run folders
-build/signoff/iq_skew_nominal/spec/iq_skew/CORNER). The schematic column is the same bench run by
-hand on the schematic netlist with its estimated wire loads (runs/iq_skew/schematic_CORNER).
+Extracted layout, `signoff sim signoff/nostrobeclock.toml iq_skew --corner CORNER --samples 0
+--out build/signoff/iqbal-final-CORNER` (run folders build/signoff/iqbal-final-CORNER/spec/
+iq_skew/CORNER). The CPU includes the nominal operating points and the search, at a machine load
+of 5.
 
-| Corner | Skew, extracted | Skew, schematic | Band, fine | Ring | CPU of the run |
-|---|---|---|---|---|---|
-| tt | -5.09 ps | -0.72 ps | 10, 132 | 3.1995 GHz | 20.0 s |
-| slow | -8.98 ps, missed | -5.95 ps | 3, 128 | 3.2059 GHz | 35.3 s |
-| fast | -4.17 ps | -0.32 ps | 18, 125 | 3.1973 GHz | 24.1 s |
+| Corner | Skew at clk_i, clk_q | Skew at i, q (CML) | Added by the converters | Band, fine | Ring | CPU of the run |
+|---|---|---|---|---|---|---|
+| tt | +0.38 ps | -0.45 ps | +0.83 ps | 10, 132 | 3.1993 GHz | 29.0 s |
+| slow | -1.31 ps | -0.37 ps | -0.94 ps | 3, 128 | 3.2059 GHz | 44.9 s |
+| fast | +0.80 ps | -0.40 ps | +1.20 ps | 18, 125 | 3.1972 GHz | 33.1 s |
 
-The CPU includes the nominal operating points and the search. The machine's load average was 13
-to 14 during that run.
+The first drawn divider read -5.09, -8.98 and -4.17 ps (build/signoff/iq_skew_nominal), with the
+first converter and the 4 fF balance on I. Each step is in doc/attempts/iq_skew_nominal-1.md
+and -2.md.
 
 Mismatch, 30 samples at tt from `signoff sim signoff/nostrobeclock.toml iq_skew --corner tt
---samples 30 -j 2 --out build/signoff/iq_skew_samples` (extracted layout, run folders
-build/signoff/iq_skew_samples/spec/iq_skew/tt_sample_1 to tt_sample_30):
+--samples 30 -j 4 --out build/signoff/iqbal-mc5` (extracted layout, run folders
+build/signoff/iqbal-mc5/spec/iq_skew/tt_sample_1 to tt_sample_30):
 
-| Figure | Value |
-|---|---|
-| Mean | -7.19 ps |
-| Sigma | 13.60 ps |
-| Mean less and plus 3 sigma | -47.98 ps and +33.60 ps, missed |
-| Least and greatest sample | -33.14 ps (sample 26) and +11.48 ps (sample 18) |
-| Ring in the skew runs | 3.198 to 3.216 GHz |
-| CPU | 650.7 s (10.8 CPU-minutes) for the 30, 19.2 to 27.9 s a run, 5.8 minutes on two cores |
+| Figure | At clk_i, clk_q | At i, q (CML) | Converters (difference) |
+|---|---|---|---|
+| Mean | +0.82 ps | -0.61 ps | +1.43 ps |
+| Sigma | 6.86 ps | 4.42 ps | 4.26 ps |
+| Least | -12.03 ps (sample 6) | -8.97 ps (sample 6) | -7.02 ps (sample 9) |
+| Greatest | +20.87 ps (sample 30) | +9.52 ps (sample 2) | +12.22 ps (sample 30) |
+| Mean less and plus 3 sigma | -19.76 and +21.41 ps, missed | -13.87 and +12.65 ps | -11.34 and +14.20 ps |
 
-The nominal run in the same folder (tt) again read -5.09 ps in 21.5 s. At the driver outputs the
-samples read a mean of -7.48 ps and a sigma of 13.47 ps, so the drivers add little. Note that
-mismatch moves the ring a long way: at band 10, fine 139 the samples ran at 2.76 to 3.92 GHz where
-the nominal ring runs at 3.22 GHz, so the 30 samples used bands 4 to 18 for 3.2 GHz.
+The CML and converter parts are weakly correlated (0.25). At the driver outputs the samples read
+a mean of +1.17 ps and a sigma of 7.75 ps. The rings of the skew runs lay at 3.198 to 3.217 GHz.
+The 30 runs took 791 s (13.2 CPU-minutes), 19 to 66 s a run, at a machine load of 5 to 8. Sample 6
+ran its search again from zero (see above). The first drawn divider had given a sigma of 13.60 ps
+and -47.98 ps at 3 sigma (build/signoff/iq_skew_samples).
 
-Both skew rows are missed and the divider was not changed. The layout makes Q about 4.4 ps
-earlier than the schematic at tt, which follows from the heavier I wiring
-(doc/failures/layout-iq-balance-wiring.md). The slow corner misses in the schematic already
-(doc/failures/div4-iq-skew-slow.md). In the one sample taken apart, the mismatch spread came mostly
-from the converters (doc/failures/div4-iq-skew-mismatch.md).
+| Sample | Skew (ps) | CML (ps) | Sample | Skew (ps) | CML (ps) | Sample | Skew (ps) | CML (ps) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | +1.15 | -0.90 | 11 | +2.04 | +1.07 | 21 | +3.49 | -0.01 |
+| 2 | +11.60 | +9.52 | 12 | +3.59 | +1.27 | 22 | -4.90 | +1.66 |
+| 3 | -3.47 | -2.54 | 13 | +7.68 | +3.69 | 23 | +0.44 | -2.64 |
+| 4 | -3.77 | +1.59 | 14 | -9.98 | -8.87 | 24 | +7.44 | +3.47 |
+| 5 | +2.38 | -0.04 | 15 | +6.28 | +3.35 | 25 | -3.41 | -0.99 |
+| 6 | -12.03 | -8.97 | 16 | -4.26 | -1.46 | 26 | -0.51 | -1.12 |
+| 7 | -0.13 | -5.97 | 17 | -0.78 | -1.55 | 27 | +10.50 | +4.07 |
+| 8 | -2.18 | -3.11 | 18 | +1.18 | -6.04 | 28 | +6.61 | +4.26 |
+| 9 | -10.64 | -3.62 | 19 | -2.37 | -5.23 | 29 | -4.21 | -0.07 |
+| 10 | +0.29 | -4.50 | 20 | +1.79 | -3.19 | 30 | +20.87 | +8.65 |
+
+```
+skew at clk_i, clk_q, 30 samples
+-15 to -12 ps  #
+-12 to  -9 ps  ##
+ -9 to  -6 ps
+ -6 to  -3 ps  ######
+ -3 to   0 ps  #####
+  0 to  +3 ps  #######
+ +3 to  +6 ps  ##
+ +6 to  +9 ps  ####
+ +9 to +12 ps  ##
++18 to +21 ps  #
+```
+
+The sample draws follow the order of the devices in the netlist, and a change of the drawn
+converter changes the order that the extraction gives them, so each layout draws other samples
+for the converters. The same converter read a converters' sigma of 4.21, 3.91 and 4.26 ps on
+three layouts (build/signoff/iqbal-mc2, -mc3, -mc5) and a CML sigma of 3.54, 4.18 and 4.42 ps,
+which is the sampling error of 30 samples.
+
+The iq_skew row is missed, and not within reach of the divider's converters: the CML outputs
+alone spread by 3.5 to 4.4 ps, so 10.6 to 13.3 ps at 3 sigma. An offset ahead of TFF1 changes the
+duty cycle of the clock that it divides, and the master toggles on one clock edge and the slave
+on the other, so it goes straight into the skew. Three attempts are recorded in
+doc/attempts/iq_skew-1.md to -3.md.
+
+### Sensitivity
+
+`bench/iq_sensitivity.py` takes the skew deck of a nominal run and reruns it with one device (all
+fingers of it) offset: a source in series with the gate of a MOS or the base of an npn13G2, or an
+rppd longer by 1 %, each way. The slope times the device's spread from the kit's mismatch
+parameters is its share of the skew's sigma. The spreads are 3.9 mV um over the square root of
+the area for lv NMOS thresholds and 2.2 mV um for lv PMOS, 10 % of area (2.6 mV of Vbe) for
+every npn13G2 whatever its Nx, and 1.5 % um of sheet with 0.01 um^1.5 of width and length for
+rppd (0.79 % for 0.5 by 14.46 um, which a 60-instance run of the kit's mismatch models confirmed,
+runs/iqbal/kitmm). The mobility spread of the MOS is left out, since its share of a current is
+an eighth of the threshold's or less here. The Q converter's devices give the same slopes with
+the other sign, so the two converters give the square root of twice the sum of squares.
+
+```
+python3 bench/iq_sensitivity.py build/signoff/iqbal-conv3-tt/spec/iq_skew/tt runs/iqbal/groups_new.json --out runs/iqbal/sens_conv3_tt
+```
+
+Shares of the skew's sigma at tt, in ps, from runs/iqbal/sens_old_tt (first converter, on the
+first drawn divider), runs/iqbal/sens_conv3_tt (present converter) and runs/iqbal/sens_cml_tt
+(latches and buffers, on the first drawn divider). The slope is per mV of threshold or Vbe offset,
+or per % of resistance. Extracted layout.
+
+| Device of the I converter | First: size | slope | share | Present: size | slope | share |
+|---|---|---|---|---|---|---|
+| Q1, Q2 followers | npn Nx=1 | 0.43, 0.29 /mV | 1.11, 0.76 | npn Nx=1 | 0.007 /mV | 0.02, 0.02 |
+| R1, R2 shift (first) or follower load (present) | 7.6 kohm | 3.45, 2.37 /% | 2.66, 1.84 | 15.2 kohm | 0.06 /% | 0.04, 0.04 |
+| M1, M2 shift sinks (first) or R5, R6 gate bias (present) | 4/0.5 | 2.43, 1.71 /mV | 6.71, 4.71 | 3.85 kohm | 0.05, 0.06 /% | 0.05, 0.07 |
+| M4, M3 pair | 4/0.13 | 0.51, 0.35 /mV | 2.78, 1.91 | 16/0.26 | 0.79, 0.84 /mV | 1.52, 1.60 |
+| M5 tail | 8/0.5 | 0.30 /mV | 0.59 | 16/1 | 0.81 /mV | 0.79 |
+| M6, M7 mirror | 3/0.13 | 0.24, 0.28 /mV | 0.84, 0.99 | 12/0.26 | 0.75, 0.86 /mV | 0.94, 1.07 |
+| M9 first inverter PMOS | 2/0.13 | 0.12 /mV | 0.54 | 4/0.26 | 0.29 /mV | 0.63 |
+| M10 second inverter NMOS | 0.5/0.13 | 0.11 /mV | 1.64 | 1/0.26 | 0.09 /mV | 0.69 |
+| M8, M13 (others below 0.02) | | | 0.09, 0.20 | | | 0.30, 0.19 |
+| One converter, square root of the sum of squares | | | 9.8 | | | 2.9 |
+| Two converters | | | 13.8 | | | 4.1 |
+
+| Latch or buffer devices (first drawn divider) | slope | share |
+|---|---|---|
+| input buffer pair Q1, Q2 | 0.60 /mV | 1.55 each |
+| input buffer followers Q4, Q5 | 0.20 /mV | 0.50 each |
+| input buffer loads | 0.19 /% | 0.19 each |
+| master and slave clock pairs Q5, Q6 | 0.10 /mV | 0.25 each |
+| master load on i, slave load on q | 0.63, 0.56 /% | 0.62, 0.56 |
+| master load on in, slave load on qn | 0.26, 0.25 /% | 0.26, 0.25 |
+| track and hold pairs, feedback buffer pair | 0.015 /mV or less | 0.04 or less |
+| All listed, square root of the sum of squares | | 2.5 |
+
+The first converter's 13.8 ps is the 13.60 ps of its 30 samples. Its level shift turned a sink's
+current error into an offset of 0.76 V times that error, and a millivolt of sink threshold was 5 mV
+at the pair. With the AC coupling the followers, their loads and the gate bias have no share
+left, and what remains is the pair, mirror and tail. Their slopes are higher than before because
+the larger pair loads the coupling capacitor (100 fF against about 45 fF of gate and wiring) and
+because the delay of the slower amplifier follows its tail current, but their spreads are smaller.
+The present converter's 4.1 ps for two agrees with the converters' parts of the 30-sample runs
+(3.91 to 4.26 ps). The latches gain nothing from larger HBTs, since the kit spreads every
+npn13G2 by 10 % of area at any Nx, and the input buffer's pair sets the duty cycle of the clock
+that TFF1 divides. The listed CML devices give 2.5 ps against the 3.5 to 4.4 ps that the samples
+show at i and q, so about 3 ps comes from devices that were not perturbed, the ring's among them.
+
+### Converter operating point and power
+
+From the nominal operating points of the extracted divider (build/signoff/iqbal-conv3-CORNER):
+
+| Corner | Gates (vg) | Tail node ts | Mirror node da | Follower output fa | Follower current |
+|---|---|---|---|---|---|
+| tt | 0.800 V | 0.324 V | 0.593 V | 1.560 V | 103 uA |
+| slow | 0.760 V | 0.265 V | 0.500 V | 1.483 V | 89 uA |
+| fast | 0.840 V | 0.388 V | 0.702 V | 1.653 V | 120 uA |
+
+The follower current is fa over the 15.2 kohm of its load at the corner's sheet resistance. At tt
+one converter draws 0.21 mA from vcc (0.51 mW) and, at rest, 0.25 mA from vdd (the 0.2 mA tail
+and 53 uA of gate bias divider, 0.30 mW), so 0.81 mW before its inverters switch. The first
+converter drew the same from vcc and 0.2 mA from vdd, so the three converters now take 0.19 mW
+more. These are operating-point estimates, and the switching current of the inverters is not in
+them.

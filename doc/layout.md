@@ -6,7 +6,7 @@ wires, vias and port labels between them. There is no router and no generator of
 rppd and cap_cmim come from Magic's IHP device generators, and npn13G2 from the kit's cells.
 The divider nbc_div4, with its nine leaf cells, is drawn this way.
 
-![nbc_div4, 186.3 x 172.3 um](plots/layout_div4.png)
+![nbc_div4, 220.3 x 172.3 um](plots/layout_div4.png)
 
 The picture of the whole divider is written by `make layout-plot` (layout/plot.py) from build/layout.
 
@@ -113,9 +113,9 @@ cell, DRC 14 s and LVS 1 s for both cells, extraction 1.4 s.
 | nbc_div4_cbuf | 30.8 x 33.1 | clean | 12 devices, 7 ports match |
 | nbc_div4_latch | 13.0 x 42.6 | clean | 10 devices, 9 ports match |
 | nbc_div4_latch2 | 13.0 x 44.5 | clean | 10 devices, 9 ports match |
-| nbc_div4_conv | 29.3 x 18.4 | clean | 19 devices, 7 ports match |
-| nbc_div4_load | 18.9 x 20.3 | clean | 4 devices, 5 ports match |
-| nbc_div4 | 186.3 x 172.3 | clean | 162 devices, 11 ports match |
+| nbc_div4_conv | 46.3 x 25.9 | clean | 24 devices, 7 ports match |
+| nbc_div4_load | 18.9 x 20.3 | clean | 2 devices, 3 ports match |
+| nbc_div4 | 220.3 x 172.3 | clean | 175 devices, 11 ports match |
 
 Repeated resistors and fingers are merged before the count. Every leaf cell is symmetric about
 its vertical centre line in its differential parts. The leaf cells' own wiring is already close
@@ -127,6 +127,15 @@ images about the tail's centre line, which carries the common emitter wire. Only
 the left. The extracted wiring gives 0.897 fF on both y and yn, 0.603 and 0.608 fF on a and an,
 and 3.10 fF on ne, against the schematic's estimates of 4, 4 and 2 fF that also hold the wires
 between cells (extracted layout, `signoff extract` of the scratch configuration above).
+
+nbc_div4_conv is mirrored about the centre line of its tail in its front end: followers, coupling
+caps, gate bias resistors, pair and mirror load, with the follower loads outside the caps and the
+gate bias divider and the inverter chain on the right. The pair gates leave outwards to a via
+beside the pair, so ga and gan run as mirror images to their bias resistor and cap. The pair and
+the mirror are each two 4-finger devices side by side, mirror images of each other, and not
+interdigitated. m4 has 4.125 um fingers against 4 um for m3, the designed offset of the
+schematic, and is placed with its top edge level with m3's. Only the db output crosses to the right, on Metal3 over the gan riser. The tail
+is one 2-finger device on the centre line.
 
 ## Traps
 
@@ -212,29 +221,32 @@ same length as tap_i's.
 | clk_i, tap_i | left | Metal3 |
 | clk_q, fb | right | Metal3 |
 
-The cell is 186.3 x 172.3 um. It is DRC clean in the kit's deck and its LVS matches the joined
-netlist without wire loads (162 devices, 11 ports), from `signoff run build/scratch-top.toml
---only drc,lvs` with the cells nbc_div4 and nbc_div4_load.
+The cell is 220.3 x 172.3 um. It is DRC clean in the kit's deck and its LVS matches the joined
+netlist without wire loads (175 devices, 11 ports), from `signoff run signoff/nbc_div4.toml
+--only drc,lvs`.
 
 ### Extracted wiring
 
 Capacitance of the flat extracted layout on each net, wire and leaf cell wiring together and
-coupling included, from `signoff extract build/scratch-top.toml nbc_div4` (extracted layout):
+coupling included, from `signoff extract signoff/nbc_div4.toml nbc_div4` (extracted layout). The
+nets i, in, q and qn end at the follower bases of the converters, so the converter inputs are in
+their figures.
 
 | Net | Total (fF) | To vss (fF) | Net | Total (fF) | To vss (fF) |
 |---|---|---|---|---|---|
-| i | 22.90 | 8.92 | q | 20.29 | 7.58 |
-| in | 23.81 | 10.84 | qn | 20.54 | 9.13 |
-| clk_i | 3.91 | 2.17 | clk_q | 3.91 | 2.17 |
+| i | 22.03 | 8.23 | q | 21.36 | 8.25 |
+| in | 23.06 | 9.91 | qn | 21.90 | 9.52 |
+| clk_i | 3.88 | 2.18 | clk_q | 3.88 | 2.18 |
 | tap_i | 2.23 | 1.14 | tap_q | 2.23 | 1.14 |
+| xci_fa, xci_fan | 4.65, 4.48 | 3.07, 3.02 | xcq_fa, xcq_fan | 4.65, 4.48 | 3.07, 3.02 |
+| xci_ga, xci_gan | 4.80, 5.15 | 2.82, 2.77 | xcq_ga, xcq_gan | 4.80, 5.15 | 2.82, 2.77 |
 
-I carries 2.61 fF more than Q on i and 3.26 fF more on in, on top of the 4 fF MIM of nbc_div4_load.
-Most of it is the balance load's own connection: without its two drops the same extraction gives
-i 20.98 and in 21.74 fF, so the drops, Metal2 stubs, via stacks and TopMetal1 leads of the two
-4 fF capacitors add 1.93 and 2.07 fF. The rest, 0.68 fF on i and 1.20 fF on in, comes from the
-slave's input wiring against the feedback buffer's and from the i-in coupling, which is 0.37 fF
-higher than q-qn. The balance was tuned with ideal capacitors, so it should be tuned again on the
-extracted netlist (doc/failures/layout-iq-balance-wiring.md).
+I carries 0.67 fF more than Q on i and 1.16 fF more on in. That comes from the slave's input
+wiring against the feedback buffer's and from the i-in coupling (7.26 fF against 6.89 fF for
+q-qn), and it is the whole I/Q balance: the MIM that the schematic put on i and in, with its
+connection, had made I 2.6 and 3.3 fF too heavy (doc/failures/layout-iq-balance-wiring.md). The
+converters' gate nodes (ga, gan) and follower outputs (fa, fan) are the same on I and Q. Inside each converter gan
+carries 0.35 fF more than ga, and it is the side that the db output crosses on Metal3.
 
 ### Traps of the top cell
 
@@ -245,7 +257,11 @@ extracted netlist (doc/failures/layout-iq-balance-wiring.md).
 - `writeall force` writes every cell in memory, which for the top includes the leaf cells that
   other scripts write at the same time. The top saves only itself and its own device cells.
 - Magic's cap_cmim generator stops at 2 um (6.3 fF), while the kit's deck allows 1.14 um (MIM.a)
-  and 1.3 um2 (MIM.f). nbc_div4_load passes `wmin` and `lmin` of 1.14 to draw 1.58 um (4.0 fF).
+  and 1.3 um2 (MIM.f). Passing `wmin` and `lmin` of 1.14 draws smaller caps, but the generator
+  keeps its top plate contact 0.2 um inside the MIM, and TopVia1 cuts need a 0.36 um border, so
+  below 1.58 um the top plate has no cut (MIM.h, and LVS finds it open). Painting mimcc over the
+  whole MIM in the generated cell gives one cut down to 1.14 um. No cell uses a MIM that small
+  now.
 - A `track` ends half its width past its last point. A Metal1 wire from a MOS strip of the tap
   inverters came within 0.14 um of the gate pad that way (M1.b), so those stubs are drawn as
   rectangles from the pin.

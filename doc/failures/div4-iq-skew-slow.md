@@ -1,26 +1,16 @@
 # Q early at the slow corner
 
-With nbc_bias and the DCO driving it, the divider gives clk_q 8.98 ps early at slow (extracted
-layout, build/signoff/iq_skew_nominal/spec/iq_skew/slow), against the limit of 6 ps. The
-schematic with its estimated wire loads is already 5.95 ps early there, while it is 0.72 ps early
-at tt and 0.32 ps early at fast (runs/iq_skew/schematic_CORNER). The divider bench with its
-stand-in bias had read about -2 ps at slow.
+With nbc_bias and the DCO driving it, the first divider gave clk_q 8.98 ps early at slow
+(extracted layout, build/signoff/iq_skew_nominal/spec/iq_skew/slow), against the limit of 6 ps,
+while it read -5.09 ps at tt and -4.17 ps at fast. The schematic was already 5.95 ps early at
+slow. Runs with the CML outputs saved split the extracted slow figure into -4.98 ps at the latches
+and -4.00 ps added by the converters (runs/iq_skew/diag_extracted_slow).
 
-Runs of the same decks with the CML outputs saved split the skew into the CML part (i against q)
-and what the converters add (runs/iq_skew/diag_schematic_slow, diag_extracted_slow and
-diag_extracted_tt):
+Cause: the first converter's level shift and slow mirror added 4 ps at slow and under 0.5 ps at
+tt, and the 4 fF balance on I, with the heavier drawn wiring of i and in, made Q early at every
+corner (layout-iq-balance-wiring.md).
 
-| Deck | CML skew | Added by the converters | At clk_i, clk_q |
-|---|---|---|---|
-| schematic, slow | -2.30 ps | -3.65 ps | -5.95 ps |
-| extracted, slow | -4.98 ps | -4.00 ps | -8.98 ps |
-| extracted, tt | -4.63 ps | -0.46 ps | -5.09 ps |
-
-Cause: the 4 fF balance of nbc_div4_load was tuned at tt on the stand-in bias, and the latch
-loads that it balances depend on the bias. At slow the latches are off balance by 2.3 ps in the
-schematic, and the converters, which are slowest there, add about 4 ps of the same sign. The
-layout's heavier I wiring adds the rest (layout-iq-balance-wiring.md). Why the converters add
-4 ps at slow and under 0.5 ps at tt was not isolated.
-
-Fix (open): balance I and Q at slow as well as at tt, with nbc_bias and on the extracted
-netlist, together with the wiring fix of the layout note.
+Fix: the AC-coupled converter adds -0.94 ps at slow and +0.83 and +1.20 ps at tt and fast, and
+the balance capacitors are gone, so the CML outputs read -0.4 ps at every corner. The row now reads
++0.38 ps at tt, -1.31 ps at slow and +0.80 ps at fast (build/signoff/iqbal-final-CORNER,
+doc/attempts/iq_skew_nominal-2.md).

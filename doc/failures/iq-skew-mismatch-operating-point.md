@@ -24,3 +24,9 @@ deck from them by .nodeset, keeping the TSPC .ic. The solution is then the sampl
 of another code once needed 82 s of gmin and source stepping (sample 26 in a run of an earlier
 state of the bench, whose folder was replaced), so each one starts from zero and the other start
 is only the fallback.
+
+With the AC-coupled converter and the designed offset of its pair, sample 6 failed the other way:
+its search deck, started by .nodeset from the nominal point, stopped on the thermal NaN of an
+npn13G2 in nbc_bias, with a singular node between two follower load resistors
+(build/signoff/iqbal-mc4/spec/iq_skew/tt_sample_6). The same deck from zero converged. The bench
+now runs a deck that fails from the nominal nodes once more from zero (runs/iqbal/s6, -12.03 ps).
