@@ -387,7 +387,7 @@ python3 bench/iq_sensitivity.py build/signoff/iqbal-conv3-tt/spec/iq_skew/tt run
 ```
 
 Shares of the skew's sigma at tt, in ps, from runs/iqbal/sens_old_tt (first converter, on the
-first drawn divider), runs/iqbal/sens_conv3_tt (present converter) and runs/iqbal/sens_cml_tt
+first drawn divider), runs/iqbal/sens_conv3_tt (present converter, before the 3 % offset of M4) and runs/iqbal/sens_cml_tt
 (latches and buffers, on the first drawn divider). The slope is per mV of threshold or Vbe offset,
 or per % of resistance. Extracted layout.
 
