@@ -258,6 +258,7 @@ module nbc_logic #(
         .error           (phase_error),
         .update          (loop_word),
         .saturated       (tdc_saturated),
+        .saturated_next  (count_saturated),
         .freeze          (freeze),
         .kp              (kp),
         .ki              (ki),

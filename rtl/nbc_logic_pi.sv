@@ -14,6 +14,7 @@ module nbc_logic_pi #(
     input  logic signed [9:0]  error,
     input  logic               update,
     input  logic               saturated,
+    input  logic               saturated_next,
     input  logic               freeze,
     input  logic        [11:0] kp,
     input  logic        [11:0] ki,
@@ -57,51 +58,35 @@ module nbc_logic_pi #(
     assign boost = gear || (running && saturated) || (calm_words < 4'd8);
 
     // Gains, one cycle behind the sequencer's. Kp and Ki multiply the same error, so the sum
-    // uses Ki + 64 Kp. The gear other than for a saturated word is known a cycle ahead, so each
-    // gain is registered for an unsaturated word and for a saturated one, and the word's own
-    // saturation picks between them. Without running the sums are not used.
-    logic gear_next, calm_next;
-    assign gear_next = gear_start || gear_cycles > 7'd1;
-    assign calm_next = (running && saturated) || (calm_words < 4'd8 && !(running && calm_words == 4'd7));
-
-    logic [11:0] kp_used, ki_used;
-    logic [21:0] total_gain, total_gain_boost;
-    logic [15:0] integral_gain;
-    logic [19:0] proportional_gain;
-
-    localparam logic [21:0] TotalReset = 22'(GEAR_RESET != 0 ? 16 * KI_RESET + 256 * KP_RESET
-                                                              : KI_RESET + 64 * KP_RESET);
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            kp_used           <= 12'(KP_RESET);
-            ki_used           <= 12'(KI_RESET);
-            total_gain        <= TotalReset;
-            total_gain_boost  <= 22'(16 * KI_RESET + 256 * KP_RESET);
-            integral_gain     <= 16'(GEAR_RESET != 0 ? 16 * KI_RESET : KI_RESET);
-            proportional_gain <= 20'(GEAR_RESET != 0 ? 256 * KP_RESET : 64 * KP_RESET);
-        end else begin
-            kp_used           <= kp;
-            ki_used           <= ki;
-            total_gain_boost  <= (22'(ki) << 4) + (22'(kp) << 8);
-            if (gear_next || calm_next) begin
-                total_gain        <= (22'(ki) << 4) + (22'(kp) << 8);
-                integral_gain     <= {ki, 4'd0};
-                proportional_gain <= {kp, 8'd0};
-            end else begin
-                total_gain        <= 22'(ki) + (22'(kp) << 6);
-                integral_gain     <= 16'(ki);
-                proportional_gain <= {2'd0, kp, 6'd0};
-            end
-        end
-    end
+    // uses Ki + 64 Kp. The gear other than for a saturated word is known a cycle ahead, and the
+    // word's own saturation comes from the decode half a cycle ahead, so each gain is registered
+    // with the gear already applied, beside the word it multiplies. Without running the sums are
+    // not used.
+    logic gear_next, calm_next, boost_word;
+    assign gear_next  = gear_start || gear_cycles > 7'd1;
+    assign calm_next  = (running && saturated) || (calm_words < 4'd8 && !(running && calm_words == 4'd7));
+    assign boost_word = saturated_next || gear_next || calm_next;
 
     logic [21:0] gain_total;
     logic [15:0] gain_integral;
     logic [19:0] gain_proportional;
-    assign gain_total        = saturated ? total_gain_boost : total_gain;
-    assign gain_integral     = saturated ? {ki_used, 4'd0} : integral_gain;
-    assign gain_proportional = saturated ? {kp_used, 8'd0} : proportional_gain;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_total        <= 22'(GEAR_RESET != 0 ? 16 * KI_RESET + 256 * KP_RESET
+                                                     : KI_RESET + 64 * KP_RESET);
+            gain_integral     <= 16'(GEAR_RESET != 0 ? 16 * KI_RESET : KI_RESET);
+            gain_proportional <= 20'(GEAR_RESET != 0 ? 256 * KP_RESET : 64 * KP_RESET);
+        end else if (boost_word) begin
+            gain_total        <= (22'(ki) << 4) + (22'(kp) << 8);
+            gain_integral     <= {ki, 4'd0};
+            gain_proportional <= {kp, 8'd0};
+        end else begin
+            gain_total        <= 22'(ki) + (22'(kp) << 6);
+            gain_integral     <= 16'(ki);
+            gain_proportional <= {2'd0, kp, 6'd0};
+        end
+    end
 
     // I + Ki e, the next integrator before its clamp
     logic signed [28:0] integrator, integral;
