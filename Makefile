@@ -12,7 +12,7 @@ BLOCKS := nbc_bias nbc_dco nbc_div4 nbc_tspc78 nbc_pfd nbc_tdc nbc_refrx nbc_drv
 LEAF_SCH := $(wildcard sch/*.sch)
 LEAF_NET := $(patsubst sch/%.sch,$(NETDIR)/leaf/%.spice,$(LEAF_SCH))
 
-.PHONY: all setup netlists lvs-netlists layout layout-plot rtl test loop loop-full timing dco-temp dco-soa logic-bench model-example clean
+.PHONY: all setup netlists lvs-netlists layout layout-plot rtl test loop loop-full timing dco-temp dco-soa logic-bench flow model-example clean
 all: netlists rtl layout
 
 netlists: $(LEAF_NET) $(foreach b,$(BLOCKS),$(NETDIR)/$(b).spice)
@@ -110,6 +110,10 @@ dco-soa: netlists
 # self-checking logic bench around the model, and the reset test (Icarus)
 logic-bench: rtl
 	$(PYTHON) bench/logic_bench.py --workdir $(BUILD)/logic-bench
+
+# the logic through the stock OpenROAD flow, with its slack, violations, area and power
+flow:
+	$(PYTHON) bench/flow.py --workdir $(BUILD)/flow
 
 # the model on its example parameters, as the SoC team runs it
 model-example:
