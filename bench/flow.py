@@ -121,11 +121,16 @@ def design_area(path):
 
 
 def cell_count(path):
+    """Placed cells of the final cell type report, less the fill."""
     text = read_report(path)
-    found = re.findall(r"^Cell type report:.*?^\s*Total\s+(\d+)\s", text, re.MULTILINE | re.DOTALL)
-    if not found:
+    tables = re.findall(r"^Cell type report:[^\n]*\n((?:[ \t]+\S[^\n]*\n)+)", text, re.MULTILINE)
+    if not tables:
         raise ReportError(f"{path} has no cell type report")
-    return int(found[-1])
+    rows = dict((name.strip(), int(count)) for name, count in
+                re.findall(r"^\s+(\S[^\d\n]*?)\s+(\d+)\s+\d+(?:\.\d+)?\s*$", tables[-1], re.MULTILINE))
+    if "Total" not in rows:
+        raise ReportError(f"{path}: the cell type report has no total")
+    return rows["Total"] - rows.get("Fill cell", 0)
 
 
 def total_power(path, corner):

@@ -37,6 +37,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.3
 export TNS_END_PERCENT = 25
 
+# Setup repair without its buffering move, which left chains of up to 50 single-fanout buffers
+# on the filter's paths (doc/attempts/setup_slack-4.md).
+export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone,split
+
 # routing
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -129,3 +129,26 @@ def test_power_of_a_missing_corner_fails(tmp_path):
     report.write_text(POWER.split("Corner: fast\nGroup")[0])
     with pytest.raises(flow.ReportError):
         flow.total_power(report, "fast")
+
+
+CELLS = """Cell type report:                       Count       Area
+  Fill cell                             72977  256414.64
+  Antenna cell                              2      10.89
+  Sequential cell                         809   39670.04
+  Multi-Input combinational cell        11361  114902.32
+  Total                                 85149  410997.89
+Report metrics stage 6, finish...
+"""
+
+
+def test_cell_count_leaves_out_the_fill(tmp_path):
+    log = tmp_path / "6_report.log"
+    log.write_text(CELLS)
+    assert flow.cell_count(log) == 85149 - 72977
+
+
+def test_cell_count_without_a_total_fails(tmp_path):
+    log = tmp_path / "6_report.log"
+    log.write_text(CELLS.replace("  Total ", "  Summed "))
+    with pytest.raises(flow.ReportError):
+        flow.cell_count(log)
