@@ -45,7 +45,9 @@ from block benches made at that corner. `signoff/pending` lists what is not met 
 CI prints it. Open now: device voltages (soa) on the TDC's capture clock gate and, at fast, a
 TSPC flop; the model comparison at tt (model_match); the divider's top frequency at slow, where
 clk_i of the extracted divider starts late at 3.8 GHz; the I/Q skew; the divider's circuit fault;
-the logic's flow; the loop bench's CPU, about 34 to 43 CPU-minutes a corner against a plan of 20.
+the loop bench's CPU, about 34 to 43 CPU-minutes a corner against a plan of 20; the flow's CPU,
+42.8 CPU-minutes against 12 for it and the logic bench. The logic goes through the stock OpenROAD
+flow routed with no violation and positive slack at the slow and fast Liberty (doc/flow.md).
 
 ## Results
 
@@ -79,6 +81,8 @@ from the CI run with their CPU.
 | model_match | at most 20 % | 31.4 | 30.1 | 16.5 | model against transistor runs, tt and slow not met |
 | power | at most 50 mW | 27.9 | | | whole deck, extracted divider |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus |
+| setup_slack, hold_slack | at least 0 ns | +0.113, +0.097 | | | routed logic, slow and fast Liberty, flow bench (signoff sim, build/signoff/flow-run2) |
+| route_violations | 0 | 0 | | | routed logic, flow bench |
 
 The drawn divider is DRC clean and matches its schematic (162 devices). The I/Q skew rows are not
 measured in CI yet.
@@ -90,7 +94,8 @@ transient.
 ## Running it
 
 The project needs ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Verilator, Yosys, Magic,
-Netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib,
+Netgen and KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default
+/opt/orfs/flow), the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib,
 pytest and cocotb 2.1, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last
 line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` its verdict is
 `SIGNOFF OPEN`.
@@ -117,6 +122,7 @@ and then `signoff run` on each configuration in `signoff/`.
 | `make loop` | the loop bench at tt outside signoff, with its plot |
 | `make loop-full` | the whole transistor deck from a phase error, for a count of cycles (long) |
 | `make logic-bench` | the self-checking logic bench around the model, and the reset test |
+| `make flow` | the logic through the stock OpenROAD flow on ihp-sg13g2, with its slack, violations, area and power (doc/flow.md) |
 | `make model-example` | the model on its example parameters |
 | `make dco-temp`, `make dco-soa` | DCO over temperature, device voltages at the band and code ends |
 

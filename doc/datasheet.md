@@ -81,7 +81,7 @@ reference, and lock never stands beside it.
 | nbc_pfd | 1.2 V | dither delay, kit-flop PFD with delayed reset, calibration flops on the I tap (204 MOS) | doc/tdc.md |
 | nbc_tdc | 1.2 V | 48-tap chain, arbiter and symmetric stop gate, capture flops holding the word, one retiming flop (751 MOS) | doc/tdc.md |
 | nbc_drv | 1.2 V | four-inverter taper into 150 fF | doc/cmos_blocks.md |
-| nbc_logic | 1.2 V | sequencer, band search, preset, trims, PI with sigma-delta, lock, watchdog, registers (11,474 generic cells, 846 flops in Yosys) | doc/logic.md |
+| nbc_logic | 1.2 V | sequencer, band search, preset, trims, PI with sigma-delta, lock, watchdog, registers (14,681 placed cells, 809 flops, 182,080 um2 after the flow) | doc/logic.md, doc/flow.md |
 
 ## DCO tuning
 
@@ -207,6 +207,37 @@ the release. The figure is the rms difference of the per-cycle phase at the PFD 
 run's phase. At tt the whole deck's step from code 128 to 129 reads about 3.9 MHz with a slow
 settling part, against 3.06 MHz for the DCO alone, and within two steps of lock that difference is
 as large as the response (doc/attempts/model_match-3.md).
+
+## Logic
+
+nbc_logic goes through the stock OpenROAD flow on ihp-sg13g2 (doc/flow.md). Routed logic, from the
+signoff sim run of the flow bench in build/signoff/flow-run2:
+
+| Figure | Value |
+|---|---|
+| Setup slack, slow Liberty, 5% derate | +0.113 ns |
+| Hold slack, fast Liberty, 5% derate | +0.097 ns |
+| Violations after detailed routing | 0 |
+| Cell area, die | 182,080 um2 on a 698.6 um square die |
+| Cells | 14,681 without fill (809 flops) |
+| Power, flow estimate at the slow and fast Liberty | 23.8 mW, 36.5 mW |
+| CPU of the flow | 42.8 CPU-minutes |
+
+The power is the flow's `report_power` with the activity that OpenSTA assumes when it is given no
+activity file, propagated from its default input activity through the gates, so idle counters
+count as switching. It is an upper estimate, not a figure for lock, and there is no typical
+corner in the flow.
+
+| Power budget | Supply | Power |
+|---|---|---|
+| Transistor blocks, whole deck over ten cycles at tt (loop bench, CI run) | 1.2 V and 2.5 V | 27.90 mW |
+| Logic, flow estimate at the fast Liberty, default activity | 1.2 V | 36.5 mW |
+| Total | | 64.4 mW |
+
+The power row of the specification holds the transistor blocks alone (27.90 mW against 50 mW). With
+the logic's flow estimate beside it the total is above 50 mW. The estimate's activity is far above
+that of a locked loop, whose sequencer counts only its background TDC reads, so a figure from an
+activity file of the logic bench is needed before the budget can be judged.
 
 ## Device voltages
 

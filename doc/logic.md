@@ -387,9 +387,11 @@ keep carry chains out of series. Kp and Ki multiply the same error, so the code 
 one sum, I + (Ki + 64 Kp) e + 1/2 LSB, with one carry chain. The integrator's I + Ki e and the
 clamped cases' 64 Kp e + 1/2 LSB are formed beside it, and the code's clamp reads only the top bits.
 The gains enter a cycle after the sequencer sets them, from registers that hold Ki + 64 Kp, Ki and
-64 Kp in the gear the next word will have if it is unsaturated, and in the acquisition gear for a
-saturated one; the registered word's saturation bit picks between the two. The one-cycle delay
-matters only on the edge that Kp and Ki change, after a trim.
+64 Kp in the gear of the word registered at the same edge. The gear for an unsaturated word is
+known a cycle ahead, and the word's saturation comes from the decode half a cycle ahead, so the
+gain registers take the acquisition gear when either asks for it, and no mux sits between them
+and the multipliers. The one-cycle delay matters only on the edge that Kp and Ki change, after a
+trim.
 
 The sigma-delta adds a 6-bit residue to the code and sends the integer part, keeping the new
 fraction as residue. A carry past code 255 is dropped, so the output stays at 255.
@@ -401,14 +403,16 @@ fraction as residue. A carry past code 255 is dropped, so the output stays at 25
 
 ## Timing constraints for the flow
 
+flow/nbc_logic.sdc holds them, and doc/flow.md describes the flow and its results.
+
 | Path | Constraint |
 |---|---|
 | tdc_therm, tdc_sign through one full adder to the input register | set up to the falling clk edge |
 | input register and dither_applied through the decode to the registered word | half a cycle |
 | tdc_toggle to rising-edge registers | arrives just after the falling edge, half a cycle |
 | registered word through filter and sigma-delta to fine | one cycle |
-| fb_gray[9:0] to the reference-domain sample | false path, with the bus skew kept under one feedback period (about 6 ns) |
-| watchdog crossings (ref_gray, lol, acknowledge) | false paths into two-flop synchronisers |
+| fb_gray[9:0] to the reference-domain sample | at most one feedback period (6 ns) on the data path, which keeps the bus skew under a period, no hold check |
+| watchdog crossings (ref_gray, lol, acknowledge) | the same bound into two-flop synchronisers |
 | dither | falling-edge registers |
 
 A rough check, not the flow: Yosys generic synthesis (`read_slang`, `synth -top nbc_logic`) mapped
@@ -441,6 +445,10 @@ Folding the sigma-delta's residue into the sums as one more addend takes its add
 (+0.84 ns buffered in a gate-level version of this filter), but written as gates the datapath made
 Icarus ten times slower, and written as operators synthesis shares the products and puts two carry
 chains in series, so that form was not kept. Another register stage would add a cycle of latency.
+
+These figures predate the flow. Since then the gains are registered with the word's saturation
+applied, which takes the gain mux and its 60 loads off the filter path, and the routed figures
+are in doc/flow.md.
 
 ## Co-simulation in ngspice
 
