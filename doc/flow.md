@@ -32,7 +32,7 @@ exit and no figure.
 | SETUP_MOVE_SEQUENCE | unbuffer,sizeup,swap,clone,split | the buffering move left chains of up to 46 single-fanout buffers on the filter's paths |
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | no decap cells in the fill |
 | POST_FINAL_REPORT_TCL | flow/final_report.tcl | per-corner timing reports for the bench |
-| NUM_CORES | 2 | |
+| NUM_CORES | 2 | the bench allows 100 minutes; the run took 24 on 2 cores |
 
 ORFS unsets SDC_FILE before the CTS step, so the SDC path also goes in as NBC_SDC_FILE. After the
 tree is built, flow/post_cts.tcl sets `::clock_tree_built`, reads the SDC again, repairs setup and
@@ -62,7 +62,7 @@ Every path between clk and fb_clk ends on one of the crossings below. Each cross
 `set_max_delay 6.0 -ignore_clock_latency`, one feedback period on the data path alone, which also
 keeps the skew of a Gray bus below a period, and `set_false_path -hold`, since the two clocks have
 no fixed phase. No clock group or full false path is used, so a new crossing without a
-synchroniser would be timed against the two clocks and show up as a violation.
+synchroniser would still be timed between the two clocks' edges rather than drop out unseen.
 
 | From | To | Synchroniser |
 |---|---|---|
