@@ -40,19 +40,20 @@ while the supplies come up: release reset at least 2 us after both supplies are 
 
 Every analog block is transistors. The divider nbc_div4 is drawn in Magic (doc/layout.md), DRC
 clean and matching its schematic, and every bench runs its extracted netlist. The other blocks are
-schematics with estimated wire loads. The logic is complete, and the model runs at every corner
-from block benches made at that corner. `signoff/pending` lists what is not met or not built, and
-CI prints it. Open now: device voltages (soa) on the TDC's capture clock gate and, at fast, a
-TSPC flop; the model comparison at tt (model_match); the divider's top frequency at slow, where
-the I converter of the extracted divider was starved and clk_i started late at 3.8 GHz; the I/Q skew;
-the loop bench's CPU, about 34 to 43 CPU-minutes a corner against a plan of 20; the flow's CPU,
-42.8 CPU-minutes against 12 for it and the logic bench. The logic goes through the stock OpenROAD
-flow routed with no violation and positive slack at the slow and fast Liberty (doc/flow.md).
+schematics with estimated wire loads. The logic is complete and goes through the stock OpenROAD
+flow, routed with no violation and positive slack at the slow and fast Liberty (doc/flow.md). The
+model runs at every corner from block benches made at that corner, and is packaged with its
+parameter files for the SoC team (below). `signoff/pending` lists what is not met or not built,
+and CI prints it. Open now: device voltages (soa) on the TDC's capture clock gate and, at fast, a
+TSPC flop; the I/Q skew over mismatch (iq_skew, about ±21 ps at 3 sigma against ±6); the model
+comparison at tt and slow (model_match); the logic's size, whose flow costs 42.8 CPU-minutes, too
+much for CI, and whose power estimate is far above the plan; the loop bench's CPU, about 32 to 44
+CPU-minutes a corner against a plan of 20; the TDC's calibration-mode settling at slow.
 
 ## Results
 
 Figures from the CI run of `signoff run` on signoff/nostrobeclock.toml and signoff/nbc_div4.toml
-(run folders `build/signoff/NAME/spec/BENCH/CORNER/`). Block figures are transistor runs of the
+(run folders `build/signoff/NAME/spec/BENCH/CORNER/`), except where the source names another run. Block figures are transistor runs of the
 schematics with the extracted divider, loop figures come from the model with the RTL, and the lock
 rows from transistors with the RTL in d_cosim. The datasheet (doc/datasheet.md) has the same rows
 from the CI run with their CPU.
@@ -65,9 +66,11 @@ from the CI run with their CPU.
 | fine_spare | at least 20 % | 1087 | 803 | 920 | schematic, -40/27/105 C |
 | tdc_span | at least 1 DCO period | 4.44 | 6.26 | 3.19 | schematic |
 | soa | at least 0 mV | -191 | -120 | -256 | schematic and extracted divider, not met |
-| divider_low | at most 2.4 GHz | 1.999 | 2.024 | 2.170 | extracted divider, DCO drive |
-| divider_high | at least 3.8 GHz | 4.360 | 3.108 | 4.409 | extracted divider, slow not met |
-| divides (nbc_div4) | at least 3.8 GHz | 4.360 | 3.107 | 4.410 | extracted divider alone, slow not met |
+| divider_low | at most 2.4 GHz | 1.998 | 2.024 | 2.170 | extracted divider, DCO drive (signoff sim, build/signoff/final-divider) |
+| divider_high | at least 3.8 GHz | 4.360 | 3.815 | 4.409 | extracted divider, DCO drive (signoff sim, build/signoff/final-divider) |
+| divides (nbc_div4) | at least 3.8 GHz | 4.360 | 3.812 | 4.410 | extracted divider alone (signoff sim, build/signoff/final-div4) |
+| iq_skew_nominal | within ±6 ps | +0.38 | -1.31 | +0.80 | extracted divider (signoff sim, build/signoff/iqbal-final-CORNER) |
+| iq_skew | within ±6 ps at 3 sigma | -19.76, +21.41 | | | extracted divider, 30 mismatch samples (signoff sim, build/signoff/iqbal-mc5), not met |
 | jitter | at most 12 ps | | 9.71 | | model estimate from ISF and .noise |
 | bandwidth | 0.7 to 1.3 MHz | 1.08 | 1.14 | 1.18 | model with RTL |
 | phase_margin | at least 50 deg | 66.9 | 61.8 | 64.2 | model with RTL |
@@ -84,8 +87,10 @@ from the CI run with their CPU.
 | setup_slack, hold_slack | at least 0 ns | +0.113, +0.097 | | | routed logic, slow and fast Liberty, flow bench (signoff sim, build/signoff/flow-run2) |
 | route_violations | 0 | 0 | | | routed logic, flow bench |
 
-The drawn divider is DRC clean and matches its schematic (162 devices). The I/Q skew rows are not
-measured in CI yet.
+The drawn divider is DRC clean and matches its schematic (175 devices). The divider and skew rows
+come from `signoff sim` runs of the present divider, made after the last CI run. The flow rows come
+from a `signoff sim` run of the flow bench, which is not in the CI configuration because of its CPU
+(doc/flow.md).
 
 The band window of the 80 and 120 MHz cases is the 100 MHz band ±2. The jitter figure is an
 estimate from simulated sensitivities and device noise, since ngspice's devices are silent in a

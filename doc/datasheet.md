@@ -125,30 +125,62 @@ TDC run from 79.8 to 61.8 ms a step under the same load (runs/tdc/timing).
 
 ## Divider
 
-nbc_div4 is drawn in Magic (doc/layout.md): 186.3 x 172.3 um (32,107 um2), DRC clean in the kit's
-deck and matching its schematic in LVS (162 devices, 11 ports), in `signoff run
-signoff/nbc_div4.toml`. I and Q are laid out as mirror images. The extraction still puts 2.61 fF
-more on i and 3.26 fF more on in than on q and qn, on top of the 4 fF balance capacitors
-(doc/failures/layout-iq-balance-wiring.md).
+nbc_div4 is drawn in Magic (doc/layout.md): 220.3 x 172.3 um, DRC clean in the kit's deck and
+matching its schematic in LVS (175 devices, 11 ports), in `signoff run signoff/nbc_div4.toml`.
+I and Q are laid out as mirror images, and every bench simulates the extracted netlist
+(capacitance only).
 
-Extracted divider, driven by the DCO and loaded by its next stages (benches divider and div4,
-doc/div4.md), in both modes:
+![nbc_div4, 220.3 x 172.3 um](plots/layout_div4.png)
+
+Range of correct division, extracted divider driven by a DCO ring stage and loaded by its next
+stages, from `signoff sim signoff/nostrobeclock.toml divider --out build/signoff/final-divider`
+and `signoff sim signoff/nbc_div4.toml div4 --out build/signoff/final-div4`. Every run judges
+I, Q and the feedback output, and the TSPC at divide by 7 and then by 8 (both modes) in the same
+run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lowest frequency of correct division | 1.999 GHz | 2.024 GHz | 2.170 GHz |
-| Highest frequency of correct division | 4.360 GHz | 3.108 GHz, not met | 4.409 GHz |
-| nbc_div4 alone, highest frequency (divides) | 4.360 GHz | 3.107 GHz, not met | 4.410 GHz |
-| nbc_div4 power from vcc / vdd at 3.08 to 3.11 GHz (divider bench) | 10.69 / 0.75 mW | 10.73 / 0.41 mW | 10.07 / 0.94 mW |
+| Lowest frequency of correct division (divider_low, at most 2.4 GHz) | 1.998 GHz | 2.024 GHz | 2.170 GHz |
+| Highest frequency of correct division (divider_high, at least 3.8 GHz) | 4.360 GHz | 3.815 GHz | 4.409 GHz |
+| nbc_div4 alone, highest frequency (divides) | 4.360 GHz | 3.812 GHz | 4.410 GHz |
+| nbc_div4 power from vcc (2.5 V) at 3.08 to 3.11 GHz | 10.61 mW | 10.36 mW | 10.40 mW |
+| nbc_div4 power from vdd (1.2 V) at 3.08 to 3.11 GHz | 1.28 mW | 1.20 mW | 1.34 mW |
 | Divider delay, ring to I at 3.2 GHz (model bench, tt) | 58.3 ps | | |
 
-The lowest frequency is the DCO's slowest code at fast and the highest its fastest code at tt
-and fast. At slow, clk_i of the extracted divider gives its first judged edge 2.41 ring periods
-late at 3.81 GHz while every later period is right, and the bench counts that as a failure. The I
-converter is starved there (its pair's tail node at 38 mV), so its first output pulse after the
-start is a runt (doc/failures/div4-converter-tail-slow.md). The power figures are nbc_div4's own,
-without ib_cml and ib_conv, from `signoff sim` of the benches (run folders
-build/signoff/divrange-divider-CORNER and divrange-div4-CORNER), extracted layout.
+The lowest frequency is the DCO's slowest code at fast and the highest its fastest code at slow,
+so at slow the divider is judged at the end of the DCO's reach (3.815 GHz), 15 MHz above the
+limit. The power is nbc_div4's own, without ib_cml and ib_conv. The first drawn divider missed
+3.8 GHz at slow, because its converters' level shift starved the input pair there
+(doc/failures/div4-converter-tail-slow.md); the AC-coupled converter biases the pair at 2/3 of
+vdd at every corner.
+
+I/Q skew, Q against I less a quarter cycle at 1.6 GHz at clk_i and clk_q (bench iq_skew, doc/div4.md,
+run folders build/signoff/iqbal-final-CORNER and build/signoff/iqbal-mc5):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Nominal skew (iq_skew_nominal, within ±6 ps) | +0.38 ps | -1.31 ps | +0.80 ps |
+| 30 mismatch samples: mean, sigma | +0.82 ps, 6.86 ps | | |
+| 30 mismatch samples: least, greatest | -12.03 ps, +20.87 ps | | |
+| Mean less and plus 3 sigma (iq_skew, within ±6 ps) | -19.76 ps, +21.41 ps, not met | | |
+
+The CML outputs alone spread by 4.42 ps sigma over the same samples and the converters add 4.26
+ps. doc/div4.md has every sample, a histogram and the sensitivity of each device. The spread
+ahead of the converters comes from offsets in TFF1's clock path, which change the duty cycle of
+the clock that the master and slave divide, so a larger converter can't bring the row within
+±6 ps (doc/attempts/iq_skew-1.md to -3.md).
+
+Extracted wiring capacitance of the divider's signal nets (`signoff extract`, total and part to
+vss):
+
+| Net | Capacitance | Net | Capacitance |
+|---|---|---|---|
+| i | 22.03 / 8.23 fF | q | 21.36 / 8.25 fF |
+| in | 23.06 / 9.91 fF | qn | 21.90 / 9.52 fF |
+| clk_i | 3.88 fF | clk_q | 3.88 fF |
+
+I carries 0.67 fF more than Q on i and 1.16 fF more on in, which is the whole I/Q balance now
+that the balance capacitors are gone.
 
 ## Loop
 
@@ -276,7 +308,7 @@ schematic except the row of the extracted divider.
 |---|---|---|---|---|
 | Bias: all outputs within 1 % from a 1 us ramp | 1.91 us | 1.52 us | 1.74 us | 1.58 us |
 | Divider: divides over 2.0 to 4.4 GHz | yes | yes | yes | yes |
-| Extracted divider with nbc_bias: range of correct division (GHz) | 2.012 to 3.956 | 2.184 to 4.368 | 2.062 to 3.840, 4.139 fails | 1.514 to 4.459 |
+| Extracted divider with nbc_bias: range of correct division (GHz) | 2.012 to 3.158, clk_i and clk_q dead at 3.905 | 2.189 to 4.389 | not measured, no operating point | 1.514 to 4.459 |
 | Divider: I/Q skew near 3.2 GHz, worst | -2.78 ps | -1.04 ps | 0.98 ps | -1.27 ps |
 | TSPC: divides by 7 and 8, worst lv voltage | yes, 1.274 V | yes, 1.236 V | yes, 1.258 V | yes, 1.358 V |
 | Receiver: delay rise/fall, worst lv voltage | 293/291 ps, 1.231 V | 199/190 ps, 1.177 V | 288/285 ps, 1.208 V | 171/166 ps, 1.306 V |
@@ -286,40 +318,51 @@ schematic except the row of the extracted divider.
 | TDC: wrong signs | 0 | 0 | 0 | 0 |
 
 Runs: runs/bias/startup_CROSSING (bench/dco_startup.py), runs/div4/div4_CROSSING_c* (bench/div4.py
-with its stand-in bias), build/signoff/divrange-x-CROSSING (bench/divider.py --block div4 on the
-extracted divider, the one row of extracted layout), runs/cmos/CROSSING (bench/cmos.py), runs/tdcx/CROSSING (bench/tdc.py
+with its stand-in bias), build/crossings/div4-CROSSING (bench/divider.py --block div4 on the
+extracted divider with the AC-coupled converter, the one row of extracted layout), runs/cmos/CROSSING (bench/cmos.py), runs/tdcx/CROSSING (bench/tdc.py
 --transfer). The DCO was run at the cold and hot crossings earlier (doc/dco.md).
 
-Every block works at every crossing. Two cases miss a figure. The TSPC's worst device reads
+Every block but the extracted divider works at every crossing. The TSPC's worst device reads
 1.358 V at fast-passives-slow, as at fast (the soa row). The TDC's worst window reads +0.272 step
-at fast-passives-slow, where the limit at the corners is 0.25. The extracted divider with nbc_bias
-holds 2.4 to 3.8 GHz at every crossing, with little to spare at slow-passives-fast. There it
-divides at 3.840 GHz, but not at 4.139 GHz, where clk_i starts late as at slow, nor at the DCO's
-fastest code of 5.020 GHz, where clk_i does not toggle. With
-nbc_bias it draws 14.06 mW from vcc at fast-hot-low (3.119 GHz), against 10.69 mW at tt.
+at fast-passives-slow, where the limit at the corners is 0.25. The extracted divider with the
+AC-coupled converter and nbc_bias divides from 2.012 GHz at slow-cold, but there clk_i and clk_q
+stop at 3.905 GHz and above while fb divides, and 3.158 GHz is the highest point run that is right.
+At slow-passives-fast its bench found no operating point at the retargeted middle point, so it
+gave no figure (doc/div4.md, Extracted divider). Both divider cases are open.
 
 ## Run time
 
-CPU-minutes of each bench and corner in the last CI run (`.ci/run` on a clean clone, signoff run
-on an 8-core machine with the corners of a bench in parallel; ngspice's own CPU of each run, as
-each bench prints it, and the model's cocotb runs). The machine also ran a helper's I/Q skew runs
-during it, about two cores, so the figures a step may read a little high.
+CPU-minutes of each bench and corner in the last CI run (`.ci/run` of d20862a on a clean clone,
+signoff run on an 8-core machine with the corners of a bench in parallel, at a load of 9 to 11;
+ngspice's own CPU of each run, as each bench prints it, and the model's cocotb runs). The
+divider, converter and logic have changed since, and the flow bench did not exist then.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| model (block measurements and model) | 5.27 (3.14 and 2.13) | 7.06 (4.75 and 2.31) | 5.34 (3.19 and 2.14) |
-| loop: fits | 3.20 | 3.18 | 5.08 |
-| loop: ten whole-deck cycles | 14.12 (26,217 steps, 33.4 ms a step) | 14.14 (26,323 steps, 33.3 ms) | 19.80 (28,798 steps, 41.2 ms) |
-| loop: settling run, 80 cycles | 11.27 (24,965 steps, 27.0 ms a step) | 10.91 (24,591 steps, 26.6 ms) | 11.74 (25,913 steps, 27.1 ms) |
-| loop, in all | 28.9 | 28.5 | 38.3 |
-| divider | 1.72 | 2.05 | 1.98 |
-| div4 (signoff/nbc_div4.toml) | 0.66 | 1.14 | 0.69 |
-| logic (no corner) | 0.53 | | |
+| model (block measurements and model) | 5.83 (3.49 and 2.34) | 8.21 (5.52 and 2.70) | 6.25 (3.58 and 2.68) |
+| loop: fits | 3.57 | 3.37 | 5.43 |
+| loop: ten whole-deck cycles | 17.09 (26,217 steps, 39.0 ms a step) | 16.49 (26,323 steps, 37.5 ms) | 22.29 (28,798 steps, 46.4 ms) |
+| loop: settling run, 80 cycles | 12.31 (24,965 steps, 29.5 ms a step) | 12.15 (24,591 steps, 29.6 ms) | 14.52 (25,913 steps, 33.6 ms) |
+| loop, in all | 33.3 | 32.3 | 43.9 |
+| divider | 1.89 | 2.23 | 2.12 |
+| div4 (signoff/nbc_div4.toml) | 0.65 | 1.10 | 0.73 |
+| iq_skew, nominal | 0.44 | 0.63 | 0.44 |
+| iq_skew, 30 mismatch samples | 13.63 | | |
+| logic (no corner) | 0.57 | | |
+| fault bias_replica_rppd (model bench) | 10.90 | 8.05 | 4.18 |
+| fault logic_integrator_sign (logic bench) | 0.60 | | |
 
-The whole CI run spent 139.6 CPU-minutes (user and system time of `.ci/run` and everything under
-it) in 47.5 minutes, within the 200 that a CI run may spend, of which 44 s are the tests and 303 s
-of wall time the two faults of the PLL. Under the planted rppd replica the model bench read
-fine_spare -69.0, -72.7 and -67.5 % at tt, slow and fast, and the layout fault failed LVS of the
-drawn divider. The model bench is within its plan of 10 a corner and the divider bench within its
-3. The loop bench is not within its plan of 20: the whole deck's ten cycles need about 27,000
-steps at 50 steps a DCO cycle, and every step evaluates every device.
+The whole CI run spent 180.0 CPU-minutes (user and system time of `.ci/run` and everything under
+it, from /usr/bin/time) in 56.4 minutes, within the 200 that a CI run may spend, of which 45 s are
+the tests. The model, divider and skew benches are within their plans (10 a corner, 3 a corner,
+17 for the samples and nominal runs). The loop bench is not within its plan of 20: the whole
+deck's ten cycles need about 27,000 steps at 50 steps a DCO cycle, every step evaluates every
+device, and the step control trials of doc/attempts/cpu-loop-bench-1.md to -4.md changed the
+judged figures by more than they saved. The faults together spent about 24 CPU-minutes, the
+model bench under the planted rppd replica most of it.
+
+Measured outside CI since (signoff sim, under a load of 4 to 9): the divider bench 1.87, 1.69
+and 2.12 and the div4 bench 0.71, 0.81 and 0.74 CPU-minutes at tt, slow and fast with the
+AC-coupled converter (build/signoff/final-divider, final-div4); the 30 skew samples 13.2
+(build/signoff/iqbal-mc5); the flow bench 42.8 and the logic bench 0.54 (build/signoff/flow-run2,
+flow-logic).

@@ -242,68 +242,67 @@ blocks from build/netlist, so it can serve a configuration of kind analog on the
 
 With the divider drawn (doc/layout.md), signoff extracts nbc_div4 with capacitance only, and every
 bench of signoff/nostrobeclock.toml and signoff/nbc_div4.toml runs that netlist. From `signoff sim`
-of the benches `divider` (nostrobeclock, run folders build/signoff/divrange-divider-CORNER) and
-`div4` (nbc_div4, build/signoff/divrange-div4-CORNER), extracted layout. Power is nbc_div4's own at
-the middle point of the divider bench (3.082, 3.108 and 3.108 GHz), and CPU is the whole bench.
+of the benches `divider` (nostrobeclock, run folders build/signoff/final-divider/spec/divider/CORNER)
+and `div4` (nbc_div4, build/signoff/final-div4/spec/div4/CORNER), extracted layout with the
+AC-coupled converter. Power is nbc_div4's own at the middle point of the divider bench (3.08 to
+3.11 GHz), and CPU is the whole bench at a machine load of 4 to 5.
 
 | Corner | divider f_low_ghz | divider f_high_ghz | div4 f_high_ghz | vcc / vdd power | divider CPU | div4 CPU |
 |---|---|---|---|---|---|---|
-| tt | 1.999 | 4.360 | 4.360 | 10.69 / 0.75 mW | 2.02 CPU-minutes | 0.73 CPU-minutes |
-| slow | 2.024 | 3.108 | 3.107 | 10.73 / 0.41 mW | 1.96 CPU-minutes | 0.97 CPU-minutes |
-| fast | 2.170 | 4.409 | 4.410 | 10.07 / 0.94 mW | 2.09 CPU-minutes | 0.87 CPU-minutes |
+| tt | 1.998 | 4.360 | 4.360 | 10.61 / 1.28 mW | 1.87 CPU-minutes | 0.71 CPU-minutes |
+| slow | 2.024 | 3.815 | 3.812 | 10.36 / 1.20 mW | 1.69 CPU-minutes | 0.81 CPU-minutes |
+| fast | 2.170 | 4.409 | 4.410 | 10.40 / 1.34 mW | 2.12 CPU-minutes | 0.74 CPU-minutes |
 
-At slow the DCO's fastest code gives 3.81 GHz. There every period of clk_i, clk_q and fb is
-right, but clk_i gives its first judged rising edge 2.41 ring periods into the window, so the
-point fails and the range ends at 3.11 GHz. The ring is not the cause, because it has its swing
-from its first period. The I converter is: at slow the gates of its NMOS pair sit at 0.51 V, the
-pair's tail node at 38 mV, and its first stage swings only 0.22 to 0.82 V, so the first low pulse
-of clk_i after the start is a runt (doc/failures/div4-converter-tail-slow.md). A shorter level
-shift in nbc_div4_conv (10.5 um in place of 14.46 um) gave 3.815 GHz in the divider bench and
-3.812 GHz in div4 on a hand-changed copy of the extracted netlist (doc/attempts/divider_high-1.md
-and divides-1.md). That change is not in the design yet.
-
-With the AC-coupled converter the same bench at slow divides from 2.024 to 3.815 GHz, the DCO's
-fastest code, where every output starts on time (first TSPC edge at 14.56 ring periods) and the
-largest miss is 0.024 ring period on clk_q (`signoff sim signoff/nostrobeclock.toml divider
---corner slow --out build/signoff/iqbal-div-slow2`, extracted layout, 2.43 CPU-minutes at a load
-of 7.6). At tt it gives 1.998 to 4.360 GHz (build/signoff/iqbal-div-tt, before the designed
-offset of the pair). The late first edge came from the level shift of the first converter, whose
-7.6 kohm and 100 fF had to settle after the start from rest. The crossings below were not run
-again.
+At slow the top point is the DCO's fastest code, so the range there is bounded by the DCO. The
+first drawn divider stopped at 3.108 GHz at slow. At the DCO's fastest code every period of clk_i,
+clk_q and fb was right, but clk_i gave its first judged rising edge 2.41 ring periods into the
+window. The ring was not the cause, because it has its swing from its first period. The I
+converter was: the gates of its NMOS pair sat at 0.51 V behind the level shift, the pair's tail
+node at 38 mV, and its first stage swung only 0.22 to 0.82 V, so the first low pulse of clk_i after
+the start was a runt (doc/failures/div4-converter-tail-slow.md). A shorter level shift on a
+hand-changed copy of the extracted netlist gave 3.815 and 3.812 GHz (doc/attempts/divider_high-1.md
+and divides-1.md). The AC-coupled converter, which biases the pair at 2/3 of vdd at every corner,
+took its place, and the range at slow now ends at the DCO's fastest code. The first converter had
+drawn 0.41 to 0.94 mW from vdd, the AC-coupled one 1.20 to 1.34 mW, for its gate bias dividers.
 
 The extracted divider alone was also run at the four crossings with nbc_bias (`python3
-bench/divider.py --block div4 --corner CROSSING` with SIGNOFF_NETLIST set to the extracted
-netlist, run folders build/signoff/divrange-x-CROSSING):
+bench/divider.py --block div4 --corner CROSSING` with SIGNOFF_NETLIST set to the cells of the
+divider bench's signoff run, build/signoff/final-divider/spec/divider/tt/cells.spice, run folders
+build/crossings/div4-CROSSING), AC-coupled converter:
 
 | Crossing | Points (GHz) | f_low_ghz | f_high_ghz | CPU |
 |---|---|---|---|---|
-| slow-cold | 2.012, 3.158, 3.956 (fastest code) | 2.012 | 3.956 | 0.91 CPU-minutes |
-| fast-hot-low | 2.184 (slowest code), 3.119, 4.368 | 2.184 | 4.368 | 0.80 CPU-minutes |
-| slow-passives-fast | 2.062 (slowest code), 2.805, 3.225, 3.840, 4.139 and 5.020 fail | 2.062 | 3.840 | 1.73 CPU-minutes |
-| fast-passives-slow | 1.514 (slowest code), 2.212, 3.177, 3.221, 4.459 (fastest code) | 1.514 | 4.459 | 2.69 CPU-minutes |
+| slow-cold | 2.012, 3.158 right; 3.905 and 3.956 (fastest code) fail | 2.012 | 3.158 | 1.10 CPU-minutes |
+| fast-hot-low | 2.189 (slowest code), 3.118, 4.389 | 2.189 | 4.389 | 1.58 CPU-minutes |
+| slow-passives-fast | no figure: the deck of the retargeted middle point found no operating point | | | 1.24 CPU-minutes |
+| fast-passives-slow | 1.514 (slowest code), 2.212, 3.176, 3.221, 4.459 (fastest code) | 1.514 | 4.459 | 2.24 CPU-minutes |
 
-At slow-passives-fast 4.139 GHz fails with the same late first edge of clk_i as at slow, and at
-5.020 GHz (the fastest code) clk_i does not toggle at all while fb still divides. The 3.840 GHz
-point passes with a worst miss of 0.100 ring period in clk_i. With the retargeted points the
-fast-passives-slow case now reaches the DCO's fastest code, and every point divides.
+At slow-cold clk_i and clk_q give no rising edge at all at 3.905 and 3.956 GHz while fb divides,
+so the converters stop below the ring's top at -40 C. The range between 3.158 and 3.905 GHz was
+not run. At slow-passives-fast the retargeted middle point (band 14, fine 129) stopped on its
+operating point with a singular matrix at an rppd node of the converter and then at the bias
+core's HBT, and the bench has no fallback from zero there, as the skew bench has. The first
+converter had given 2.012 to 3.956 GHz at slow-cold and 2.062 to 3.840 GHz at slow-passives-fast
+(build/signoff/divrange-x-CROSSING). Both cases are open.
 
 ## Planted fault
 
-The fault `div4_latch_starved` of signoff/nostrobeclock.toml (tests/faults/div4_latch_starved.patch)
+The fault `div4_latch_starved` of signoff/nbc_div4.toml (tests/faults/div4_latch_starved.patch)
 draws the TFF1 latch with one tail resistor in place of three and with 4.4 kohm loads in place of
-1 kohm, in the schematic and the layout, which stay DRC clean and match in LVS. It must fail
-divider_high. In a patched copy the divider bench gave the following, extracted layout (run
-folders build/signoff/divfault-CORNER of that copy, which was not kept):
+1 kohm, in the schematic and the layout, which stay DRC clean and match in LVS. It must fail the
+row divides of the div4 bench, the shortest bench of the divider, which costs about 3 CPU-minutes
+at the three corners against about 10 for the divider bench. `signoff run signoff/nbc_div4.toml
+--only faults` caught it (build/signoff/nbc_div4/faults/div4_latch_starved, extracted layout of
+the patched copy):
 
-| Corner | Middle point | Near and far points | f_high_ghz |
-|---|---|---|---|
-| tt | 3.087 GHz right (worst miss 0.167) | 3.917 and 4.360 GHz divide by 6 | 3.087 |
-| fast | 3.108 GHz right | 3.902 GHz miscounts, 4.409 GHz divides by 6 | 3.108 |
-| slow | 3.107 GHz divides by 6 | 3.815 GHz divides by 6 | none printed |
+| Corner | Points | f_high_ghz |
+|---|---|---|
+| tt | 3.087 GHz right; 3.918 and 4.360 GHz divide by 6 | 3.087 |
+| slow | 3.107 and 3.811 GHz divide by 6 | none printed |
+| fast | 3.899 GHz: clk_q starts late; 4.410 GHz divides by 6 | 3.108 |
 
-At slow even the middle point fails, so the bench prints no range there. The load length was
-chosen between 14.4 um, with which fast still divided at 3.902 GHz, and 17.0 um, with which the tt
-middle point failed.
+The load length was chosen between 14.4 um, with which fast still divided at 3.902 GHz in the
+divider bench, and 17.0 um, with which the tt middle point failed.
 
 ## Calibration tap
 
