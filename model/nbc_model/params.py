@@ -215,13 +215,18 @@ def resolve(name):
     return packaged(name) if name in CORNERS and not Path(name).is_file() else Path(name)
 
 
-def load_parameters(path):
-    """Reads and checks a parameter file, or the packaged file of a corner name."""
-    path = resolve(str(path))
+def read_tree(path):
+    """The JSON tree of a parameter file, unchecked."""
+    path = Path(path)
     if not path.is_file():
         raise ParameterError(f"no parameter file {path}")
     try:
-        tree = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise ParameterError(f"{path} is not valid JSON: {error}") from None
-    return parse_parameters(tree, source=str(path))
+
+
+def load_parameters(path):
+    """Reads and checks a parameter file, or the packaged file of a corner name."""
+    path = resolve(str(path))
+    return parse_parameters(read_tree(path), source=str(path))
