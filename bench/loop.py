@@ -612,6 +612,21 @@ def wait_for_placement(log_path, job, poll=5.0):
         time.sleep(poll)
 
 
+def sync_feedback_period(fb, ref, sync):
+    """Mean feedback period over the sync cycles, where the code still sits at its preset.
+
+    The ring is still settling when the period for the placement is read, and at tt it ran 70 to
+    80 ppm faster over the sync cycles, so the model's DCO takes its offset from these.
+    """
+    fb, ref = np.asarray(fb, dtype=float), np.asarray(ref, dtype=float)
+    if ref.size <= sync:
+        raise measure.MeasurementError(f"{ref.size} reference edges, need more than {sync}")
+    inside = fb[(fb > ref[0] - REF_PERIOD / 2) & (fb < ref[sync] + REF_PERIOD / 2)]
+    if inside.size < 3 or np.any(np.diff(inside) <= 0):
+        raise measure.MeasurementError(f"{inside.size} feedback edges over the sync cycles")
+    return float((inside[-1] - inside[0]) / (inside.size - 1))
+
+
 def drift_codes(fit, words, fb_period, divide):
     """How far the whole deck's DCO runs from the fitted curve at the preset bus code, in codes."""
     bus_code = int(words["preset"] >> FRACTION_BITS)
@@ -688,13 +703,15 @@ def transistor_run(workdir, header, netlist, fit, gain, mode, tdc_step, rx_delay
     phase_steps = cycles["phase"] / tdc_step
     verdict = measure.correction_verdict(phase_steps, cycles["decoded"], cycles["codes"], before)
     offset = drift_codes(fit, words, where["fb_period"], divide)
+    sync_period = sync_feedback_period(cycles["fb"], cycles["ref"], SYNC_CYCLES)
     quantisation = np.asarray(cycles["decoded"]) - phase_steps
     return {"count_error": int(count_error), "verdict": verdict, "phase_steps": phase_steps.tolist(),
             "decoded_less_phase": [float(quantisation.min()), float(quantisation.max())],
             "phase_ps": (cycles["phase"] * 1e12).tolist(), "decoded": cycles["decoded"].tolist(),
             "codes": cycles["codes"].tolist(), "bus": cycles["bus"].tolist(), "before": before,
             "toggles": cycles["toggles"].tolist(), "power_w": power, "dco_hz": dco_hz,
-            "offset_codes": float(offset), "fb_period": where["fb_period"], "wanted": where["wanted"],
+            "offset_codes": float(offset), "fb_period": where["fb_period"], "sync_fb_period": sync_period,
+            "wanted": where["wanted"],
             "stats": stats,
             "simulated": float(data["time"][-1]), "deck": str(workdir / f"{name}.spice"),
             "inside": bool(np.all((np.abs(phase_steps) > 1) & (np.abs(phase_steps) <= PHASE_WINDOW_STEPS))),
@@ -925,11 +942,13 @@ def main():
             + f" ... steps (runs in {workdir / 'model_settle'})")
         if ten is not None:
             # the ten cycles stay on the two bus codes around the preset, so the model's DCO there
-            # has their own step; the whole deck's offset is read at the lower one
+            # has their own step; the whole deck's offset is read at the lower one, over the sync cycles
             near = local_fit(fit)
             code = ten["words"]["preset"] / 2 ** FRACTION_BITS
             bus_code = int(ten["words"]["preset"] >> FRACTION_BITS)
-            offset_near = (divide / ten["fb_period"] - curve_frequency(near, bus_code)) / fine_slope(near, code)
+            offset_near = (divide / ten["sync_fb_period"] - curve_frequency(near, bus_code)) / fine_slope(near, code)
+            log(f"whole deck feedback period over the sync cycles {ten['sync_fb_period'] * 1e9:.5f} ns, "
+                f"{offset_near:+.3f} codes against the local fit")
             model_ten = model_step(workdir / "model_ten", near, ten["words"], args.mode, tdc_step, offset_near,
                                    ten["wanted"], TRANSISTOR_CYCLES, temp)
             ten["model_phase_steps"] = model_ten.tolist()

@@ -70,3 +70,25 @@ def test_local_fit_refuses_a_step_backwards():
     fit = dict(FIT, local_codes=[141, 142], local_freqs=[3.2e9, 3.199e9])
     with pytest.raises(loop.measure.MeasurementError):
         loop.local_fit(fit)
+
+
+def test_sync_period_reads_the_cycles_before_the_loop_acts():
+    ref = 25e-9 + 10e-9 * np.arange(14)
+    period = 10.0004e-9
+    fb = ref[0] - 60e-12 + period * np.arange(-2, 14)
+    # the loop's first answer changes the period from the fourth edge on
+    fb[6:] += 3e-12 * np.arange(1, 11)
+    assert loop.sync_feedback_period(fb, ref, loop.SYNC_CYCLES) == pytest.approx(period, abs=1e-16)
+    # feedback at twice the rate reads half the period
+    double = ref[0] - 60e-12 + period / 2 * np.arange(-4, 28)
+    assert loop.sync_feedback_period(double, ref, loop.SYNC_CYCLES) == pytest.approx(period / 2, abs=1e-16)
+
+
+def test_sync_period_without_its_edges_fails():
+    ref = 25e-9 + 10e-9 * np.arange(14)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.sync_feedback_period(np.array([ref[0]]), ref, loop.SYNC_CYCLES)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.sync_feedback_period(ref, ref[:2], loop.SYNC_CYCLES)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.sync_feedback_period(ref[[0, 2, 1, 3]], ref, loop.SYNC_CYCLES)
