@@ -615,8 +615,8 @@ def wait_for_placement(log_path, job, poll=5.0):
 def sync_feedback_period(fb, ref, sync):
     """Mean feedback period over the sync cycles, where the code still sits at its preset.
 
-    The ring is still settling when the period for the placement is read, and at tt it ran 70 to
-    80 ppm faster over the sync cycles, so the model's DCO takes its offset from these.
+    The ring is still settling when the period for the placement is read, and at tt it ran about
+    70 ppm faster over the sync cycles, so the model's DCO takes its offset from these.
     """
     fb, ref = np.asarray(fb, dtype=float), np.asarray(ref, dtype=float)
     if ref.size <= sync:

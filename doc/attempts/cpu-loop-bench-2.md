@@ -28,9 +28,11 @@ within a small part of a step, and the preset and band would move with it. We ho
 100 ppm of the DCO frequency against the reference (1 ps of phase a reference cycle, 0.03 TDC
 step), and no step count below 50 meets that.
 
-The same runs show that the survey itself does not keep 50 steps a cycle. Its step comes from
-`dco.estimate`, which does not know the corner, so at band 18 at fast it ran 40.6 steps a cycle
-and at band 3 at slow 60.5, while the whole deck runs 50 steps of the fitted frequency. By the
-figures above that puts the fit about 540 ppm slow of the whole deck at fast (about 0.5 code of
-the +0.73 codes the CI run read against the fit) and, with the coefficient of tt, roughly 400 ppm
-fast at slow (about half of its -0.69 codes). At tt the survey ran 49.7 steps a cycle and the difference is near 20 ppm.
+The survey itself does not keep 50 steps a cycle. Its step comes from `dco.estimate`, which
+does not know the corner, so at band 18 at fast it ran 40.6 steps a cycle and at band 3 at slow
+60.5, while the whole deck runs 50 steps of the fitted frequency. The survey's point at the bus
+code run again at 50 steps a cycle (runs/loopcpu/dco-fast-real50, dco-slow-survey and
+dco-slow-50) read 606 ppm faster at fast (3.199539 against 3.197601 GHz at fine 126) and 474 ppm
+slower at slow (3.197684 against 3.199200 GHz at fine 125). That is 0.59 of the +0.73 codes the
+CI run read for the whole deck against the fit at fast, and 0.56 of the -0.69 codes at slow. At
+tt the survey ran 49.7 steps a cycle and the difference is near 20 ppm.
