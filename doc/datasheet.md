@@ -212,8 +212,9 @@ For the ten cycles the bench now reads the whole deck's offset from its feedback
 three sync cycles, where the code still sits at the preset. The period read for the placement
 comes 5 ns after the operating point, while the ring is still settling, and at tt it read about
 70 ppm slow of the sync cycles. The table above is from the CI run, which took the offset at the
-placement. Read the new way, the same CI waveforms with the model run again give 24.7 % at tt,
-28.3 % at slow and 15.8 % at fast for the ten cycles (doc/attempts/model_match-4.md).
+placement. Read the new way, a loop bench run at tt gave 24.7 % for the ten cycles, and the CI
+waveforms with the model run again give 28.3 % at slow and 15.8 % at fast (schematic and
+extracted divider against the model, doc/attempts/model_match-4.md).
 
 ## Device voltages
 
