@@ -253,6 +253,14 @@ run's phase. At tt the whole deck's step from code 128 to 129 reads about 3.9 MH
 settling part, against 3.06 MHz for the DCO alone, and within two steps of lock that difference is
 as large as the response (doc/attempts/model_match-3.md).
 
+For the ten cycles the bench now reads the whole deck's offset from its feedback periods over the
+three sync cycles, where the code still sits at the preset. The period read for the placement
+comes 5 ns after the operating point, while the ring is still settling, and at tt it read about
+70 ppm slow of the sync cycles. The table above is from the CI run, which took the offset at the
+placement. Read the new way, a loop bench run at tt gave 24.7 % for the ten cycles, and the CI
+waveforms with the model run again give 28.3 % at slow and 15.8 % at fast (schematic and
+extracted divider against the model, doc/attempts/model_match-4.md).
+
 ## Logic
 
 nbc_logic goes through the stock OpenROAD flow on ihp-sg13g2 (doc/flow.md). Routed logic, from the
