@@ -46,7 +46,7 @@ model runs at every corner from block benches made at that corner, and is packag
 parameter files for the SoC team (below). `signoff/pending` lists what is not met or not built,
 and CI prints it. Open now: device voltages (soa) on the TDC's capture clock gate and, at fast, a
 TSPC flop; the I/Q skew over mismatch (iq_skew, about ±21 ps at 3 sigma against ±6); the model
-comparison at tt and slow (model_match); the logic's size, whose flow costs 42.8 CPU-minutes, too
+comparison (model_match) and, at fast, the sign of the ten transistor cycles, which crossed zero phase (transistor_sign); the logic's size, whose flow costs 42.8 CPU-minutes, too
 much for CI, and whose power estimate is far above the plan; the loop bench's CPU, about 32 to 44
 CPU-minutes a corner against a plan of 20; the TDC's calibration-mode settling at slow.
 
@@ -66,30 +66,30 @@ from the CI run with their CPU.
 | fine_spare | at least 20 % | 1087 | 803 | 920 | schematic, -40/27/105 C |
 | tdc_span | at least 1 DCO period | 4.44 | 6.26 | 3.19 | schematic |
 | soa | at least 0 mV | -191 | -120 | -256 | schematic and extracted divider, not met |
-| divider_low | at most 2.4 GHz | 1.998 | 2.024 | 2.170 | extracted divider, DCO drive (signoff sim, build/signoff/final-divider) |
-| divider_high | at least 3.8 GHz | 4.360 | 3.815 | 4.409 | extracted divider, DCO drive (signoff sim, build/signoff/final-divider) |
-| divides (nbc_div4) | at least 3.8 GHz | 4.360 | 3.812 | 4.410 | extracted divider alone (signoff sim, build/signoff/final-div4) |
-| iq_skew_nominal | within ±6 ps | +0.38 | -1.31 | +0.80 | extracted divider (signoff sim, build/signoff/iqbal-final-CORNER) |
-| iq_skew | within ±6 ps at 3 sigma | -19.76, +21.41 | | | extracted divider, 30 mismatch samples (signoff sim, build/signoff/iqbal-mc5), not met |
-| jitter | at most 12 ps | | 9.71 | | model estimate from ISF and .noise |
-| bandwidth | 0.7 to 1.3 MHz | 1.08 | 1.14 | 1.18 | model with RTL |
-| phase_margin | at least 50 deg | 66.9 | 61.8 | 64.2 | model with RTL |
-| lock_time | at most 20 us | 14.63 | 14.76 | 14.76 | model with RTL |
+| divider_low | at most 2.4 GHz | 1.998 | 2.024 | 2.170 | extracted divider, DCO drive |
+| divider_high | at least 3.8 GHz | 4.360 | 3.815 | 4.409 | extracted divider, DCO drive |
+| divides (nbc_div4) | at least 3.8 GHz | 4.360 | 3.812 | 4.410 | extracted divider alone |
+| iq_skew_nominal | within ±6 ps | +0.38 | -1.31 | +0.80 | extracted divider |
+| iq_skew | within ±6 ps at 3 sigma | -19.76, +21.41 | | | extracted divider, 30 mismatch samples, not met |
+| jitter | at most 12 ps | | 9.79 | | model estimate from ISF and .noise |
+| bandwidth | 0.7 to 1.3 MHz | 1.08 | 1.08 | 1.18 | model with RTL |
+| phase_margin | at least 50 deg | 67.1 | 64.3 | 64.0 | model with RTL |
+| lock_time | at most 20 us | 14.72 | 14.83 | 14.80 | model with RTL |
 | ramp_band, ramp_lock | 0 | 0, 0 | 0, 0 | 0, 0 | model with RTL, four 10 ms ramps |
 | reference_loss | at most 1 us | 0.111 | 0.111 | 0.101 | model with RTL |
 | out_of_range | 1 | 1 | 1 | 1 | model with RTL |
 | lock_typical, lock_corners | locked | locked | locked | locked | settling run, transistor receiver, PFD and TDC |
 | transistor_count | 0 | 0 | 0 | 0 | whole deck, extracted divider |
-| transistor_sign | 1 | 1 | 1 | 1 | whole deck, extracted divider |
-| model_match | at most 20 % | 31.4 | 30.1 | 16.5 | model against transistor runs, tt and slow not met |
-| power | at most 50 mW | 27.9 | | | whole deck, extracted divider |
+| transistor_sign | 1 | 1 | 1 | 0 | whole deck, extracted divider, fast not met |
+| model_match | at most 20 % | 31.2 | 31.8 | 33.3 | model against transistor runs, not met |
+| power | at most 50 mW | 28.4 | | | whole deck, extracted divider |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | setup_slack, hold_slack | at least 0 ns | +0.113, +0.097 | | | routed logic, slow and fast Liberty, flow bench (signoff sim, build/signoff/flow-run2) |
 | route_violations | 0 | 0 | | | routed logic, flow bench |
 
-The drawn divider is DRC clean and matches its schematic (175 devices). The divider and skew rows
-come from `signoff sim` runs of the present divider, made after the last CI run. The flow rows come
-from a `signoff sim` run of the flow bench, which is not in the CI configuration because of its CPU
+The figures are from the CI run of c64a7cb. The drawn divider is DRC clean and matches its
+schematic (175 devices), and signoff/nbc_div4.toml ends SIGNOFF PASS. The flow rows come from a
+`signoff sim` run of the flow bench, which is not in the CI configuration because of its CPU
 (doc/flow.md).
 
 The band window of the 80 and 120 MHz cases is the 100 MHz band ±2. The jitter figure is an

@@ -340,37 +340,32 @@ gave no figure (doc/div4.md, Extracted divider). Both divider cases are open.
 
 ## Run time
 
-CPU-minutes of each bench and corner in the last CI run (`.ci/run` of d20862a on a clean clone,
-signoff run on an 8-core machine with the corners of a bench in parallel, at a load of 9 to 11;
-ngspice's own CPU of each run, as each bench prints it, and the model's cocotb runs). The
-divider, converter and logic have changed since, and the flow bench did not exist then.
+CPU-minutes of each bench and corner in the last CI run (`.ci/run` of c64a7cb on a clean clone,
+signoff run on an 8-core machine with the corners of a bench in parallel, at a load of 3 to 11;
+ngspice's own CPU of each run, as each bench prints it, and the model's cocotb runs).
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| model (block measurements and model) | 5.83 (3.49 and 2.34) | 8.21 (5.52 and 2.70) | 6.25 (3.58 and 2.68) |
-| loop: fits | 3.57 | 3.37 | 5.43 |
-| loop: ten whole-deck cycles | 17.09 (26,217 steps, 39.0 ms a step) | 16.49 (26,323 steps, 37.5 ms) | 22.29 (28,798 steps, 46.4 ms) |
-| loop: settling run, 80 cycles | 12.31 (24,965 steps, 29.5 ms a step) | 12.15 (24,591 steps, 29.6 ms) | 14.52 (25,913 steps, 33.6 ms) |
-| loop, in all | 33.3 | 32.3 | 43.9 |
-| divider | 1.89 | 2.23 | 2.12 |
-| div4 (signoff/nbc_div4.toml) | 0.65 | 1.10 | 0.73 |
-| iq_skew, nominal | 0.44 | 0.63 | 0.44 |
-| iq_skew, 30 mismatch samples | 13.63 | | |
-| logic (no corner) | 0.57 | | |
-| fault bias_replica_rppd (model bench) | 10.90 | 8.05 | 4.18 |
-| fault logic_integrator_sign (logic bench) | 0.60 | | |
+| model (block measurements and model) | 5.52 (3.38 and 2.14) | 7.34 (5.10 and 2.24) | 5.46 (3.43 and 2.03) |
+| loop: fits | 3.02 | 3.18 | 17.31 |
+| loop: ten whole-deck cycles | 16.63 (26,229 steps, 37.9 ms a step) | 16.30 (25,520 steps, 38.2 ms) | 20.12 (28,795 steps, 41.9 ms) |
+| loop: settling run, 80 cycles | 12.65 (25,051 steps, 30.2 ms a step) | 12.13 (24,590 steps, 29.6 ms) | 12.30 (25,878 steps, 28.5 ms) |
+| loop, in all | 32.5 | 32.1 | 51.7 |
+| divider | 2.06 | 1.93 | 2.29 |
+| div4 (signoff/nbc_div4.toml) | 0.76 | 1.03 | 0.91 |
+| iq_skew, nominal | 0.35 | 0.60 | 0.41 |
+| iq_skew, 30 mismatch samples | 13.14 | | |
+| logic (no corner) | 0.43 | | |
+| fault bias_replica_rppd (model bench) | 5.22 | 7.03 | 2.66 |
+| fault logic_integrator_sign (logic bench) | 0.35 | | |
 
-The whole CI run spent 180.0 CPU-minutes (user and system time of `.ci/run` and everything under
-it, from /usr/bin/time) in 56.4 minutes, within the 200 that a CI run may spend, of which 45 s are
+The whole CI run spent 179.8 CPU-minutes (user and system time of `.ci/run` and everything under
+it, from /usr/bin/time) in 62.5 minutes, within the 200 that a CI run may spend, of which 61 s are
 the tests. The model, divider and skew benches are within their plans (10 a corner, 3 a corner,
 17 for the samples and nominal runs). The loop bench is not within its plan of 20: the whole
-deck's ten cycles need about 27,000 steps at 50 steps a DCO cycle, every step evaluates every
+deck's ten cycles need about 26,000 steps at 50 steps a DCO cycle, every step evaluates every
 device, and the step control trials of doc/attempts/cpu-loop-bench-1.md to -4.md changed the
-judged figures by more than they saved. The faults together spent about 24 CPU-minutes, the
-model bench under the planted rppd replica most of it.
-
-Measured outside CI since (signoff sim, under a load of 4 to 9): the divider bench 1.87, 1.69
-and 2.12 and the div4 bench 0.71, 0.81 and 0.74 CPU-minutes at tt, slow and fast with the
-AC-coupled converter (build/signoff/final-divider, final-div4); the 30 skew samples 13.2
-(build/signoff/iqbal-mc5); the flow bench 42.8 and the logic bench 0.54 (build/signoff/flow-run2,
-flow-logic).
+judged figures by more than they saved. At fast its block fits took 17.3 CPU-minutes, because the
+DCO survey's band 31 point ran in trap integration until it stopped on a time step and then ran
+again in Gear. The flow bench (42.8 CPU-minutes and 0.54 for the logic bench, signoff sim,
+build/signoff/flow-run2) is not in the CI run.
