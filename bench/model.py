@@ -220,6 +220,9 @@ def run_model(params_path, workdir):
     except subprocess.TimeoutExpired:
         raise BenchError(f"the model ran past {MODEL_TIMEOUT} s") from None
     (Path(workdir) / "model.log").write_text(result.stdout + result.stderr)
+    for line in result.stderr.splitlines():
+        if line.startswith("nbc_model: jitter by source"):
+            log(line.removeprefix("nbc_model: "))
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-10:])
         raise BenchError(f"the model exited {result.returncode}:\n{tail}")
@@ -243,6 +246,17 @@ def model_figures(text, wanted):
     if missing:
         raise BenchError(f"the model printed no {', '.join(missing)}")
     return found
+
+
+def centre_gain(detail, band, temp):
+    """Fine gain (Hz a code) at the centre code of a band at the corner's temperature, the mean of
+    the slopes below and above it in the fine detail run."""
+    for entry in detail:
+        if entry["band"] == band and temp in entry["temps_c"]:
+            low, centre, high = entry["hz"][entry["temps_c"].index(temp)]
+            first, middle, last = entry["codes"]
+            return ((centre - low) / (middle - first) + (high - centre) / (last - middle)) / 2
+    return None
 
 
 def block_figures(edges, detail, tdc_params, worst, unreached=None, temp=None):
@@ -357,6 +371,14 @@ def measure_blocks(pool, corner, workdir, temp, slow):
                 + f" dBc/Hz; code noise {noise['dac_current_noise_codes_rms']:.4f} codes rms; "
                 f"Gamma rms {summary['gamma_rms_per_c']:.4g}/C, dc {summary['gamma_dc_per_c']:.4g}/C; "
                 f"runs in {workdir / 'noise'}")
+            gain = centre_gain(detail, bands[1], temp) if detail else None
+            if gain:
+                hz = model_noise.frequency_noise(summary["latch_offsets_hz"], summary["latch_v_per_rthz"],
+                                                 summary["latch_volts_per_code"], gain,
+                                                 summary["latch_offsets_hz"])
+                log(f"latch bias line at fine 128 as frequency noise, at {gain / 1e6:.3f} MHz a code of band "
+                    f"{bands[1]}: " + ", ".join(f"{f / 1e6:g} MHz {h:.1f}" for f, h in
+                                                zip(summary["latch_offsets_hz"], hz)) + " Hz/sqrt(Hz)")
 
     figures = attempt("block figures", block_figures, measured and edges, detail, tdc_params, worst,
                       unreached, temp) or {}

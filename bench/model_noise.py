@@ -44,6 +44,7 @@ LATCH_EVERY = 4
 OFFSETS = [1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7, 2e7, 5e7]
 WHITE_HZ = 1e9
 BAND_LOW, BAND_HIGH = 1e5, 5e7
+PATH_OFFSETS = (1e5, 3e5, 1e6)
 CODE_STEP = 8
 # .noise needs an input source with an AC value; this one reaches nothing
 NOISE_INPUT = "Vinput noise_input 0 DC 0 AC 1\nRinput noise_input 0 1k\n"
@@ -336,6 +337,17 @@ def rms_in_band(frequency, density, low=BAND_LOW, high=BAND_HIGH):
     return float(math.sqrt(np.trapezoid(d ** 2, f)))
 
 
+def frequency_noise(frequency, density, volts_per_code, hz_per_code, offsets=PATH_OFFSETS):
+    """Frequency noise (Hz/sqrt(Hz)) that a bias line's voltage density puts on the DCO at each
+    offset, through its move per code and the fine gain."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if not volts_per_code > 0 or not hz_per_code > 0:
+        raise MeasurementError("the line's move and the fine gain must be positive")
+    if frequency.size < 2 or min(offsets) < frequency[0] or max(offsets) > frequency[-1]:
+        raise MeasurementError("the noise run does not cover the offsets")
+    return [float(np.interp(f, frequency, density)) / volts_per_code * hz_per_code for f in offsets]
+
+
 # runs
 
 def estimate(corner, band, workdir, frequency_hint=None):
@@ -385,15 +397,18 @@ def estimate(corner, band, workdir, frequency_hint=None):
     if not per_code > 0:
         raise MeasurementError("the latch bias line does not move with the fine code")
     # the line's noise power averaged over the cycle
-    powers = []
+    powers, spectra = [], []
     for index in range(0, BIAS_POINTS, LATCH_EVERY):
         f, density = read_spectrum(workdir / f"node_noise_latch_{index}.txt")
         powers.append(rms_in_band(f, density) ** 2)
+        spectra.append(np.interp(PATH_OFFSETS, f, density))
     codes_rms = math.sqrt(sum(powers) / len(powers)) / per_code
+    latch_density = np.sqrt(np.mean(np.square(spectra), axis=0))
 
     gamma = (2 * math.pi / period) * sensitivity
     summary = {"period_s": period, "isf_phases": phases.tolist(), "isf_s_per_c": sensitivity.tolist(),
                "gamma_rms_per_c": float(np.sqrt(np.mean(gamma ** 2))), "gamma_dc_per_c": float(np.mean(gamma)),
-               "white_a2_hz": white, "latch_volts_per_code": per_code}
+               "white_a2_hz": white, "latch_volts_per_code": per_code,
+               "latch_offsets_hz": list(PATH_OFFSETS), "latch_v_per_rthz": latch_density.tolist()}
     return {"dco_dbc_hz": {"offsets_hz": OFFSETS, "dbc_hz": dbc},
             "dac_current_noise_codes_rms": codes_rms, "reference_floor_dbc_hz": -150}, summary

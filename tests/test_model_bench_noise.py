@@ -245,3 +245,33 @@ def test_a_garbled_spectrum_counts_as_missing(tmp_path):
     assert model_noise.missing_points(tmp_path, "node_noise", [0, 1, 2, 3]) == [2, 3]
     (tmp_path / "node_noise_latch_0.txt").unlink()
     assert model_noise.missing_points(tmp_path, "node_noise", [0, 1]) == [0]
+
+
+def test_frequency_noise_of_a_known_line():
+    # 1.25 mV a code and 2.5 MHz a code: 100 nV/sqrt(Hz) is 200 Hz/sqrt(Hz)
+    frequency = np.logspace(4, 8, 81)
+    density = 100e-9 * np.sqrt(1e6 / frequency)
+    found = model_noise.frequency_noise(frequency, density, 1.25e-3, 2.5e6, (1e5, 1e6, 1e7))
+    assert found == pytest.approx([200 * math.sqrt(10), 200, 200 / math.sqrt(10)], rel=1e-3)
+    assert found[0] > found[1] > found[2]
+
+
+def test_frequency_noise_fails_outside_the_run_or_without_a_gain():
+    frequency = np.logspace(5, 7, 21)
+    density = np.full(frequency.size, 1e-7)
+    with pytest.raises(model_noise.MeasurementError):
+        model_noise.frequency_noise(frequency, density, 1.25e-3, 2.5e6, (5e4, 1e6))
+    with pytest.raises(model_noise.MeasurementError):
+        model_noise.frequency_noise(frequency, density, 0.0, 2.5e6, (1e6,))
+    with pytest.raises(model_noise.MeasurementError):
+        model_noise.frequency_noise(frequency, density, 1.25e-3, -2.5e6, (1e6,))
+
+
+def test_centre_gain_reads_the_slopes_around_the_centre():
+    import model
+    detail = [{"band": 3, "temps_c": [-40, 27, 105], "codes": [0, 128, 255],
+               "hz": [[3.0e9, 3.3e9, 3.7e9], [2.9e9, 3.2e9, 3.5e9], [2.8e9, 3.128e9, 3.509e9]]}]
+    # slow at 105 C: 328 MHz over 128 codes and 381 MHz over 127, 2.5625 and 3.0 MHz a code
+    assert model.centre_gain(detail, 3, 105.0) == pytest.approx(2.78125e6)
+    assert model.centre_gain(detail, 4, 105.0) is None
+    assert model.centre_gain(detail, 3, 50.0) is None

@@ -143,6 +143,11 @@ def main(argv=None):
     if "jitter_ps" in values:
         print("nbc_model: jitter_ps is an estimate from the ring's ISF and .noise, the TDC step, the "
               "sigma-delta, the DAC noise and the reference floor, shaped by the measured loop", file=sys.stderr)
+        parts = notes["jitter"]["ps"]
+        print("nbc_model: jitter by source (ps): " + ", ".join(f"{name} {parts[name]:.2f}" for name in jitter.SOURCES
+                                                          if name in parts)
+              + f"; sigma-delta at the fine gain of {notes['jitter']['gain_hz_per_code'] / 1e6:.3f} MHz a code",
+              file=sys.stderr)
     for name, text in failed.items():
         print(f"nbc_model: case {name} failed:\n{text}", file=sys.stderr)
     return 1 if failed else 0
