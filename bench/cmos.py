@@ -176,12 +176,17 @@ def clock_source(name, node, frequency, delay=0.2e-9):
             f"R{name} {node}_source {node} {CLOCK_SOURCE_OHMS}\n")
 
 
-def control(stop, step, wave, vectors):
+def control(stop, step, wave, vectors, measures=()):
+    """The transient and its measurements, all in the control block.
+
+    A .meas card beside a control run makes ngspice in batch mode run the transient twice.
+    """
     return (f".tran {step:.3e} {stop:.4e}\n"
             ".control\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             "run\n"
-            f"wrdata {wave} {' '.join(vectors)}\n"
+            + "".join(f"meas tran {line}\n" for line in measures)
+            + f"wrdata {wave} {' '.join(vectors)}\n"
             ".endc\n.end\n")
 
 
@@ -213,13 +218,14 @@ def tspc_deck(corner, frequency, starts=None, ratios=(7, 8)):
     cycles = 72
     stop = 0.2e-9 + cycles * period
     window = (0.2e-9 + (cycles - 56) * period, 0.2e-9 + cycles * period)
+    measures = []
     for k in range(len(states)):
         for ratio in ratios:
             tag = f"{ratio}_{k}"
-            text += (f".meas tran idd{tag} avg i(Vdd{tag}) from={window[0]:.4e} to={window[1]:.4e}\n")
+            measures.append(f"idd{tag} avg i(Vdd{tag}) from={window[0]:.4e} to={window[1]:.4e}")
     edge_start = 0.2e-9 + (cycles - 10) * period
-    text += f".meas tran clock_charge integ i(Vclk) from={edge_start:.4e} to={edge_start + period / 2:.4e}\n"
-    text += control(stop, period / 50, "tspc.txt", vectors)
+    measures.append(f"clock_charge integ i(Vclk) from={edge_start:.4e} to={edge_start + period / 2:.4e}")
+    text += control(stop, period / 50, "tspc.txt", vectors, measures)
     return text, vectors, stop
 
 
@@ -247,16 +253,18 @@ def refrx_deck(corner):
     text += f"Cload_dc out_dc 0 {REF_LOAD:.3e}\n"
 
     first = 1e-9 + 2 * period
-    text += (f".meas tran delay_rise trig v(pad) val={{vdd/2}} rise=3 targ v(out) val={{vdd/2}} rise=3\n"
-             f".meas tran delay_fall trig v(pad) val={{vdd/2}} fall=3 targ v(out) val={{vdd/2}} fall=3\n"
-             f".meas tran out_rise trig v(out) val={{0.2*vdd}} rise=3 targ v(out) val={{0.8*vdd}} rise=3\n"
-             f".meas tran out_fall trig v(out) val={{0.8*vdd}} fall=3 targ v(out) val={{0.2*vdd}} fall=3\n"
-             f".meas tran pad_rise trig v(pad) val={{0.2*vdd}} rise=3 targ v(pad) val={{0.8*vdd}} rise=3\n"
-             f".meas tran idd avg i(Vdd) from={first:.4e} to={first + 2 * period:.4e}\n"
-             f".meas tran vth_rise find v(ramp) when v(out_dc)={{vdd/2}} rise=1\n"
-             f".meas tran vth_fall find v(ramp) when v(out_dc)={{vdd/2}} fall=1\n")
+    vdd = corner_vdd(corner)
+    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    measures = [f"delay_rise trig v(pad) val={half:g} rise=3 targ v(out) val={half:g} rise=3",
+                f"delay_fall trig v(pad) val={half:g} fall=3 targ v(out) val={half:g} fall=3",
+                f"out_rise trig v(out) val={low:g} rise=3 targ v(out) val={high:g} rise=3",
+                f"out_fall trig v(out) val={high:g} fall=3 targ v(out) val={low:g} fall=3",
+                f"pad_rise trig v(pad) val={low:g} rise=3 targ v(pad) val={high:g} rise=3",
+                f"idd avg i(Vdd) from={first:.4e} to={first + 2 * period:.4e}",
+                f"vth_rise find v(ramp) when v(out_dc)={half:g} rise=1",
+                f"vth_fall find v(ramp) when v(out_dc)={half:g} fall=1"]
     stop = 1e-9 + 4 * period
-    text += control(stop, 2e-12, "refrx.txt", ["v(pad)", "v(out)"])
+    text += control(stop, 2e-12, "refrx.txt", ["v(pad)", "v(out)"], measures)
     return text, stop
 
 
@@ -271,17 +279,19 @@ def drv_deck(corner, frequency=1.6e9):
     text += f"Cload out 0 {DRIVER_LOAD:.3e}\n"
     cycles = 24
     window = (0.2e-9 + 8 * period, 0.2e-9 + 24 * period)
-    text += (f".meas tran delay_rise trig v(in) val={{vdd/2}} rise=10 targ v(out) val={{vdd/2}} rise=10\n"
-             f".meas tran delay_fall trig v(in) val={{vdd/2}} fall=10 targ v(out) val={{vdd/2}} fall=10\n"
-             f".meas tran out_rise trig v(out) val={{0.2*vdd}} rise=10 targ v(out) val={{0.8*vdd}} rise=10\n"
-             f".meas tran out_fall trig v(out) val={{0.8*vdd}} fall=10 targ v(out) val={{0.2*vdd}} fall=10\n"
-             f".meas tran out_rise1090 trig v(out) val={{0.1*vdd}} rise=10 targ v(out) val={{0.9*vdd}} rise=10\n"
-             f".meas tran out_fall9010 trig v(out) val={{0.9*vdd}} fall=10 targ v(out) val={{0.1*vdd}} fall=10\n"
-             f".meas tran out_high max v(out) from={window[0]:.4e} to={window[1]:.4e}\n"
-             f".meas tran out_low min v(out) from={window[0]:.4e} to={window[1]:.4e}\n"
-             f".meas tran idd avg i(Vdd) from={window[0]:.4e} to={window[1]:.4e}\n")
+    vdd = corner_vdd(corner)
+    half = vdd / 2
+    measures = [f"delay_rise trig v(in) val={half:g} rise=10 targ v(out) val={half:g} rise=10",
+                f"delay_fall trig v(in) val={half:g} fall=10 targ v(out) val={half:g} fall=10",
+                f"out_rise trig v(out) val={0.2 * vdd:g} rise=10 targ v(out) val={0.8 * vdd:g} rise=10",
+                f"out_fall trig v(out) val={0.8 * vdd:g} fall=10 targ v(out) val={0.2 * vdd:g} fall=10",
+                f"out_rise1090 trig v(out) val={0.1 * vdd:g} rise=10 targ v(out) val={0.9 * vdd:g} rise=10",
+                f"out_fall9010 trig v(out) val={0.9 * vdd:g} fall=10 targ v(out) val={0.1 * vdd:g} fall=10",
+                f"out_high max v(out) from={window[0]:.4e} to={window[1]:.4e}",
+                f"out_low min v(out) from={window[0]:.4e} to={window[1]:.4e}",
+                f"idd avg i(Vdd) from={window[0]:.4e} to={window[1]:.4e}"]
     stop = 0.2e-9 + cycles * period
-    text += control(stop, period / 200, "drv.txt", ["v(in)", "v(out)"])
+    text += control(stop, period / 200, "drv.txt", ["v(in)", "v(out)"], measures)
     return text, stop
 
 

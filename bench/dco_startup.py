@@ -30,12 +30,31 @@ def stop_time(ramp=RAMP):
     return max(STOP, ramp + 50e-6)
 
 
+def measures(stop, early):
+    """Control-block lines that measure the start-up figures after the run.
+
+    par() works only in .meas cards, so each scaled figure is a vector made by let first.
+    A .meas card beside a control run would make ngspice in batch mode run the transient twice.
+    """
+    lines = [f"let {name}_scaled = i({source}) * 1e6" for name, source in SOURCES.items()]
+    lines += ["let icc_scaled = -i(vcc) * 1e3"]
+    lines += [f"let {name}_offset = (v(xbias.{core}) - v(xbias.{filtered})) * 1e3"
+              for name, (core, filtered) in LINES.items()]
+    for name in SOURCES:
+        lines.append(f"meas tran {name}_ua find {name}_scaled at={stop}")
+    for name in ("ib_latch", "ib_fine"):
+        lines.append(f"meas tran {name}_early_ua find {name}_scaled at={early}")
+    lines += ["meas tran t_tail when i(vtail)=5e-05 rise=1",
+              f"meas tran icc_ma find icc_scaled at={stop}",
+              f"meas tran fc_v find v(xbias.fc) at={stop}"]
+    lines += [f"meas tran {name}_offset_mv find {name}_offset at={stop}" for name in LINES]
+    return "\n".join(lines)
+
+
 def deck(corner, temp=None, ramp=RAMP):
     stop = stop_time(ramp)
     early = settled_at(ramp)
     currents = " ".join(f"i({source})" for source in SOURCES.values())
-    offsets = "\n".join(f".meas tran {name}_offset_mv find par('(v(xbias.{core})-v(xbias.{filtered}))*1e3') at={stop}"
-                        for name, (core, filtered) in LINES.items())
     return f"""* nbc_bias start-up from zero supplies, {corner}
 {spice.header(corner, temp)}
 .include {dco.NETLIST / 'nbc_bias.spice'}
@@ -59,23 +78,13 @@ XQconv conv conv 0 0 npn13G2 Nx=1
 
 .options method=trap
 .tran 2n {stop} uic
-.meas tran ib_tail_ua find par('i(vtail)*1e6') at={stop}
-.meas tran ib_latch_ua find par('i(vlatch)*1e6') at={stop}
-.meas tran ib_latch_early_ua find par('i(vlatch)*1e6') at={early}
-.meas tran ib_fine_ua find par('i(vfine)*1e6') at={stop}
-.meas tran ib_fine_early_ua find par('i(vfine)*1e6') at={early}
-.meas tran ib_cml_ua find par('i(vcml)*1e6') at={stop}
-.meas tran ib_conv_ua find par('i(vconv)*1e6') at={stop}
-.meas tran t_tail when i(vtail)=50u rise=1
-.meas tran icc_ma find par('-i(vcc)*1e3') at={stop}
-.meas tran fc_v find v(xbias.fc) at={stop}
-{offsets}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
+{measures(stop, early)}
 wrdata {WAVES} {currents} v(xbias.fc) v(vcc)
 .endc
 .end

@@ -181,5 +181,5 @@ def test_wrong_column_count_fails(tmp_path):
 def test_deck_ties_the_early_check_to_the_ramp(monkeypatch):
     monkeypatch.setattr(dco_startup.spice, "header", lambda corner, temp=None: "* header\n")
     text = dco_startup.deck("tt", ramp=10e-6)
-    assert "ib_latch_early_ua find par('i(vlatch)*1e6') at=1.2e-05" in text
+    assert "meas tran ib_latch_early_ua find ib_latch_scaled at=1.2e-05" in text
     assert ".tran 2n 6e-05 uic" in text
