@@ -242,9 +242,22 @@ estimate (not measured) that tap edges within about 20 ps of the release do this
 which would move a 64-read average by about 0.1%. At slow the calibration pair
 is captured 2.5 to 3.2 ns after the rising reference edge, because the read waits for a tap edge and
 then one whole period, so the word is settled 1.8 ns, not 2 ns, before the falling edge in two of
-the nine cycles. An earlier capture in calibration mode was not tried. Releasing the
-calibration flops at the falling reference edge instead would leave 6 ns, but it moves the read to
-the other half of the cycle and changes the timing the logic expects around a read.
+the nine cycles. Read from the simulator's own time points the worst of the seven clean reads
+settles 1.66 ns before it (build/tdcsettle/base-slow).
+
+The wait is what sets this. The flops' reset recovery holds off a tap edge until 0.24 to 0.34 ns
+after the rising edge, the read then waits up to one I period for a tap edge and spans one more,
+and from the second tap edge to the settled word takes 1.58 ns, of which everything but the
+calibration flop's own 0.24 ns is the normal path that sets the TDC's thresholds. So even a release
+right at the rising edge leaves the worst word settling 3.0 ns after it. We tried three changes at
+slow (schematic, build/tdcsettle). Taking ref on the flops' D input with `cal` on their reset gained
+0.1 ns (1.84 ns), and ref straight to D gained nothing more at the phases read. A read started
+0.7 ns after the falling edge through a delay gate left 6.7 ns, but the first calibration word
+after `cal` rises is then taken a cycle later, and when the feedback edge trails the switch of the
+multiplexers that word is a count from the reference edge (48 in the bench), so the logic would
+have to drop two words, or the PFD be cleared when `cal` changes. None of the three was adopted.
+A read whose interval falls on a count boundary can also hold one bit near mid-rail that crosses
+vdd/2 up to 0.8 ns after the capture clock.
 
 ### Dither code race
 
