@@ -50,13 +50,14 @@ def cycle_start(k):
     return FIRST + k * PERIOD
 
 
-def deck(corner, deltas, dither=0, cal=(), tap_hz=None, temp=None, trtol=1):
+def deck(corner, deltas, dither=0, cal=(), tap_hz=None, temp=None, trtol=1, raw=False):
     """Deck text: one reference cycle a delta, fb offset by delta (fb late for delta > 0).
 
     Cycle 0 has no edges and the PFD starts from its reset state, so cycle k + 1 carries
     deltas[k]. `cal` lists the measured cycles (counted from 1) with cal high. It is raised just
     after the rising reference edge, as the logic does, so the first of them mixes a normal and a
-    calibration edge. `tap_hz` drives the I tap from a 50 ohm source through a kit buffer.
+    calibration edge. `tap_hz` drives the I tap from a 50 ohm source through a kit buffer. With
+    `raw` the words are written at the simulator's own time points instead of the 0.5 ns grid.
     """
     vdd = spice.corner(corner)["vdd"]
     cycles = [None] + list(deltas)
@@ -159,8 +160,8 @@ def deck(corner, deltas, dither=0, cal=(), tap_hz=None, temp=None, trtol=1):
     lines.append(f"meas tran capture_pulse trig v(xtdc.capclk) val={half:g} td={after:.3f}n rise=1 "
                  f"targ v(xtdc.capclk) val={half:g} td={after:.3f}n fall=1")
     vectors = " ".join(f"v(t{k})" for k in range(TAPS)) + " v(sign) v(toggle)"
+    lines += [f"linearize {vectors}"] if not raw else []
     lines += [
-        f"linearize {vectors}",
         f"wrdata words.txt {vectors}",
         "rusage all",
         ".endc",
@@ -235,6 +236,30 @@ def resolve(levels, vdd):
         found.append(1 if level > vdd / 2 else 0)
         marginal += 0.2 * vdd < level < 0.8 * vdd
     return found, marginal
+
+
+def last_change(time, values, start, stop, level, columns):
+    """Time of the last crossing of `level` by any of the first `columns` columns within
+    (start, stop], interpolated between points, or None where none crosses there."""
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasurementError("need at least two points with one row of values each")
+    if not start < stop:
+        raise MeasurementError("the window must end after it starts")
+    if any(len(row) < columns for row in values):
+        raise MeasurementError(f"a row has fewer than {columns} columns")
+    last = None
+    for i in range(1, len(time)):
+        before, after = time[i - 1], time[i]
+        if after <= before:
+            raise MeasurementError(f"time does not rise at point {i}")
+        if after <= start or before >= stop:
+            continue
+        for a, b in zip(values[i - 1][:columns], values[i][:columns]):
+            if (a - level) * (b - level) < 0 or (b == level and a != level):
+                at = before + (level - a) / (b - a) * (after - before)
+                if start < at <= stop and (last is None or at > last):
+                    last = at
+    return last
 
 
 def count_ones(word):
@@ -444,13 +469,13 @@ def transistor_count(name, cells):
 
 # runs
 
-def sweep(corner, workdir, deltas, dither=0, name=None, cal=(), tap_hz=None, temp=None, reuse=False):
+def sweep(corner, workdir, deltas, dither=0, name=None, cal=(), tap_hz=None, temp=None, reuse=False, raw=False):
     """One transient over `deltas`. Returns the words of every cycle, the log measures and the
     run statistics. With `reuse`, a finished run of exactly the same deck is read again."""
     name = name or f"tdc_{corner}"
     workdir = Path(workdir)
     spice.prepare(workdir)
-    text = deck(corner, deltas, dither, cal=cal, tap_hz=tap_hz, temp=temp)
+    text = deck(corner, deltas, dither, cal=cal, tap_hz=tap_hz, temp=temp, raw=raw)
     paths = [workdir / f"{name}.{ext}" for ext in ("spice", "log", "words")]
     if reuse and all(p.is_file() for p in paths) and paths[0].read_text() == text:
         log = paths[1].read_text(errors="replace")
@@ -643,8 +668,11 @@ def calibration(corner, workdir, tap_hz=CAL_HZ):
     """
     deltas = QUICK_DELTAS[:1] + [0.3e-9] * (CAL_CYCLES + 1)
     cal = list(range(2, len(deltas) + 1))
-    result = sweep(corner, workdir, deltas, name=f"tdc_cal_{corner}", cal=cal, tap_hz=tap_hz)
+    name = f"tdc_cal_{corner}"
+    result = sweep(corner, workdir, deltas, name=name, cal=cal, tap_hz=tap_hz, raw=True)
     measures = result["measures"]
+    time, values = read_wrdata(Path(workdir) / f"{name}.words", TAPS + 2)
+    half = spice.corner(corner)["vdd"] / 2
     step = chain_step(measures)
     check_counts(port_deltas(measures, 1), result["counts"][:1], step)
     reads = []
@@ -653,11 +681,20 @@ def calibration(corner, workdir, tap_hz=CAL_HZ):
             rises = [measures[f"tap{k}x{edge}"] for edge in range(1, 6)]
             period = calibration_period(rises, measures[f"cala{k}"], measures[f"calb{k}"])
             interval = measures[f"dn{k}"] - measures[f"up{k}"]
+            capture = measures[f"cap{k}"]
         except KeyError as error:
             raise MeasurementError(f"no calibration edge {error.args[0]} in cycle {k}") from None
         count, sign = result["counts"][k - 1], result["signs"][k - 1]
+        # taps and sign against the falling edge of the reference source
+        fall = cycle_start(k) + PERIOD / 2
+        changed = last_change(time, values, cycle_start(k), fall, half, TAPS + 1)
         reads.append({"period_ps": period * 1e12, "pfd_interval_ps": interval * 1e12, "count": count,
-                      "sign": sign, "error_steps": decoded(count, sign) - period / step})
+                      "sign": sign, "error_steps": decoded(count, sign) - period / step,
+                      "capture_margin_ns": (fall - capture) * 1e9,
+                      "settle_margin_ns": (fall - changed) * 1e9 if changed is not None else math.nan})
+    settled = [r["settle_margin_ns"] for r in reads if not math.isnan(r["settle_margin_ns"])]
+    if not settled:
+        raise MeasurementError("no calibration read changed the word, so none shows its settling")
     figures = {
         "step_ps": step * 1e12,
         "i_period_ps": sum(r["period_ps"] for r in reads) / len(reads),
@@ -665,6 +702,8 @@ def calibration(corner, workdir, tap_hz=CAL_HZ):
         "count_max": max(r["count"] for r in reads),
         "worst_read_error_steps": worst([r["error_steps"] for r in reads]),
         "worst_interval_error_ps": worst([r["pfd_interval_ps"] - r["period_ps"] for r in reads]),
+        "capture_margin_ns": min(r["capture_margin_ns"] for r in reads),
+        "settle_margin_ns": min(settled),
         "marginal_bits": sum(result["marginal"][1:]),
         "unsettled_words": result["settled"].count(False),
         "toggle_misses": toggle_misses(result["toggles"]),

@@ -415,6 +415,44 @@ def test_race_rejects_mid_rail_code_and_missing_edge():
         tdc.race_errors(measures, 4, 1.2)
 
 
+# settling of the word
+
+def test_last_change_known_answer_in_both_column_orders():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    early = [0.0, 1.2, 1.2, 1.2, 1.2]  # crosses 0.6 at 0.5
+    late = [1.2, 1.2, 1.2, 0.0, 0.0]  # crosses 0.6 at 2.5, falling
+    assert tdc.last_change(time, [[a, b] for a, b in zip(early, late)], 0.0, 4.0, 0.6, 2) == pytest.approx(2.5)
+    assert tdc.last_change(time, [[b, a] for a, b in zip(early, late)], 0.0, 4.0, 0.6, 2) == pytest.approx(2.5)
+    # off-centre crossing: 0.3 of the way
+    assert tdc.last_change([0.0, 10.0], [[0.0], [2.0]], 0.0, 10.0, 0.6, 1) == pytest.approx(3.0)
+
+
+def test_last_change_keeps_to_its_window_and_columns():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    rows = [[0.0, 0.0], [1.2, 0.0], [1.2, 0.0], [1.2, 1.2], [0.0, 1.2]]
+    # column 0 crosses at 0.5 and 3.5, column 1 at 2.5
+    assert tdc.last_change(time, rows, 0.0, 3.0, 0.6, 2) == pytest.approx(2.5)
+    assert tdc.last_change(time, rows, 0.0, 4.0, 0.6, 2) == pytest.approx(3.5)
+    assert tdc.last_change(time, rows, 0.0, 3.0, 0.6, 1) == pytest.approx(0.5)
+    assert tdc.last_change(time, rows, 0.6, 2.4, 0.6, 2) is None
+
+
+def test_last_change_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        tdc.last_change([0.0], [[0.0]], 0.0, 1.0, 0.6, 1)
+    with pytest.raises(MeasurementError):
+        tdc.last_change([0.0, 1.0], [[0.0, 0.0], [1.2]], 0.0, 1.0, 0.6, 2)
+    with pytest.raises(MeasurementError):
+        tdc.last_change([0.0, 1.0, 1.0], [[0.0], [1.2], [0.0]], 0.0, 2.0, 0.6, 1)
+    with pytest.raises(MeasurementError):
+        tdc.last_change([0.0, 1.0], [[0.0], [1.2]], 1.0, 1.0, 0.6, 1)
+
+
+def test_raw_deck_keeps_the_simulator_points():
+    assert "linearize" in tdc.deck("tt", [1e-10, -1e-10])
+    assert "linearize" not in tdc.deck("tt", [1e-10, -1e-10], raw=True)
+
+
 def test_deck_rejects_calibration_without_tap():
     with pytest.raises(ValueError):
         tdc.deck("tt", [1e-10, 2e-10], cal=[2])

@@ -242,8 +242,12 @@ estimate (not measured) that tap edges within about 20 ps of the release do this
 which would move a 64-read average by about 0.1%. At slow the calibration pair
 is captured 2.5 to 3.2 ns after the rising reference edge, because the read waits for a tap edge and
 then one whole period, so the word is settled 1.8 ns, not 2 ns, before the falling edge in two of
-the nine cycles. Read from the simulator's own time points the worst of the seven clean reads
-settles 1.66 ns before it (build/tdcsettle/base-slow).
+the nine cycles. `--cal` now also writes the words at the simulator's own time points and prints,
+over the seven clean reads, the least time from the capture clock to the falling edge of the
+reference source (`capture_margin_ns`) and from the last tap or sign crossing vdd/2 to that edge
+(`settle_margin_ns`, from the reads whose word changed). At slow these are 1.924 and 1.661 ns
+(schematic, build/tdcsettle/bench/slow, 167 CPU-seconds), with every other figure as in the table.
+tt and fast were not run again.
 
 The wait is what sets this. The flops' reset recovery holds off a tap edge until 0.24 to 0.34 ns
 after the rising edge, the read then waits up to one I period for a tap edge and spans one more,

@@ -3,8 +3,10 @@
 What sets the settling: in calibration mode the flops `cal_a` and `cal_b` are held in reset while
 ref is low, and after the release the read waits for the first tap edge, so the later of the two
 edges can come up to two I periods after the rising reference edge. Timed in the schematic run at
-slow (build/tdcsettle/base-slow, the bench's calibration deck with the raw time points written
-out), from the rising edge of ref at the PFD:
+slow, from the rising edge of ref at the PFD. The runs of these attempts are the bench's calibration
+deck (`bench/tdc.py --cal`) with the words at the simulator's own time points and a crossing
+measure on each stage added (build/tdcsettle/base-slow for the unchanged circuit). The bench itself
+now prints the same settling figure: 1.661 ns at slow (build/tdcsettle/bench/slow).
 
 | Step | ns |
 |---|---|
