@@ -1,9 +1,4 @@
-"""One transient a deck: no bench deck has .meas cards beside a control block that calls run.
-
-ngspice in batch mode runs such a deck's transient twice. Every deck writer under bench/ is
-called here with small arguments, and writers that also run their deck are called with
-spice.run replaced by a recorder, so ngspice is never started.
-"""
+"""One transient a deck: no bench deck has .meas cards beside a control block that calls run."""
 import ast
 import sys
 from pathlib import Path
@@ -70,10 +65,14 @@ def test_decks_with_one_transient_pass():
     assert not runs_twice(inside)
     assert not runs_twice(BAD.replace(".control\nrun\n.endc\n", ""))
     assert not runs_twice(BAD.replace(".meas", "* .meas"))
+    # a control tran beside a .meas card ran once, at the CPU of the same deck without the card
     assert not runs_twice(BAD.replace("\nrun\n", "\ntran 1n 10n\n"))
 
 
 # the writers
+
+# Each is called with small arguments. Those that also run their deck get a spice.run that
+# records the deck and stops them, so ngspice is never started here.
 
 class Captured(Exception):
     pass
