@@ -659,7 +659,7 @@ CAL_HZ = 1.4143e9
 CAL_CYCLES = 7
 
 
-def calibration(corner, workdir, tap_hz=CAL_HZ):
+def calibration(corner, workdir, tap_hz=CAL_HZ, reuse=False):
     """TDC reads in calibration mode against the I period taken from the tap waveform.
 
     One normal cycle gives the step (the mean stage delay), one cycle switches the path, then
@@ -669,7 +669,7 @@ def calibration(corner, workdir, tap_hz=CAL_HZ):
     deltas = QUICK_DELTAS[:1] + [0.3e-9] * (CAL_CYCLES + 1)
     cal = list(range(2, len(deltas) + 1))
     name = f"tdc_cal_{corner}"
-    result = sweep(corner, workdir, deltas, name=name, cal=cal, tap_hz=tap_hz, raw=True)
+    result = sweep(corner, workdir, deltas, name=name, cal=cal, tap_hz=tap_hz, raw=True, reuse=reuse)
     measures = result["measures"]
     time, values = read_wrdata(Path(workdir) / f"{name}.words", TAPS + 2)
     half = spice.corner(corner)["vdd"] / 2
@@ -691,10 +691,14 @@ def calibration(corner, workdir, tap_hz=CAL_HZ):
         reads.append({"period_ps": period * 1e12, "pfd_interval_ps": interval * 1e12, "count": count,
                       "sign": sign, "error_steps": decoded(count, sign) - period / step,
                       "capture_margin_ns": (fall - capture) * 1e9,
-                      "settle_margin_ns": (fall - changed) * 1e9 if changed is not None else math.nan})
-    settled = [r["settle_margin_ns"] for r in reads if not math.isnan(r["settle_margin_ns"])]
-    if not settled:
+                      "settle_margin_ns": (fall - changed) * 1e9 if changed is not None else math.nan,
+                      "after_capture_ns": (changed - capture) * 1e9 if changed is not None else math.nan})
+    # a read that leaves the word as it was shows no settling, so those that changed it give the
+    # delay after the capture clock, and the latest capture clock the worst margin with it
+    changed = [r for r in reads if not math.isnan(r["settle_margin_ns"])]
+    if not changed:
         raise MeasurementError("no calibration read changed the word, so none shows its settling")
+    after_capture = max(r["after_capture_ns"] for r in changed)
     figures = {
         "step_ps": step * 1e12,
         "i_period_ps": sum(r["period_ps"] for r in reads) / len(reads),
@@ -703,7 +707,9 @@ def calibration(corner, workdir, tap_hz=CAL_HZ):
         "worst_read_error_steps": worst([r["error_steps"] for r in reads]),
         "worst_interval_error_ps": worst([r["pfd_interval_ps"] - r["period_ps"] for r in reads]),
         "capture_margin_ns": min(r["capture_margin_ns"] for r in reads),
-        "settle_margin_ns": min(settled),
+        "settle_after_capture_ns": after_capture,
+        "settle_margin_ns": min(r["settle_margin_ns"] for r in changed),
+        "settle_margin_estimate_ns": min(r["capture_margin_ns"] for r in reads) - after_capture,
         "marginal_bits": sum(result["marginal"][1:]),
         "unsettled_words": result["settled"].count(False),
         "toggle_misses": toggle_misses(result["toggles"]),
@@ -824,7 +830,7 @@ def main():
     mode.add_argument("--cal", action="store_true", help="calibration reads of the I period")
     mode.add_argument("--race", action="store_true", help="dither code toggled on the falling edge")
     mode.add_argument("--count", action="store_true", help="transistor count only")
-    parser.add_argument("--reuse", action="store_true", help="read a finished transfer run of the same deck again")
+    parser.add_argument("--reuse", action="store_true", help="read a finished transfer or calibration run of the same deck again")
     args = parser.parse_args()
     if args.count:
         cells = subcircuits(spice.stdcells(), ROOT / "build/netlist/nbc_pfd.spice",
@@ -850,7 +856,7 @@ def main():
             for phase, error in points:
                 print(f"  phase {phase:7.3f}  decoded {error:6.1f}")
         elif args.cal:
-            figures, reads = calibration(corner, workdir)
+            figures, reads = calibration(corner, workdir, reuse=args.reuse)
             for key, value in figures.items():
                 print(f"{corner}.{key} = {value:.4g}")
             for read in reads:

@@ -244,10 +244,21 @@ is captured 2.5 to 3.2 ns after the rising reference edge, because the read wait
 then one whole period, so the word is settled 1.8 ns, not 2 ns, before the falling edge in two of
 the nine cycles. `--cal` now also writes the words at the simulator's own time points and prints,
 over the seven clean reads, the least time from the capture clock to the falling edge of the
-reference source (`capture_margin_ns`) and from the last tap or sign crossing vdd/2 to that edge
-(`settle_margin_ns`, from the reads whose word changed). At slow these are 1.924 and 1.661 ns
-(schematic, build/tdcsettle/bench/slow, 167 CPU-seconds), with every other figure as in the table.
-tt and fast were not run again.
+reference source (`capture_margin_ns`), the longest time from the capture clock to the last tap
+or sign crossing vdd/2 among the reads that changed the word (`settle_after_capture_ns`), the
+least settling margin of those reads (`settle_margin_ns`), and the capture margin less that
+settling (`settle_margin_estimate_ns`), which covers the reads that left the word as it was.
+
+| Figure (`tdc_cal_CORNER`, build/tdcsettle/bench/CORNER) | tt | slow | fast |
+|---|---|---|---|
+| Capture clock before the falling edge, least (ns) | 2.428 | 1.924 | 2.808 |
+| Capture clock to the last crossing, longest (ns) | 0.173 | 0.264 | 0.339 |
+| Word settled before the falling edge, reads that changed it (ns) | 2.861 | 1.661 | 2.974 |
+| Capture margin less that settling (ns) | 2.255 | 1.661 | 2.469 |
+| CPU of the run (s) | 177 | 167 | 216 |
+
+These runs have the present capture clock and `clkb` trim, and they repeat every figure of the table
+above (the fast step reads 23.65 ps).
 
 The wait is what sets this. The flops' reset recovery holds off a tap edge until 0.24 to 0.34 ns
 after the rising edge, the read then waits up to one I period for a tap edge and spans one more,
