@@ -140,7 +140,8 @@ from its reset state (`.ic` on `up`, `dn` and the reset), and each word is read 
 and compared with the word read 3 ns into it (2 ns before the falling edge). The characterisation
 and transfer runs of the present design are in runs/tdc/r2/CORNER. The calibration, race and
 dither runs in runs/tdc/CORNER were made before the `clkb` trim and the capture clock load were
-changed (see Tries at the first count) and were not repeated. The chain itself did not change.
+changed (see Tries at the first count). The race and dither runs were not repeated, and the
+calibration runs were, with the same figures (see Calibration read). The chain itself did not change.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
