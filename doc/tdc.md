@@ -140,7 +140,8 @@ from its reset state (`.ic` on `up`, `dn` and the reset), and each word is read 
 and compared with the word read 3 ns into it (2 ns before the falling edge). The characterisation
 and transfer runs of the present design are in runs/tdc/r2/CORNER. The calibration, race and
 dither runs in runs/tdc/CORNER were made before the `clkb` trim and the capture clock load were
-changed (see Tries at the first count) and were not repeated. The chain itself did not change.
+changed (see Tries at the first count). The race and dither runs were not repeated, and the
+calibration runs were, with the same figures (see Calibration read). The chain itself did not change.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -242,9 +243,37 @@ estimate (not measured) that tap edges within about 20 ps of the release do this
 which would move a 64-read average by about 0.1%. At slow the calibration pair
 is captured 2.5 to 3.2 ns after the rising reference edge, because the read waits for a tap edge and
 then one whole period, so the word is settled 1.8 ns, not 2 ns, before the falling edge in two of
-the nine cycles. An earlier capture in calibration mode was not tried. Releasing the
-calibration flops at the falling reference edge instead would leave 6 ns, but it moves the read to
-the other half of the cycle and changes the timing the logic expects around a read.
+the nine cycles. `--cal` now also writes the words at the simulator's own time points and prints,
+over the seven clean reads, the least time from the capture clock to the falling edge of the
+reference source (`capture_margin_ns`), the longest time from the capture clock to the last tap
+or sign crossing vdd/2 among the reads that changed the word (`settle_after_capture_ns`), the
+least settling margin of those reads (`settle_margin_ns`), and the capture margin less that
+settling (`settle_margin_estimate_ns`), which covers the reads that left the word as it was.
+
+| Figure (`tdc_cal_CORNER`, build/tdcsettle/bench/CORNER) | tt | slow | fast |
+|---|---|---|---|
+| Capture clock before the falling edge, least (ns) | 2.428 | 1.924 | 2.808 |
+| Capture clock to the last crossing, longest (ns) | 0.173 | 0.264 | 0.339 |
+| Word settled before the falling edge, reads that changed it (ns) | 2.861 | 1.661 | 2.974 |
+| Capture margin less that settling (ns) | 2.255 | 1.661 | 2.469 |
+| CPU of the run (s) | 177 | 167 | 216 |
+
+These runs have the present capture clock and `clkb` trim, and they repeat every figure of the table
+above (the fast step reads 23.65 ps).
+
+The wait is what sets this. The flops' reset recovery holds off a tap edge until 0.24 to 0.34 ns
+after the rising edge, the read then waits up to one I period for a tap edge and spans one more,
+and from the second tap edge to the settled word takes 1.58 ns, of which everything but the
+calibration flop's own 0.24 ns is the normal path that sets the TDC's thresholds. So even a release
+right at the rising edge leaves the worst word settling 3.0 ns after it. We tried three changes at
+slow (schematic, build/tdcsettle). Taking ref on the flops' D input with `cal` on their reset gained
+0.1 ns (1.84 ns), and ref straight to D gained nothing more at the phases read. A read started
+0.7 ns after the falling edge through a delay gate left 6.7 ns, but the first calibration word
+after `cal` rises is then taken a cycle later, and when the feedback edge trails the switch of the
+multiplexers that word is a count from the reference edge (48 in the bench), so the logic would
+have to drop two words, or the PFD be cleared when `cal` changes. None of the three was adopted.
+A read whose interval falls on a count boundary can also hold one bit near mid-rail that crosses
+vdd/2 up to 0.8 ns after the capture clock.
 
 ### Dither code race
 
