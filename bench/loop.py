@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import dco  # noqa: E402
 import logic  # noqa: E402
 import measure  # noqa: E402
+import model_fine_step  # noqa: E402
 import spice  # noqa: E402
 import tdc  # noqa: E402
 
@@ -757,14 +758,15 @@ def settling_run(workdir, header, netlist, fit, gain, mode, divide, tdc_step, rx
                       "toggles": cycles["toggles"].tolist()}}
 
 
-def model_parameters(fit, offset_codes, tdc_step, code, temp):
+def model_parameters(fit, offset_codes, tdc_step, code, temp, response=None):
     """The model's parameter tree for a run of this bench: its DCO is the line through the
-    curve at `code`, moved by offset_codes, with the fine gain there, its TDC this bench's step
-    with no offset, and no divider delay, since both traces are read at the PFD's inputs."""
+    curve at `code`, moved by offset_codes, with the fine gain there and the given step response
+    if any, its TDC this bench's step with no offset, and no divider delay, since both traces are
+    read at the PFD's inputs."""
     slope = fine_slope(fit, code)
     centre = curve_frequency(fit, code, offset_codes)
     row = [centre + slope * (c - code) for c in (0, 128, 255)]
-    return {"corner": "loop bench", "temp_c": temp, "ref_hz": 1 / REF_PERIOD,
+    tree = {"corner": "loop bench", "temp_c": temp, "ref_hz": 1 / REF_PERIOD,
             "runs": "the loop bench's fits at its corner",
             "dco": {"edges_hz": [[row[0], row[2]]] * 32,
                     "detail": [{"band": fit["band"], "temps_c": [-40, 27, 105], "codes": [0, 128, 255],
@@ -772,9 +774,12 @@ def model_parameters(fit, offset_codes, tdc_step, code, temp):
             "tdc": {"step_s": tdc_step, "taps": TDC_BITS, "span_s": TDC_BITS * tdc_step, "offset_steps": 0.0,
                     "dither_eighths": 8},
             "divider": {"delay_s": 0.0}}
+    if response is not None:
+        tree["dco"]["step_response"] = response
+    return tree
 
 
-def model_step(workdir, fit, words, mode, tdc_step, offset_codes, error, cycles, temp):
+def model_step(workdir, fit, words, mode, tdc_step, offset_codes, error, cycles, temp, response=None):
     """The model from the same closure as a run of this bench: per-cycle phase at the PFD in steps."""
     from nbc_model import simulation
 
@@ -782,7 +787,7 @@ def model_step(workdir, fit, words, mode, tdc_step, offset_codes, error, cycles,
     workdir.mkdir(parents=True, exist_ok=True)
     code = words["preset"] / 2 ** FRACTION_BITS
     params = workdir / "params.json"
-    params.write_text(json.dumps(model_parameters(fit, offset_codes, tdc_step, code, temp), indent=1))
+    params.write_text(json.dumps(model_parameters(fit, offset_codes, tdc_step, code, temp, response), indent=1))
     top = {"PRESET": 1, "PRESET_MODE": mode, "PRESET_BAND": fit["band"], "PRESET_FINE": words["preset"],
            "PRESET_GAIN": words["gain_word"], "PRESET_TDC": words["tdc_word"],
            "PRESET_KP": words.get("KP", words["kp_word"]), "PRESET_KI": words.get("KI", words["ki_word"]),
@@ -941,16 +946,27 @@ def main():
         log("model from the settling run's closure: phase " + ", ".join(f"{x:.2f}" for x in model_settle[:12])
             + f" ... steps (runs in {workdir / 'model_settle'})")
         if ten is not None:
-            # the ten cycles stay on the two bus codes around the preset, so the model's DCO there
-            # has their own step; the whole deck's offset is read at the lower one, over the sync cycles
-            near = local_fit(fit)
+            # The ten cycles stay on the two bus codes around the preset, so the model's DCO there
+            # takes the DCO's own step between them, settled values and the decay after each
+            # step, from one run of the code stepping up and back. The whole deck's offset is
+            # read at the lower code, over the sync cycles.
+            step, step_stats = model_fine_step.run_step(header, includes(netlist), workdir / "dco_step", fit["band"],
+                                                        fit["local_codes"][0], args.mode, bias, vdd)
+            ten["dco_step"] = step
+            log(f"fine step {step['codes'][0]} to {step['codes'][1]}: settled "
+                + ", ".join(f"{f / 1e9:.5f}" for f in step["settled_hz"]) + " GHz; "
+                + "; ".join(f"{way} " + ", ".join(f"{a / 1e6:+.2f} MHz {t * 1e9:.2f} ns"
+                                                  for a, t in zip(step[way]["hz"], step[way]["tau_s"]))
+                            for way in ("rise", "fall"))
+                + f" ({run_line(str(workdir / 'dco_step' / 'step.spice'), step_stats)})")
+            near = local_fit(dict(fit, local_freqs=step["settled_hz"]))
             code = ten["words"]["preset"] / 2 ** FRACTION_BITS
             bus_code = int(ten["words"]["preset"] >> FRACTION_BITS)
             offset_near = (divide / ten["sync_fb_period"] - curve_frequency(near, bus_code)) / fine_slope(near, code)
             log(f"whole deck feedback period over the sync cycles {ten['sync_fb_period'] * 1e9:.5f} ns, "
-                f"{offset_near:+.3f} codes against the local fit")
+                f"{offset_near:+.3f} codes against the step run's settled values")
             model_ten = model_step(workdir / "model_ten", near, ten["words"], args.mode, tdc_step, offset_near,
-                                   ten["wanted"], TRANSISTOR_CYCLES, temp)
+                                   ten["wanted"], TRANSISTOR_CYCLES, temp, model_fine_step.model_response(step))
             ten["model_phase_steps"] = model_ten.tolist()
             match["ten transistor cycles"] = measure.response_error_pct(model_ten, ten["phase_steps"])
             log("model from the ten cycles' closure: phase " + ", ".join(f"{x:.2f}" for x in model_ten)

@@ -92,3 +92,12 @@ def test_sync_period_without_its_edges_fails():
         loop.sync_feedback_period(ref, ref[:2], loop.SYNC_CYCLES)
     with pytest.raises(loop.measure.MeasurementError):
         loop.sync_feedback_period(ref[[0, 2, 1, 3]], ref, loop.SYNC_CYCLES)
+
+
+def test_model_dco_takes_the_step_response_when_given():
+    response = {"band": FIT["band"], "codes": [141, 142], "rise": {"hz": [1e6], "tau_s": [2e-9]},
+                "fall": {"hz": [3e6, -0.2e6], "tau_s": [1e-9, 25e-9]}}
+    params = parse_parameters(loop.model_parameters(FIT, 0.0, STEP, 141.7, 27, response))
+    assert params.step_response.fall_hz == [3e6, -0.2e6]
+    assert params.step_response.rise_tau_s == [2e-9]
+    assert parse_parameters(loop.model_parameters(FIT, 0.0, STEP, 141.7, 27)).step_response is None

@@ -22,6 +22,18 @@ class Detail:
 
 
 @dataclass
+class StepResponse:
+    """Frequency above the settled value after a one-code step of the fine code, as decaying
+    modes: hz[i] exp(-t / tau_s[i]) for each direction."""
+    band: int
+    codes: list
+    rise_hz: list
+    rise_tau_s: list
+    fall_hz: list
+    fall_tau_s: list
+
+
+@dataclass
 class Noise:
     dco_offsets_hz: list
     dco_dbc_hz: list
@@ -45,6 +57,7 @@ class Parameters:
     dither_eighths: int
     divider_delay_s: float
     noise: Noise | None = None
+    step_response: StepResponse | None = None
     source: str = field(default="")
 
 
@@ -164,11 +177,48 @@ def parse_parameters(tree, source=""):
     noise = None
     if "noise" in tree:
         noise = _parse_noise(tree["noise"])
+    response = None
+    if "step_response" in tree["dco"]:
+        response = _parse_step_response(tree["dco"]["step_response"])
 
     return Parameters(corner=corner, temp_c=temp_c, runs=str(tree.get("runs", "")), ref_hz=ref_hz,
                       edges_hz=edges_hz, detail=detail, tdc_step_s=step, tdc_step_by_temp_s=by_temp,
                       tdc_taps=int(taps), tdc_span_s=span, tdc_offset_steps=offset,
-                      dither_eighths=int(eighths), divider_delay_s=delay, noise=noise, source=source)
+                      dither_eighths=int(eighths), divider_delay_s=delay, noise=noise,
+                      step_response=response, source=source)
+
+
+def _parse_modes(tree, where):
+    if not isinstance(tree, dict):
+        raise ParameterError(f"{where} must be an object")
+    amplitudes, taus = tree.get("hz"), tree.get("tau_s")
+    if not isinstance(amplitudes, list) or not isinstance(taus, list) or not amplitudes \
+            or len(amplitudes) != len(taus):
+        raise ParameterError(f"{where} needs hz and tau_s, one of each per mode")
+    amplitudes = [_number(a, f"{where}.hz") for a in amplitudes]
+    if any(abs(a) > 1e9 for a in amplitudes):
+        raise ParameterError(f"{where}.hz holds a mode beyond 1 GHz")
+    taus = [_positive(_number(t, f"{where}.tau_s"), f"{where}.tau_s") for t in taus]
+    if any(not 1e-12 <= t <= 1e-6 for t in taus):
+        raise ParameterError(f"{where}.tau_s holds a time constant outside 1 ps to 1 us")
+    return amplitudes, taus
+
+
+def _parse_step_response(tree):
+    where = "dco.step_response"
+    if not isinstance(tree, dict):
+        raise ParameterError(f"{where} must be an object")
+    band = tree.get("band")
+    if not isinstance(band, int) or isinstance(band, bool) or not 0 <= band < BANDS:
+        raise ParameterError(f"{where}.band must be a band number 0 to 31")
+    codes = tree.get("codes")
+    if (not isinstance(codes, list) or len(codes) != 2
+            or not all(isinstance(c, int) and not isinstance(c, bool) for c in codes)
+            or not 0 <= codes[0] < codes[1] < CODES):
+        raise ParameterError(f"{where}.codes must be two rising fine codes")
+    rise = _parse_modes(tree.get("rise"), f"{where}.rise")
+    fall = _parse_modes(tree.get("fall"), f"{where}.fall")
+    return StepResponse(band, codes, *rise, *fall)
 
 
 def _parse_noise(tree):

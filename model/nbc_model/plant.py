@@ -9,6 +9,7 @@ from .tdc import Tdc
 
 FS = 1e-15
 MAX_FB_TOGGLES = 7
+NEWTON_STEPS = 3
 
 
 class Plant:
@@ -19,6 +20,11 @@ class Plant:
     Φ(t - τ) = jN, with τ the divider delay, and the PFD pairs edges as a tri-state PFD does: the
     earlier edge starts the chain and the later one captures it. cycle() is called a quarter
     period after each rising reference edge, once the logic's outputs for that cycle have settled.
+
+    With a measured step response, a change of the fine code by Δc within a band adds |Δc| times
+    the decaying modes of its direction to the frequency, a_i exp(-(t - t_k) / τ_i), so Φ gains
+    a_i τ_i (1 - exp(-(t - t_k) / τ_i)) over the cycle and its edges are found by Newton steps
+    from the straight line.
     """
 
     def __init__(self, params, seed=1, noise=True, temp_c=None):
@@ -38,6 +44,13 @@ class Plant:
         self.ref_offset_index = 0
         self.fb_scale = 1.0  # scale of the fb_clk frequency alone, to force a search error
         self.divide = 32
+        response = params.step_response
+        self.taus = []
+        if response is not None:
+            rises, falls = len(response.rise_hz), len(response.fall_hz)
+            self.taus = list(response.rise_tau_s) + list(response.fall_tau_s)
+            self.rise_hz = list(response.rise_hz) + [0.0] * falls
+            self.fall_hz = [0.0] * rises + list(response.fall_hz)
         self._cached = (None, None)
         self._table = self._gains = None
         self.reset_state()
@@ -63,6 +76,25 @@ class Plant:
         self.captures = 0
         self.last_error_s = 0.0
         self.last_count = 0
+        self.modes = [0.0] * len(self.taus)
+        self.last_code = None
+
+    def _phase(self, segment, t):
+        """DCO phase at t on a segment (start, phase, static frequency, mode amplitudes)."""
+        start, phase, freq, modes = segment
+        dt = t - start
+        return phase + freq * dt + sum(a * tau * -math.expm1(-dt / tau) for a, tau in zip(modes, self.taus))
+
+    def _frequency(self, segment, t):
+        start, _, freq, modes = segment
+        return freq + sum(a * math.exp(-(t - start) / tau) for a, tau in zip(modes, self.taus))
+
+    def _crossing(self, segment, target, guess):
+        """Time at which a segment's phase reaches target, from the straight line's guess."""
+        t = guess
+        for _ in range(NEWTON_STEPS):
+            t -= (self._phase(segment, t) - target) / self._frequency(segment, t)
+        return t
 
     def set_temperature(self, temp):
         self.temp = temp
@@ -75,6 +107,12 @@ class Plant:
             self.next_fb = math.floor(self.seg_phase / divide) + 1
             self.next_toggle = math.floor(2 * self.psi / divide) + 1
 
+    def _edge(self, target, t_edge, phase, old_freq, freq, old, new):
+        """Time of the DCO phase target, on the cycle before t_edge or the one after it."""
+        if target <= phase:
+            return self._crossing(old, target, t_edge - (phase - target) / old_freq)
+        return self._crossing(new, target, t_edge + (target - phase) / freq)
+
     def cycle(self, t_edge, period, band, fine, dither, cal, ref_present=True):
         """Advance to the rising reference edge at t_edge and return what the TDC and the feedback
         clock give the logic: (therm, control, first toggle delay in fs, half period in fs).
@@ -85,6 +123,16 @@ class Plant:
         # DCO phase at the edge, and the frequency until the next one
         old_freq = self.seg_freq
         phase = self.seg_phase + old_freq * (t_edge - self.seg_t)
+        dynamic = bool(self.taus)
+        if dynamic:
+            old = (self.seg_t, self.seg_phase, old_freq, self.modes)
+            phase = self._phase(old, t_edge)
+            modes = [a * math.exp(-(t_edge - self.seg_t) / tau) for a, tau in zip(self.modes, self.taus)]
+            if self.last_code is not None and self.last_code[0] == band and fine != self.last_code[1]:
+                size = fine - self.last_code[1]
+                kick = self.rise_hz if size > 0 else self.fall_hz
+                modes = [a + abs(size) * k for a, k in zip(modes, kick)]
+            self.last_code = (band, fine)
         dco = self.dco
         if self._cached != (band, dco.version) or dco.table_stale(self.temp):
             self._table = dco.table(band, self.temp)
@@ -100,6 +148,9 @@ class Plant:
                 freq += dac * self._gains[fine]
             freq += ring
         self.seg_t, self.seg_phase, self.seg_freq = t_edge, phase, freq
+        if dynamic:
+            self.modes = modes
+            new = (t_edge, phase, freq, modes)
 
         divide = self.divide
         delay = self.delay
@@ -135,8 +186,10 @@ class Plant:
             self.pfd_up = self.pfd_dn = False
             while True:
                 target = next_fb * divide
-                edge = (t_edge - (phase - target) / old_freq if target <= phase
-                        else t_edge + (target - phase) / freq) + delay
+                edge = self._edge(target, t_edge, phase, old_freq, freq, old, new) if dynamic else (
+                    t_edge - (phase - target) / old_freq if target <= phase
+                    else t_edge + (target - phase) / freq)
+                edge += delay
                 if edge > window_end:
                     break
                 next_fb += 1
@@ -145,8 +198,10 @@ class Plant:
             ref_pending = ref_time is not None and ref_time > window_start
             while True:
                 target = next_fb * divide
-                edge = (t_edge - (phase - target) / old_freq if target <= phase
-                        else t_edge + (target - phase) / freq) + delay
+                edge = self._edge(target, t_edge, phase, old_freq, freq, old, new) if dynamic else (
+                    t_edge - (phase - target) / old_freq if target <= phase
+                    else t_edge + (target - phase) / freq)
+                edge += delay
                 if ref_pending and ref_time <= edge:
                     # reference edge
                     ref_pending = False
@@ -179,6 +234,7 @@ class Plant:
             self.last_count = count
 
         # feedback clock toggles over the next period, from the start of this tick
+        # (on the table's frequency alone: a step's modes move a toggle by a few ps at most)
         psi = self.psi + self.psi_freq * (t_edge - self.psi_t)
         psi_freq = freq * self.fb_scale
         self.psi, self.psi_t, self.psi_freq = psi, t_edge, psi_freq

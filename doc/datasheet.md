@@ -261,6 +261,19 @@ placement. Read the new way, a loop bench run at tt gave 24.7 % for the ten cycl
 waveforms with the model run again give 28.3 % at slow and 15.8 % at fast (schematic and
 extracted divider against the model, doc/attempts/model_match-4.md).
 
+The rest of the gap was the DCO's answer to a fine-code step, which the static table did not
+hold: after one code up the ring overshoots, after one code down it first runs faster than at the
+higher code, and both leave a tail of a tenth to a third of a code for tens of nanoseconds. The
+loop bench now runs the DCO alone with its code stepping from the lower bus code around the
+preset to the next and back (10, 50 and 80 ns), and the model's DCO for the ten cycles takes the
+two settled frequencies and the decaying modes of each direction from it (doc/model.md). On the
+CI waveforms with the model and the step run made again, the ten cycles read 14.2 % at tt, 4.4 %
+at slow and 7.0 % at fast, so the worst of the two comparisons becomes 14.2 % at tt and the
+settling runs' 16.5 % at slow and 11.4 % at fast (schematic and extracted divider against the
+model, doc/attempts/model_match-5.md). A loop bench run at tt with the change (signoff sim,
+build/signoff/modeldyn-tt) gave model_error_pct = 14.19, met. The table above stays the CI run's
+until CI runs the change at every corner. The step run costs the bench 1.9 to 2.8 CPU-minutes a corner.
+
 ## Logic
 
 nbc_logic goes through the stock OpenROAD flow on ihp-sg13g2 (doc/flow.md). Routed logic, from the

@@ -20,7 +20,35 @@ rising edge t_k, the DCO runs at
 
 with band_k and fine_k the logic's outputs after that edge, s a scale of the whole table (used to
 move the target across a band step), and the two noise terms below. Φ is therefore piecewise
-linear, Φ(t) = Φ(t_k) + f_k (t - t_k).
+linear, Φ(t) = Φ(t_k) + f_k (t - t_k), unless the parameter file carries a step response.
+
+### Fine-code step response
+
+The ring does not jump cleanly from one code's frequency to the next. After a step of one code at
+tt it overshoots, and after a step down it first runs fast for a few nanoseconds, above the old
+code's frequency, before it settles below it. Both directions leave a tail of a tenth to a third of
+a code that takes tens of nanoseconds to go. The loop stays within a code or two of lock and
+changes the bus code every few cycles, so these transients move the phase as much as the static
+step does.
+
+With dco.step_response in the parameter file, each change of the fine code by Δc inside a band
+adds |Δc| times the modes of its direction (rise or fall) to a set of decaying amplitudes, and the
+frequency over the cycle is
+
+    f(t) = f_k + Σ_i A_i(t_k) exp(-(t - t_k) / τ_i)
+    Φ(t) = Φ(t_k) + f_k (t - t_k) + Σ_i A_i(t_k) τ_i (1 - exp(-(t - t_k) / τ_i))
+
+with A_i(t_k) the amplitudes after the change at t_k, decayed from the last edge. The feedback
+edges come from the straight line and three Newton steps on Φ, which is exact to well under a
+femtosecond for these amplitudes. A band change adds no modes. The feedback clock that the logic
+counts (fb_clk) stays on f_k alone, since the modes move its edges by a few picoseconds at most.
+The response is measured for a step of one code, and larger steps take it in proportion, which
+no run has checked. Without the section the model is the static table exactly as before.
+
+The loop bench measures the response at its corner for its comparison with the ten transistor
+cycles (bench/model_fine_step.py, described in the datasheet's closed-loop section). The model
+bench does not measure it yet, so the packaged parameter files carry none, and the model's own
+figures (lock time, bandwidth, margin, ramps, jitter) come from the static table.
 
 The feedback divider makes a rising feedback edge where Φ(t - τ) = jN, with N = 28 or 32 from the
 logic's div8 and τ the measured divider delay. The reference edge that reaches the PFD is
@@ -98,6 +126,7 @@ rise with the code stops the run before any simulation, with the name of the fie
 | tdc.dither_eighths | | 8, as the logic decodes the dither |
 | divider.delay_s | s | delay from the DCO to the feedback edge |
 | noise | | optional; section above |
+| dco.step_response | Hz, s | optional: band and the two codes of the measurement, and for rise and fall the modes' amplitudes (hz, for one code) and time constants (tau_s) |
 
 tests/cases/model_example.json is an example written by `python3 -m nbc_model.example PATH`. Its
 values have the shape of the typical corner but are not a measurement.
@@ -318,7 +347,7 @@ top (nbc_model_top), to be built with a 1ns/1fs timescale.
 
 ## Verification
 
-The six test files below run with pytest in a few seconds and need no simulator. The harness and
+The seven test files below run with pytest in a few seconds and need no simulator. The harness and
 the cases themselves are exercised by the logic bench and by the runs named above, not by pytest.
 
 | Test file | What it checks |
@@ -329,3 +358,4 @@ the cases themselves are exercised by the logic bench and by the runs named abov
 | test_model_figures.py | every printed figure from a set of case results with known answers, with and without a noise section |
 | test_model_jitter.py | the integral on flat and 1/f² spectra, TDC jitter scaling with the step, ring noise suppressed inside the loop, the plot, FFT noise synthesis power, and the figure rules |
 | test_model_plots.py | the lock transient plot of a synthetic trace, its first lock, and refusal of an empty, short or incomplete trace |
+| test_model_step_response.py | the phase after a step up and back against the integral of known modes, the two directions' own modes, a two-code step at twice the modes, no modes on a band change, the Newton edge, and a garbled step response failing with its field's name |
