@@ -20,35 +20,7 @@ rising edge t_k, the DCO runs at
 
 with band_k and fine_k the logic's outputs after that edge, s a scale of the whole table (used to
 move the target across a band step), and the two noise terms below. Φ is therefore piecewise
-linear, Φ(t) = Φ(t_k) + f_k (t - t_k), unless the parameter file carries a step response.
-
-### Fine-code step response
-
-The ring does not jump cleanly from one code's frequency to the next. After a step of one code at
-tt it overshoots, and after a step down it first runs fast for a few nanoseconds, above the old
-code's frequency, before it settles below it. Both directions leave a tail of a tenth to a third of
-a code that takes tens of nanoseconds to go. The loop stays within a code or two of lock and
-changes the bus code every few cycles, so these transients move the phase as much as the static
-step does.
-
-With dco.step_response in the parameter file, each change of the fine code by Δc inside a band
-adds |Δc| times the modes of its direction (rise or fall) to a set of decaying amplitudes, and the
-frequency over the cycle is
-
-    f(t) = f_k + Σ_i A_i(t_k) exp(-(t - t_k) / τ_i)
-    Φ(t) = Φ(t_k) + f_k (t - t_k) + Σ_i A_i(t_k) τ_i (1 - exp(-(t - t_k) / τ_i))
-
-with A_i(t_k) the amplitudes after the change at t_k, decayed from the last edge. The feedback
-edges come from the straight line and three Newton steps on Φ, which is exact to well under a
-femtosecond for these amplitudes. A band change adds no modes. The feedback clock that the logic
-counts (fb_clk) stays on f_k alone, since the modes move its edges by a few picoseconds at most.
-The response is measured for a step of one code, and larger steps take it in proportion, which
-no run has checked. Without the section the model is the static table exactly as before.
-
-The loop bench measures the response at its corner for its comparison with the ten transistor
-cycles (bench/model_fine_step.py, described in the datasheet's closed-loop section). The model
-bench does not measure it yet, so the packaged parameter files carry none, and the model's own
-figures (lock time, bandwidth, margin, ramps, jitter) come from the static table.
+linear, Φ(t) = Φ(t_k) + f_k (t - t_k), unless the parameter file carries a step response (below).
 
 The feedback divider makes a rising feedback edge where Φ(t - τ) = jN, with N = 28 or 32 from the
 logic's div8 and τ the measured divider delay. The reference edge that reaches the PFD is
@@ -91,6 +63,34 @@ moves with that band's relative drift at the same code:
     f(b, c, T) = [f0_b + (f255_b - f0_b) · shape(c)] · f_d(c, T) / f_d(c, T_corner)
 
 The fine gain K_dco is the slope of the table at the code in use.
+
+### Fine-code step response
+
+The ring does not jump cleanly from one code's frequency to the next. After a step of one code at
+tt it overshoots, and after a step down it first runs fast for a few nanoseconds, above the old
+code's frequency, before it settles below it. Both directions leave a tail of a tenth to a third of
+a code that takes tens of nanoseconds to go. The loop stays within a code or two of lock and
+changes the bus code every few cycles, so these transients move the phase as much as the static
+step does.
+
+With dco.step_response in the parameter file, each change of the fine code by Δc inside a band
+adds |Δc| times the modes of its direction (rise or fall) to a set of decaying amplitudes, and the
+frequency over the cycle is
+
+    f(t) = f_k + Σ_i A_i(t_k) exp(-(t - t_k) / τ_i)
+    Φ(t) = Φ(t_k) + f_k (t - t_k) + Σ_i A_i(t_k) τ_i (1 - exp(-(t - t_k) / τ_i))
+
+with A_i(t_k) the amplitudes after the change at t_k, decayed from the last edge. The feedback
+edges come from the straight line and three Newton steps on Φ, which is exact to well under a
+femtosecond for these amplitudes. A band change adds no modes. The feedback clock that the logic
+counts (fb_clk) stays on f_k alone, since the modes move its edges by a few picoseconds at most.
+The response is measured for a step of one code, and larger steps take it in proportion, which
+no run has checked. Without the section the model is the static table exactly as before.
+
+The loop bench measures the response at its corner for its comparison with the ten transistor
+cycles (bench/model_fine_step.py, described in the datasheet's closed-loop section). The model
+bench does not measure it yet, so the packaged parameter files carry none, and the model's own
+figures (lock time, bandwidth, margin, ramps, jitter) come from the static table.
 
 ### Noise
 
