@@ -41,6 +41,13 @@ INSIDE_GHZ = 3.0
 # 15 ps steps, hence MAX_STEP.
 COLD = 0
 RETRIES = {"trap": (("gear", 1.0), ("trap", 0.8)), "gear": (("trap", 1.0), ("gear", 0.8))}
+
+# The whole deck's operating point from rest can fail on the same NaN, and whether it does
+# changes with the code: at slow-passives-fast band 14 fine 129 failed while fine 128 and 131
+# converged, and so did fine 129 with a gmin ten times the default. A point without an
+# operating point runs again alone with OP_GMIN, which moves no current by more than 10 pA a
+# volt, before the retries above.
+OP_GMIN = 1e-11
 STEPS_PER_CYCLE = 30
 ESTIMATE_HEADROOM = 1.05
 MAX_STEP = 12e-12
@@ -313,7 +320,7 @@ def point_control(point, index, name, vdd, block, length, step_scale=1.0):
     return lines, stop
 
 
-def deck(corner, points, name, block, lengths, whole_pfd=False, method="gear", step_scale=1.0):
+def deck(corner, points, name, block, lengths, whole_pfd=False, method="gear", step_scale=1.0, gmin=None):
     """Deck text, and the stop time of each point."""
     vdd, _ = model_dco.supplies(corner)
     text, includes = netlists()
@@ -348,7 +355,7 @@ Ikick 0 dco_p PWL(0 0 10p 1m 30p 1m 40p 0)
 
 {TSPC_START}
 
-.options method={method} klu
+.options method={method} klu{f" gmin={gmin:g}" if gmin else ""}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -415,15 +422,17 @@ def method_for(corner):
     return "trap" if temp < COLD else "gear"
 
 
-def run_deck(corner, points, workdir, name, block, lengths=None, whole_pfd=False, method=None, step_scale=1.0):
+def run_deck(corner, points, workdir, name, block, lengths=None, whole_pfd=False, method=None, step_scale=1.0,
+             gmin=None):
     """One deck of points. Each result is a verdict, or says that the run held fewer ring
-    periods than its plan ("short") or that its transient stopped ("stopped")."""
+    periods than its plan ("short"), that its transient stopped ("stopped") or that it found no
+    operating point ("stopped" at 0 and "no_operating_point")."""
     method = method or method_for(corner)
     spice.prepare(workdir)
     for old in workdir.glob(f"{name}_point*.txt"):
         old.unlink()
     text, stops = deck(corner, points, name, block, lengths or [RUN_MARGIN] * len(points), whole_pfd, method,
-                       step_scale)
+                       step_scale, gmin)
     stopped = None
     try:
         run(text, workdir, name)
@@ -434,7 +443,11 @@ def run_deck(corner, points, workdir, name, block, lengths=None, whole_pfd=False
     vdd, vcc = model_dco.supplies(corner)
     results = []
     for index, stop in enumerate(stops):
-        table = measure.read_wrdata(workdir / f"{name}_point{index}.txt",
+        waveforms = workdir / f"{name}_point{index}.txt"
+        if stopped and not waveforms.is_file():
+            results.append({"stopped": 0.0, "no_operating_point": True})
+            continue
+        table = measure.read_wrdata(waveforms,
                                     ["v(dco_p)", "v(dco_n)"] + [f"v({n})" for n in SIGNALS.values()]
                                     + supply_columns())
         if stopped and not reached(table, stop):
@@ -443,6 +456,8 @@ def run_deck(corner, points, workdir, name, block, lengths=None, whole_pfd=False
         result = judge_run(table, vdd, block, vcc)
         result["deck"] = str(workdir / f"{name}.spice")
         result["method"] = method if step_scale == 1 else f"{method} at {step_scale:g} of the step"
+        if gmin:
+            result["method"] += f", gmin {gmin:g}"
         results.append(result)
     if stopped and not any("stopped" in result for result in results):
         raise stopped
@@ -472,6 +487,14 @@ def measure_points(corner, points, workdir, block, workers, whole_pfd=False, pre
         for i, result in zip(short, run_deck(corner, again, workdir, f"{prefix}_longer", block,
                                               [RETRY_MARGIN] * len(again), whole_pfd)):
             results[i] = result
+
+    unsolved = [i for i, result in enumerate(results) if result.get("no_operating_point")]
+    for i in unsolved:
+        log(f"band {points[i]['band']} fine {points[i]['fine']} found no operating point, so it runs again alone "
+            f"with gmin {OP_GMIN:g}")
+    for i in unsolved:
+        results[i] = run_deck(corner, [points[i]], workdir, f"{prefix}_gmin{i}", block, None, whole_pfd,
+                              gmin=OP_GMIN)[0]
 
     for method, step_scale in RETRIES[method_for(corner)]:
         stopped = [i for i, result in enumerate(results) if "stopped" in result]

@@ -3,7 +3,7 @@ source [file dirname [info script]]/devices.tcl
 start_cell nbc_div4_bias
 
 # devices, left to right
-mos  m0 nmos 2.2 4.0 4 1.0 2
+mos  m0 nmos 2.2 4.0 2 1.0 2
 cmim c1 9.6 6.0 8 8
 cmim c0 20.6 6.0 10 10
 npn  q0 1 31.5 5.5

@@ -273,7 +273,7 @@ set hop_y $db_y
 set inv_x {24.35 25.75 27.15}
 set vss2_y [expr {$hop_y - 3.2}]
 set tap2_y [expr {$hop_y + 5.2}]
-foreach {n p w_n l_n w_p l_p} {m8 m9 1 0.13 4 0.26 m10 m11 1 0.26 1 0.13 m12 m13 1.5 0.13 3 0.13} x $inv_x {
+foreach {n p w_n l_n w_p l_p} {m8 m9 2 0.13 4 0.26 m10 m11 1 0.26 1 0.13 m12 m13 1.5 0.13 3 0.13} x $inv_x {
     mos $n nmos $x [expr {$hop_y - 0.2 - $w_n / 2.0 - 0.205}] $w_n $l_n 1 h
     mos $p pmos $x [expr {$hop_y + 0.2 + $w_p / 2.0 + 0.205}] $w_p $l_p 1 180
     rect metal1 [expr {$x - 0.13}] [expr {$hop_y - 0.36}] [expr {$x + 0.13}] [expr {$hop_y + 0.36}]

@@ -22,12 +22,12 @@ C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C0 model=cap_cmim w=10e-6 l=10e-6 m=1
 C {lab_pin.sym} 800 -30 0 0 {name=l6 lab=ib_cml}
 C {lab_pin.sym} 800 30 0 0 {name=l7 lab=vss}
 T {150 fF: holds the base line against tail kickback} 840 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M0 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M0 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l8 lab=ib_conv}
 C {lab_pin.sym} 1180 0 0 0 {name=l9 lab=ib_conv}
 C {lab_pin.sym} 1220 30 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l11 lab=vss}
-T {8/1 diode near 0.6 V, half of each converter tail} 1240 50 0 0 0.15 0.15 {}
+T {4/1 diode, a quarter of each converter tail} 1240 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l12 lab=ib_conv}
 C {lab_pin.sym} 1600 30 0 0 {name=l13 lab=vss}

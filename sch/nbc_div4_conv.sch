@@ -76,7 +76,7 @@ C {lab_pin.sym} 820 570 0 0 {name=l38 lab=ts}
 C {lab_pin.sym} 780 600 0 0 {name=l39 lab=vbc}
 C {lab_pin.sym} 820 630 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 820 600 0 0 {name=l41 lab=vss}
-T {2:1 with the 8/1 diode, 0.2 mA tail; 16 um2 because the delay follows the tail current} 840 650 0 0 0.15 0.15 {}
+T {4:1 with the 4/1 diode, 0.4 mA tail: the delay follows the tail current, and 0.2 mA was too slow at -40 C} 840 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M6 l=0.26u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 0 {name=l42 lab=da}
 C {lab_pin.sym} 1180 600 0 0 {name=l43 lab=da}
@@ -88,12 +88,12 @@ C {lab_pin.sym} 1620 630 0 0 {name=l46 lab=db}
 C {lab_pin.sym} 1580 600 0 0 {name=l47 lab=da}
 C {lab_pin.sym} 1620 570 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 1620 600 0 0 {name=l49 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l50 lab=o1}
 C {lab_pin.sym} -20 900 0 0 {name=l51 lab=db}
 C {lab_pin.sym} 20 930 0 0 {name=l52 lab=vss}
 C {lab_pin.sym} 20 900 0 0 {name=l53 lab=vss}
-T {first inverter; the PMOS, which starts the rising edge, at 0.26 um for its offset} 40 950 0 0 0.15 0.15 {}
+T {first inverter; the PMOS, which starts the rising edge, at 0.26 um for its offset; the NMOS at 2 um puts its threshold nearer the middle of db at -40 C} 40 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=M9 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 930 0 0 {name=l54 lab=o1}
 C {lab_pin.sym} 380 900 0 0 {name=l55 lab=db}

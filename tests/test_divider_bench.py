@@ -145,3 +145,42 @@ def test_near_point_takes_the_scale_of_its_far_point():
     failing[2]["f_ghz"] = 4.4
     near, _ = divider.near_points("slow", points, failing)
     assert near[0]["estimate"] == pytest.approx(3.9e9, rel=0.03)
+
+
+def test_point_without_operating_point_runs_again_with_gmin(monkeypatch, tmp_path):
+    points = [divider.point_for(target, "tt") for target in (2.0, 3.1)]
+    calls = []
+
+    def run_deck(corner, chosen, workdir, name, block, lengths=None, whole_pfd=False, method=None,
+                 step_scale=1.0, gmin=None):
+        calls.append((name, [p["target_ghz"] for p in chosen], gmin))
+        if gmin:
+            return [{"ok": True, "f_ghz": 3.1, "method": "gear"}]
+        return [{"ok": True, "f_ghz": 2.0, "method": "gear"}, {"stopped": 0.0, "no_operating_point": True}]
+
+    monkeypatch.setattr(divider, "run_deck", run_deck)
+    results = divider.measure_points("tt", points, tmp_path, "div4", 1)
+    assert [r["f_ghz"] for r in results] == [2.0, 3.1]
+    assert calls[-1] == ("points_gmin1", [3.1], divider.OP_GMIN)
+    assert len(calls) == 2
+
+
+def test_point_without_operating_point_in_every_run_fails(monkeypatch, tmp_path):
+    points = [divider.point_for(3.1, "tt")]
+
+    def run_deck(corner, chosen, *args, **kwargs):
+        return [{"stopped": 0.0, "no_operating_point": True} for _ in chosen]
+
+    monkeypatch.setattr(divider, "run_deck", run_deck)
+    with pytest.raises(divider.BenchError, match="stopped in every run"):
+        divider.measure_points("tt", points, tmp_path, "div4", 1)
+
+
+def test_deck_carries_gmin_only_when_asked(monkeypatch):
+    monkeypatch.setattr(divider, "netlists", lambda: ("", ""))
+    monkeypatch.setattr(divider, "top_lines", lambda ports, whole_pfd=False: "* blocks")
+    point = divider.point_for(3.1, "tt")
+    plain, _ = divider.deck("tt", [point], "x", "div4", [1.0])
+    raised, _ = divider.deck("tt", [point], "x", "div4", [1.0], gmin=1e-11)
+    assert ".options method=gear klu\n" in plain
+    assert ".options method=gear klu gmin=1e-11\n" in raised

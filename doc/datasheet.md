@@ -133,18 +133,19 @@ I and Q are laid out as mirror images, and every bench simulates the extracted n
 ![nbc_div4, 220.3 x 172.3 um](plots/layout_div4.png)
 
 Range of correct division, extracted divider driven by a DCO ring stage and loaded by its next
-stages, from `signoff sim signoff/nostrobeclock.toml divider --out build/signoff/final-divider`
-and `signoff sim signoff/nbc_div4.toml div4 --out build/signoff/final-div4`. Every run judges
+stages, from `signoff sim signoff/nostrobeclock.toml divider --corner CORNER --out
+build/signoff/divdcc-divider-CORNER` and `signoff sim signoff/nbc_div4.toml div4 --corner CORNER
+--out build/signoff/divdcc-div4-CORNER`, with the converter tails at 0.4 mA. Every run judges
 I, Q and the feedback output, and the TSPC at divide by 7 and then by 8 (both modes) in the same
 run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lowest frequency of correct division (divider_low, at most 2.4 GHz) | 1.998 GHz | 2.024 GHz | 2.170 GHz |
+| Lowest frequency of correct division (divider_low, at most 2.4 GHz) | 1.999 GHz | 2.024 GHz | 2.170 GHz |
 | Highest frequency of correct division (divider_high, at least 3.8 GHz) | 4.360 GHz | 3.815 GHz | 4.409 GHz |
 | nbc_div4 alone, highest frequency (divides) | 4.360 GHz | 3.812 GHz | 4.410 GHz |
-| nbc_div4 power from vcc (2.5 V) at 3.08 to 3.11 GHz | 10.61 mW | 10.36 mW | 10.40 mW |
-| nbc_div4 power from vdd (1.2 V) at 3.08 to 3.11 GHz | 1.28 mW | 1.20 mW | 1.34 mW |
+| nbc_div4 power from vcc (2.5 V) at 3.09 to 3.11 GHz | 10.61 mW | 10.37 mW | 10.40 mW |
+| nbc_div4 power from vdd (1.2 V) at 3.09 to 3.11 GHz | 1.99 mW | 1.64 mW | 2.11 mW |
 | Divider delay, ring to I at 3.2 GHz (model bench, tt) | 58.3 ps | | |
 
 The lowest frequency is the DCO's slowest code at fast and the highest its fastest code at slow,
@@ -152,23 +153,29 @@ so at slow the divider is judged at the end of the DCO's reach (3.815 GHz), 15 M
 limit. The power is nbc_div4's own, without ib_cml and ib_conv. The first drawn divider missed
 3.8 GHz at slow, because its converters' level shift starved the input pair there
 (doc/failures/div4-converter-tail-slow.md); the AC-coupled converter biases the pair at 2/3 of
-vdd at every corner.
+vdd at every corner. Its tails were doubled to 0.4 mA after the slow-cold crossing, where the
+0.2 mA tails left clk_i and clk_q without edges from 3.6 GHz up (doc/failures/div4-converter-cold.md).
+That costs 0.44 to 0.77 mW more from vdd than the 1.20 to 1.34 mW of the 0.2 mA tails, and left
+the ranges unchanged within 1 MHz.
 
 I/Q skew, Q against I less a quarter cycle at 1.6 GHz at clk_i and clk_q (bench iq_skew, doc/div4.md,
-run folders build/signoff/iqbal-final-CORNER and build/signoff/iqbal-mc5):
+run folders build/signoff/divdcc-iq-CORNER, extracted layout with the 0.4 mA converter tails):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Nominal skew (iq_skew_nominal, within ±6 ps) | +0.38 ps | -1.31 ps | +0.80 ps |
-| 30 mismatch samples: mean, sigma | +0.82 ps, 6.86 ps | | |
-| 30 mismatch samples: least, greatest | -12.03 ps, +20.87 ps | | |
-| Mean less and plus 3 sigma (iq_skew, within ±6 ps) | -19.76 ps, +21.41 ps, not met | | |
+| Nominal skew (iq_skew_nominal, within ±6 ps) | +2.65 ps | +0.27 ps | +2.24 ps |
+| 30 mismatch samples: mean, sigma | +1.74 ps, 5.41 ps | | |
+| 30 mismatch samples: least, greatest | -11.22 ps, +11.35 ps | | |
+| Mean less and plus 3 sigma (iq_skew, within ±6 ps) | -14.50 ps, +17.98 ps, not met | | |
 
-The CML outputs alone spread by 4.42 ps sigma over the same samples and the converters add 4.26
-ps. doc/div4.md has every sample, a histogram and the sensitivity of each device. The spread
-ahead of the converters comes from offsets in TFF1's clock path, which change the duty cycle of
-the clock that the master and slave divide, so a larger converter can't bring the row within
-±6 ps (doc/attempts/iq_skew-1.md to -3.md).
+The CML outputs alone spread by 4.33 ps sigma over the same samples and the converters add 3.17
+ps. With the 0.2 mA tails the nominal skew read +0.38, -1.31 and +0.80 ps and the samples a
+sigma of 6.86 ps (build/signoff/iqbal-final-CORNER, iqbal-mc5). Duty-cycle loops around the input
+buffer and in the converters, added by hand to the extracted netlist and not drawn, gave 3.80 ps
+on the same draws (doc/attempts/iq_skew-4.md). doc/div4.md has every sample, a histogram and
+the sensitivity of each device. The spread ahead of the converters comes from offsets in TFF1's
+clock path, which change the duty cycle of the clock that the master and slave divide, so a
+larger converter can't bring the row within ±6 ps (doc/attempts/iq_skew-1.md to -4.md).
 
 Extracted wiring capacitance of the divider's signal nets (`signoff extract`, total and part to
 vss):
@@ -310,13 +317,14 @@ Each block's shortest bench was run once outside CI where the specification's ra
 slow models at -40 C (slow-cold), fast models at 105 C on the low supplies of 1.14 and 2.375 V
 (fast-hot-low), and the passives on the other side of the transistors (slow-passives-fast,
 fast-passives-slow). The benches take these as corner names (bench/spice.py). All figures are
-schematic except the row of the extracted divider.
+schematic except the two rows of the extracted divider.
 
 | Block and figure | slow-cold | fast-hot-low | slow-passives-fast | fast-passives-slow |
 |---|---|---|---|---|
 | Bias: all outputs within 1 % from a 1 us ramp | 1.91 us | 1.52 us | 1.74 us | 1.58 us |
 | Divider: divides over 2.0 to 4.4 GHz | yes | yes | yes | yes |
-| Extracted divider with nbc_bias: range of correct division (GHz) | 2.012 to 3.158, clk_i and clk_q dead at 3.905 | 2.189 to 4.389 | not measured, no operating point | 1.514 to 4.459 |
+| Extracted divider with nbc_bias: range of correct division (GHz) | 2.012 to 3.956 | 2.183 to 4.368 | 2.062 to 4.139, clk_i and clk_q dead at 5.020 | 1.514 to 4.459 |
+| Extracted divider: nbc_div4 power from vcc / vdd at the middle point | 7.30 / 1.48 mW | 13.60 / 2.11 mW | 12.61 / 1.80 mW | 8.58 / 1.84 mW |
 | Divider: I/Q skew near 3.2 GHz, worst | -2.78 ps | -1.04 ps | 0.98 ps | -1.27 ps |
 | TSPC: divides by 7 and 8, worst lv voltage | yes, 1.274 V | yes, 1.236 V | yes, 1.258 V | yes, 1.358 V |
 | Receiver: delay rise/fall, worst lv voltage | 293/291 ps, 1.231 V | 199/190 ps, 1.177 V | 288/285 ps, 1.208 V | 171/166 ps, 1.306 V |
@@ -327,16 +335,24 @@ schematic except the row of the extracted divider.
 
 Runs: runs/bias/startup_CROSSING (bench/dco_startup.py), runs/div4/div4_CROSSING_c* (bench/div4.py
 with its stand-in bias), build/crossings/div4-CROSSING (bench/divider.py --block div4 on the
-extracted divider with the AC-coupled converter, the one row of extracted layout), runs/cmos/CROSSING (bench/cmos.py), runs/tdcx/CROSSING (bench/tdc.py
+extracted divider with the 0.4 mA converter tails, SIGNOFF_NETLIST set to the schematic blocks and
+the extracted nbc_div4, the two rows of extracted layout), runs/cmos/CROSSING (bench/cmos.py), runs/tdcx/CROSSING (bench/tdc.py
 --transfer). The DCO was run at the cold and hot crossings earlier (doc/dco.md).
 
-Every block but the extracted divider works at every crossing. The TSPC's worst device reads
-1.358 V at fast-passives-slow, as at fast (the soa row). The TDC's worst window reads +0.272 step
-at fast-passives-slow, where the limit at the corners is 0.25. The extracted divider with the
-AC-coupled converter and nbc_bias divides from 2.012 GHz at slow-cold, but there clk_i and clk_q
-stop at 3.905 GHz and above while fb divides, and 3.158 GHz is the highest point run that is right.
-At slow-passives-fast its bench found no operating point at the retargeted middle point, so it
-gave no figure (doc/div4.md, Extracted divider). Both divider cases are open.
+Every block works at every crossing. The TSPC's worst device reads 1.358 V at fast-passives-slow,
+as at fast (the soa row). The TDC's worst window reads +0.272 step at fast-passives-slow, where
+the limit at the corners is 0.25.
+
+The extracted divider divides over 2.4 to 3.8 GHz at every crossing. It needed a mend first. With 0.2 mA converter tails, clk_i and clk_q had
+no edges at slow-cold from 3.6 GHz up while fb divided, and the highest right point was 3.369 GHz
+(doc/failures/div4-converter-cold.md). The tails are now 0.4 mA and the first inverter's NMOS
+2/0.13 um, and the crossing divides up to the DCO's fastest code at 3.956 GHz. At
+slow-passives-fast the bench had found no operating point at its retargeted middle point, a
+numerical failure of Newton from rest at that one code, and it now runs such a point again with
+a larger gmin (doc/failures/divider-bench-operating-point.md). There the DCO's fastest code
+runs at 5.020 GHz, beyond the range of 2.0 to 4.4 GHz that the bench is built for, and clk_i and
+clk_q give no edges at it while fb divides. The highest point run that is right is 4.139 GHz,
+and the range between was not run.
 
 ## Run time
 

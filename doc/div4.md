@@ -12,7 +12,7 @@ current-mode logic on rppd loads from the 2.5 V supply, with 0.3 V single-ended 
 | vdd | supply | 1.2 V, converter CMOS stages |
 | vss | supply | ground |
 | ib_cml | in | 100 uA sourced from vcc, constant-gm; terminated in an npn13G2 diode with 2.5 kohm rppd degeneration (node near 1.0 V) |
-| ib_conv | in | 100 uA sourced from vcc; terminated in an 8/1 lv NMOS diode (node near 0.52 V at tt) |
+| ib_conv | in | 100 uA sourced from vcc; terminated in a 4/1 lv NMOS diode (two 2/1 um fingers) |
 | inp, inn | in | ring stage output, common mode vcc minus 0.2 to 0.4 V, 0.3 to 0.5 V single-ended |
 | clk_i | out | DCO/2, CMOS |
 | clk_q | out | DCO/2, CMOS, a quarter cycle after clk_i |
@@ -50,8 +50,10 @@ flows in the gate resistors, so the followers, their loads and the divider add n
 time constant of the coupling, with the pair's gate, is 0.56 ns. After a start from rest it has
 settled to 0.5 % by the bench's first measured I cycle, and the coupled square wave still holds
 72 % of its swing at the end of a half period of I at 1.6 GHz and 28 % for fb at 0.5 GHz. The
-pair (16/0.26 um) has a PMOS mirror load (12/0.26 um) and a 0.2 mA tail (16/1 um, 2:1 with the
-8/1 diode of ib_conv), and is followed by three inverters. The pair device on ga is 3 % wider
+pair (16/0.26 um) has a PMOS mirror load (12/0.26 um) and a 0.4 mA tail (16/1 um, 4:1 with the
+4/1 diode of ib_conv), and is followed by three inverters. The first inverter has a 4/0.26 um PMOS
+and a 2/0.13 um NMOS. A 0.2 mA tail and a 1/0.13 um NMOS there were too slow at -40 C in the slow
+models, where the constant-gm ib_conv falls to about 74 uA (doc/failures/div4-converter-cold.md). The pair device on ga is 3 % wider
 (16.5 um), about 3 mV of designed offset, because with balanced gates at DC the converter had no
 rest state and the divider bench found no operating point at slow
 (doc/failures/div4-conv-rest-state.md). y rests high. The first converter shifted its
@@ -210,7 +212,8 @@ steps a ring period and at most 12 ps a step. Gear reads the ring about 1 % slow
 integration, which reads it 0.2 % slower than at 50 steps a period, so the tt and slow frequencies
 below read about 1 % low and the fast ones 0.2 % low. A point that stops on an HBT's self-heating
 NaN runs again alone by the other method, then with 0.8 of its step (doc/failures/divider-bench-
-hbt-nan.md).
+hbt-nan.md). A point whose operating point fails runs again alone with gmin 1e-11 before that
+(doc/failures/divider-bench-operating-point.md).
 
 ```
 signoff sim signoff/nostrobeclock.toml divider --corner tt
@@ -242,16 +245,20 @@ blocks from build/netlist, so it can serve a configuration of kind analog on the
 
 With the divider drawn (doc/layout.md), signoff extracts nbc_div4 with capacitance only, and every
 bench of signoff/nostrobeclock.toml and signoff/nbc_div4.toml runs that netlist. From `signoff sim`
-of the benches `divider` (nostrobeclock, run folders build/signoff/final-divider/spec/divider/CORNER)
-and `div4` (nbc_div4, build/signoff/final-div4/spec/div4/CORNER), extracted layout with the
-AC-coupled converter. Power is nbc_div4's own at the middle point of the divider bench (3.08 to
-3.11 GHz), and CPU is the whole bench at a machine load of 4 to 5.
+of the benches `divider` (nostrobeclock, run folders build/signoff/divdcc-divider-CORNER/spec/
+divider/CORNER) and `div4` (nbc_div4, build/signoff/divdcc-div4-CORNER/spec/div4/CORNER),
+extracted layout with the AC-coupled converter and its 0.4 mA tails. Power is nbc_div4's own at
+the middle point of the divider bench (3.09 to 3.11 GHz), and CPU is the whole `signoff sim`
+process at a machine load of 8 to 10.
 
 | Corner | divider f_low_ghz | divider f_high_ghz | div4 f_high_ghz | vcc / vdd power | divider CPU | div4 CPU |
 |---|---|---|---|---|---|---|
-| tt | 1.998 | 4.360 | 4.360 | 10.61 / 1.28 mW | 1.87 CPU-minutes | 0.71 CPU-minutes |
-| slow | 2.024 | 3.815 | 3.812 | 10.36 / 1.20 mW | 1.69 CPU-minutes | 0.81 CPU-minutes |
-| fast | 2.170 | 4.409 | 4.410 | 10.40 / 1.34 mW | 2.12 CPU-minutes | 0.74 CPU-minutes |
+| tt | 1.999 | 4.360 | 4.360 | 10.61 / 1.99 mW | 2.15 CPU-minutes | 0.83 CPU-minutes |
+| slow | 2.024 | 3.815 | 3.812 | 10.37 / 1.64 mW | 2.22 CPU-minutes | 0.86 CPU-minutes |
+| fast | 2.170 | 4.409 | 4.410 | 10.40 / 2.11 mW | 3.05 CPU-minutes | 0.79 CPU-minutes |
+
+With 0.2 mA converter tails the same benches gave the same ranges within 1 MHz and 1.20 to
+1.34 mW from vdd (build/signoff/final-divider and final-div4, before the change).
 
 At slow the top point is the DCO's fastest code, so the range there is bounded by the DCO. The
 first drawn divider stopped at 3.108 GHz at slow. At the DCO's fastest code every period of clk_i,
@@ -266,24 +273,25 @@ took its place, and the range at slow now ends at the DCO's fastest code. The fi
 drawn 0.41 to 0.94 mW from vdd, the AC-coupled one 1.20 to 1.34 mW, for its gate bias dividers.
 
 The extracted divider alone was also run at the four crossings with nbc_bias (`python3
-bench/divider.py --block div4 --corner CROSSING` with SIGNOFF_NETLIST set to the cells of the
-divider bench's signoff run, build/signoff/final-divider/spec/divider/tt/cells.spice, run folders
-build/crossings/div4-CROSSING), AC-coupled converter:
+bench/divider.py --block div4 --corner CROSSING` with SIGNOFF_NETLIST set to a list of the
+schematic blocks and the extracted nbc_div4, run folders build/crossings/div4-CROSSING), with the
+0.4 mA converter tails. The power is at the middle point.
 
-| Crossing | Points (GHz) | f_low_ghz | f_high_ghz | CPU |
-|---|---|---|---|---|
-| slow-cold | 2.012, 3.158 right; 3.905 and 3.956 (fastest code) fail | 2.012 | 3.158 | 1.10 CPU-minutes |
-| fast-hot-low | 2.189 (slowest code), 3.118, 4.389 | 2.189 | 4.389 | 1.58 CPU-minutes |
-| slow-passives-fast | no figure: the deck of the retargeted middle point found no operating point | | | 1.24 CPU-minutes |
-| fast-passives-slow | 1.514 (slowest code), 2.212, 3.176, 3.221, 4.459 (fastest code) | 1.514 | 4.459 | 2.24 CPU-minutes |
+| Crossing | Points (GHz) | f_low_ghz | f_high_ghz | vcc / vdd power | CPU |
+|---|---|---|---|---|---|
+| slow-cold | 2.012, 3.158, 3.956 (fastest code) | 2.012 | 3.956 | 7.30 / 1.48 mW | 0.85 CPU-minutes |
+| fast-hot-low | 2.183 (slowest code), 3.117, 4.368 | 2.183 | 4.368 | 13.60 / 2.11 mW | 0.65 CPU-minutes |
+| slow-passives-fast | 2.062 (slowest code), 2.805, 3.225, 3.840, 4.139 right; 5.020 (fastest code) fails | 2.062 | 4.139 | 12.61 / 1.80 mW | 1.63 CPU-minutes |
+| fast-passives-slow | 1.514 (slowest code), 2.211, 3.177, 3.221, 4.459 (fastest code) | 1.514 | 4.459 | 8.58 / 1.84 mW | 1.88 CPU-minutes |
 
-At slow-cold clk_i and clk_q give no rising edge at all at 3.905 and 3.956 GHz while fb divides,
-so the converters stop below the ring's top at -40 C. The range between 3.158 and 3.905 GHz was
-not run. At slow-passives-fast the retargeted middle point (band 14, fine 129) stopped on its
-operating point with a singular matrix at an rppd node of the converter and then at the bias
-core's HBT, and the bench has no fallback from zero there, as the skew bench has. The first
-converter had given 2.012 to 3.956 GHz at slow-cold and 2.062 to 3.840 GHz at slow-passives-fast
-(build/signoff/divrange-x-CROSSING). Both cases are open.
+With the 0.2 mA tails the slow-cold crossing gave clk_i and clk_q no edges at 3.905 and 3.956 GHz,
+and runs at points between put the highest right one at 3.369 GHz. The converter's first stage was
+too slow at -40 C, where the constant-gm ib_conv is about 74 uA (doc/failures/div4-converter-
+cold.md). At slow-passives-fast the DCO's fastest code runs at 5.020 GHz, above the 4.4 GHz that
+the bench is built to reach, and clk_i and clk_q give no edges there while fb divides. The range
+between 4.139 and 5.020 GHz was not run. The middle point there (band 14, fine 129) finds no
+operating point from rest with ngspice's default gmin, with either converter, and runs again with
+gmin 1e-11 (doc/failures/divider-bench-operating-point.md).
 
 ## Planted fault
 
@@ -293,13 +301,16 @@ draws the TFF1 latch with one tail resistor in place of three and with 4.4 kohm 
 row divides of the div4 bench, the shortest bench of the divider, which costs about 3 CPU-minutes
 at the three corners against about 10 for the divider bench. `signoff run signoff/nbc_div4.toml
 --only faults` caught it (build/signoff/nbc_div4/faults/div4_latch_starved, extracted layout of
-the patched copy):
+the patched copy, with the 0.4 mA converter tails, 4.7 CPU-minutes for both faults):
 
 | Corner | Points | f_high_ghz |
 |---|---|---|
-| tt | 3.087 GHz right; 3.918 and 4.360 GHz divide by 6 | 3.087 |
+| tt | 3.087 GHz right; 3.917 and 4.360 GHz divide by 6 | 3.087 |
 | slow | 3.107 and 3.811 GHz divide by 6 | none printed |
-| fast | 3.899 GHz: clk_q starts late; 4.410 GHz divides by 6 | 3.108 |
+| fast | 3.899 GHz right (clk_q worst +0.198 ring period); 4.410 GHz divides by 6 | 3.899 |
+
+With the 0.2 mA tails clk_q had started late at 3.899 GHz at fast, so the fault failed there as
+well. It is still caught at tt and slow.
 
 The load length was chosen between 14.4 um, with which fast still divided at 3.902 GHz in the
 divider bench, and 17.0 um, with which the tt middle point failed.
@@ -347,63 +358,68 @@ PFD flops drawn as sg13g2_dfrbpq_1 in place of their 6 fF moved the skew by less
 ### Results
 
 Extracted layout, `signoff sim signoff/nostrobeclock.toml iq_skew --corner CORNER --samples 0
---out build/signoff/iqbal-final-CORNER` (run folders build/signoff/iqbal-final-CORNER/spec/
-iq_skew/CORNER). The CPU includes the nominal operating points and the search, at a machine load
-of 5.
+--out build/signoff/divdcc-iq-CORNER` (run folders build/signoff/divdcc-iq-CORNER/spec/iq_skew/
+CORNER), with the 0.4 mA converter tails. The CPU includes the nominal operating points and the
+search, at a machine load of 9 to 10.
 
 | Corner | Skew at clk_i, clk_q | Skew at i, q (CML) | Added by the converters | Band, fine | Ring | CPU of the run |
 |---|---|---|---|---|---|---|
-| tt | +0.38 ps | -0.45 ps | +0.83 ps | 10, 132 | 3.1993 GHz | 29.0 s |
-| slow | -1.31 ps | -0.37 ps | -0.94 ps | 3, 128 | 3.2059 GHz | 44.9 s |
-| fast | +0.80 ps | -0.40 ps | +1.20 ps | 18, 125 | 3.1972 GHz | 33.1 s |
+| tt | +2.65 ps | -0.45 ps | +3.11 ps | 10, 132 | 3.1993 GHz | 19.7 s |
+| slow | +0.27 ps | -0.37 ps | +0.65 ps | 3, 128 | 3.2059 GHz | 37.7 s |
+| fast | +2.24 ps | -0.40 ps | +2.64 ps | 18, 125 | 3.1973 GHz | 23.8 s |
 
-The first drawn divider read -5.09, -8.98 and -4.17 ps (build/signoff/iq_skew_nominal), with the
-first converter and the 4 fF balance on I. Each step is in doc/attempts/iq_skew_nominal-1.md
-and -2.md.
+With the 0.2 mA tails the same runs read +0.38, -1.31 and +0.80 ps (build/signoff/iqbal-final-
+CORNER), with the same CML parts, so the converters' part moved by about +2 ps at tt and fast
+and +1.6 ps at slow. The wiring balance of i and q in the drawing was found with the 0.2 mA tails
+and was not tuned again. The row stays met with less margin. The first drawn divider read -5.09,
+-8.98 and -4.17 ps (build/signoff/iq_skew_nominal), with the first converter and the 4 fF
+balance on I. Each step is in doc/attempts/iq_skew_nominal-1.md and -2.md.
 
 Mismatch, 30 samples at tt from `signoff sim signoff/nostrobeclock.toml iq_skew --corner tt
---samples 30 -j 4 --out build/signoff/iqbal-mc5` (extracted layout, run folders
-build/signoff/iqbal-mc5/spec/iq_skew/tt_sample_1 to tt_sample_30):
+--out build/signoff/divdcc-iq-tt` (extracted layout with the 0.4 mA converter tails, run folders
+build/signoff/divdcc-iq-tt/spec/iq_skew/tt_sample_1 to tt_sample_30):
 
 | Figure | At clk_i, clk_q | At i, q (CML) | Converters (difference) |
 |---|---|---|---|
-| Mean | +0.82 ps | -0.61 ps | +1.43 ps |
-| Sigma | 6.86 ps | 4.42 ps | 4.26 ps |
-| Least | -12.03 ps (sample 6) | -8.97 ps (sample 6) | -7.02 ps (sample 9) |
-| Greatest | +20.87 ps (sample 30) | +9.52 ps (sample 2) | +12.22 ps (sample 30) |
-| Mean less and plus 3 sigma | -19.76 and +21.41 ps, missed | -13.87 and +12.65 ps | -11.34 and +14.20 ps |
+| Mean | +1.74 ps | -0.60 ps | +2.34 ps |
+| Sigma | 5.41 ps | 4.33 ps | 3.17 ps |
+| Least | -11.22 ps (sample 6) | -8.82 ps (sample 6) | -3.57 ps (sample 4) |
+| Greatest | +11.35 ps (sample 15) | +8.73 ps (sample 30) | +7.45 ps (sample 3) |
+| Mean less and plus 3 sigma | -14.50 and +17.98 ps, missed | -13.57 and +12.38 ps | -7.18 and +11.86 ps |
 
-The CML and converter parts are weakly correlated (0.25). At the driver outputs the samples read
-a mean of +1.17 ps and a sigma of 7.75 ps. The rings of the skew runs lay at 3.198 to 3.217 GHz.
-The 30 runs took 791 s (13.2 CPU-minutes), 19 to 66 s a run, at a machine load of 5 to 8. Sample 6
-ran its search again from zero (see above). The first drawn divider had given a sigma of 13.60 ps
-and -47.98 ps at 3 sigma (build/signoff/iq_skew_samples).
+The CML and converter parts are uncorrelated (0.02). At the driver outputs the samples read a
+mean of +1.93 ps and a sigma of 7.16 ps. The rings of the skew runs lay at 3.198 to 3.217 GHz.
+The 30 runs took 905 s (15.5 CPU-minutes for the whole `signoff sim` process), 19 to 95 s a run, at a
+machine load of 8 to 10. Sample 2 ran its search again from zero (see above).
+
+With the 0.2 mA tails, 30 samples had given a sigma of 6.86 ps (CML 4.42 ps, converters 4.26
+ps), -19.76 and +21.41 ps at 3 sigma (build/signoff/iqbal-mc5, on another extraction, so other
+draws). The faster converter took a quarter off its part. The first drawn divider had given a
+sigma of 13.60 ps and -47.98 ps at 3 sigma (build/signoff/iq_skew_samples).
 
 | Sample | Skew (ps) | CML (ps) | Sample | Skew (ps) | CML (ps) | Sample | Skew (ps) | CML (ps) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | +1.15 | -0.90 | 11 | +2.04 | +1.07 | 21 | +3.49 | -0.01 |
-| 2 | +11.60 | +9.52 | 12 | +3.59 | +1.27 | 22 | -4.90 | +1.66 |
-| 3 | -3.47 | -2.54 | 13 | +7.68 | +3.69 | 23 | +0.44 | -2.64 |
-| 4 | -3.77 | +1.59 | 14 | -9.98 | -8.87 | 24 | +7.44 | +3.47 |
-| 5 | +2.38 | -0.04 | 15 | +6.28 | +3.35 | 25 | -3.41 | -0.99 |
-| 6 | -12.03 | -8.97 | 16 | -4.26 | -1.46 | 26 | -0.51 | -1.12 |
-| 7 | -0.13 | -5.97 | 17 | -0.78 | -1.55 | 27 | +10.50 | +4.07 |
-| 8 | -2.18 | -3.11 | 18 | +1.18 | -6.04 | 28 | +6.61 | +4.26 |
-| 9 | -10.64 | -3.62 | 19 | -2.37 | -5.23 | 29 | -4.21 | -0.07 |
-| 10 | +0.29 | -4.50 | 20 | +1.79 | -3.19 | 30 | +20.87 | +8.65 |
+| 1 | +2.56 | -0.66 | 11 | +5.29 | +0.39 | 21 | +7.02 | +0.54 |
+| 2 | +10.93 | +8.34 | 12 | +7.46 | +0.68 | 22 | +1.39 | +1.88 |
+| 3 | +3.35 | -4.10 | 13 | +6.51 | +4.64 | 23 | +1.31 | -2.14 |
+| 4 | -0.87 | +2.70 | 14 | -10.74 | -8.06 | 24 | +5.90 | +2.47 |
+| 5 | +2.21 | +0.12 | 15 | +11.35 | +4.00 | 25 | +6.54 | -0.71 |
+| 6 | -11.22 | -8.82 | 16 | +0.66 | -1.99 | 26 | +1.67 | -0.49 |
+| 7 | -0.47 | -5.37 | 17 | +0.91 | -1.96 | 27 | +4.81 | +4.69 |
+| 8 | +0.66 | -3.17 | 18 | -1.77 | -6.46 | 28 | +4.34 | +3.68 |
+| 9 | -4.59 | -2.16 | 19 | -3.82 | -4.71 | 29 | +2.14 | -1.89 |
+| 10 | -4.43 | -4.33 | 20 | -3.74 | -3.72 | 30 | +6.89 | +8.73 |
 
 ```
 skew at clk_i, clk_q, 30 samples
--15 to -12 ps  #
 -12 to  -9 ps  ##
  -9 to  -6 ps
- -6 to  -3 ps  ######
- -3 to   0 ps  #####
-  0 to  +3 ps  #######
- +3 to  +6 ps  ##
- +6 to  +9 ps  ####
+ -6 to  -3 ps  ####
+ -3 to   0 ps  ###
+  0 to  +3 ps  #########
+ +3 to  +6 ps  #####
+ +6 to  +9 ps  #####
  +9 to +12 ps  ##
-+18 to +21 ps  #
 ```
 
 The sample draws follow the order of the devices in the netlist, and a change of the drawn
@@ -415,8 +431,11 @@ which is the sampling error of 30 samples.
 The iq_skew row is missed, and not within reach of the divider's converters: the CML outputs
 alone spread by 3.5 to 4.4 ps, so 10.6 to 13.3 ps at 3 sigma. An offset ahead of TFF1 changes the
 duty cycle of the clock that it divides, and the master toggles on one clock edge and the slave
-on the other, so it goes straight into the skew. Three attempts are recorded in
-doc/attempts/iq_skew-1.md to -3.md.
+on the other, so it goes straight into the skew. Attempts 1 to 3 (doc/attempts/iq_skew-1.md to
+-3.md) worked on the converters. Attempt 4 added a duty-cycle loop around the input buffer and
+one in each I and Q converter to a copy of the extracted netlist, not drawn, and brought the
+sigma of the same draws from 5.41 to 3.80 ps (-10.10 and +12.72 ps at 3 sigma), still missed
+(doc/attempts/iq_skew-4.md).
 
 ### Sensitivity
 
