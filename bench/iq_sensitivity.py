@@ -28,6 +28,8 @@ import spice  # noqa: E402
 # sheet % um and edges um^1.5.
 NMOS_VTH_MV_UM = 3.9
 PMOS_VTH_MV_UM = 2.2
+HV_NMOS_VTH_MV_UM = 7.0
+HV_PMOS_VTH_MV_UM = 4.5
 HBT_AREA = 0.10
 RPPD_SHEET_PCT_UM = 1.5
 RPPD_EDGE_UM = 0.01
@@ -110,6 +112,10 @@ def sigma(cards, temp_c):
         area = sum(parameter(c, "w") * parameter(c, "l") * 1e12 for c in cards)
         coefficient = NMOS_VTH_MV_UM if "nmos" in model else PMOS_VTH_MV_UM
         return coefficient * 1e-3 / math.sqrt(area)
+    if model.startswith("sg13_hv"):
+        area = sum(parameter(c, "w") * parameter(c, "l") * 1e12 for c in cards)
+        coefficient = HV_NMOS_VTH_MV_UM if "nmos" in model else HV_PMOS_VTH_MV_UM
+        return coefficient * 1e-3 / math.sqrt(area)
     if model.startswith("npn13g2"):
         # one area draw a device, so a group of n devices in parallel spreads by 1/sqrt(n)
         return BOLTZMANN_Q * (temp_c + 273.15) * HBT_AREA / math.sqrt(len(cards))
@@ -139,7 +145,7 @@ def perturbed(netlist, cards, step, tag):
         node = f"sens_{tag}_{tokens[0].lower()}"
         drive = tokens[2]
         tokens[2] = node
-        sign = -1 if card["model"].startswith("sg13_lv_pmos") else 1
+        sign = -1 if card["model"] in ("sg13_lv_pmos", "sg13_hv_pmos") else 1
         sources.append(f"Vsens_{tag}_{tokens[0]} {drive} {node} DC {sign * step:g}")
         lines.append(" ".join(tokens))
     if len(sources) + sum(c["model"] == "rppd" for c in cards) != len(cards):

@@ -80,3 +80,18 @@ def test_garbled_input_fails():
         sens.perturbed(NETLIST, missing, 0.01, "x")
     with pytest.raises(sens.SensitivityError):
         sens.sigma([{"name": "X1", "nets": [], "model": "cap_cmim", "params": [], "line": ""}], 27)
+
+
+def test_hv_devices_take_their_own_coefficients():
+    netlist = """.subckt nbc_div4 vcc vss
+Xdbm1 dcoa dcs1 dcst vss sg13_hv_nmos w=20u l=2u ng=2 m=1
+Xp1 dcoa dcs1 vcc vcc sg13_hv_pmos w=5u l=1u ng=1 m=1
+.ends nbc_div4"""
+    found = sens.devices(netlist)
+    nmos = [c for c in found if c["name"] == "Xdbm1"]
+    pmos = [c for c in found if c["name"] == "Xp1"]
+    # 7 mV um over sqrt(40 um2), 4.5 mV um over sqrt(5 um2)
+    assert sens.sigma(nmos, 27) == pytest.approx(7.0e-3 / math.sqrt(40), rel=1e-6)
+    assert sens.sigma(pmos, 27) == pytest.approx(4.5e-3 / math.sqrt(5), rel=1e-6)
+    assert "Vsens_p_Xp1 dcs1 sens_p_xp1 DC -0.01" in sens.perturbed(netlist, pmos, 0.01, "p")
+    assert "Vsens_n_Xdbm1 dcs1 sens_n_xdbm1 DC 0.01" in sens.perturbed(netlist, nmos, 0.01, "n")

@@ -498,17 +498,20 @@ show at i and q, so about 3 ps comes from devices that were not perturbed, the r
 
 ### Converter operating point and power
 
-From the nominal operating points of the extracted divider (build/signoff/iqbal-conv3-CORNER):
+From the nominal operating points of the extracted divider with the 0.4 mA tails
+(build/signoff/divdcc-iqnom-tt and divdcc-iq-CORNER, the state_*.ic files of the skew runs):
 
-| Corner | Gates (vg) | Tail node ts | Mirror node da | Follower output fa | Follower current |
-|---|---|---|---|---|---|
-| tt | 0.800 V | 0.324 V | 0.593 V | 1.560 V | 103 uA |
-| slow | 0.760 V | 0.265 V | 0.500 V | 1.483 V | 89 uA |
-| fast | 0.840 V | 0.388 V | 0.702 V | 1.653 V | 120 uA |
+| Corner | ib_conv | Gates (vg) | Tail node ts | Mirror node da |
+|---|---|---|---|---|
+| tt | 0.647 V | 0.800 V | 0.274 V | 0.478 V |
+| slow | 0.772 V | 0.760 V | 0.224 V | 0.407 V |
+| fast | 0.550 V | 0.840 V | 0.343 V | 0.595 V |
 
-The follower current is fa over the 15.2 kohm of its load at the corner's sheet resistance. At tt
-one converter draws 0.21 mA from vcc (0.51 mW) and, at rest, 0.25 mA from vdd (the 0.2 mA tail
-and 53 uA of gate bias divider, 0.30 mW), so 0.81 mW before its inverters switch. The first
-converter drew the same from vcc and 0.2 mA from vdd, so the three converters now take 0.19 mW
-more. These are operating-point estimates, and the switching current of the inverters is not in
-them.
+With the 0.2 mA tails the tail node sat at 0.324, 0.265 and 0.388 V and da at 0.593, 0.500 and
+0.702 V (build/signoff/iqbal-conv3-CORNER). At slow the tail's drain now sits 0.55 V below its
+gate, so the tail may be near the edge of saturation there, and the pair has 0.18 V from drain to
+source. The follower output fa (1.560 V at tt) and its 0.1 mA are unchanged. At tt one converter
+draws 0.21 mA from vcc (0.51 mW) and, at rest, 0.45 mA from vdd (the 0.4 mA tail and 53 uA of
+gate bias divider, 0.54 mW), so 1.05 mW before its inverters switch. These are operating-point
+estimates, and the switching current of the inverters is not in them. The div4 bench reads the
+whole block at 1.99 mW from vdd at tt with switching, against 1.28 mW with the 0.2 mA tails.

@@ -34,6 +34,35 @@ build/scratch-dcc.toml iq_skew --corner tt --samples 30 --out build/signoff/divd
 a scratch configuration that takes the same benches with the trial netlist, 16.9 CPU-minutes for
 the 30 at a machine load of 8 to 10. Nominal skew +0.81 ps at tt.
 
+The loops do what they were built for. bench/iq_sensitivity.py on the nominal runs at tt
+(build/cross/dcc/sens_mend without the loops, sens_trial with them, 2.4 and 2.3 CPU-minutes)
+gives these slopes of the skew at clk_i and clk_q:
+
+| Device | Without the loops | With the loops |
+|---|---|---|
+| input buffer pair Q1 | -0.602 ps/mV | -0.039 ps/mV |
+| input buffer follower Q4 | -0.179 ps/mV | -0.068 ps/mV |
+| I converter pair M4 | -0.744 ps/mV | -0.224 ps/mV |
+| I converter mirror M7 | +0.504 ps/mV | +0.100 ps/mV |
+| I converter first inverter PMOS M9 | -0.221 ps/mV | -0.127 ps/mV |
+
+So the buffer pair's share falls from 1.56 to 0.10 ps and the converter pair's from 1.40 to
+0.42 ps, while the samples' sigma falls only from 5.41 to 3.80 ps. Devices after the buffer loop
+keep their shares with the loops in place (build/cross/dcc/sens2_trial): the master load on i
+0.54 ps, the slave load on q 0.80 ps, the master clock pair 0.26 ps, the two latch tails 0.19 and
+0.22 ps and the Q converter pair 0.40 ps. Every device run, with the loops, adds up to about
+1.4 ps, so most of the 3.80 ps lies in devices that were not perturbed. The loops' own devices
+are among them (the hv sense pair spreads by 1.1 mV a device, and the sensitivity tool has no
+rule for hv MOS), and which of them carry it was not found.
+
+With the loops the div4 bench on the same copy still divides over the range at every corner
+(build/cross/dcc/div4-CORNER: tt 1.997 to 4.364 GHz, slow 2.025 to 3.816 GHz, fast 2.170 to
+4.413 GHz), the nominal skew reads +0.81, +1.17 and -2.02 ps at tt, slow and fast
+(build/cross/dcc/nom_both2_tt, nom_both_slow and nom_both_fast, bench/iq_skew.py), and nbc_div4
+draws 10.89, 10.58 and 10.75 mW from vcc and 1.96, 1.62 and 2.10 mW from vdd, 0.2 to 0.35 mW more
+from vcc than without the loops. These are pre-layout figures, and the fault div4_latch_starved
+was not run on this copy.
+
 Not adopted: the row is still missed, and the loops are not drawn. The 3 sigma figure would
 need the residual CML part below about 1.5 ps, which asks for a sense pair with a smaller offset
 than a 20/2 um hv NMOS pair gives, or a sensor of the skew itself, and more loop gain in the
