@@ -45,7 +45,7 @@ flow, routed with no violation and positive slack at the slow and fast Liberty (
 model runs at every corner from block benches made at that corner, and is packaged with its
 parameter files for the SoC team (below). `signoff/pending` lists what is not met or not built,
 and CI prints it. Open now: device voltages (soa) on the TDC's capture clock gate and, at fast, a
-TSPC flop; the I/Q skew over mismatch (iq_skew, about ±21 ps at 3 sigma against ±6); the model
+TSPC flop; the I/Q skew over mismatch (iq_skew, -14.5 and +18.0 ps at 3 sigma against ±6); the model
 comparison (model_match) and, at fast, the sign of the ten transistor cycles, which crossed zero phase (transistor_sign); the logic's size, whose flow costs 42.8 CPU-minutes, too
 much for CI, and whose power estimate is far above the plan; the loop bench's CPU, about 32 to 44
 CPU-minutes a corner against a plan of 20; the TDC's calibration-mode settling at slow.
@@ -66,11 +66,11 @@ from the CI run with their CPU.
 | fine_spare | at least 20 % | 1087 | 803 | 920 | schematic, -40/27/105 C |
 | tdc_span | at least 1 DCO period | 4.44 | 6.26 | 3.19 | schematic |
 | soa | at least 0 mV | -191 | -120 | -256 | schematic and extracted divider, not met |
-| divider_low | at most 2.4 GHz | 1.998 | 2.024 | 2.170 | extracted divider, DCO drive |
-| divider_high | at least 3.8 GHz | 4.360 | 3.815 | 4.409 | extracted divider, DCO drive |
-| divides (nbc_div4) | at least 3.8 GHz | 4.360 | 3.812 | 4.410 | extracted divider alone |
-| iq_skew_nominal | within ±6 ps | +0.38 | -1.31 | +0.80 | extracted divider |
-| iq_skew | within ±6 ps at 3 sigma | -19.76, +21.41 | | | extracted divider, 30 mismatch samples, not met |
+| divider_low | at most 2.4 GHz | 1.999 | 2.024 | 2.170 | extracted divider, DCO drive, signoff sim (build/signoff/divdcc-divider-CORNER) |
+| divider_high | at least 3.8 GHz | 4.360 | 3.815 | 4.409 | extracted divider, DCO drive, signoff sim (build/signoff/divdcc-divider-CORNER) |
+| divides (nbc_div4) | at least 3.8 GHz | 4.360 | 3.812 | 4.410 | extracted divider alone, signoff sim (build/signoff/divdcc-div4-CORNER) |
+| iq_skew_nominal | within ±6 ps | +2.65 | +0.27 | +2.24 | extracted divider, signoff sim (build/signoff/divdcc-iq-CORNER) |
+| iq_skew | within ±6 ps at 3 sigma | -14.50, +17.98 | | | extracted divider, 30 mismatch samples, signoff sim (build/signoff/divdcc-iq-tt), not met |
 | jitter | at most 12 ps | | 9.79 | | model estimate from ISF and .noise |
 | bandwidth | 0.7 to 1.3 MHz | 1.08 | 1.08 | 1.18 | model with RTL |
 | phase_margin | at least 50 deg | 67.1 | 64.3 | 64.0 | model with RTL |

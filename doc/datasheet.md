@@ -172,7 +172,8 @@ The CML outputs alone spread by 4.33 ps sigma over the same samples and the conv
 ps. With the 0.2 mA tails the nominal skew read +0.38, -1.31 and +0.80 ps and the samples a
 sigma of 6.86 ps (build/signoff/iqbal-final-CORNER, iqbal-mc5). Duty-cycle loops around the input
 buffer and in the converters, added by hand to the extracted netlist and not drawn, gave 3.80 ps
-on the same draws (doc/attempts/iq_skew-4.md). doc/div4.md has every sample, a histogram and
+on the same draws in the bench's window, before the buffer loop has settled, and were not
+adopted (doc/attempts/iq_skew-4.md). doc/div4.md has every sample, a histogram and
 the sensitivity of each device. The spread ahead of the converters comes from offsets in TFF1's
 clock path, which change the duty cycle of the clock that the master and slave divide, so a
 larger converter can't bring the row within ±6 ps (doc/attempts/iq_skew-1.md to -4.md).

@@ -434,8 +434,9 @@ duty cycle of the clock that it divides, and the master toggles on one clock edg
 on the other, so it goes straight into the skew. Attempts 1 to 3 (doc/attempts/iq_skew-1.md to
 -3.md) worked on the converters. Attempt 4 added a duty-cycle loop around the input buffer and
 one in each I and Q converter to a copy of the extracted netlist, not drawn, and brought the
-sigma of the same draws from 5.41 to 3.80 ps (-10.10 and +12.72 ps at 3 sigma), still missed
-(doc/attempts/iq_skew-4.md).
+sigma of the same draws from 5.41 to 3.80 ps (-10.10 and +12.72 ps at 3 sigma), still missed. The
+buffer loop takes about 20 ns to settle after the ring starts, longer than the bench's window,
+and eight samples run to 30 ns still kept CML parts of 4 to 5 ps (doc/attempts/iq_skew-4.md).
 
 ### Sensitivity
 
