@@ -85,20 +85,24 @@ module nbc_logic_sequencer #(
         $error("PRESET_KP and PRESET_KI must fit 12 bits");
     end
 
-    // divider, shared by the steps and the gain jobs
-    logic        divide_start, divide_busy, divide_running, divide_ready;
+    // Divider, shared by the steps and the gain jobs. The numerator register shifts into the
+    // quotient in place, and the denominator register is the divisor, because neither is written
+    // again before the division it starts has finished.
+    logic        divide_start, divide_busy, divide_running, divide_ready, divide_bit;
     logic [31:0] divide_numerator, divide_quotient;
     logic [15:0] divide_denominator;
 
     nbc_logic_divider u_divider (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .start       (divide_start),
-        .numerator   (divide_numerator),
-        .denominator (divide_denominator),
-        .busy        (divide_busy),
-        .quotient    (divide_quotient)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .start        (divide_start),
+        .dividend_top (divide_numerator[31]),
+        .denominator  (divide_denominator),
+        .busy         (divide_busy),
+        .quotient_bit (divide_bit)
     );
+
+    assign divide_quotient = divide_numerator;
 
     assign divide_ready = divide_running && !divide_start && !divide_busy;
 
@@ -162,11 +166,14 @@ module nbc_logic_sequencer #(
     logic [9:0] interval;
     assign interval = fb_count - count_start;
 
-    // Ramp codes of the gain trim, registered so that the open-loop code reaches the sigma-delta
-    // straight from flops. TRIM holds the filter for one cycle before the first ramp, by which
-    // time these hold the frozen integrator's code.
+    // Ramp codes of the gain trim, from the integrator's code registered the cycle before. TRIM
+    // holds the filter for one cycle before the first ramp, by which time ramp_centre holds the
+    // frozen integrator's code.
     logic [13:0] ramp_high, ramp_low, ramp_centre, ramp_code;
     logic        ramp_ready;
+
+    assign ramp_high = (ramp_centre > 14'd15871) ? 14'd16383 : ramp_centre + 14'd512;
+    assign ramp_low  = (ramp_centre < 14'd512) ? 14'd0 : ramp_centre - 14'd512;
 
     always_comb begin
         if (ramp_index < 4'd8 && ramp_cycle < 5'd8)       ramp_code = ramp_high;
@@ -184,22 +191,29 @@ module nbc_logic_sequencer #(
     assign tdc_average = 16'((17'(tdc_sum) + 17'($unsigned(error)) + 17'd64) >> 7);
 
     // counted gain in 4.12: N T (c192 - c64) / 32
+    // One multiplier by the TDC step serves the counted gain and the scaling job. The scaling
+    // job lasts one cycle in TRACK or HOLD, while the counted gain is read only in PRESET, so the
+    // register keeps its value for that cycle.
     logic [9:0]  count_rise;
     logic [9:0]  tdc_narrow;
+    logic [15:0] tdc_factor;
+    logic [25:0] tdc_product;
     logic [19:0] count_product;
     logic [22:0] counted_product;
     logic [15:0] counted_gain, counted_gain_next;
     assign count_rise = count_high - count_low;
     assign tdc_narrow = (trim_tdc > 16'd1023) ? 10'd1023 : trim_tdc[9:0];
-    assign count_product = tdc_narrow * count_rise;
+    assign tdc_factor = (job == JobScale) ? gain_at_trim : 16'(count_rise);
+    assign tdc_product = tdc_narrow * tdc_factor;
+    assign count_product = tdc_product[19:0];
     assign counted_product = mode ? 23'(count_product) : 23'((23'(count_product) * 23'd7) >> 3);
     assign counted_gain_next = (counted_product == 0) ? 16'd1 :
                                (counted_product > 23'd65535) ? 16'hFFFF : counted_product[15:0];
 
     // registered, because the preset reads it only after a division, long after its inputs settled
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) counted_gain <= 16'd1;
-        else        counted_gain <= counted_gain_next;
+        if (!rst_n)                counted_gain <= 16'd1;
+        else if (job != JobScale)  counted_gain <= counted_gain_next;
     end
 
     // search results against the band step
@@ -343,8 +357,6 @@ module nbc_logic_sequencer #(
             ramp_index       <= '0;
             ramp_cycle       <= '0;
             ramp_ready       <= 1'b0;
-            ramp_high        <= FineCentre;
-            ramp_low         <= FineCentre;
             ramp_centre      <= FineCentre;
             ramp_sum         <= '0;
             ramp_void        <= 1'b0;
@@ -378,9 +390,8 @@ module nbc_logic_sequencer #(
             cal_older    <= cal_prev;
             cal_oldest   <= cal_older;
             lost_seen    <= lost;
-            ramp_high    <= (integrator_code > 14'd15871) ? 14'd16383 : integrator_code + 14'd512;
-            ramp_low     <= (integrator_code < 14'd512) ? 14'd0 : integrator_code - 14'd512;
             ramp_centre  <= integrator_code;
+            if (divide_busy) divide_numerator <= {divide_numerator[30:0], divide_bit};
             if (divide_start)     divide_running <= 1'b1;
             else if (!divide_busy) divide_running <= 1'b0;
 
@@ -407,7 +418,7 @@ module nbc_logic_sequencer #(
 
             // gain jobs: G now from the trim and the TDC step, then Kp and Ki
             if (job == JobScale) begin
-                divide_numerator   <= 32'(gain_at_trim) * 32'((trim_tdc > 16'd1023) ? 10'd1023 : trim_tdc[9:0]);
+                divide_numerator   <= 32'(tdc_product);
                 divide_denominator <= tdc_at_trim;
                 divide_start       <= 1'b1;
                 job                <= JobGainNow;

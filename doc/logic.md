@@ -20,7 +20,7 @@ watchdog on the feedback clock raises lol when the reference stops.
 | nbc_logic_sdm | rtl/nbc_logic_sdm.sv | sigma-delta to the 8-bit fine code |
 | nbc_logic_counter | rtl/nbc_logic_counter.sv | feedback edge counter in Gray code and its crossing |
 | nbc_logic_watchdog | rtl/nbc_logic_watchdog.sv | reference watchdog on the feedback clock, lol handshake |
-| nbc_logic_divider | rtl/nbc_logic_divider.sv | 32/16 restoring divider shared by the sequencer |
+| nbc_logic_divider | rtl/nbc_logic_divider.sv | remainder path of the 32/16 restoring divider shared by the sequencer |
 | nbc_logic_cosim | rtl/nbc_logic_cosim.sv | ngspice d_cosim wrapper, for benches only |
 
 The flow and the synthesis check read every rtl/nbc_logic*.sv except nbc_logic_cosim.sv
@@ -250,8 +250,9 @@ fail_step 1.
 
 ### Fine gain trim
 
-The integrator code c is held. TRIM first repeats the filter's last code for one cycle while
-registers take c and c ± 8, so the ramp codes reach the sigma-delta straight from flops. Each ramp
+The integrator code c is held. TRIM first repeats the filter's last code for one cycle while a
+register takes c, and the ramp codes c ± 8 (clamped to the fine range) are formed from that
+register. Each ramp
 drives c + 8 for 8 cycles and c - 8 for 8 cycles, then c for one cycle, so the phase moves down by
 64 G steps and back. With e8 the decoded words measured at
 the ramp's first edge (start), its ninth (mid) and its seventeenth (end), each ramp gives
@@ -283,6 +284,13 @@ reads ran at fine 64), and each later one scales G and sets the gains again:
 
 TRIM_GAIN then reads the scaled G. The cosim wrapper starts with T0 = TDC_PRESET, so its first
 average already scales.
+
+The arithmetic of these jobs is shared. One 10 by 16 multiplier takes TRIM_TDC (clamped to 1023)
+and either c192 - c64 for the counted gain or G_trim for the scaling job, which lasts one cycle in
+TRACK or HOLD, while the counted gain is read only in PRESET. The divider computes one quotient bit
+a cycle for 32 cycles. The sequencer's numerator register shifts into the quotient in place, and
+its denominator register is the divisor, since neither is written again until the division has
+finished.
 
 ## Lock, loss of lock and slip
 
