@@ -46,8 +46,8 @@ model runs at every corner from block benches made at that corner, and is packag
 parameter files for the SoC team (below). `signoff/pending` lists what is not met or not built,
 and CI prints it. Open now: device voltages (soa) on the TDC's capture clock gate and, at fast, a
 TSPC flop; the I/Q skew over mismatch (iq_skew, about ±21 ps at 3 sigma against ±6); the model
-comparison (model_match) and, at fast, the sign of the ten transistor cycles, which crossed zero phase (transistor_sign); the logic's size, whose flow costs 42.8 CPU-minutes, too
-much for CI, and whose power estimate is far above the plan; the loop bench's CPU, about 32 to 44
+comparison (model_match) and, at fast, the sign of the ten transistor cycles, which crossed zero phase (transistor_sign); the logic's size, whose flow costs 25.7 CPU-minutes, too
+much for CI, and whose power from activity (24.1 mW at the slow Liberty) is far above the plan; the loop bench's CPU, about 32 to 44
 CPU-minutes a corner against a plan of 20; the TDC's calibration-mode settling at slow.
 
 ## Results
@@ -84,7 +84,7 @@ from the CI run with their CPU.
 | model_match | at most 20 % | 31.2 | 31.8 | 33.3 | model against transistor runs, not met |
 | power | at most 50 mW | 28.4 | | | whole deck, extracted divider |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus |
-| setup_slack, hold_slack | at least 0 ns | +0.113, +0.097 | | | routed logic, slow and fast Liberty, flow bench (signoff sim, build/signoff/flow-run2) |
+| setup_slack, hold_slack | at least 0 ns | +0.325, +0.095 | | | routed logic, slow and fast Liberty, flow bench (signoff sim, build/signoff/flowsmall-flow) |
 | route_violations | 0 | 0 | | | routed logic, flow bench |
 
 The figures are from the CI run of c64a7cb. The drawn divider is DRC clean and matches its
@@ -127,7 +127,7 @@ and then `signoff run` on each configuration in `signoff/`.
 | `make loop` | the loop bench at tt outside signoff, with its plot |
 | `make loop-full` | the whole transistor deck from a phase error, for a count of cycles (long) |
 | `make logic-bench` | the self-checking logic bench around the model, and the reset test |
-| `make flow` | the logic through the stock OpenROAD flow on ihp-sg13g2, with its slack, violations, area and power (doc/flow.md) |
+| `make flow` | the logic's switching activity in Icarus, then the logic through the stock OpenROAD flow on ihp-sg13g2, with its slack, violations, area and power from that activity (doc/flow.md) |
 | `make model-example` | the model on its example parameters |
 | `make model-params` | the package's parameter files of tt, slow and fast from the model bench (long) |
 | `make model-lock` | lock from reset on the packaged tt parameters, doc/plots/lock_from_reset_tt.png |

@@ -84,7 +84,7 @@ reference, and lock never stands beside it.
 | nbc_pfd | 1.2 V | dither delay, kit-flop PFD with delayed reset, calibration flops on the I tap (204 MOS) | doc/tdc.md |
 | nbc_tdc | 1.2 V | 48-tap chain, arbiter and symmetric stop gate, capture flops holding the word, one retiming flop (751 MOS) | doc/tdc.md |
 | nbc_drv | 1.2 V | four-inverter taper into 150 fF | doc/cmos_blocks.md |
-| nbc_logic | 1.2 V | sequencer, band search, preset, trims, PI with sigma-delta, lock, watchdog, registers (14,681 placed cells, 809 flops, 182,080 um2 after the flow) | doc/logic.md, doc/flow.md |
+| nbc_logic | 1.2 V | sequencer, band search, preset, trims, PI with sigma-delta, lock, watchdog, registers (13,114 placed cells, 734 flops, 155,001 um2 after the flow) | doc/logic.md, doc/flow.md |
 
 ## DCO tuning
 
@@ -264,33 +264,34 @@ extracted divider against the model, doc/attempts/model_match-4.md).
 ## Logic
 
 nbc_logic goes through the stock OpenROAD flow on ihp-sg13g2 (doc/flow.md). Routed logic, from the
-signoff sim run of the flow bench in build/signoff/flow-run2:
+signoff sim run of the flow bench in build/signoff/flowsmall-flow:
 
 | Figure | Value |
 |---|---|
-| Setup slack, slow Liberty, 5% derate | +0.113 ns |
-| Hold slack, fast Liberty, 5% derate | +0.097 ns |
+| Setup slack, slow Liberty, 5% derate | +0.325 ns |
+| Hold slack, fast Liberty, 5% derate | +0.095 ns |
 | Violations after detailed routing | 0 |
-| Cell area, die | 182,080 um2 on a 698.6 um square die |
-| Cells | 14,681 without fill (809 flops) |
-| Power, flow estimate at the slow and fast Liberty | 23.8 mW, 36.5 mW |
-| CPU of the flow | 42.8 CPU-minutes |
+| Cell area, die | 155,001 um2 on a 626.3 um square die |
+| Cells | 13,114 without fill (734 flops) |
+| Power from activity at the slow and fast Liberty | 24.1 mW, 37.0 mW |
+| CPU of the flow bench | 25.7 CPU-minutes |
 
-The power is the flow's `report_power` with the activity that OpenSTA assumes when it is given no
-activity file, propagated from its default input activity through the gates, so idle counters
-count as switching. It is an upper estimate, not a figure for lock, and there is no typical
-corner in the flow.
+The power is the flow's `report_power` with the switching activity of an RTL simulation, lock from
+reset and tracking for 40 us in each mode. The activity is given to the registers and inputs by
+their RTL names, and OpenSTA propagates it through the gates between them, which for the
+multipliers and adders is an upper estimate. The registers and the clock tree alone take 8.0 mW at
+slow and 12.2 mW at fast. There is no typical corner in the flow.
 
 | Power budget | Supply | Power |
 |---|---|---|
 | Transistor blocks, whole deck over ten cycles at tt (loop bench, CI run) | 1.2 V and 2.5 V | 27.90 mW |
-| Logic, flow estimate at the fast Liberty, default activity | 1.2 V | 36.5 mW |
-| Total | | 64.4 mW |
+| Logic, flow at the fast Liberty, activity of lock from reset and tracking | 1.2 V | 37.0 mW |
+| Total | | 64.9 mW |
 
 The power row of the specification holds the transistor blocks alone (27.90 mW against 50 mW). With
-the logic's flow estimate beside it the total is above 50 mW. The estimate's activity is far above
-that of a locked loop, whose sequencer counts only its background TDC reads, so a figure from an
-activity file of the logic bench is needed before the budget can be judged.
+the logic beside it the total is above 50 mW, and the logic alone is far above the plan's 2.4 mW.
+Its registers and clock tree run every reference cycle, although in lock most registers hold, so
+clock gating of the sequencer's registers is the first step toward the plan.
 
 ## Device voltages
 
@@ -367,5 +368,5 @@ deck's ten cycles need about 26,000 steps at 50 steps a DCO cycle, every step ev
 device, and the step control trials of doc/attempts/cpu-loop-bench-1.md to -4.md changed the
 judged figures by more than they saved. At fast its block fits took 17.3 CPU-minutes, because the
 DCO survey's band 31 point ran in trap integration until it stopped on a time step and then ran
-again in Gear. The flow bench (42.8 CPU-minutes and 0.54 for the logic bench, signoff sim,
-build/signoff/flow-run2) is not in the CI run.
+again in Gear. The flow bench (25.7 CPU-minutes, and 0.50 for the logic bench, signoff sim,
+build/signoff/flowsmall-flow and build/signoff/flowsmall-logic) is not in the CI run.
