@@ -163,4 +163,4 @@ CPU by stage, in CPU-minutes:
 Detailed routing and the pin access that global and detailed routing each compute (about 2
 CPU-minutes each) are most of it. A core at 55 % or 30 % made routing slower
 (doc/attempts/cpu-flow-bench-1 and -3). The flow does not fit the plan's 12 CPU-minutes for the logic
-bench (0.50 CPU-minutes) and the flow together (doc/attempts/cpu-flow-bench-1 to -3).
+bench (0.50 CPU-minutes) and the flow together (doc/attempts/cpu-flow-bench-1 to -4).
