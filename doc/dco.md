@@ -373,12 +373,14 @@ sqrt(Hz) against 1.26 mV a code, the channel noise of MOL and MNS2 and the therm
 - The fine DAC's major carry disturbs the latch line. A step from fine 127 to 128 at slow, band 3
   (code lines through 200 ohm with 50 ps edges) moves the line by about 60 codes 2 to 4 ns after
   the step, and it is still 6 to 8 codes off 8 to 10 ns after it, with the old and the new bias
-  alike (runs/dco/r2/dacstep/step_old.spice, step_new.spice). The loop sits near fine 128 and
-  changes the code every 10 ns, so this must be fixed (see the failure note on the DAC carry).
-  Steering switches into a second cascode brought the same step to 0.03 codes at 8 to 10 ns
-  without moving the frequency at a fixed code, but the model bench's held-ring noise run then
-  lost its operating point at one of its twelve points, so the change was taken back. The cells
-  as tried are in runs/dco/r2/steer/sch/.
+  alike. The loop sits near fine 128 and changes the code every 10 ns, so this must be fixed.
+  bench/dco_step.py runs the design review's test, a step of ±8 codes across the carry, against
+  runs held at both codes. The present DAC leaves 9 to 39 % of the step 10 ns after it at tt,
+  slow and fast, against at most 5 %. Steering switches into a second cascode, 0.15 um a unit
+  switches and a stronger decode leave at most 2.7 %, but with every segment steered away at
+  fine 0 the sink floats, and the model bench lost its operating point at slow, fine 0, and with
+  a quarter unit kept in the sink at tt, -40 C, fine 128, so the change is not in the design
+  (see the failure note on the DAC carry).
 - The fast-corner operating point of bias, DCO, nbc_div4 and nbc_tspc78 fails on the TSPC flops'
   dynamic nodes, which float with the clock held high (see the failure note on the TSPC
   operating point). `.ic` on those nodes and a two-point transient in place of op find it.
