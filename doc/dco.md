@@ -378,9 +378,9 @@ sqrt(Hz) against 1.26 mV a code, the channel noise of MOL and MNS2 and the therm
   runs held at both codes. The present DAC leaves 9 to 39 % of the step 10 ns after it at tt,
   slow and fast, against at most 5 %. Steering switches into a second cascode, 0.15 um a unit
   switches and a stronger decode leave at most 2.7 %, but with every segment steered away at
-  fine 0 the sink floats, and the model bench lost its operating point at slow, fine 0, and with
-  a quarter unit kept in the sink at tt, -40 C, fine 128, so the change is not in the design
-  (see the failure note on the DAC carry).
+  fine 0 the sink floats, and the model bench lost its operating point at slow, fine 0, with a
+  quarter unit kept in the sink at tt, -40 C, fine 128, and with a whole unit at fast, 27 C,
+  fine 0, so the change is not in the design (see the failure note on the DAC carry).
 - The fast-corner operating point of bias, DCO, nbc_div4 and nbc_tspc78 fails on the TSPC flops'
   dynamic nodes, which float with the clock held high (see the failure note on the TSPC
   operating point). `.ic` on those nodes and a two-point transient in place of op find it.

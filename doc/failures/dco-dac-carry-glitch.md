@@ -60,9 +60,18 @@ The trial did not pass the model bench, so it is not in the design:
   same deck alone converged with a whole unit kept and with none (build/step/ttdetail/), so
   whether Newton lands here changes with small edits, as in the note on the bias operating
   point.
+- With a whole unit kept (0.5 by 5 um, one LSB of offset at every code) the model bench met every
+  row at tt and slow (bandwidth 1.081 and 1.115 MHz, margin 65.4 and 65.1 deg, lock 14.72 and
+  14.63 us, jitter 9.69 ps at slow), but at fast the fine detail at 27 C found no operating point
+  at fine 0, alone from zero as well (build/signoff/dcodac-keep1-model-CORNER/). Its ±8 step
+  left 1.66 % at fast.
 - The held-ring noise run at slow lost its operating point at one of its twelve points, as in
   the first trial. The bench's move of that point a quarter spacing later found one. A .nodeset
   of the sink, dump and segment nodes at their levels did not help.
+
+The loop bench at tt with the quarter unit met every judged row but model_match, 20.06 % against
+20 (settling run 20.1 %, ten transistor cycles 3.1 %, build/signoff/dcodac-loop-tt/), so the
+static DCO table of the model fits the whole deck far better without the glitch.
 
 The model bench runs of the trial are build/signoff/dcodac-model-CORNER/ (signoff sim). What is
 left is an operating point that holds at fine 0 without the sink
