@@ -51,6 +51,17 @@ SETTLE_CYCLES = SETTLE_GEAR_CYCLES + TRACKING_CYCLES + HELD_CYCLES
 TRANSISTOR_CYCLES = 10
 START_ERROR_PERIODS = 0.75
 TRANSISTOR_ERROR_STEPS = 2
+# The ten cycles start with the feedback early, and their preset sits above the fitted lock code
+# by the geared filter's answer to that error, so the first update brings the code to the fit's
+# lock code and the phase holds near two steps. A fine code that the sigma-delta has just toggled
+# down keeps part of the faster period for a cycle, so the whole deck's lock code lies at or
+# below the fit's, and on the early side that drift carries the phase away from zero. The side
+# is not taken from the feedback period before placement, which is read at the preset's bus code
+# without the dither.
+TRANSISTOR_START_SIDE = -1
+# geared Kp and Ki words in codes of the 8.6 code per TDC step (RTL gain formats 2.10 and 0.16)
+GEARED_KP_CODES = 4 / 1024
+GEARED_KI_CODES = 16 / 65536
 MIN_FREQUENCY_ERROR_CODES = 1.0
 DECODED_WINDOW_STEPS = 2.0
 PHASE_WINDOW_STEPS = 3.0
@@ -131,20 +142,15 @@ def reference_source(node, vdd):
             f"Vrst rst_a 0 pulse(0 {vdd:g} 1 100p 100p 1 2)\n")
 
 
-def placement(fb_node, first_stop, rx_delay, wanted, vdd, cycles, follow_drift=False):
+def placement(fb_node, first_stop, rx_delay, wanted, vdd, cycles):
     """Control lines that find two feedback edges, then place the reference and the reset.
 
     The feedback edge SYNC_CYCLES + 1 periods after the second one found is to trail the
-    reference edge SYNC_CYCLES by `wanted`, the first edge the loop acts on. With follow_drift
-    the sign of `wanted` follows the drift of the feedback against the reference. The reset
+    reference edge SYNC_CYCLES by `wanted`, the first edge the loop acts on. The reset
     releases 2 ns before the reference's first edge, and the run ends once the logic has
     answered the last of `cycles` words.
     """
     high = REF_PERIOD / 2 - REFERENCE_EDGE
-    sign = f"""let wanted = {abs(wanted):.5e}
-if fb_period < {REF_PERIOD:.4e}
-  let wanted = {-abs(wanted):.5e}
-end""" if follow_drift else f"let wanted = {wanted:.5e}"
     # a stop condition is a level, so each edge is found as a high after a low
     return f"""stop when time > {first_stop:.4e} when v({fb_node}) < {vdd / 2:g}
 run
@@ -163,7 +169,7 @@ if fb_period < {0.5 * REF_PERIOD:.4e}
   echo placing failed: feedback period $&fb_period
   quit 1
 end
-{sign}
+let wanted = {wanted:.5e}
 let ref_edge = fb_second + {SYNC_CYCLES + 1} * fb_period - {SYNC_CYCLES * REF_PERIOD:.4e} - wanted
 let ref_start = ref_edge - {rx_delay:.5e} - {REFERENCE_EDGE / 2:.4e}
 let rst_start = ref_start - 2n
@@ -178,17 +184,15 @@ delete all"""
 
 # block fits at the corner
 
-def dco_point(header, netlist, workdir, band, fine, mode, bias, vdd):
+def dco_point(header, netlist, workdir, band, fine, mode, bias, vdd, corner="tt"):
     """DCO frequency at one band and code, with its loads as in nbc_top: route, divider, TSPC
-    and drivers. The bias core starts from its operating point and a 20 ps kick starts the ring."""
-    guess = dco.estimate(band, fine)
+    and drivers. Every node starts from the operating point (dco_state) and a 20 ps kick starts
+    the ring."""
+    guess = dco.estimate(band, fine, corner)
     step = 1 / (guess * STEPS_PER_DCO_CYCLE)
     skip, stop = DCO_SETTLE, DCO_SETTLE + DCO_CYCLES / guess
-    bias_ic = " ".join(f"v(xbias.{node})={value:.5f}" for node, value in bias.items())
-    deck = f"""* DCO frequency at band {band}, fine {fine}, loaded as in nbc_top
-{header}
+    circuit = f"""{header}
 {includes(netlist)}
-.options method=trap klu
 Vvcc vcc 0 {{vcc}}
 Vvdd vdd 0 {{vdd}}
 {dco.code_sources(band, fine)}
@@ -205,8 +209,13 @@ Cload_i clk_i 0 150f
 Cload_q clk_q 0 150f
 * the PFD's feedback input and the calibration tap's route
 XCfb fb 0 cparasitic C=10f
+"""
+    state, state_cpu = dco_state(circuit, workdir, band, fine, bias)
+    deck = f"""* DCO frequency at band {band}, fine {fine}, loaded as in nbc_top
+{circuit}
+.options method=trap klu
 Ikick 0 dco_p PWL(0 0 10p 100u 30p 100u 40p 0)
-.ic {bias_ic}
+{state}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -216,32 +225,70 @@ wrdata dco.txt v(dco_p)-v(dco_n)
 .endc
 .end
 """
-    try:
-        text = spice.run(deck, workdir, "dco")
-    except spice.SimulationError as error:
-        # At slow, band 3 fine 192, the operating point with the bias core held at its own
-        # solution failed in every stepping, while the deck alone converged. So such a point is
-        # run once more without the .ic, and its log says so.
-        if "Timestep too small" not in str(error):
-            raise
-        text = spice.run(deck.replace(f".ic {bias_ic}\n", ""), workdir, "dco")
-        note = "* the operating point with the bias core's .ic failed; this run has no .ic\n"
-        (Path(workdir) / "dco.log").write_text(note + text)
+    text = spice.run(deck, workdir, "dco")
+    stats = spice.run_statistics(text)
+    stats["cpu_seconds"] += state_cpu
     data = measure.read_wrdata(Path(workdir) / "dco.txt", ["v(dco_p)-v(dco_n)"])
     late = data["time"] >= skip
     edges = measure.crossings(data["time"][late], data["v(dco_p)-v(dco_n)"][late], 0.0)
     if edges.size < 6:
         raise measure.MeasurementError(f"the DCO at band {band}, fine {fine} did not oscillate ({workdir})")
-    return 1 / measure.mean_period(edges), spice.run_statistics(text)
+    return 1 / measure.mean_period(edges), stats
 
 
-def dco_survey(header, netlist, workdir, target, mode, bias, vdd):
+def dco_state(circuit, workdir, band, fine, bias):
+    """Node voltages of a DCO point's deck at its operating point, as .ic lines, and the CPU seconds.
+
+    At fast every point's operating point falls back from gmin and source stepping to the
+    transient operating point. With trapezoidal integration that ran about eleven minutes at
+    band 31 and stopped on a time step too small, and with Gear it finishes in seconds, so the
+    operating point is found with Gear and the ring's run starts from all of it. At slow, band 3
+    fine 192 found no operating point with the bias core held at its own solution, while the
+    deck alone converged, so a point that fails is solved once more without that .ic.
+    """
+    workdir = Path(workdir)
+    bias_ic = " ".join(f"v(xbias.{node})={value:.5f}" for node, value in bias.items())
+    deck = f"""* DCO at band {band}, fine {fine}, operating point for its ring run
+{circuit}
+.options method=gear klu
+.ic {bias_ic}
+.control
+tran 1p 2p
+rusage all
+wrnodev dco_state.ic
+.endc
+.end
+"""
+    try:
+        text = spice.run(deck, workdir, "dco_state")
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        text = spice.run(deck.replace(f".ic {bias_ic}\n", ""), workdir, "dco_state")
+        note = "* the operating point with the bias core's .ic failed; this run has no .ic\n"
+        (workdir / "dco_state.log").write_text(note + text)
+    driven = {"vcc", "vdd", "div8", *BAND, *FINE}
+    lines = []
+    for line in (workdir / "dco_state.ic").read_text().splitlines():
+        match = re.match(r"^\.ic v\(([^)]+)\) = (\S+)$", line)
+        # KLU cannot hold a node that only a source drives
+        if not match or match.group(1) in driven:
+            continue
+        if not np.isfinite(float(match.group(2))):
+            raise measure.MeasurementError(f"the DCO's operating point in {workdir} holds {line}")
+        lines.append(line)
+    if len(lines) < 50:
+        raise measure.MeasurementError(f"the DCO's operating point in {workdir} has {len(lines)} nodes")
+    return "\n".join(lines), spice.run_statistics(text)["cpu_seconds"]
+
+
+def dco_survey(header, netlist, workdir, target, mode, bias, vdd, corner="tt"):
     """Transistor DCO: fine 128 across bands, then the chosen band across the fine range."""
     workdir = Path(workdir)
     cpu = []
 
     def one(band, fine):
-        hz, stats = dco_point(header, netlist, workdir / f"b{band}_f{fine}", band, fine, mode, bias, vdd)
+        hz, stats = dco_point(header, netlist, workdir / f"b{band}_f{fine}", band, fine, mode, bias, vdd, corner)
         cpu.append(stats["cpu_seconds"])
         return hz
 
@@ -393,7 +440,7 @@ print all > bias.txt
     return state
 
 
-def deck_state(header, netlist, workdir, fit, mode, bias, vdd):
+def deck_state(header, netlist, workdir, fit, mode, bias, vdd, preset=None):
     """Node voltages of the whole transistor deck at the preset codes, as .ic lines.
 
     With the logic in d_cosim the whole deck's operating point at fast falls back to the
@@ -401,7 +448,9 @@ def deck_state(header, netlist, workdir, fit, mode, bias, vdd):
     sources, the bias core and the PFD outputs started by .ic, it converges at every corner,
     and the whole deck then starts from every node of that solution.
     """
-    code = int(round(fit["preset"] * 2 ** FRACTION_BITS)) >> FRACTION_BITS
+    if preset is None:
+        preset = int(round(fit["preset"] * 2 ** FRACTION_BITS))
+    code = preset >> FRACTION_BITS
     levels = {**{name: fit["band"] >> i & 1 for i, name in enumerate(BAND)},
               **{name: code >> i & 1 for i, name in enumerate(FINE)},
               "div8": mode, "cal": 0, **{name: 0 for name in DITHER}}
@@ -446,25 +495,24 @@ wrnodev state.ic
 
 # decks
 
-def cosim_block(workdir, fit, gain, mode, tracking=False, gear=None):
+def cosim_block(workdir, fit, gain, mode, tracking=False, gear=None, preset=None):
     """The logic in d_cosim, started at loop closure at the preset band and code with the trims.
 
     The logic starts with its acquisition gear on for 100 cycles, or gear cycles. With tracking, Kp and Ki are
     given as a quarter and a sixteenth of the trimmed gains, so that the geared loop runs with
     the tracking gains, as a locked loop does. Returns the deck lines, an .ic line and the
-    words given to the logic.
+    words given to the logic. preset is the 8.6 word the filter starts from, the fit's unless given.
 
     The operating point is solved before the logic has produced anything, when its bridges
     give 0 V, and from a band-0 operating point the DCO's bank bias (300 kohm dividers) drifts
     for tens of nanoseconds. So each output goes through 200 ohm, which stands for the logic's
     output driver, and the code lines start at their reset values by .ic.
     """
-    preset = int(round(fit["preset"] * 2 ** FRACTION_BITS))
+    if preset is None:
+        preset = int(round(fit["preset"] * 2 ** FRACTION_BITS))
     gain_word, tdc_word = logic.trim_words(gain["g_steps"], gain["tdc_steps_per_period"])
     kp_word, ki_word = logic.gains(gain_word)
-    overrides = {}
-    if tracking:
-        overrides = {"KP": max(1, round(kp_word / 4)), "KI": max(1, round(ki_word / 16))}
+    overrides = tracking_gains(gain) if tracking else {}
     if gear is not None:
         overrides["GEAR"] = gear
     vvp = logic.build_cosim(Path(workdir) / "logic", MODE=mode, BAND_PRESET=fit["band"], FINE_PRESET=preset,
@@ -482,6 +530,30 @@ def cosim_block(workdir, fit, gain, mode, tracking=False, gear=None):
     initial = " ".join(f"v({node})={{{'vdd' if level else '0'}}}" for node, level in levels.items())
     return "\n".join(lines), initial, {"preset": preset, "gain_word": gain_word, "tdc_word": tdc_word,
                                        "kp_word": kp_word, "ki_word": ki_word, **overrides, "vvp": str(vvp)}
+
+
+def tracking_gains(gain):
+    """KP and KI words that give the trimmed tracking gains while the acquisition gear is on."""
+    kp_word, ki_word = logic.gains(logic.trim_words(gain["g_steps"], gain["tdc_steps_per_period"])[0])
+    return {"KP": max(1, round(kp_word / 4)), "KI": max(1, round(ki_word / 16))}
+
+
+def transistor_preset(fit, gain):
+    """The ten cycles' 8.6 preset word: the fitted lock code less the geared filter's first answer
+    to TRANSISTOR_ERROR_STEPS on TRANSISTOR_START_SIDE."""
+    words = tracking_gains(gain)
+    answer = TRANSISTOR_START_SIDE * TRANSISTOR_ERROR_STEPS * (words["KP"] * GEARED_KP_CODES
+                                                                 + words["KI"] * GEARED_KI_CODES)
+    return int(round((fit["preset"] - answer) * 2 ** FRACTION_BITS))
+
+
+def side_period(fit, preset, divide):
+    """Feedback period at the bus code of a preset word beyond which the DCO at the whole 8.6 preset
+    runs slow by the fitted step: the reference period plus the fraction's share of that step."""
+    bus_code = preset >> FRACTION_BITS
+    fraction = preset / 2 ** FRACTION_BITS - bus_code
+    hz = curve_frequency(fit, bus_code)
+    return REF_PERIOD + fraction * divide * fine_slope(fit, bus_code) / hz ** 2
 
 
 def analog_loop(prefix=""):
@@ -551,7 +623,7 @@ FULL_SAVES = (["v(ref_clk)", "v(xtop.fb)", "v(xtop.dco_p)", "v(xtop.dco_n)", "v(
               + [f"v({n})" for n in BAND + FINE + DITHER + FINE_CODE + THERM])
 
 
-def full_deck(header, netlist, cosim, initial, fit, rx_delay, wanted, follow_drift, cycles, vdd, state, name):
+def full_deck(header, netlist, cosim, initial, fit, rx_delay, wanted, cycles, vdd, state, name):
     """The whole transistor deck with the logic in d_cosim.
 
     The reference and the reset stay low until two feedback edges have been seen after the
@@ -580,7 +652,7 @@ Cload_q clk_q 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
-{placement("xtop.fb", WARM_UP, rx_delay, wanted, vdd, cycles, follow_drift)}
+{placement("xtop.fb", WARM_UP, rx_delay, wanted, vdd, cycles)}
 rusage all
 wrdata {name}.txt {" ".join(FULL_SAVES)}
 .endc
@@ -674,24 +746,26 @@ def transistor_run(workdir, header, netlist, fit, gain, mode, tdc_step, rx_delay
                    error_steps=None, error=None, judged=TRANSISTOR_CYCLES, name="ten"):
     """Reference cycles of the whole transistor deck, started near lock.
 
-    The reference is placed once the feedback runs, so that the feedback trails or leads by
-    error_steps TDC steps at the first cycle the loop acts on, signed in the direction that
-    the DCO drifts at its preset code (measured from the two feedback edges before it), or
-    by a given error in seconds.
+    The reference is placed once the feedback runs, so that the feedback leads by error_steps
+    TDC steps at the first cycle the loop acts on, from the preset of transistor_preset, or
+    trails by a given error in seconds from the fit's preset.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    cosim, initial, words = cosim_block(workdir, fit, gain, mode, tracking=error is None)
+    tracking = error is None
+    preset = transistor_preset(fit, gain) if tracking else None
+    cosim, initial, words = cosim_block(workdir, fit, gain, mode, tracking=tracking, preset=preset)
+    divide = DIVIDE[mode]
+    side = side_period(fit, words["preset"], divide)
 
-    wanted = error if error is not None else error_steps * tdc_step
-    state, state_stats = deck_state(header, netlist, workdir, fit, mode, bias, vdd)
+    wanted = error if error is not None else TRANSISTOR_START_SIDE * error_steps * tdc_step
+    state, state_stats = deck_state(header, netlist, workdir, fit, mode, bias, vdd, words["preset"])
     log(run_line(str(workdir / "state.spice"), state_stats))
-    deck = full_deck(header, netlist, cosim, initial, fit, rx_delay, wanted, error is None, judged, vdd, state, name)
+    deck = full_deck(header, netlist, cosim, initial, fit, rx_delay, wanted, judged, vdd, state, name)
     text = spice.run(deck, workdir, name)
     where = placed(text)
     stats = spice.run_statistics(text)
     data = measure.read_wrdata(workdir / f"{name}.txt", FULL_SAVES)
-    divide = DIVIDE[mode]
     # the ring's first periods after the operating point read fast, so the feedback period
     # found just before the reference is placed gives the deck's frequency
     dco_hz = divide / where["fb_period"]
@@ -711,7 +785,7 @@ def transistor_run(workdir, header, netlist, fit, gain, mode, tdc_step, rx_delay
             "codes": cycles["codes"].tolist(), "bus": cycles["bus"].tolist(), "before": before,
             "toggles": cycles["toggles"].tolist(), "power_w": power, "dco_hz": dco_hz,
             "offset_codes": float(offset), "fb_period": where["fb_period"], "sync_fb_period": sync_period,
-            "wanted": where["wanted"],
+            "wanted": where["wanted"], "side_period": side,
             "stats": stats,
             "simulated": float(data["time"][-1]), "deck": str(workdir / f"{name}.spice"),
             "inside": bool(np.all((np.abs(phase_steps) > 1) & (np.abs(phase_steps) <= PHASE_WINDOW_STEPS))),
@@ -864,7 +938,7 @@ def main():
     log(f"corner {corner}, mode {args.mode}, target {target / 1e9:.3f} GHz, run folder {workdir}")
     bias = bias_state(header, netlist, workdir / "bias")
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        fit_job = pool.submit(dco_survey, header, netlist, workdir / "dco", target, args.mode, bias, vdd)
+        fit_job = pool.submit(dco_survey, header, netlist, workdir / "dco", target, args.mode, bias, vdd, corner)
         step_job = pool.submit(tdc.tdc_step, corner, workdir / "tdc")
         rx_job = pool.submit(receiver_delay, header, netlist, workdir / "refrx", vdd)
         fit, tdc_step, rx_delay = fit_job.result(), step_job.result(), rx_job.result()
@@ -900,10 +974,12 @@ def main():
                               rx_delay, vdd, vcc, bias, error_steps=TRANSISTOR_ERROR_STEPS)
         try:
             where = wait_for_placement(ten_log, ten_job)
-            drift = drift_codes(fit, {"preset": int(round(fit["preset"] * 2 ** FRACTION_BITS))}, where["fb_period"],
-                                divide)
-            log(f"whole deck feedback period {where['fb_period'] * 1e9:.5f} ns at the preset bus code, "
-                f"{drift:+.2f} codes against the fit")
+            preset = transistor_preset(fit, gain)
+            drift = drift_codes(fit, {"preset": preset}, where["fb_period"], divide)
+            log(f"whole deck feedback period {where['fb_period'] * 1e9:.5f} ns at the bus code of the ten cycles' "
+                f"preset {preset / 2 ** FRACTION_BITS:.4f} (fitted step puts the preset early below "
+                f"{side_period(fit, preset, divide) * 1e9:.5f} ns), "
+                f"{drift:+.2f} codes against the fit, placed {where['wanted'] / tdc_step:+.2f} steps")
         except Exception as error:
             failures.append(f"ten transistor cycles: {error}")
             drift = KNOWN_DRIFT_SIGN

@@ -50,7 +50,7 @@ def test_phase_step_starts_where_placed_and_settles(tmp_path):
 
 def test_survey_adds_the_bus_codes_around_the_preset(monkeypatch, tmp_path):
     # a DCO whose period grows 10 ps a band, 2 MHz a code, and 4 MHz between codes 141 and 142
-    def point(header, netlist, workdir, band, fine, mode, bias, vdd):
+    def point(header, netlist, workdir, band, fine, mode, bias, vdd, corner):
         hz = 1 / (1 / 3.2e9 + 10e-12 * (band - 10)) + 2e6 * (fine - 128) + (2e6 if fine >= 142 else 0.0)
         return hz, {"cpu_seconds": 1.0}
 

@@ -240,7 +240,12 @@ The settling run starts with a frequency error of one fine code in the direction
 deck differs from the fitted curve, and runs 80 cycles: 50 in the acquisition gear, 10 tracking
 cycles and 20 held cycles. The logic's gear counter starts at 50 rather than the 100 after a real
 closure, because the model from the same closure is within a step of lock after about 30 cycles.
-The ten cycles start two TDC steps off in the direction of the drift. doc/plots/lock_transient_tt.png
+The ten cycles start with the feedback two TDC steps early, from a preset above the fitted lock
+code by the filter's answer to that error, so the first update brings the code to lock and the
+phase holds near two steps. In signoff sim runs of the loop bench at tt and fast
+(build/signoff/loopsign-tt and loopsign-fast) and a run of the ten cycles alone at slow, the
+phase stayed within -1.84 to -2.39 steps and every sign and code move was right
+(doc/attempts/transistor_sign-1.md). doc/plots/lock_transient_tt.png
 shows the settling run at tt with the model's phase (a loop bench run at tt of the same circuits).
 
 ![Settling run at tt, transistors with the RTL, and the model](plots/lock_transient_tt.png)
@@ -367,5 +372,7 @@ deck's ten cycles need about 26,000 steps at 50 steps a DCO cycle, every step ev
 device, and the step control trials of doc/attempts/cpu-loop-bench-1.md to -4.md changed the
 judged figures by more than they saved. At fast its block fits took 17.3 CPU-minutes, because the
 DCO survey's band 31 point ran in trap integration until it stopped on a time step and then ran
-again in Gear. The flow bench (42.8 CPU-minutes and 0.54 for the logic bench, signoff sim,
+again in Gear. Each survey point now finds its operating point with Gear first, and the fits of a
+signoff sim run at fast took 5.95 CPU-minutes (build/signoff/loopsign-fast,
+doc/attempts/cpu-loop-bench-5.md). The flow bench (42.8 CPU-minutes and 0.54 for the logic bench, signoff sim,
 build/signoff/flow-run2) is not in the CI run.
