@@ -10,11 +10,13 @@ sys.path.insert(0, str(BENCH))
 import cmos  # noqa: E402
 import dco  # noqa: E402
 import dco_startup  # noqa: E402
+import dco_step  # noqa: E402
 import div4  # noqa: E402
 import divider  # noqa: E402
 import iq_skew  # noqa: E402
 import loop  # noqa: E402
 import model_dco  # noqa: E402
+import model_fine_step  # noqa: E402
 import model_noise  # noqa: E402
 import model_soa  # noqa: E402
 import model_tdc  # noqa: E402
@@ -128,6 +130,8 @@ WRITERS = {
     "cmos.with_device_saves": with_saves,
     "dco.deck": lambda tmp_path, decks: [dco.deck("tt", 16, 128), dco.deck("slow", 3, 0, divider=True),
                                          dco.deck("tt", 16, 128, extra_control=["print v(outp)"])],
+    "dco_step.deck": lambda tmp_path, decks: [dco_step.deck("tt", 3, 120, 128, 3.2e9, "step.txt"),
+                                              dco_step.deck("slow", 3, 128, 127, 3.2e9, "step.txt", temp=105)],
     "dco_startup.deck": lambda tmp_path, decks: [dco_startup.deck("tt"), dco_startup.deck("slow", temp=-40, ramp=10e-6)],
     "div4.deck": lambda tmp_path, decks: [div4.deck("tt", cycles=4)[0]],
     "divider.run_deck": lambda tmp_path, decks: [caught(lambda: divider.run_deck(
@@ -148,14 +152,18 @@ WRITERS = {
     "loop.settling_deck": lambda tmp_path, decks: [loop.settling_deck(
         HEADER, loop_netlist(tmp_path), "* logic", "v(band0)=0", FIT, 32, 0.5, 0.2e-9, 30e-12, 1e-6, 1.2)],
     "loop.full_deck": lambda tmp_path, decks: [loop.full_deck(
-        HEADER, loop_netlist(tmp_path), "* logic", "v(band0)=0", FIT, 0.2e-9, 60e-12, True, 10, 1.2,
+        HEADER, loop_netlist(tmp_path), "* logic", "v(band0)=0", FIT, 0.2e-9, 60e-12, 10, 1.2,
         ".ic v(a)=0", "ten")],
+    "loop.dco_state": lambda tmp_path, decks: [caught(lambda: loop.dco_state(
+        "* circuit", tmp_path, 16, 128, {"vbe": 0.8}), decks)],
     "model_dco.run": lambda tmp_path, decks: [caught(lambda: model_dco.run(
         model_dco.points_deck("tt", [(16, 128, 3e9)]), tmp_path, "points"), decks)],
     "model_dco.run_deck": lambda tmp_path, decks: [caught(lambda: model_dco.run_deck(
         "tt", [(16, 128, 3e9)], tmp_path, "points", None, False, 1.0), decks)],
     "model_dco.points_deck": lambda tmp_path, decks: [model_dco.points_deck("tt", [(16, 128, 3e9), (3, 0, 2.2e9)]),
                                                       model_dco.points_deck("fast", [(16, 128, 3e9)], divider=True)],
+    "model_fine_step.step_deck": lambda tmp_path, decks: [model_fine_step.step_deck(
+        HEADER, f".include {loop_netlist(tmp_path)}", 16, 132, 1, {"vbe": 0.8}, 1.2)],
     "model_noise.isf_deck": lambda tmp_path, decks: [model_noise.isf_deck(
         "tt", 16, 128, 3e9, 2e-9, [1e-9], "isf.txt", noise_nodes())],
     "model_noise.noise_deck": lambda tmp_path, decks: [model_noise.noise_deck(
