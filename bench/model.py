@@ -7,6 +7,11 @@ direction is the largest move from f(128, T1) that fine 0 or fine 255 gives at T
 is reach / |needed move| - 1, in percent. The figure is the worst over T0 and T1 in -40, 27 and
 105 C and over the bands that 2.8 and 3.2 GHz use.
 
+kick_64_pct, kick_128_pct, kick_192_pct: the excess ring phase of ten toggles across each major
+carry of the fine DAC at the band of 3.2 GHz (bench/dco_step.py), a toggle's share of the phase
+one code moves the ring in a reference period. The 127/128 run's fitted response per DAC unit
+switched on goes to the model as dco.code_kick.
+
 The ring phase noise and code noise at the slow corner are estimates from the ring's impulse
 sensitivity and .noise, because ngspice's devices are silent in a transient.
 """
@@ -25,6 +30,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import dco  # noqa: E402
+import dco_step  # noqa: E402
 import model_dco  # noqa: E402
 import model_noise  # noqa: E402
 import model_soa  # noqa: E402
@@ -160,6 +166,31 @@ def collect_tdc(jobs, temp):
     return params, (margin, path, model, pair, peak, "in the TDC runs", where)
 
 
+def submit_kick(pool, corner, workdir, band):
+    """Toggles across the fine DAC's major carries at the band of 3.2 GHz, one job a carry."""
+    return [pool.submit(dco_step.toggle_carry, corner, band, low, model_dco.estimate(band, high), workdir / "kick",
+                        fit=(low, high) == dco_step.FIT_CARRY)
+            for low, high in dco_step.CARRIES]
+
+
+def collect_kick(jobs, band, temp):
+    """The model's dco.code_kick, and the figures kick_N_pct named by the upper code of each carry."""
+    toggles = [job.result() for job in jobs]
+    for entry in toggles:
+        low, high = entry["codes"]
+        log(f"code kick {low}/{high} at band {band}: {entry['excess_cycles']:+.4f} DCO cycles "
+            f"({entry['excess_ps']:+.1f} ps) a toggle, {entry['pct']:+.1f} % of one code's "
+            f"{entry['step_hz'] / 1e6:.3f} MHz over a reference period, runs " + ", ".join(entry["runs"]))
+        if "fit" in entry:
+            fit = entry["fit"]
+            log("code kick response per unit switched on: " + ", ".join(
+                f"{a / 1e6:+.3f} MHz over {tau * 1e9:.3f} ns" for a, tau in zip(fit["hz"], fit["tau_s"]))
+                + f", {fit['cycles_per_unit']:.5f} cycles a unit, fit rms {fit['rms_hz'] / 1e6:.1f} MHz a period")
+    kick = dco_step.kick_params(band, temp, toggles)
+    figures = {f"kick_{entry['codes'][1]}_pct": entry["pct"] for entry in toggles}
+    return kick, figures
+
+
 def submit_soa(pool, corner, workdir):
     return {case: pool.submit(model_soa.soa_case, corner, *case, workdir / "soa") for case in model_soa.SOA_CASES}
 
@@ -179,7 +210,7 @@ def collect_soa(jobs):
 PARTS = {"calibration": "calibration", "edges": "band edges", "detail": "fine detail",
          "step": "TDC step", "offset": "TDC offset", "operating_point": "operating point",
          "soa": "device voltages", "divider": "divider delay", "isf": "noise",
-         "node_noise": "noise", "latch_step": "noise"}
+         "node_noise": "noise", "latch_step": "noise", "kick": "code kick"}
 
 
 def cost_parts(costs):
@@ -306,7 +337,7 @@ def measure_blocks(pool, corner, workdir, temp, slow):
     tdc_jobs = submit_tdc(pool, corner, workdir, temp)
     soa_jobs = submit_soa(pool, corner, workdir)
     measured = attempt("band edges", collect_edges, edge_jobs)
-    bands = detail_jobs = divider_job = noise_job = None
+    bands = detail_jobs = divider_job = noise_job = kick_jobs = None
     unreached = {}
     if measured:
         edges, edge_decks = measured
@@ -324,6 +355,7 @@ def measure_blocks(pool, corner, workdir, temp, slow):
             log(f"no band holds {target / 1e9:.1f} GHz within its fine range; band {bands[mode]} ends nearest, "
                 "and the fine spare is taken toward the target from its centre code")
         detail_jobs = submit_detail(pool, corner, workdir, sorted(set(bands.values())), temp)
+        kick_jobs = submit_kick(pool, corner, workdir, bands[1])
     if bands and not unreached:
         divider_job = pool.submit(model_soa.divider_delay, corner, bands[1], model_dco.FINE_CENTRE, 1,
                                   workdir / "divider")
@@ -380,15 +412,23 @@ def measure_blocks(pool, corner, workdir, temp, slow):
                     f"{bands[1]}: " + ", ".join(f"{f / 1e6:g} MHz {h:.1f}" for f, h in
                                                 zip(summary["latch_offsets_hz"], hz)) + " Hz/sqrt(Hz)")
 
+    kick = None
+    if kick_jobs:
+        found = attempt("code kick", collect_kick, kick_jobs, bands[1], temp)
+        if found:
+            kick, kick_figures = found
+
     figures = attempt("block figures", block_figures, measured and edges, detail, tdc_params, worst,
                       unreached, temp) or {}
     params = None
-    if len(figures) == 6 and divider and (noise or not slow) and not unreached:
+    if len(figures) == 6 and divider and (noise or not slow) and kick and not unreached:
         params = {"corner": corner, "temp_c": temp, "runs": str(workdir), "ref_hz": REF_HZ,
-                  "dco": {"edges_hz": [list(pair) for pair in edges], "detail": detail},
+                  "dco": {"edges_hz": [list(pair) for pair in edges], "detail": detail, "code_kick": kick},
                   "tdc": tdc_params, "divider": divider}
         if noise:
             params["noise"] = noise
+    if kick:
+        figures.update(kick_figures)
     missed = [f"no band holds {target / 1e9:.1f} GHz" for target in unreached.values()]
     return params, figures, failures, missed
 

@@ -130,6 +130,8 @@ WRITERS = {
     "cmos.with_device_saves": with_saves,
     "dco.deck": lambda tmp_path, decks: [dco.deck("tt", 16, 128), dco.deck("slow", 3, 0, divider=True),
                                          dco.deck("tt", 16, 128, extra_control=["print v(outp)"])],
+    "dco_step.code_deck": lambda tmp_path, decks: [dco_step.code_deck(
+        "fast", 18, dco_step.toggle_schedule(127, 128), 102e-9, 3.2e9, "kick.txt")],
     "dco_step.deck": lambda tmp_path, decks: [dco_step.deck("tt", 3, 120, 128, 3.2e9, "step.txt"),
                                               dco_step.deck("slow", 3, 128, 127, 3.2e9, "step.txt", temp=105)],
     "dco_startup.deck": lambda tmp_path, decks: [dco_startup.deck("tt"), dco_startup.deck("slow", temp=-40, ramp=10e-6)],

@@ -123,10 +123,12 @@ def test_costs_are_summed_by_part():
              ("w/tdc/step_-40c.spice", 4.0, 200), ("w/tdc/step_corner.spice", 6.0, 210),
              ("w/tdc/offset.spice", 20.0, 1200), ("w/noise/isf_kicked.spice", 7.0, 8000),
              ("w/noise/node_noise.spice", 3.0, 0), ("w/soa/operating_point.spice", 1.0, 0),
-             ("w/soa/soa_b0_f0.spice", 5.0, 400)]
+             ("w/soa/soa_b0_f0.spice", 5.0, 400), ("w/kick/kick_63_held.spice", 60.0, 17000),
+             ("w/kick/kick_63_64.spice", 61.0, 17000)]
     parts = model.cost_parts(costs)
     assert parts == {"band edges": (12.5, 130), "TDC step": (10.0, 410), "TDC offset": (20.0, 1200),
-                     "noise": (10.0, 8000), "operating point": (1.0, 0), "device voltages": (5.0, 400)}
+                     "noise": (10.0, 8000), "operating point": (1.0, 0), "device voltages": (5.0, 400),
+                     "code kick": (121.0, 34000)}
     assert list(parts)[0] == "band edges"
 
 
