@@ -148,15 +148,22 @@ The code kick is measured by bench/dco_step.py (`--toggle`), which the model ben
 of 3.2 GHz at each DAC carry (63/64, 127/128 and 191/192), with the code lines driven through
 200 ohm from 50 ps edges. One run holds the lower code A and one toggles between A and A + 1 every
 10 ns, ten times from 2 ns in, so it ends at A. Both start from the same operating point and kick
-and share their time step. A short run held at A + 1 gives the one-code step Δf from its phase
-against the run at A over 10 ns, which matched a 100 ns read to 0.3 %. The excess a toggle is the
-ring phase of the toggling run 10 ns after its last toggle, less that of the held run and less Δf
-times the 50 ns spent at A + 1, divided by ten. Phases come from interpolated rising zero crossings
-of outp - outn. kick_N_pct gives the excess as a share of Δf times 10 ns, the phase one code moves
-the ring in a reference period. The excess frequency of the 127/128 run, less the held run and
-the static step, is fitted with two decaying modes per DAC unit switched on, summed over the ten
-changes, and goes into the model's parameters as dco.code_kick. The nine runs cost 418
-CPU-seconds at tt (110,439 steps).
+and share their time step. A 12 ns run held at A + 1 gives the one-code step Δf from its phase
+against the run at A over 10 ns, which was within 0.3 % of a 100 ns read at tt
+(runs-kick-bench/exp1_tt_*). The excess a toggle is the ring phase of the toggling run 10 ns after
+its last toggle, less that of the held run and less Δf times the 50 ns spent at A + 1, divided by
+ten. Phases come from interpolated rising zero crossings of outp - outn. kick_N_pct gives the
+excess as a share of Δf times 10 ns, the phase one code moves the ring in a reference period. The
+excess frequency of the 127/128 run, less the held run and the static step, is fitted with two
+decaying modes per DAC unit switched on, summed over the ten changes, and goes into the model's
+parameters as dco.code_kick.
+
+With the present DAC a toggle moves the ring 192 to 224 ps (0.58 to 0.76 DCO cycles) beyond the
+held codes, 19 to 26 times the phase of one code in a reference period, and the fit gives 0.0105 to
+0.0109 cycles a unit switched on (schematic, signoff sim of the model bench at tt, slow and fast,
+runs-kick-bench/model-CORNER). The nine runs of a corner take about 111,000 steps and cost 418,
+361 and 426 CPU-seconds at tt, slow and fast, since the held and the toggling run of each carry
+both cover the whole 100 ns at 50 steps a cycle.
 
 ## Measured (schematic)
 
