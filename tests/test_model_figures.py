@@ -22,11 +22,15 @@ def loop_row(kp, ki, delay, **extra):
             "response_im": measured.imag.tolist(), **extra}
 
 
+def lock_row(lock_us, temp_c, mode, cal_fail=0, fail_step=0):
+    return {"lock_us": lock_us, "temp_c": temp_c, "mode": mode, "cal_fail": cal_fail, "fail_step": fail_step}
+
+
 def results():
     pairs = [(t, r) for t in (-40.0, 27.0, 105.0) for r in (-40.0, 27.0, 105.0)]
     gains = {-40.0: 0.035, 27.0: 0.045, 105.0: 0.06}
     return {
-        "lock": [{"lock_us": 13.7}, {"lock_us": 10.8}],
+        "lock": [lock_row(13.7, -40.0, 1), lock_row(10.8, 27.0, 0)],
         "latency_probe": loop_row(0.045, 0.00065, 3.0),
         "response": [loop_row(gains[r], 0.0145 * gains[r], 3.0, trim_c=t, run_c=r, jitter_simulated_ps=3.0)
                      for t, r in pairs],
@@ -59,3 +63,28 @@ def test_derive_without_noise_gives_no_jitter(tmp_path):
     values, _ = derive(parse_parameters(tree), results(), tmp_path)
     assert "jitter_ps" not in values
     assert "bw_mhz" in values
+
+
+def test_lock_time_is_the_worst_start_and_an_unlocked_start_counts_as_the_limit(tmp_path):
+    params = parse_parameters(parameters())
+    found = results()
+    found["lock"] += [lock_row(12.1, 105.0, 1), lock_row(None, 105.0, 0, cal_fail=1, fail_step=2),
+                      lock_row(11.0, 105.0, 0)]
+    values, notes = derive(params, found, tmp_path)
+    assert values["lock_time_us"] == 40.0
+    worst = notes["lock_worst_us"]
+    assert worst["105 C mode 0"] == {"worst_us": 40.0, "starts": 2, "unlocked": 1, "cal_fail": 1, "fail_steps": [2]}
+    assert worst["105 C mode 1"]["worst_us"] == 12.1
+    assert worst["-40 C mode 1"]["worst_us"] == 13.7
+
+
+def test_a_figure_that_cannot_be_made_leaves_the_others(tmp_path):
+    found = results()
+    found["reference_loss"] = [{"error": "no lock before the stops"}]
+    del found["latency_probe"]
+    values, notes = derive(parse_parameters(parameters()), found, tmp_path)
+    assert values["lock_time_us"] == 13.7
+    assert values["range_fail_flagged"] == 1
+    assert "lol_delay_us" not in values and "bw_mhz" not in values
+    assert notes["figure_errors"] == {"response": "no latency probe was measured",
+                                      "reference_loss": "no lock before the stops"}

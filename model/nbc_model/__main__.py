@@ -15,37 +15,61 @@ ORDER = ("jitter_ps", "bw_mhz", "pm_deg", "lock_time_us", "ramp_band_changes", "
 
 
 def derive(params, results, workdir):
-    """Figures and the notes behind them from the cases' results."""
-    period_us = 1e6 / params.ref_hz
-    values, notes = {}, {}
-    if "lock" in results:
-        values["lock_time_us"] = figures.lock_time_us(results["lock"], cases.LOCK_LIMIT_CYCLES * period_us)
-        notes["unlocked_cases"] = [r for r in results["lock"] if r["lock_us"] is None]
-    if "response" in results:
-        probe = figures.latency(results.get("latency_probe"), params.ref_hz)
-        notes["latency_probe"] = probe
-        fits = figures.loop_fits(results["response"], params.ref_hz, probe["delay"])
-        notes["fits"] = fits
-        values["bw_mhz"] = figures.worst_bandwidth(fits)
-        values["pm_deg"] = figures.worst_margin(fits)
-        notes["jitter_simulated_ps"] = figures.simulated_jitter_ps(results["response"], params.temp_c)
-        estimate = figures.jitter_estimate(params, fits)
-        if estimate is not None:
-            notes["jitter"] = estimate
-            values["jitter_ps"] = estimate["ps"]["total"]
-            jitter.plot_phase_noise(Path(workdir) / f"phase_noise_{params.corner}.png", estimate["loop"],
-                                    params.noise, params.ref_hz, estimate["dco_hz"], estimate["step_s"],
-                                    estimate["gain_hz_per_code"],
-                                    title=f"Phase noise by source at {params.corner} (model estimate)")
-    if "ramp" in results:
-        values["ramp_band_changes"], values["ramp_lock_drops"] = figures.ramp_figures(results["ramp"])
-    if "reference_loss" in results:
-        delay, relock, both = figures.reference_loss_figures(results["reference_loss"],
-                                                             cases.STOP_CYCLES * period_us)
-        values["lol_delay_us"], values["relock_us"], values["lock_beside_lol"] = delay, relock, both
-    if "range" in results:
-        values["range_fail_flagged"] = figures.range_flagged(results["range"])
+    """Figures and the notes behind them from the cases' results. A figure that can't be made
+    is left out, with its reason in notes["figure_errors"], so the others are still given."""
+    values, notes = {}, {"figure_errors": {}}
+    for group in ("lock", "response", "ramp", "reference_loss", "range"):
+        if group in results:
+            try:
+                DERIVE[group](params, results, workdir, values, notes)
+            except figures.FigureError as error:
+                notes["figure_errors"][group] = str(error)
+    if params.code_kick is not None:
+        notes["code_kick"] = figures.kick_toggles(params.code_kick)
     return values, notes
+
+
+def derive_lock(params, results, workdir, values, notes):
+    period_us = 1e6 / params.ref_hz
+    values["lock_time_us"] = figures.lock_time_us(results["lock"], cases.LOCK_LIMIT_CYCLES * period_us)
+    notes["unlocked_cases"] = [r for r in results["lock"] if r["lock_us"] is None]
+    notes["lock_worst_us"] = figures.lock_worst_by_start(results["lock"], cases.LOCK_LIMIT_CYCLES * period_us)
+
+
+def derive_response(params, results, workdir, values, notes):
+    probe = figures.latency(results.get("latency_probe"), params.ref_hz)
+    notes["latency_probe"] = probe
+    fits = figures.loop_fits(results["response"], params.ref_hz, probe["delay"])
+    notes["fits"] = fits
+    values["bw_mhz"] = figures.worst_bandwidth(fits)
+    values["pm_deg"] = figures.worst_margin(fits)
+    notes["jitter_simulated_ps"] = figures.simulated_jitter_ps(results["response"], params.temp_c)
+    estimate = figures.jitter_estimate(params, fits)
+    if estimate is not None:
+        notes["jitter"] = estimate
+        values["jitter_ps"] = estimate["ps"]["total"]
+        jitter.plot_phase_noise(Path(workdir) / f"phase_noise_{params.corner}.png", estimate["loop"],
+                                params.noise, params.ref_hz, estimate["dco_hz"], estimate["step_s"],
+                                estimate["gain_hz_per_code"],
+                                title=f"Phase noise by source at {params.corner} (model estimate)")
+
+
+def derive_ramp(params, results, workdir, values, notes):
+    values["ramp_band_changes"], values["ramp_lock_drops"] = figures.ramp_figures(results["ramp"])
+
+
+def derive_reference_loss(params, results, workdir, values, notes):
+    period_us = 1e6 / params.ref_hz
+    delay, relock, both = figures.reference_loss_figures(results["reference_loss"], cases.STOP_CYCLES * period_us)
+    values["lol_delay_us"], values["relock_us"], values["lock_beside_lol"] = delay, relock, both
+
+
+def derive_range(params, results, workdir, values, notes):
+    values["range_fail_flagged"] = figures.range_flagged(results["range"])
+
+
+DERIVE = {"lock": derive_lock, "response": derive_response, "ramp": derive_ramp,
+          "reference_loss": derive_reference_loss, "range": derive_range}
 
 
 def lock_plot(args, params, workdir):
@@ -126,11 +150,7 @@ def main(argv=None):
         return 1
 
     failed = dict(results.get("errors", {}))
-    try:
-        values, notes = derive(params, results, workdir)
-    except figures.FigureError as error:
-        print(f"nbc_model: {error}", file=sys.stderr)
-        return 1
+    values, notes = derive(params, results, workdir)
 
     summary = {"corner": params.corner, "block_runs": params.runs, "sources_sha256": digest.hexdigest(),
                "simulator": args.simulator, "seed": args.seed, "figures": values, "notes": notes,
@@ -148,9 +168,17 @@ def main(argv=None):
                                                           if name in parts)
               + f"; sigma-delta at the fine gain of {notes['jitter']['gain_hz_per_code'] / 1e6:.3f} MHz a code",
               file=sys.stderr)
+    for start, group in notes.get("lock_worst_us", {}).items():
+        line = f"nbc_model: lock from reset at {start}: worst {group['worst_us']:.2f} us over {group['starts']} starts"
+        if group["unlocked"]:
+            line += (f", {group['unlocked']} without lock ({group['cal_fail']} with cal_fail, fail_step "
+                     + ", ".join(str(step) for step in group["fail_steps"]) + ")")
+        print(line, file=sys.stderr)
+    for name, text in notes["figure_errors"].items():
+        print(f"nbc_model: no {name} figures: {text}", file=sys.stderr)
     for name, text in failed.items():
         print(f"nbc_model: case {name} failed:\n{text}", file=sys.stderr)
-    return 1 if failed else 0
+    return 1 if failed or notes["figure_errors"] else 0
 
 
 if __name__ == "__main__":

@@ -59,25 +59,38 @@ async def lock_from_reset(h, mode, temp, limit=LOCK_LIMIT_CYCLES, trace=False):
 
 # lock from reset
 
+def lock_temperatures(params):
+    """The corner's own temperature and both ends of the range."""
+    return sorted({TEMPERATURES_C[0], params.temp_c, TEMPERATURES_C[-1]})
+
+
+def lock_row(h, lock_s, **row):
+    status = h.status
+    return {**row, "lock_us": None if lock_s is None else lock_s * 1e6, "band": h.band, "state": h.state,
+            "cal_fail": (status >> 9) & 1, "fail_step": (status >> 10) & 3}
+
+
 async def case_lock(h, out):
-    params = h.params
-    temp = params.temp_c
     rows = []
-    for mode in (0, 1):
-        for point in range(16):
-            scale, step = scale_for(h, mode, temp, lambda s: (point / 16 - 0.5) * s)
-            h.plant.dco.set_scale(scale)
+    for temp in lock_temperatures(h.params):
+        for mode in (0, 1):
+            for point in range(16):
+                scale, step = scale_for(h, mode, temp, lambda s: (point / 16 - 0.5) * s)
+                h.plant.dco.set_scale(scale)
+                lock_s, run = await lock_from_reset(h, mode, temp)
+                rows.append(lock_row(h, lock_s, temp_c=temp, mode=mode, point=point, search_error=0.0, scale=scale))
+            for error in SEARCH_ERRORS:
+                scale, step = scale_for(h, mode, temp, lambda s: 0.0)
+                h.plant.dco.set_scale(scale)
+                h.force_search_error(error)
+                lock_s, run = await lock_from_reset(h, mode, temp)
+                h.force_search_error(0.0)
+                rows.append(lock_row(h, lock_s, temp_c=temp, mode=mode, point=8, search_error=error, scale=scale))
+
+            # the table as measured, without a scale
+            h.plant.dco.set_scale(1.0)
             lock_s, run = await lock_from_reset(h, mode, temp)
-            rows.append({"mode": mode, "point": point, "search_error": 0.0, "scale": scale,
-                         "lock_us": None if lock_s is None else lock_s * 1e6, "band": h.band})
-        for error in SEARCH_ERRORS:
-            scale, step = scale_for(h, mode, temp, lambda s: 0.0)
-            h.plant.dco.set_scale(scale)
-            h.force_search_error(error)
-            lock_s, run = await lock_from_reset(h, mode, temp)
-            h.force_search_error(0.0)
-            rows.append({"mode": mode, "point": 8, "search_error": error, "scale": scale,
-                         "lock_us": None if lock_s is None else lock_s * 1e6, "band": h.band})
+            rows.append(lock_row(h, lock_s, temp_c=temp, mode=mode, point=None, search_error=0.0, scale=1.0))
     h.plant.dco.set_scale(1.0)
     out["lock"] = rows
 

@@ -5,6 +5,7 @@ import numpy as np
 
 from . import jitter, response
 from .dco import Dco
+from .plant import units_switched_on
 from .tdc import Tdc
 
 BANDWIDTH_CENTRE_MHZ = 1.0
@@ -20,6 +21,35 @@ def lock_time_us(rows, limit_us):
         raise FigureError("no lock cases")
     times = [limit_us if r["lock_us"] is None else r["lock_us"] for r in rows]
     return max(times)
+
+
+def lock_worst_by_start(rows, limit_us):
+    """Per temperature and mode: the worst lock time (a case without lock counts as the limit),
+    the starts without lock, and how the logic ended them."""
+    groups = {}
+    for row in rows:
+        key = f"{row['temp_c']:g} C mode {row['mode']}"
+        group = groups.setdefault(key, {"worst_us": 0.0, "starts": 0, "unlocked": 0, "cal_fail": 0, "fail_steps": []})
+        group["starts"] += 1
+        group["worst_us"] = max(group["worst_us"], limit_us if row["lock_us"] is None else row["lock_us"])
+        if row["lock_us"] is None:
+            group["unlocked"] += 1
+            group["cal_fail"] += row["cal_fail"]
+            if row["cal_fail"] and row["fail_step"] not in group["fail_steps"]:
+                group["fail_steps"].append(row["fail_step"])
+    return groups
+
+
+def kick_toggles(kick):
+    """The measured toggles beside the excess that the kick's modes give a toggle, the mean of
+    its two directions."""
+    per_unit = kick.excess_cycles_per_unit()
+    rows = []
+    for toggle in kick.toggles:
+        low, high = toggle["codes"]
+        units = (units_switched_on(low, high) + units_switched_on(high, low)) / 2
+        rows.append({**toggle, "units": units, "model_excess_cycles": units * per_unit})
+    return {"excess_cycles_per_unit": per_unit, "band": kick.band, "temp_c": kick.temp_c, "toggles": rows}
 
 
 LATENCY_RESIDUAL_LIMIT = 0.02

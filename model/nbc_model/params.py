@@ -34,6 +34,21 @@ class StepResponse:
 
 
 @dataclass
+class CodeKick:
+    """Frequency above the settled value after a change of the fine code, per DAC unit that the
+    change switches on: hz[i] exp(-t / tau_s[i]). toggles are the measured toggles it was fitted
+    to, each with its codes and excess DCO cycles a toggle."""
+    band: int
+    temp_c: float
+    hz: list
+    tau_s: list
+    toggles: list
+
+    def excess_cycles_per_unit(self):
+        return sum(a * tau for a, tau in zip(self.hz, self.tau_s))
+
+
+@dataclass
 class Noise:
     dco_offsets_hz: list
     dco_dbc_hz: list
@@ -58,6 +73,7 @@ class Parameters:
     divider_delay_s: float
     noise: Noise | None = None
     step_response: StepResponse | None = None
+    code_kick: CodeKick | None = None
     source: str = field(default="")
 
 
@@ -180,12 +196,15 @@ def parse_parameters(tree, source=""):
     response = None
     if "step_response" in tree["dco"]:
         response = _parse_step_response(tree["dco"]["step_response"])
+    kick = None
+    if "code_kick" in tree["dco"]:
+        kick = _parse_code_kick(tree["dco"]["code_kick"])
 
     return Parameters(corner=corner, temp_c=temp_c, runs=str(tree.get("runs", "")), ref_hz=ref_hz,
                       edges_hz=edges_hz, detail=detail, tdc_step_s=step, tdc_step_by_temp_s=by_temp,
                       tdc_taps=int(taps), tdc_span_s=span, tdc_offset_steps=offset,
                       dither_eighths=int(eighths), divider_delay_s=delay, noise=noise,
-                      step_response=response, source=source)
+                      step_response=response, code_kick=kick, source=source)
 
 
 def _parse_modes(tree, where):
@@ -219,6 +238,50 @@ def _parse_step_response(tree):
     rise = _parse_modes(tree.get("rise"), f"{where}.rise")
     fall = _parse_modes(tree.get("fall"), f"{where}.fall")
     return StepResponse(band, codes, *rise, *fall)
+
+
+def _fine_code(value):
+    return isinstance(value, int) and not isinstance(value, bool) and 0 <= value < CODES
+
+
+def _parse_code_kick(tree):
+    where = "dco.code_kick"
+    if not isinstance(tree, dict):
+        raise ParameterError(f"{where} must be an object")
+    band = tree.get("band")
+    if not isinstance(band, int) or isinstance(band, bool) or not 0 <= band < BANDS:
+        raise ParameterError(f"{where}.band must be a band number 0 to 31")
+    if "temp_c" not in tree:
+        raise ParameterError(f"missing {where}.temp_c")
+    temp_c = _number(tree["temp_c"], f"{where}.temp_c")
+    if not -60 <= temp_c <= 150:
+        raise ParameterError(f"{where}.temp_c {temp_c} is outside -60 to 150 C")
+    if "modes" not in tree:
+        raise ParameterError(f"missing {where}.modes")
+    amplitudes, taus = _parse_modes(tree["modes"], f"{where}.modes")
+    # a whole DCO cycle from one of the 255 units means hz or tau_s are in the wrong unit
+    excess = sum(a * tau for a, tau in zip(amplitudes, taus))
+    if abs(excess) >= 1:
+        raise ParameterError(f"{where}.modes give {excess:g} DCO cycles a unit, not a fraction of one")
+    toggles = tree.get("toggles")
+    if not isinstance(toggles, list):
+        raise ParameterError(f"{where}.toggles must list the measured toggles")
+    checked = []
+    for index, toggle in enumerate(toggles):
+        place = f"{where}.toggles[{index}]"
+        if not isinstance(toggle, dict):
+            raise ParameterError(f"{place} must be an object")
+        codes = toggle.get("codes")
+        if (not isinstance(codes, list) or len(codes) != 2 or not all(_fine_code(c) for c in codes)
+                or codes[0] == codes[1]):
+            raise ParameterError(f"{place}.codes must be two different fine codes")
+        for name in ("excess_cycles", "pct"):
+            if name not in toggle:
+                raise ParameterError(f"missing {place}.{name}")
+        checked.append({"codes": list(codes),
+                        "excess_cycles": _number(toggle["excess_cycles"], f"{place}.excess_cycles"),
+                        "pct": _number(toggle["pct"], f"{place}.pct")})
+    return CodeKick(band, temp_c, amplitudes, taus, checked)
 
 
 def _parse_noise(tree):

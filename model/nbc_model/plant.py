@@ -10,6 +10,20 @@ from .tdc import Tdc
 FS = 1e-15
 MAX_FB_TOGGLES = 7
 NEWTON_STEPS = 3
+NEWTON_DONE_S = 1e-17
+BINARY_BITS = 6
+SEGMENT_UNITS = 64
+
+
+def units_switched_on(old, new):
+    """DAC units that a change of the fine code from old to new switches on.
+
+    Bits 0 to 5 switch 2^b binary units each, and bits 7..6 as a number switch on that many
+    thermometer segments of 64 units. 127 to 128 switches on one segment (64 units) and 128 to
+    127 the six binary bits (63 units).
+    """
+    binary = ~old & new & (SEGMENT_UNITS - 1)
+    return binary + SEGMENT_UNITS * max(0, (new >> BINARY_BITS) - (old >> BINARY_BITS))
 
 
 class Plant:
@@ -21,10 +35,20 @@ class Plant:
     earlier edge starts the chain and the later one captures it. cycle() is called a quarter
     period after each rising reference edge, once the logic's outputs for that cycle have settled.
 
-    With a measured step response, a change of the fine code by Δc within a band adds |Δc| times
-    the decaying modes of its direction to the frequency, a_i exp(-(t - t_k) / τ_i), so Φ gains
-    a_i τ_i (1 - exp(-(t - t_k) / τ_i)) over the cycle and its edges are found by Newton steps
-    from the straight line.
+    A code change at t_k adds decaying modes to the frequency, a_i exp(-(t - t_k) / τ_i), so Φ
+    gains a_i τ_i (1 - exp(-(t - t_k) / τ_i)) over the cycle and its edges are found by Newton
+    steps from the straight line. Two sets of modes can be given, and they add:
+
+    - code_kick: every change of the fine code, also one that comes with a band change, adds
+      U times the kick's modes, with U = units_switched_on(old, new). The kick comes from DAC
+      segments switching on, whatever the band does.
+    - step_response: a change by Δc within a band adds |Δc| times the modes of its direction.
+      It is measured as one code's whole step, kick included, so a file that carries both must
+      give here the step less the kick at its codes, or that kick is counted twice.
+
+    The feedback clock (fb_clk) follows the same phase, with its toggles spaced evenly at the
+    mean frequency over the next period, and the calibration read measures the two DCO periods
+    before the edge on the same phase.
     """
 
     def __init__(self, params, seed=1, noise=True, temp_c=None):
@@ -44,13 +68,19 @@ class Plant:
         self.ref_offset_index = 0
         self.fb_scale = 1.0  # scale of the fb_clk frequency alone, to force a search error
         self.divide = 32
-        response = params.step_response
-        self.taus = []
+
+        # step response modes first, then the kick's, one amplitude list per cause
+        response, kick = params.step_response, params.code_kick
+        rise, fall, rise_taus, fall_taus = [], [], [], []
         if response is not None:
-            rises, falls = len(response.rise_hz), len(response.fall_hz)
-            self.taus = list(response.rise_tau_s) + list(response.fall_tau_s)
-            self.rise_hz = list(response.rise_hz) + [0.0] * falls
-            self.fall_hz = [0.0] * rises + list(response.fall_hz)
+            rise, fall = list(response.rise_hz), list(response.fall_hz)
+            rise_taus, fall_taus = list(response.rise_tau_s), list(response.fall_tau_s)
+        kick_hz = list(kick.hz) if kick is not None else []
+        self.taus = rise_taus + fall_taus + (list(kick.tau_s) if kick is not None else [])
+        self.rise_hz = rise + [0.0] * (len(fall) + len(kick_hz))
+        self.fall_hz = [0.0] * len(rise) + fall + [0.0] * len(kick_hz)
+        self.kick_hz = [0.0] * (len(rise) + len(fall)) + kick_hz
+        self.has_step, self.has_kick = response is not None, kick is not None
         self._cached = (None, None)
         self._table = self._gains = None
         self.reset_state()
@@ -62,6 +92,7 @@ class Plant:
         self.psi = 0.0
         self.psi_t = 0.0
         self.psi_freq = 3.0e9
+        self.psi_modes = [0.0] * len(self.taus)
         self.next_fb = 1
         self.next_toggle = 1
         self.window_end = None
@@ -77,23 +108,36 @@ class Plant:
         self.last_error_s = 0.0
         self.last_count = 0
         self.modes = [0.0] * len(self.taus)
+        self.slack = 0.0
         self.last_code = None
 
-    def _phase(self, segment, t):
-        """DCO phase at t on a segment (start, phase, static frequency, mode amplitudes)."""
+    def _state(self, segment, t):
+        """DCO phase and frequency at t on a segment (start, phase, static frequency, mode
+        amplitudes)."""
         start, phase, freq, modes = segment
         dt = t - start
-        return phase + freq * dt + sum(a * tau * -math.expm1(-dt / tau) for a, tau in zip(modes, self.taus))
+        phase += freq * dt
+        for a, tau in zip(modes, self.taus):
+            decay = math.exp(-dt / tau)
+            phase += a * tau * (1.0 - decay)
+            freq += a * decay
+        return phase, freq
+
+    def _phase(self, segment, t):
+        return self._state(segment, t)[0]
 
     def _frequency(self, segment, t):
-        start, _, freq, modes = segment
-        return freq + sum(a * math.exp(-(t - start) / tau) for a, tau in zip(modes, self.taus))
+        return self._state(segment, t)[1]
 
     def _crossing(self, segment, target, guess):
         """Time at which a segment's phase reaches target, from the straight line's guess."""
         t = guess
         for _ in range(NEWTON_STEPS):
-            t -= (self._phase(segment, t) - target) / self._frequency(segment, t)
+            phase, freq = self._state(segment, t)
+            step = (phase - target) / freq
+            t -= step
+            if abs(step) < NEWTON_DONE_S:
+                break
         return t
 
     def set_temperature(self, temp):
@@ -107,11 +151,19 @@ class Plant:
             self.next_fb = math.floor(self.seg_phase / divide) + 1
             self.next_toggle = math.floor(2 * self.psi / divide) + 1
 
-    def _edge(self, target, t_edge, phase, old_freq, freq, old, new):
-        """Time of the DCO phase target, on the cycle before t_edge or the one after it."""
+    def _edge(self, target, t_edge, phase, old_freq, freq, old, new, beyond):
+        """Time of the DCO phase target, on the cycle before t_edge or the one after it.
+
+        The modes move an edge after t_edge by at most self.slack from the straight line, so an
+        edge whose straight line lies further than that past `beyond` is given by the line: the
+        PFD only compares it with times up to `beyond`, and the Newton steps are saved.
+        """
         if target <= phase:
             return self._crossing(old, target, t_edge - (phase - target) / old_freq)
-        return self._crossing(new, target, t_edge + (target - phase) / freq)
+        guess = t_edge + (target - phase) / freq
+        if guess - self.slack > beyond:
+            return guess
+        return self._crossing(new, target, guess)
 
     def cycle(self, t_edge, period, band, fine, dither, cal, ref_present=True):
         """Advance to the rising reference edge at t_edge and return what the TDC and the feedback
@@ -128,10 +180,16 @@ class Plant:
             old = (self.seg_t, self.seg_phase, old_freq, self.modes)
             phase = self._phase(old, t_edge)
             modes = [a * math.exp(-(t_edge - self.seg_t) / tau) for a, tau in zip(self.modes, self.taus)]
-            if self.last_code is not None and self.last_code[0] == band and fine != self.last_code[1]:
-                size = fine - self.last_code[1]
-                kick = self.rise_hz if size > 0 else self.fall_hz
-                modes = [a + abs(size) * k for a, k in zip(modes, kick)]
+            if self.last_code is not None and fine != self.last_code[1]:
+                last_band, last_fine = self.last_code
+                if self.has_step and band == last_band:
+                    size = fine - last_fine
+                    added = self.rise_hz if size > 0 else self.fall_hz
+                    modes = [a + abs(size) * k for a, k in zip(modes, added)]
+                if self.has_kick:
+                    units = units_switched_on(last_fine, fine)
+                    if units:
+                        modes = [a + units * k for a, k in zip(modes, self.kick_hz)]
             self.last_code = (band, fine)
         dco = self.dco
         if self._cached != (band, dco.version) or dco.table_stale(self.temp):
@@ -151,6 +209,7 @@ class Plant:
         if dynamic:
             self.modes = modes
             new = (t_edge, phase, freq, modes)
+            self.slack = sum(abs(a) * tau for a, tau in zip(modes, self.taus)) / freq
 
         divide = self.divide
         delay = self.delay
@@ -161,8 +220,13 @@ class Plant:
         self.window_end = window_end
 
         # phase error of the nearest feedback edge, for the traces
-        ratio = (phase - old_freq * delay) / divide
-        self.last_error_s = -(ratio - round(ratio)) * divide / old_freq
+        if dynamic:
+            at_feedback, frequency = self._state(old, t_edge - delay)
+            ratio = at_feedback / divide
+            self.last_error_s = -(ratio - round(ratio)) * divide / frequency
+        else:
+            ratio = (phase - old_freq * delay) / divide
+            self.last_error_s = -(ratio - round(ratio)) * divide / old_freq
 
         # reference edge as the PFD sees it
         ref_time = None
@@ -180,13 +244,14 @@ class Plant:
         next_fb = self.next_fb
         if self.prev_cal and ref_present:
             # one I period (two DCO periods), the reference side delayed by the dither
-            interval = 2.0 / old_freq - (dither / self.eighths - self.offset_steps) * step
+            periods = t_edge - self._crossing(old, phase - 2.0, t_edge - 2.0 / old_freq) if dynamic else 2.0 / old_freq
+            interval = periods - (dither / self.eighths - self.offset_steps) * step
             count, sign = min(int(interval / step), taps), 1
             captures = 1
             self.pfd_up = self.pfd_dn = False
             while True:
                 target = next_fb * divide
-                edge = self._edge(target, t_edge, phase, old_freq, freq, old, new) if dynamic else (
+                edge = self._edge(target, t_edge, phase, old_freq, freq, old, new, window_end - delay) if dynamic else (
                     t_edge - (phase - target) / old_freq if target <= phase
                     else t_edge + (target - phase) / freq)
                 edge += delay
@@ -196,12 +261,17 @@ class Plant:
         else:
             up, down, start = self.pfd_up, self.pfd_dn, self.pfd_start
             ref_pending = ref_time is not None and ref_time > window_start
+            beyond = (max(window_end, ref_time) if ref_pending else window_end) - delay
+            edge_target = None
             while True:
+                # an edge is found once, also when a reference edge comes before it
                 target = next_fb * divide
-                edge = self._edge(target, t_edge, phase, old_freq, freq, old, new) if dynamic else (
-                    t_edge - (phase - target) / old_freq if target <= phase
-                    else t_edge + (target - phase) / freq)
-                edge += delay
+                if target != edge_target:
+                    edge_target = target
+                    edge = self._edge(target, t_edge, phase, old_freq, freq, old, new, beyond) if dynamic else (
+                        t_edge - (phase - target) / old_freq if target <= phase
+                        else t_edge + (target - phase) / freq)
+                    edge += delay
                 if ref_pending and ref_time <= edge:
                     # reference edge
                     ref_pending = False
@@ -234,18 +304,26 @@ class Plant:
             self.last_count = count
 
         # feedback clock toggles over the next period, from the start of this tick
-        # (on the table's frequency alone: a step's modes move a toggle by a few ps at most)
-        psi = self.psi + self.psi_freq * (t_edge - self.psi_t)
-        psi_freq = freq * self.fb_scale
-        self.psi, self.psi_t, self.psi_freq = psi, t_edge, psi_freq
         tick = t_edge + 0.5 * half
+        last = tick + period
+        psi_freq = freq * self.fb_scale
+        if dynamic:
+            # The top spaces a period's toggles evenly, so they run at the mean frequency up to
+            # the period's end. Its phase there is exact, and no toggle is lost or gained.
+            psi = self._phase((self.psi_t, self.psi, self.psi_freq, self.psi_modes), t_edge)
+            self.psi_modes = [a * self.fb_scale for a in modes]
+            end = last - delay
+            mean = (self._phase((t_edge, psi, psi_freq, self.psi_modes), end) - psi) / (end - t_edge)
+        else:
+            psi = self.psi + self.psi_freq * (t_edge - self.psi_t)
+            mean = psi_freq
+        self.psi, self.psi_t, self.psi_freq = psi, t_edge, psi_freq
         half_cycle = 0.5 * divide
         toggles = 0
         first = 0.0
         next_toggle = self.next_toggle
-        last = tick + period
         while toggles < MAX_FB_TOGGLES:
-            when = t_edge + (next_toggle * half_cycle - psi) / psi_freq + delay
+            when = t_edge + (next_toggle * half_cycle - psi) / mean + delay
             if when > last:
                 break
             if toggles == 0:
@@ -257,4 +335,4 @@ class Plant:
         control = ((self.therm >> 32) | (self.sign << 16) | (self.toggle << 17)
                    | (toggles << 18) | (self.seq << 21))
         return (self.therm & 0xFFFFFFFF, control, int(first / FS + 0.5),
-                int(half_cycle / psi_freq / FS + 0.5))
+                int(half_cycle / mean / FS + 0.5))

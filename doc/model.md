@@ -20,7 +20,8 @@ rising edge t_k, the DCO runs at
 
 with band_k and fine_k the logic's outputs after that edge, s a scale of the whole table (used to
 move the target across a band step), and the two noise terms below. Φ is therefore piecewise
-linear, Φ(t) = Φ(t_k) + f_k (t - t_k), unless the parameter file carries a step response (below).
+linear, Φ(t) = Φ(t_k) + f_k (t - t_k), unless the parameter file carries the DAC's code-change
+response (below).
 
 The feedback divider makes a rising feedback edge where Φ(t - τ) = jN, with N = 28 or 32 from the
 logic's div8 and τ the measured divider delay. The reference edge that reaches the PFD is
@@ -41,7 +42,9 @@ with the dither the detector is linear between steps.
 In calibration mode (cal high during the cycle before the edge) the word is one I period, two DCO
 periods, read with the same dither:
 
-    n = min(floor((2 / f - (d / 8 - o) Δ) / Δ), 48),   tdc_sign = 1
+    n = min(floor((T_2 - (d / 8 - o) Δ) / Δ), 48),   tdc_sign = 1
+
+with T_2 the time that Φ takes for its last two cycles before the edge (2 / f without the kick).
 
 The TDC step follows the die temperature, quadratic through the measured steps at -40, 27 and
 105 C, so the logic's background reads of the I period see it change.
@@ -49,8 +52,8 @@ The TDC step follows the die temperature, quadratic through the measured steps a
 The feedback clock (fb_clk) toggles where Φ(t - τ) crosses a multiple of N/2, with the same divider
 delay. It feeds the logic's band-search counter and watchdog. Each tick schedules the toggles of the
 next period in the top, with the code of the present cycle, so a toggle in the quarter period after
-the next code change lands off by that change (one code moves it by about 2 ps). The counter and
-the watchdog never see this. A forced search error runs fb_clk (1 + error) times the DCO while the
+the next code change lands off by that change (one code moves it by about 2 ps, a kick at the carry
+of 128 by up to about 120 ps). The counter and the watchdog never see this. A forced search error runs fb_clk (1 + error) times the DCO while the
 sequencer is in SEARCH, and leaves the TDC alone.
 
 ### DCO table
@@ -64,33 +67,86 @@ moves with that band's relative drift at the same code:
 
 The fine gain K_dco is the slope of the table at the code in use.
 
-### Fine-code step response
+### Code-change response
 
-The ring does not jump cleanly from one code's frequency to the next. After a step of one code at
-tt it overshoots, and after a step down it first runs fast for a few nanoseconds, above the old
-code's frequency, before it settles below it. Both directions leave a tail of a tenth to a third of
-a code that takes tens of nanoseconds to go. The loop stays within a code or two of lock and
-changes the bus code every few cycles, so these transients move the phase as much as the static
-step does.
+A change of the fine code kicks the ring beyond the step between the two codes' frequencies. While
+a DAC segment is off, its unit sources pull the segment's node to 0 V. When its switch closes, the
+node is recharged with charge from the latch reference, the latch tails lose current and the ring
+runs fast for a few nanoseconds. The kick grows with the number of DAC units that the change
+switches on. Bits 0 to 5 of the code switch binary units and bits 7..6 switch three thermometer
+segments of 64 units, so a change from c1 to c2 switches on
 
-With dco.step_response in the parameter file, each change of the fine code by Δc inside a band
-adds |Δc| times the modes of its direction (rise or fall) to a set of decaying amplitudes, and the
-frequency over the cycle is
+    U(c1, c2) = Σ_{b=0..5} 2^b [bit b is 0 in c1 and 1 in c2] + 64 · max(0, (c2 >> 6) - (c1 >> 6))
 
+units. A unit switched off adds nothing.
+
+| Change | U | Change | U |
+|---|---|---|---|
+| 127 to 128 | 64 | 128 to 127 | 63 |
+| 63 to 64 | 64 | 64 to 63 | 63 |
+| 191 to 192 | 64 | 192 to 191 | 63 |
+| 131 to 132 | 4 | 132 to 131 | 3 |
+| 120 to 128 | 64 | 128 to 120 | 56 |
+
+A toggle across a major carry therefore kicks about equally hard in both directions, and one between
+two minor codes by a few units.
+
+With dco.code_kick in the parameter file, every change of the fine code at the edge t_k adds
+U(fine_{k-1}, fine_k) times the kick's modes a_i (Hz per unit) to a set of decaying amplitudes A_i,
+and the frequency and phase over the cycle are
+
+    A_i(t_k) = A_i(t_{k-1}) exp(-(t_k - t_{k-1}) / τ_i) + U(fine_{k-1}, fine_k) · a_i
     f(t) = f_k + Σ_i A_i(t_k) exp(-(t - t_k) / τ_i)
     Φ(t) = Φ(t_k) + f_k (t - t_k) + Σ_i A_i(t_k) τ_i (1 - exp(-(t - t_k) / τ_i))
 
-with A_i(t_k) the amplitudes after the change at t_k, decayed from the last edge. The feedback
-edges come from the straight line and three Newton steps on Φ, which is exact to well under a
-femtosecond for these amplitudes. A band change adds no modes. The feedback clock that the logic
-counts (fb_clk) stays on f_k alone, since the modes move its edges by a few picoseconds at most.
-The response is measured for a step of one code, and larger steps take it in proportion, which
-no run has checked. Without the section the model is the static table exactly as before.
+Each unit switched on runs the ring Σ_i a_i τ_i DCO cycles ahead once the modes have gone. As an
+example, 0.011 cycles a unit makes a toggle between 127 and 128 advance the ring by 0.70 cycles
+(about 220 ps at 3.2 GHz). A band change that also changes the fine code kicks by its units like any
+other, since the kick comes from the DAC's segment nodes and not from the band switches. A band
+change with the fine code held adds nothing, and the band switches' own transient is not modelled.
 
-The loop bench measures the response at its corner for its comparison with the ten transistor
-cycles (bench/model_fine_step.py, described in the datasheet's closed-loop section). The model
-bench does not measure it yet, so the packaged parameter files carry none, and the model's own
-figures (lock time, bandwidth, margin, ramps, jitter) come from the static table.
+Every use of Φ takes the modes. The feedback edges come from the straight line and up to three
+Newton steps on Φ, which is exact to well under a femtosecond for these amplitudes. The calibration read
+takes the last two DCO cycles before the edge on Φ, and the traced phase error reads Φ at t_k - τ.
+The top spaces a period's fb_clk toggles evenly, so the model places them at the mean frequency
+of Φ from the edge to the end of the period. Their count is then exact and none is lost, while a
+single toggle can move by up to about 120 ps after a kick at the carry.
+
+The modes cost CPU time. With the packaged tt parameters the whole command took 167 CPU-seconds
+without the section and 258 with modes of 0.00011 DCO cycles a unit, mostly in the ramps
+(107 and 170 s). With every amplitude zero it printed the same figures as without the section, to
+the last digit (runs-kick-model/model/tt, tt_smallkick and tt_zerokick).
+
+The DCO step bench (bench/dco_step.py) measures the kick at the corner, in the 3.2 GHz band and at
+the corner's temperature, and the model bench writes the fitted modes into the parameter file with
+the band, the temperature and the measured toggles. The model uses the same modes,
+in Hz, at every temperature, band and mode of its runs, including the lock starts at -40 and 105 C
+and the ramps. figures.json lists each measured toggle beside the excess that the modes give it
+(notes.code_kick).
+
+The section is optional, so that older parameter files still load. Without it the DCO moves to the
+new code's frequency at once, and lock, the ramps and the response are those of a DAC that does not
+kick, which is optimistic wherever the DAC does. The model bench always gives the section. The
+packaged parameter files were written before the kick was measured and carry none.
+
+### Fine-code step response
+
+The loop bench compares the model with ten cycles of the transistor deck around the lock code, and
+for that it measures the DCO's whole response to a step of one code up and back at its corner
+(bench/model_fine_step.py, described in the datasheet's closed-loop section). After a step of one
+code at tt the ring overshoots, and after a step down it first runs fast for a few nanoseconds
+before it settles below the old code's frequency. Both directions leave a tail of a tenth to a
+third of a code that takes tens of nanoseconds to go.
+
+With dco.step_response in the parameter file, each change of the fine code by Δc inside a band adds
+|Δc| times the modes of its direction (rise or fall) to the same amplitudes A_i. A band change adds
+none of these modes. The response is measured for a step of one code, and larger steps take it in
+proportion, which no run has checked.
+
+The two sections add. The step response of one code contains the kick of the units that its own
+step switches on, so a parameter file that carries both must give as dco.step_response the step less
+that kick, or the kick is counted twice. The loop bench's parameter files carry the step response
+alone and the model bench's the kick alone.
 
 ### Noise
 
@@ -126,6 +182,7 @@ rise with the code stops the run before any simulation, with the name of the fie
 | tdc.dither_eighths | | 8, as the logic decodes the dither |
 | divider.delay_s | s | delay from the DCO to the feedback edge |
 | noise | | optional; section above |
+| dco.code_kick | Hz, s | optional: band and temp_c of the measurement, modes (hz per DAC unit switched on, tau_s), and toggles (codes, excess_cycles a toggle, pct) |
 | dco.step_response | Hz, s | optional: band and the two codes of the measurement, and for rise and fall the modes' amplitudes (hz, for one code) and time constants (tau_s) |
 
 tests/cases/model_example.json is an example written by `python3 -m nbc_model.example PATH`. Its
@@ -152,8 +209,11 @@ reference-loss and range cases (runs/model/final_check and runs/model/icarus_che
 
 The command prints one line per figure, `name = number`, writes figures.json (figures, fitted loops,
 jitter by source, CPU per case) and results.json (every case's raw rows) into the work folder, and
-with a noise section phase_noise_CORNER.png. It exits with 2 for a bad parameter file and with 1 when
-a case or the simulation fails. Run limits are counts of cycles, never seconds.
+with a noise section phase_noise_CORNER.png. A figure that can't be made (bandwidth and margin when
+no lock came for the probe, for example) is left out and named on stderr while the others are
+printed, and stderr gives the worst lock from reset at each temperature and mode with the starts
+that did not lock. It exits with 2 for a bad parameter file and with 1 when a case, a figure or the
+simulation fails. Run limits are counts of cycles, never seconds.
 
 The datasheet's plot of the lock transient (doc/plots/lock_from_reset_tt.png) is made by
 `make model-lock`, which runs the example model/examples/lock_from_reset.py on the packaged tt
@@ -163,8 +223,8 @@ band, the fine code on the bus and the phase error at the PFD in TDC steps (clip
 with the first rise of lock and any time with lol high marked. It prints `lock_from_start_us` and
 exits with 1 when the run fails or no lock comes within 4,000 cycles. The plot at tt (build/model/lock_tt)
 shows lock 13.65 us after the start write. The lock case behind lock_time_us moves the table across
-a band step and forces search errors, so its worst start (14.63 us at tt in the model bench) lies
-above this one.
+a band step, forces search errors and starts at -40 and 105 C as well, so its worst start (14.68 us
+with the packaged tt parameters, runs-kick-model/model/tt) lies above this one.
 
 ## The model bench
 
@@ -239,7 +299,7 @@ step. Of the model's 2.3 CPU-minutes at slow, the four ramps take 100 s and the 
 
 | Figure | How it is made | Limit (specification) |
 |---|---|---|
-| lock_time_us | Reset release to the lock pin (the start write is sampled on the third rising edge after it), in both modes, with the target at 16 points across a band step (the table scaled so that the target falls at 128 + (i/16 - ½) band steps) and with forced band-search errors of ±2% and ±3.7% (fb_clk runs that much fast or slow while the sequencer is in SEARCH). Worst case; a case that does not lock within 4,000 cycles counts as 40 us. | at most 20 us, stretch 10 |
+| lock_time_us | Reset release to the lock pin (the start write is sampled on the third rising edge after it), in both modes, at -40 C, 105 C and the corner's temperature, each with its own table and TDC step. At each temperature and mode: the target at 16 points across a band step (the table scaled so that the target falls at 128 + (i/16 - ½) band steps), forced band-search errors of ±2% and ±3.7% (fb_clk runs that much fast or slow while the sequencer is in SEARCH), and the table as measured. Worst case; a case that does not lock within 4,000 cycles counts as 40 us. figures.json gives the worst by temperature and mode (notes.lock_worst_us) and every start without lock with its cal_fail and fail_step. | at most 20 us, stretch 10 |
 | bw_mhz, pm_deg | Lock and trim at each of -40, 27 and 105 C in mode 1, then run at each of the three (the temperature moved over 20,000 cycles and held 70,000 more so the background TDC reads catch up). The reference phase is modulated by ten tones from 0.1 to 5 MHz of 0.1 TDC step each, and the response is fitted as described below. Bandwidth farthest from 1 MHz, and the least margin, of the nine pairs. | 0.7 to 1.3 MHz, at least 50° |
 | ramp_band_changes, ramp_lock_drops | Four ramps of 1,000,000 cycles (10 ms) between -40 and 105 C: both modes, both directions. Each locks first at its start temperature with the target at the band centre. The table is then moved over 20,000 cycles until the target sits half a band step off centre in the band found, on the side toward which the ramp drives the fine code, and the ramp follows after 2,000 more cycles. Band changes; lock drops are falls of the lock pin while the reference runs plus slips outside hold (slip bit seen while the state is not HOLD), counted from the placing on. | 0 and 0 |
 | lol_delay_us | Mode 1 in lock, reference stopped at 0.125, 0.375, 0.625 and 0.875 of a period after a rising edge for 3 us, then restarted. Stop to lol asserted, worst of the four (3 us when lol never rises). relock_us (restart to lock with lol low, worst) and lock_beside_lol (cycles with both high) are printed beside it. | at most 1 us |
@@ -291,48 +351,48 @@ where trim and run are at the corner's temperature and the fine gain at the lock
 | Reference floor | 2·10^(L_ref/10) / (2π fref)² | A / (1 + A) |
 
 The dividers, converters and drivers add no noise in this estimate, because no bench measures theirs
-yet. `nbc_model.jitter.plot_phase_noise` draws L(f) at the I clock by source.
+yet. The estimate leaves out the code-change response. The response runs carry it, so the time-domain
+jitter of the run at the corner's temperature (notes.jitter_simulated_ps in figures.json) includes it. `nbc_model.jitter.plot_phase_noise` draws L(f) at the I clock by source.
 
 ## Results at the example parameters
 
 These come from the model with the RTL, run as `python3 -m nbc_model ../tests/cases/model_example.json
---workdir ../runs/model/example` with Verilator and seed 1. The example file is not a measurement,
-so they show what the model reports, not what the chip does. The model bench makes the real
-figures at each corner.
+--workdir DIR` with Verilator and seed 1 (run folder runs-kick-model/model/example). The example file
+is not a measurement and carries no code-change response, so they show what the model reports, not
+what the chip does. The model bench makes the real figures at each corner.
 
 | Figure | Value | Limit |
 |---|---|---|
 | jitter_ps (estimate) | 3.75 | at most 12 (stretch 8) |
-| bw_mhz | 1.478 (trimmed at -40 C, run at 105 C) | 0.7 to 1.3 |
-| pm_deg | 61.6 (trimmed at 105 C, run at -40 C) | at least 50 |
-| lock_time_us | 13.68 | at most 20 (stretch 10) |
+| bw_mhz | 1.460 (trimmed at -40 C, run at 105 C) | 0.7 to 1.3 |
+| pm_deg | 63.0 (trimmed at 105 C, run at -40 C) | at least 50 |
+| lock_time_us | 14.76 (mode 1 at 27 C) | at most 20 (stretch 10) |
 | ramp_band_changes | 0 | 0 |
 | ramp_lock_drops | 0 | 0 |
-| lol_delay_us | 0.111 (relock 1.23 us, lock never beside lol) | at most 1 |
-| range_fail_flagged | 0 | 1 |
+| lol_delay_us | 0.111 (relock 1.21 us, lock never beside lol) | at most 1 |
+| range_fail_flagged | 1 | 1 |
 
-The bandwidth over the nine pairs ran from 0.78 to 1.48 MHz, and at each trim temperature it was
-1.03 to 1.04 MHz where it was run. The loop re-reads the TDC step as the die warms but keeps the fine
+Every one of the 126 lock starts locked. The worst start at -40 and 105 C took 14.64 us in both
+modes.
+
+The bandwidth over the nine pairs ran from 0.78 to 1.46 MHz, and at each trim temperature it was
+1.04 to 1.05 MHz where it was run. The loop re-reads the TDC step as the die warms but keeps the fine
 gain G of its trim, so the bandwidth follows the DCO's fine gain: the example's gain at the lock code
 rises by 42% from -40 to 105 C (band 8 at tt in the datasheet changes about as much), against the ±12%
-that the architecture budgets for it, and the fitted loop gain rose by 39%.
+that the architecture budgets for it, and the fitted loop gain rose by 38 to 42%.
 
-range_fail_flagged is 0 because band_fail is also set for references 1% inside the reach at both
-ends, in both modes. The search judges band 0 and 31 by the count at fine 128, and the reach ends
-lie more than one band step beyond that code. The eight outer cases were all flagged.
-
-The simulated jitter of the same loop over the same band, with the tones left out, was 3.17 ps
-against the estimate's 3.75 ps. By source the estimate is TDC 2.37, sigma-delta 2.17, ring 1.42,
-DAC 1.31 and reference 0.09 ps.
+The simulated jitter of the same loop over the same band, with the tones left out, was 3.16 ps
+against the estimate's 3.75 ps. By source the estimate is TDC 2.36, sigma-delta 2.17, ring 1.43,
+DAC 1.32 and reference 0.09 ps.
 
 | Case | Cycles | CPU |
 |---|---|---|
-| lock (40 starts) | 51,668 | 2.1 s |
-| response (probe and nine pairs) | 1,221,020 | 53.8 s |
-| ramp (four) | 4,093,428 | 161.7 s |
-| reference_loss | 3,823 | 0.1 s |
-| range (14 starts) | 8,436 | 0.4 s |
-| whole command, with the Verilator build | | 256 s |
+| lock (126 starts) | 170,248 | 4.7 s |
+| response (probe and nine pairs) | 1,221,412 | 34.7 s |
+| ramp (four) | 4,093,451 | 109.0 s |
+| reference_loss | 3,826 | 0.1 s |
+| range (14 starts) | 11,847 | 0.4 s |
+| whole command, with the Verilator build | | 175 s |
 
 ## The harness for the logic bench
 
@@ -347,7 +407,7 @@ top (nbc_model_top), to be built with a 1ns/1fs timescale.
 
 ## Verification
 
-The seven test files below run with pytest in a few seconds and need no simulator. The harness and
+The eight test files below run with pytest in a few seconds and need no simulator. The harness and
 the cases themselves are exercised by the logic bench and by the runs named above, not by pytest.
 
 | Test file | What it checks |
@@ -355,7 +415,8 @@ the cases themselves are exercised by the logic bench and by the runs named abov
 | test_model_params.py | the example file is its generator's output, and a missing file, garbled JSON or a wrong field fails with its name, also on the command line |
 | test_model_dco_tdc.py | interpolation exact on a table that is quadratic in code and temperature, bands without detail, scale by 2; quantiser count, sign, saturation, dither, offset and step; the plant's PFD gives the sign of the edge order and the quantiser's word, the calibration read of two DCO periods, and the feedback clock at f/N |
 | test_model_response.py | bandwidth and margin of a sampled second-order loop against the textbook formulas, the fit on a known loop with noise, the shared and the probed latency, a probe that is no loop, the response of a filtered record, tone amplitudes, the loop's own jitter beside the tones, worst pickers in both orders |
-| test_model_figures.py | every printed figure from a set of case results with known answers, with and without a noise section |
+| test_model_figures.py | every printed figure from a set of case results with known answers, with and without a noise section, the worst lock by temperature and mode with an unlocked start at the limit, and the figures left when one group can't be made |
 | test_model_jitter.py | the integral on flat and 1/f² spectra, TDC jitter scaling with the step, ring noise suppressed inside the loop, the plot, FFT noise synthesis power, and the figure rules |
 | test_model_plots.py | the lock transient plot of a synthetic trace, its first lock, and refusal of an empty, short or incomplete trace |
+| test_model_code_kick.py | units switched on in both directions at 63/64, 127/128, 191/192, minor codes and the gain trim's 120/128; the phase after a toggle at the carry against the integral of known modes and its settled 127 units; minor toggles, a held code, a band change with and without a fine change, the kick added to a step response, fb_clk on the kicked phase, the calibration read of a kicked period against a bisection, the toggles beside the modes, a garbled kick failing with its field's name, and the lock temperatures |
 | test_model_step_response.py | the phase after a step up and back against the integral of known modes, the two directions' own modes, a two-code step at twice the modes, no modes on a band change, the Newton edge, and a garbled step response failing with its field's name |
