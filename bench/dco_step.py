@@ -182,7 +182,7 @@ def fine_steps(corner, band, workdir, estimate, steps=DESIGN_STEPS, temp=None):
 # toggles across the major carries of the fine DAC
 
 TOGGLE_PERIOD = 10e-9
-TOGGLES = 10
+TOGGLES = 4
 CARRIES = ((63, 64), (127, 128), (191, 192))
 FIT_CARRY = (127, 128)
 # the runs still match here, so phases are compared from this moment on

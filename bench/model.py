@@ -7,7 +7,7 @@ direction is the largest move from f(128, T1) that fine 0 or fine 255 gives at T
 is reach / |needed move| - 1, in percent. The figure is the worst over T0 and T1 in -40, 27 and
 105 C and over the bands that 2.8 and 3.2 GHz use.
 
-kick_64_pct, kick_128_pct, kick_192_pct: the excess ring phase of ten toggles across each major
+kick_64_pct, kick_128_pct, kick_192_pct: the excess ring phase of four toggles across each major
 carry of the fine DAC at the band of 3.2 GHz (bench/dco_step.py), a toggle's share of the phase
 one code moves the ring in a reference period. The 127/128 run's fitted response per DAC unit
 switched on goes to the model as dco.code_kick.
@@ -254,14 +254,26 @@ def run_model(params_path, workdir):
     for line in result.stderr.splitlines():
         if line.startswith("nbc_model: jitter by source"):
             log(line.removeprefix("nbc_model: "))
-    if result.returncode != 0:
+    if result.returncode == 0:
+        return result.stdout, {}
+    # figures that the loop could not make (no lock, say) are a result; a failed case is not
+    unmade = {}
+    for line in result.stderr.splitlines():
+        match = re.match(r"^nbc_model: no (\w+) figures: (.*)$", line)
+        if match:
+            unmade[match.group(1)] = match.group(2)
+    if not unmade or "nbc_model: case " in result.stderr:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-10:])
         raise BenchError(f"the model exited {result.returncode}:\n{tail}")
-    return result.stdout
+    for line in result.stderr.splitlines():
+        if line.startswith("nbc_model: lock from reset at"):
+            log(line.removeprefix("nbc_model: "))
+    return result.stdout, unmade
 
 
-def model_figures(text, wanted):
-    """The wanted figures from the model's 'name = number' lines; any missing or garbled fails."""
+def model_figures(text, wanted, unmade=None):
+    """The wanted figures from the model's 'name = number' lines; any garbled fails, and any missing
+    fails unless the model named figure groups that it could not make (unmade)."""
     found = {}
     for line in text.splitlines():
         match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
@@ -274,7 +286,7 @@ def model_figures(text, wanted):
                 raise BenchError(f"model figure {match.group(1)} is not a number")
             found[match.group(1)] = value
     missing = [name for name in wanted if name not in found]
-    if missing:
+    if missing and not unmade:
         raise BenchError(f"the model printed no {', '.join(missing)}")
     return found
 
@@ -489,7 +501,8 @@ def main():
 
     wanted = (["jitter_ps"] if slow else []) + MODEL_FIGURES
     try:
-        found = model_figures(run_model(params_path, workdir / "model"), wanted)
+        text, unmade = run_model(params_path, workdir / "model")
+        found = model_figures(text, wanted, unmade)
     except BenchError as error:
         log(f"model not run or not read: {error}")
         return 1
@@ -497,7 +510,12 @@ def main():
         log(f"CPU of the corner: {cpu_seconds() / 60:.2f} minutes in all, "
             f"{(cpu_seconds() - block_cpu) / 60:.2f} of them in the model")
     for name in wanted:
-        print(f"{name} = {found[name]:g}")
+        if name in found:
+            print(f"{name} = {found[name]:g}")
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        # the loop ran and gave no such figures, so each of their rows fails here
+        log(f"the model gave no {', '.join(missing)}: " + "; ".join(f"{group}: {why}" for group, why in unmade.items()))
     return 0
 
 

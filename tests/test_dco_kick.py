@@ -55,10 +55,10 @@ TOGGLING = dco_step.toggle_schedule(127, 128)
 # time at the higher code
 
 def test_toggles_spend_half_the_time_at_the_higher_code():
-    assert dco_step.seconds_at(TOGGLING, 128, dco_step.ALIGN, dco_step.toggle_end()) == pytest.approx(50e-9)
+    assert dco_step.seconds_at(TOGGLING, 128, dco_step.ALIGN, dco_step.toggle_end()) == pytest.approx(20e-9)
     assert dco_step.seconds_at(TOGGLING, 127, dco_step.ALIGN, dco_step.toggle_end()) == pytest.approx(
-        dco_step.toggle_end() - dco_step.ALIGN - 50e-9)
-    assert len(dco_step.changes(TOGGLING)) == 10
+        dco_step.toggle_end() - dco_step.ALIGN - 20e-9)
+    assert len(dco_step.changes(TOGGLING)) == 4
     assert TOGGLING[-1][1] == 127
 
 
@@ -104,7 +104,7 @@ def test_phase_is_interpolated_between_crossings():
 
 
 def test_a_run_that_stops_early_or_does_not_ring_fails():
-    short = ring(TOGGLING, stop=60e-9)
+    short = ring(TOGGLING, stop=30e-9)
     with pytest.raises(dco_step.MeasurementError):
         dco_step.excess_per_toggle(short, held(127), STEP_HZ, TOGGLING)
     t, _ = held(127)

@@ -421,6 +421,31 @@ def test_missing_or_garbled_model_figures_fail(text):
         model.model_figures(text, ["bw_mhz", "pm_deg"])
 
 
+def _model_exit(monkeypatch, tmp_path, code, stdout, stderr):
+    import subprocess
+
+    def fake(*args, **kwargs):
+        return subprocess.CompletedProcess(args[0], code, stdout, stderr)
+
+    monkeypatch.setattr(model.subprocess, "run", fake)
+    return model.run_model(tmp_path / "params.json", tmp_path)
+
+
+def test_model_without_lock_gives_its_other_figures(monkeypatch, tmp_path):
+    text, unmade = _model_exit(monkeypatch, tmp_path, 1, "lock_time_us = 40\nramp_lock_drops = 4\n",
+                               "nbc_model: no response figures: no lock in the latency probe\n")
+    assert unmade == {"response": "no lock in the latency probe"}
+    found = model.model_figures(text, ["bw_mhz", "lock_time_us", "ramp_lock_drops"], unmade)
+    assert found == {"lock_time_us": 40.0, "ramp_lock_drops": 4.0}
+
+
+@pytest.mark.parametrize("stderr", ["", "nbc_model: case ramp failed:\nTraceback\n",
+                                    "nbc_model: no response figures: none\nnbc_model: case lock failed:\nboom\n"])
+def test_model_that_failed_a_case_fails(monkeypatch, tmp_path, stderr):
+    with pytest.raises(model.BenchError):
+        _model_exit(monkeypatch, tmp_path, 1, "lock_time_us = 40\n", stderr)
+
+
 def test_block_figures_from_known_inputs():
     edges = ladder()
     tdc = {"span_s": 48 * 30e-12}

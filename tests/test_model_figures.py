@@ -88,3 +88,12 @@ def test_a_figure_that_cannot_be_made_leaves_the_others(tmp_path):
     assert "lol_delay_us" not in values and "bw_mhz" not in values
     assert notes["figure_errors"] == {"response": "no latency probe was measured",
                                       "reference_loss": "no lock before the stops"}
+
+
+def test_a_loop_without_lock_for_the_probe_names_it(tmp_path):
+    found = results()
+    del found["latency_probe"]
+    found["response"] = [{"trim_c": 27.0, "run_c": None, "error": "no lock for the latency probe"}]
+    values, notes = derive(parse_parameters(parameters()), found, tmp_path)
+    assert "bw_mhz" not in values and "jitter_ps" not in values
+    assert notes["figure_errors"]["response"] == "no lock for the latency probe"

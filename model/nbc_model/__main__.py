@@ -37,7 +37,10 @@ def derive_lock(params, results, workdir, values, notes):
 
 
 def derive_response(params, results, workdir, values, notes):
-    probe = figures.latency(results.get("latency_probe"), params.ref_hz)
+    if "latency_probe" not in results:
+        why = [row["error"] for row in results["response"] if row.get("error")]
+        raise figures.FigureError(why[0] if why else "no latency probe was measured")
+    probe = figures.latency(results["latency_probe"], params.ref_hz)
     notes["latency_probe"] = probe
     fits = figures.loop_fits(results["response"], params.ref_hz, probe["delay"])
     notes["fits"] = fits

@@ -123,7 +123,9 @@ async def case_response(h, out):
     h.plant.dco.set_scale(scale)
     lock_s, _ = await lock_from_reset(h, 1, params.temp_c)
     if lock_s is None:
-        raise RuntimeError("no lock for the latency probe")
+        # a loop that does not lock is a result: the figures of this case are not made
+        out["response"] = [{"trim_c": params.temp_c, "run_c": None, "error": "no lock for the latency probe"}]
+        return
     noise, h.plant.noise = h.plant.noise, None
     bins, _, measured, _ = await measure_response(h, 1.0)
     h.plant.noise = noise

@@ -147,15 +147,15 @@ of the run time (runs/dco/exp/abl_*).
 The code kick is measured by bench/dco_step.py (`--toggle`), which the model bench runs at the band
 of 3.2 GHz at each DAC carry (63/64, 127/128 and 191/192), with the code lines driven through
 200 ohm from 50 ps edges. One run holds the lower code A and one toggles between A and A + 1 every
-10 ns, ten times from 2 ns in, so it ends at A. Both start from the same operating point and kick
+10 ns, four times from 2 ns in, so it ends at A. Both start from the same operating point and kick
 and share their time step. A 12 ns run held at A + 1 gives the one-code step Δf from its phase
 against the run at A over 10 ns, which was within 0.3 % of a 100 ns read at tt
 (runs-kick-bench/exp1_tt_*). The excess a toggle is the ring phase of the toggling run 10 ns after
-its last toggle, less that of the held run and less Δf times the 50 ns spent at A + 1, divided by
-ten. Phases come from interpolated rising zero crossings of outp - outn. kick_N_pct gives the
+its last toggle, less that of the held run and less Δf times the 20 ns spent at A + 1, divided by
+four. Phases come from interpolated rising zero crossings of outp - outn. kick_N_pct gives the
 excess as a share of Δf times 10 ns, the phase one code moves the ring in a reference period. The
 excess frequency of the 127/128 run, less the held run and the static step, is fitted with two
-decaying modes per DAC unit switched on, summed over the ten changes, and goes into the model's
+decaying modes per DAC unit switched on, summed over the four changes, and goes into the model's
 parameters as dco.code_kick.
 
 With the present DAC a toggle moves the ring 192 to 224 ps (0.58 to 0.76 DCO cycles) beyond the
