@@ -158,12 +158,10 @@ excess frequency of the 127/128 run, less the held run and the static step, is f
 decaying modes per DAC unit switched on, summed over the four changes, and goes into the model's
 parameters as dco.code_kick.
 
-With the present DAC a toggle moves the ring 192 to 224 ps (0.58 to 0.76 DCO cycles) beyond the
-held codes, 19 to 26 times the phase of one code in a reference period, and the fit gives 0.0105 to
-0.0109 cycles a unit switched on (schematic, signoff sim of the model bench at tt, slow and fast,
-runs-kick-bench/model-CORNER). The nine runs of a corner take about 111,000 steps and cost 418,
-361 and 426 CPU-seconds at tt, slow and fast, since the held and the toggling run of each carry
-both cover the whole 100 ns at 50 steps a cycle.
+With the present DAC a toggle moves the ring 200 to 247 ps (0.60 to 0.84 DCO cycles) beyond the
+held codes, 20 to 28 times the phase of one code in a reference period, and the fit gives 0.0108 to
+0.0112 cycles a unit switched on (schematic, signoff sim of the model bench at tt, slow and fast).
+The nine runs of a corner take about 50,000 steps and cost 144 to 184 CPU-seconds.
 
 ## Measured (schematic)
 
