@@ -44,7 +44,9 @@ schematics with estimated wire loads. The logic is complete and goes through the
 flow, routed with no violation and positive slack at the slow and fast Liberty (doc/flow.md). The
 model runs at every corner from block benches made at that corner, and is packaged with its
 parameter files for the SoC team (below). `signoff/pending` lists what is not met or not built,
-and CI prints it. Open now: device voltages (soa) on the TDC's capture clock gate and, at fast, a
+and CI prints it. Open now: the fine DAC's kick on every code change (fine_kick_64, _128 and _192,
+20 to 28 times one code's phase a toggle), with which the model does not lock from reset, so
+lock_time, bandwidth, phase_margin, jitter, ramp_lock and reference_loss fail; device voltages (soa) on the TDC's capture clock gate and, at fast, a
 TSPC flop; the I/Q skew over mismatch (iq_skew, -14.5 and +18.0 ps at 3 sigma against ±6); the model
 comparison (model_match) and, at fast, the sign of the ten transistor cycles, which crossed zero phase (transistor_sign); the logic's size, whose flow costs 25.7 CPU-minutes, too
 much for CI, and whose power from activity (24.1 mW at the slow Liberty) is far above the plan; the loop bench's CPU, about 32 to 44
