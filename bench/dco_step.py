@@ -307,14 +307,11 @@ def kick_fit(toggling, held, step_hz, schedule, start=ALIGN, stop=None, modes=KI
     if starts.size < 4 * modes:
         raise MeasurementError(f"{starts.size} periods, need {4 * modes} or more")
     grid = model_fine_step.TAU_GRID[model_fine_step.TAU_GRID <= stop - events[0][0]]
-    best = None
-    for taus in model_fine_step._tau_sets(modes, grid):
-        basis = np.column_stack([sum(units * _period_means(starts, ends, moment, tau) for moment, units in events)
-                                 for tau in taus])
-        solution, *_ = np.linalg.lstsq(basis, excess, rcond=None)
-        residual = float(np.sum((basis @ solution - excess) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, solution, taus)
+
+    def column(tau):
+        return sum(units * _period_means(starts, ends, moment, tau) for moment, units in events)
+
+    best = model_fine_step.best_taus(column, excess, modes, grid)
     if best is None:
         raise MeasurementError(f"no {modes} time constants fit a record of {(stop - start) * 1e9:.1f} ns")
     residual, solution, taus = best

@@ -127,6 +127,20 @@ def _tau_sets(count, grid, spread=TAU_SPREAD):
                 yield (grid[first],) + rest
 
 
+def best_taus(column, target, modes, grid, fixed=()):
+    """(residual, amplitudes, taus) of the least-squares fit with the fewest residual over every
+    set of rising time constants from the grid, column(tau) giving each mode's basis column and
+    fixed the columns fitted ahead of them; None when the grid holds no set."""
+    best = None
+    for taus in _tau_sets(modes, grid):
+        basis = np.column_stack(list(fixed) + [column(tau) for tau in taus])
+        solution, *_ = np.linalg.lstsq(basis, target, rcond=None)
+        residual = float(np.sum((basis @ solution - target) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, solution, taus)
+    return best
+
+
 def fit_decay(starts, ends, freqs, level=None, modes=MODES):
     """Decaying modes a_i exp(-t / tau_i) over a settled frequency, fitted to per-period means.
 
@@ -139,16 +153,12 @@ def fit_decay(starts, ends, freqs, level=None, modes=MODES):
         raise StepError(f"{starts.size} periods after the step, need {4 * (modes + 1)} or more")
     grid = TAU_GRID[TAU_GRID <= ends[-1]]
     target = freqs - (0.0 if level is None else level)
-    best = None
-    for taus in _tau_sets(modes, grid):
-        columns = [_decay_means(starts, ends, tau) for tau in taus]
-        if level is None:
-            columns.insert(0, np.ones_like(starts))
-        basis = np.column_stack(columns)
-        solution, *_ = np.linalg.lstsq(basis, target, rcond=None)
-        residual = float(np.sum((basis @ solution - target) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, solution, taus)
+
+    def columns(tau):
+        return _decay_means(starts, ends, tau)
+
+    constant = [np.ones_like(starts)] if level is None else []
+    best = best_taus(columns, target, modes, grid, constant)
     if best is None:
         raise StepError(f"no {modes} time constants fit a record of {ends[-1] * 1e9:.1f} ns")
     residual, solution, taus = best
