@@ -29,12 +29,16 @@ After reset the logic waits for a write of CTRL with start set, and takes the mo
 1 for N = 32) from that write. It then searches the band by counting feedback edges, presets the
 fine code from two counts while it reads one I period with the TDC, closes the loop with
 acquisition gains, centres the band, measures the fine gain, sets Kp and Ki from it, and declares
-lock after 64 clean cycles. The model puts this at 13.7 to 14.8 us from reset release. Hold freezes
+lock after 64 clean cycles. The model without the fine DAC's code-change kick puts this at 13.7 to
+14.8 us from reset release; with the measured kick it does not lock from reset at tt, slow or fast,
+so lock_time is not met now. Hold freezes
 the filter and keeps lock. The registers, states and formats are in doc/logic.md.
 
 The bias lines of the ring are filtered against noise, and a fast charge bypasses the filters
-while the supplies come up: release reset at least 2 us after both supplies are within range
-(doc/dco.md).
+while the supplies come up. When both supplies ramp from 0 V, release reset at least 2 us after
+they are within range. After a sag in which vcc stays partly up the fast charge does not run
+again, so the filtered bias lines settle on their own time constant (272 kohm into 5.4 pF) and the
+2 us rule does not hold (doc/dco.md).
 
 ## Status
 
@@ -73,18 +77,18 @@ from the CI run with their CPU.
 | divides (nbc_div4) | at least 3.8 GHz | 4.360 | 3.812 | 4.410 | extracted divider alone, signoff sim (build/signoff/divdcc-div4-CORNER) |
 | iq_skew_nominal | within ±6 ps | +2.65 | +0.27 | +2.24 | extracted divider, signoff sim (build/signoff/divdcc-iq-CORNER) |
 | iq_skew | within ±6 ps at 3 sigma | -14.50, +17.98 | | | extracted divider, 30 mismatch samples, signoff sim (build/signoff/divdcc-iq-tt), not met |
-| jitter | at most 12 ps | | 9.79 | | model estimate from ISF and .noise |
-| bandwidth | 0.7 to 1.3 MHz | 1.08 | 1.08 | 1.18 | model with RTL |
-| phase_margin | at least 50 deg | 67.1 | 64.3 | 64.0 | model with RTL |
-| lock_time | at most 20 us | 14.72 | 14.83 | 14.80 | model with RTL |
-| ramp_band, ramp_lock | 0 | 0, 0 | 0, 0 | 0, 0 | model with RTL, four 10 ms ramps |
-| reference_loss | at most 1 us | 0.111 | 0.111 | 0.101 | model with RTL |
+| jitter | at most 12 ps | | 9.79 | | model estimate from ISF and .noise, without the DAC's code-change kick; with it no figure, not met now |
+| bandwidth | 0.7 to 1.3 MHz | 1.08 | 1.08 | 1.18 | model with RTL, without the DAC's code-change kick; with it no lock, not met now |
+| phase_margin | at least 50 deg | 67.1 | 64.3 | 64.0 | model with RTL, without the DAC's code-change kick; with it no lock, not met now |
+| lock_time | at most 20 us | 14.72 | 14.83 | 14.80 | model with RTL, without the DAC's code-change kick; with it no lock within 40 us, not met now |
+| ramp_band, ramp_lock | 0 | 0, 0 | 0, 0 | 0, 0 | model with RTL, four 10 ms ramps, without the DAC's code-change kick; with it ramp_lock 4, not met now |
+| reference_loss | at most 1 us | 0.111 | 0.111 | 0.101 | model with RTL, without the DAC's code-change kick; with it no lock before the stop, not met now |
 | out_of_range | 1 | 1 | 1 | 1 | model with RTL |
 | lock_typical, lock_corners | locked | locked | locked | locked | settling run, transistor receiver, PFD and TDC |
 | transistor_count | 0 | 0 | 0 | 0 | whole deck, extracted divider |
 | transistor_sign | 1 | 1 | 1 | 0 | whole deck, extracted divider, fast not met |
 | model_match | at most 20 % | 31.2 | 31.8 | 33.3 | model against transistor runs, not met |
-| power | at most 50 mW | 28.4 | | | whole deck, extracted divider |
+| power | at most 50 mW | 28.4 | | | transistor blocks alone, whole deck, extracted divider; with the logic from the flow (37.0 mW at the fast Liberty) the datasheet's power budget totals 64.9 mW, not met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | setup_slack, hold_slack | at least 0 ns | +0.325, +0.095 | | | routed logic, slow and fast Liberty, flow bench (signoff sim, build/signoff/flowsmall-flow) |
 | route_violations | 0 | 0 | | | routed logic, flow bench |
@@ -154,6 +158,9 @@ runs a part of the cases, and `--seed N` another draw of the noise.
 The packaged files model/nbc_model/params/CORNER.json are written by `make model-params`, which runs
 the model bench's block measurements on transistors at each corner (with the extracted divider)
 through signoff and copies the result with its generator named in the file. No bench reads them.
+They carry no dco.code_kick section, so the packaged model moves the DCO to a new code's frequency
+at once, without the fine DAC's measured code-change kick, and its lock example locks where the
+circuit with the kick does not.
 
 The lock transient from reset is reproduced by the example model/examples/lock_from_reset.py:
 

@@ -40,8 +40,11 @@ The bit fields, the sequencer states and the calibration bounds are in doc/logic
 
 ## Start-up
 
-Release reset at least 2 us after both supplies are within range. The bias lines of the ring are
-filtered against noise, and a fast charge bypasses the filters until a timer releases them. Every
+When both supplies ramp from 0 V, release reset at least 2 us after they are within range. The bias
+lines of the ring are filtered against noise, and a fast charge bypasses the filters until a timer
+releases them. After a sag in which vcc stays partly up the fast charge does not run again, so the
+filtered bias lines settle on their own time constant (272 kohm into 5.4 pF) and the 2 us rule
+does not hold. Every
 bias output is within 1 % of its final current by 2.05 us from the start of a 1 us supply ramp at
 every corner and crossing, and by 0.6 us after the end of 10 to 100 us ramps (schematic,
 bench/dco_startup.py, runs/bias/startup_CORNER, doc/dco.md). Then write the band window if the SoC uses one, and CTRL with
@@ -55,14 +58,21 @@ start and the mode. The sequence runs on its own:
 | Loop closed with acquisition gains, band centring, gain trim, settling, 64 clean cycles | about 580 |
 
 Lock came 13.5 us after the start write in the RTL testbench (runs/logic/tb), and 14.7 to 14.8 us
-from reset release at every corner in the model with the RTL (runs/integ/model_CORNER/model).
+from reset release at every corner in the model with the RTL without the fine DAC's code-change
+kick (runs/integ/model_CORNER/model). With the kick that the model bench
+measures, the model does not lock from reset within 40 us at tt, slow or fast, so lock_time is not
+met now (signoff/pending).
 A target beyond the DCO's reach, or a band outside the window, sets band_fail; a calibration step
-that can't succeed ends in the FAIL state with cal_fail and the step in fail_step. For the
-window, the 100 MHz band ±2 catches 80 and 120 MHz at every corner; ±4 does not at slow in mode 1,
-where band 0 reaches 3.84 GHz.
+that can't succeed ends in the FAIL state with cal_fail and the step in fail_step. The window after
+reset (0 to 31) excludes no band, so band_fail is set only for a target beyond the DCO's reach and
+an 80 or 120 MHz reference still locks. A narrower window is taken from BAND read after a lock on a
+known-good reference, because the band of a frequency differs by corner (3.2 GHz lies at band 10 at
+tt and band 3 at slow), and a window taken from one corner's band can set band_fail on a good
+reference at another. The 100 MHz band ±2 catches 80 and 120 MHz at every corner, while ±4 does
+not at slow in mode 1, where band 0 reaches 3.84 GHz.
 
 doc/plots/lock_from_reset_tt.png shows one lock from the start write at tt in mode 1 (model with
-the RTL, on the packaged tt parameters, made by `make model-lock` with the example
+the RTL, on the packaged tt parameters, which carry no code-change kick, made by `make model-lock` with the example
 model/examples/lock_from_reset.py in build/model/lock_tt): lock rises 13.65 us after the start
 write.
 
@@ -192,7 +202,10 @@ that the balance capacitors are gone.
 
 ## Loop
 
-Model with the RTL, from block figures of the same corner (runs/integ/model_CORNER/model). The
+Model with the RTL, from block figures of the same corner (runs/integ/model_CORNER/model), without
+the fine DAC's code-change kick. With the kick that the model bench measures, the model does not
+lock at tt, slow or fast, so bandwidth, margin, lock, the ramps' lock drops and the reference stop
+have no met figure now (signoff/pending). The
 bandwidth and margin are the worst over every pair of trim and run temperatures of -40, 27 and
 105 C, measured by modulating the reference phase on the noisy quantised loop.
 
@@ -211,8 +224,9 @@ its own convention (doc/model.md).
 ## Jitter
 
 An estimate at slow from the ring's impulse sensitivity, .noise at the cycle's bias points, the
-TDC step and the model's measured loop (runs/integ/model_slow, bench/model_noise.py): 9.79 ps rms
-over 100 kHz to 50 MHz, against the limit of 12 ps and the stretch goal of 8 ps. The ring reads
+TDC step and the model's measured loop (runs/integ/model_slow, bench/model_noise.py), from the model
+without the fine DAC's code-change kick: 9.79 ps rms over 100 kHz to 50 MHz, against the limit of 12 ps and the stretch goal of 8 ps. With the kick the model's loop does not
+lock, so the jitter row has no figure and is not met now. The ring reads
 -86.1 dBc/Hz at 1 MHz free-running. In the estimate of runs/dco/r2/a4 the parts were 5.6 ps from
 the ring, 6.3 ps from code noise on the latch bias line and about 3.6 ps from the TDC. ngspice's
 devices are silent in a transient, so this is not a simulated random jitter.

@@ -106,10 +106,10 @@ crossing. The noise at the DCO's tail, latch and fine reference nodes (.noise fr
 every frequency, at tt, slow and fast-hot-low (runs/bias/noise/CORNER_new/ against
 CORNER_base/), so the filter corner has not moved.
 
-A power dip has not been simulated. When vcc falls, MTB's drain diode to its well discharges tmr
-only to about a diode drop, so after a short dip the timer starts part-way up and the next fast
-charge is shorter, by up to about 1 us on the ramp rates above. The filtered lines then finish
-on their own time constant.
+A supply sag that leaves vcc partly up also leaves tmr charged, so the fast charge does not run
+again when vcc returns, and the filtered lines recover on their own time constant of 272 kohm
+into 5.4 pF. A full dip to 0 V starts the fast charge again, as every ramp from 0 V does. The 2 us
+release rule (see Bias start-up and supply below) therefore holds for ramps from 0 V only.
 
 Decks that hold the bias find their operating point by gmin stepping at tt, slow, fast and
 fast-hot-low. The DCO point deck (band 8, fine 0) took 143 to 822 Newton iterations from the
@@ -346,8 +346,8 @@ the end of the ramp (schematic, runs/bias/startup_CORNER_rampNu/, figures in run
 | 100 us | slow-cold | 89.88 us | 71.28 us |
 | 100 us | fast-hot-low | 85.49 us | 46.42 us |
 
-Reset can therefore be released 2 us after both supplies are within range, for ramps of 1 to
-100 us. The DCO bench's frequencies at band 8, fine 0 are unchanged by the fast charge (3.0097,
+Reset can therefore be released 2 us after both supplies are within range, for ramps from 0 V
+of 1 to 100 us. The DCO bench's frequencies at band 8, fine 0 are unchanged by the fast charge (3.0097,
 3.6517 and 2.4819 GHz at tt, fast and slow, runs/bias/dco_CORNER_b8f0/).
 
 The final currents equal those of the previous schematic without the fast charge to four digits

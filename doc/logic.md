@@ -101,6 +101,12 @@ The window is compared with the band found at the end of the search. A window wi
 sets band_fail when the search would start, and no search is made. A window is therefore written
 before start, and again before a restart from FAIL.
 
+The window after reset (0 to 31) excludes no band, so an 80 or 120 MHz reference, which lies inside
+the DCO's reach at every corner, locks without band_fail. A narrower window is taken from BAND read
+after a lock on a known-good reference. The band of a frequency differs by corner (3.2 GHz lies at
+band 10 at tt and band 3 at slow), so a window taken from one corner's band can set band_fail on a
+good reference at another corner.
+
 Examples: G = 0.198 reads TRIM_GAIN = 811. A TDC of 10.4 steps per DCO period reads TRIM_TDC = 83.
 
 ## Sequencer

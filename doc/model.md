@@ -127,7 +127,7 @@ and the ramps. figures.json lists each measured toggle beside the excess that th
 The section is optional, so that older parameter files still load. Without it the DCO moves to the
 new code's frequency at once, and lock, the ramps and the response are those of a DAC that does not
 kick, which is optimistic wherever the DAC does. The model bench always gives the section. The
-packaged parameter files were written before the kick was measured and carry none.
+packaged parameter files carry none.
 
 ### Fine-code step response
 
@@ -196,7 +196,9 @@ values have the shape of the typical corner but are not a measurement.
 The first argument is a corner (tt, slow or fast) for the parameter file the package carries, or
 a parameter file's path. The package carries the logic (rtl/*.sv) and
 the files model/nbc_model/params/CORNER.json, which `make model-params` writes from the model
-bench's block measurements at each corner (bench/model_params.py adds the generator's name). In a
+bench's block measurements at each corner (bench/model_params.py adds the generator's name). These
+files carry no dco.code_kick section, so the packaged model moves the DCO to a new code's frequency
+at once, without the fine DAC's measured code-change kick. In a
 checkout the model reads rtl/ of the repository. Options: `--cases` (all, or a comma list of lock,
 response, ramp, reference_loss, range), `--rtl DIR`, `--seed N` and
 `--simulator verilator|icarus`.
