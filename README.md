@@ -77,12 +77,12 @@ from the CI run with their CPU.
 | divides (nbc_div4) | at least 3.8 GHz | 4.360 | 3.812 | 4.410 | extracted divider alone, signoff sim (build/signoff/divdcc-div4-CORNER) |
 | iq_skew_nominal | within ±6 ps | +2.65 | +0.27 | +2.24 | extracted divider, signoff sim (build/signoff/divdcc-iq-CORNER) |
 | iq_skew | within ±6 ps at 3 sigma | -14.50, +17.98 | | | extracted divider, 30 mismatch samples, signoff sim (build/signoff/divdcc-iq-tt), not met |
-| jitter | at most 12 ps | | 9.79 | | model estimate from ISF and .noise, without the DAC's code-change kick; with it no figure, not met now |
-| bandwidth | 0.7 to 1.3 MHz | 1.08 | 1.08 | 1.18 | model with RTL, without the DAC's code-change kick; with it no lock, not met now |
-| phase_margin | at least 50 deg | 67.1 | 64.3 | 64.0 | model with RTL, without the DAC's code-change kick; with it no lock, not met now |
-| lock_time | at most 20 us | 14.72 | 14.83 | 14.80 | model with RTL, without the DAC's code-change kick; with it no lock within 40 us, not met now |
-| ramp_band, ramp_lock | 0 | 0, 0 | 0, 0 | 0, 0 | model with RTL, four 10 ms ramps, without the DAC's code-change kick; with it ramp_lock 4, not met now |
-| reference_loss | at most 1 us | 0.111 | 0.111 | 0.101 | model with RTL, without the DAC's code-change kick; with it no lock before the stop, not met now |
+| jitter | at most 12 ps | | 9.79 | | model estimate from ISF and .noise, without the kick, not met now |
+| bandwidth | 0.7 to 1.3 MHz | 1.08 | 1.08 | 1.18 | model with RTL, without the kick, not met now |
+| phase_margin | at least 50 deg | 67.1 | 64.3 | 64.0 | model with RTL, without the kick, not met now |
+| lock_time | at most 20 us | 14.72 | 14.83 | 14.80 | model with RTL, without the kick, not met now |
+| ramp_band, ramp_lock | 0 | 0, 0 | 0, 0 | 0, 0 | model with RTL, four 10 ms ramps, without the kick, ramp_lock not met now |
+| reference_loss | at most 1 us | 0.111 | 0.111 | 0.101 | model with RTL, without the kick, not met now |
 | out_of_range | 1 | 1 | 1 | 1 | model with RTL |
 | lock_typical, lock_corners | locked | locked | locked | locked | settling run, transistor receiver, PFD and TDC |
 | transistor_count | 0 | 0 | 0 | 0 | whole deck, extracted divider |
@@ -97,6 +97,11 @@ The figures are from the CI run of c64a7cb. The drawn divider is DRC clean and m
 schematic (175 devices), and signoff/nbc_div4.toml ends SIGNOFF PASS. The flow rows come from a
 `signoff sim` run of the flow bench, which is not in the CI configuration because of its CPU
 (doc/flow.md).
+
+The rows marked "without the kick" come from the model with a DCO that moves to a new fine code's
+frequency at once. With the code-change kick that the model bench now measures (signoff/pending),
+the model does not lock from reset within 40 us at tt, slow or fast, so those rows have no met
+figure and ramp_lock counts 4 drops.
 
 The band window of the 80 and 120 MHz cases is the 100 MHz band ±2. The jitter figure is an
 estimate from simulated sensitivities and device noise, since ngspice's devices are silent in a
