@@ -64,6 +64,55 @@ def run(deck, workdir, name):
     return log
 
 
+# Newton misses some operating points at the slow corner, and more where the bias is off its
+# design, and a shunt from every node to ground lets it converge. Where a run finds no operating
+# point it runs again with each shunt in turn. 1 Gohm leaks 2 nA at 2 V and adds 4 fA/sqrt(Hz),
+# orders below the ring's currents and noise; which of the three converges differs by deck.
+SHUNTS = (1e9, 1e10, 1e12)
+
+
+def no_operating_point(workdir, name):
+    """True where the log of the run name in workdir says ngspice found no operating point."""
+    path = Path(workdir) / f"{name}.log"
+    text = path.read_text(errors="replace") if path.is_file() else ""
+    return bool(re.search(r"operating point could not be simulated|Transient op failed", text))
+
+
+def with_shunt(deck, ohms):
+    """The deck with rshunt=ohms on its first .options line, or on a new one before .control."""
+    if re.search(r"rshunt", deck):
+        raise ValueError("the deck has a shunt already")
+    deck, count = re.subn(r"^(\.options .*)$", rf"\1 rshunt={ohms:g}", deck, count=1, flags=re.MULTILINE)
+    if count == 0:
+        deck, count = re.subn(r"^\.control$", f".options rshunt={ohms:g}\n.control", deck, count=1,
+                              flags=re.MULTILINE)
+    if count == 0:
+        raise ValueError("the deck has neither an .options line nor a control block")
+    return deck
+
+
+def run_shunted(deck, workdir, name):
+    """run, and where ngspice finds no operating point, the deck again as NAME_shunt with each of
+    SHUNTS in turn until one runs; returns the log and the name of the run that gave it."""
+    try:
+        return run(deck, workdir, name), name
+    except spice.SimulationError:
+        if not no_operating_point(workdir, name):
+            raise
+    for ohms in SHUNTS:
+        again = f"{name}_shunt"
+        try:
+            log = run(with_shunt(deck, ohms), workdir, again)
+        except spice.SimulationError:
+            if ohms == SHUNTS[-1] or not no_operating_point(workdir, again):
+                raise
+            continue
+        print(f"# {Path(workdir) / name}.spice found no operating point; it ran with a {ohms:g} ohm shunt "
+              f"at every node, run {Path(workdir) / again}.spice", flush=True)
+        return log, again
+    raise AssertionError("unreachable")
+
+
 # supplies and codes
 
 def supplies(corner):
@@ -202,10 +251,10 @@ def run_deck(corner, points, workdir, name, temp, divider, length):
     spice.prepare(workdir)
     for old in workdir.glob(f"{name}_point*.txt"):
         old.unlink()
-    run(points_deck(corner, points, temp, divider, name, length), workdir, name)
+    _, ran = run_shunted(points_deck(corner, points, temp, divider, name, length), workdir, name)
     results = []
     for index, (band, fine, estimate) in enumerate(points):
-        where = f"band {band} fine {fine} in {workdir / name}.spice"
+        where = f"band {band} fine {fine} in {workdir / ran}.spice"
         path = workdir / f"{name}_point{index}.txt"
         if not path.is_file():
             raise MeasurementError(f"{path} missing; the run of {where} wrote nothing")

@@ -160,6 +160,8 @@ WRITERS = {
         "* circuit", tmp_path, 16, 128, {"vbe": 0.8}), decks)],
     "model_dco.run": lambda tmp_path, decks: [caught(lambda: model_dco.run(
         model_dco.points_deck("tt", [(16, 128, 3e9)]), tmp_path, "points"), decks)],
+    "model_dco.with_shunt": lambda tmp_path, decks: [model_dco.with_shunt(
+        model_dco.points_deck("tt", [(16, 128, 3e9)]), 1e9)],
     "model_dco.run_deck": lambda tmp_path, decks: [caught(lambda: model_dco.run_deck(
         "tt", [(16, 128, 3e9)], tmp_path, "points", None, False, 1.0), decks)],
     "model_dco.points_deck": lambda tmp_path, decks: [model_dco.points_deck("tt", [(16, 128, 3e9), (3, 0, 2.2e9)]),

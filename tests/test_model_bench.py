@@ -1,6 +1,7 @@
 import json
 import math
 import sys
+import re
 from pathlib import Path
 
 import numpy as np
@@ -575,3 +576,71 @@ def test_block_figures_take_the_worse_of_drift_and_reach(order):
     assert figures["fine_spare_pct"] == pytest.approx(100 * (0.10 / 0.43 - 1))
     assert figures["fine_spare_pct"] < drift
     assert model.block_figures(None, entries, None, None, {}, 27)["fine_spare_pct"] == pytest.approx(drift)
+
+
+def stub_shunt_runs(monkeypatch, converging):
+    """ngspice stand-in: a run converges only with a shunt of `converging` ohms (None: without one);
+    a run that does not writes the no-operating-point lines to its log and fails."""
+    names = []
+
+    def run(deck, workdir, name):
+        names.append((name, deck))
+        found = re.search(r"rshunt=(\S+)", deck)
+        ohms = float(found.group(1)) if found else None
+        if ohms != converging:
+            (Path(workdir) / f"{name}.log").write_text("Error: The operating point could not be simulated "
+                                                       "successfully.\n")
+            raise model_dco.spice.SimulationError(f"ngspice failed on {name}.spice (exit 0) Timestep too small")
+        return "log"
+
+    monkeypatch.setattr(model_dco, "run", run)
+    return names
+
+
+DECK = "* deck\n.options method=trap klu\n.control\ntran 1p 2p\n.endc\n.end\n"
+
+
+def test_a_deck_that_converges_runs_once(monkeypatch, tmp_path):
+    names = stub_shunt_runs(monkeypatch, None)
+    assert model_dco.run_shunted(DECK, tmp_path, "detail") == ("log", "detail")
+    assert [name for name, _ in names] == ["detail"]
+
+
+@pytest.mark.parametrize("ohms", model_dco.SHUNTS)
+def test_a_deck_without_operating_point_takes_each_shunt_in_turn(monkeypatch, tmp_path, ohms):
+    names = stub_shunt_runs(monkeypatch, ohms)
+    assert model_dco.run_shunted(DECK, tmp_path, "detail") == ("log", "detail_shunt")
+    tried = [float(re.search(r"rshunt=(\S+)", deck).group(1)) for _, deck in names[1:]]
+    assert tried == list(model_dco.SHUNTS[:model_dco.SHUNTS.index(ohms) + 1])
+    assert ".options method=trap klu rshunt=" in names[-1][1]
+
+
+def test_a_deck_without_operating_point_at_every_shunt_fails(monkeypatch, tmp_path):
+    names = stub_shunt_runs(monkeypatch, 1.0)
+    with pytest.raises(model_dco.spice.SimulationError):
+        model_dco.run_shunted(DECK, tmp_path, "detail")
+    assert len(names) == 1 + len(model_dco.SHUNTS)
+
+
+def test_another_failure_is_not_retried_with_a_shunt(monkeypatch, tmp_path):
+    names = []
+
+    def run(deck, workdir, name):
+        names.append(name)
+        (Path(workdir) / f"{name}.log").write_text("Error: no such vector v(outp)\n")
+        raise model_dco.spice.SimulationError("ngspice failed")
+
+    monkeypatch.setattr(model_dco, "run", run)
+    with pytest.raises(model_dco.spice.SimulationError):
+        model_dco.run_shunted(DECK, tmp_path, "detail")
+    assert names == ["detail"]
+
+
+def test_a_shunt_goes_on_the_options_line_or_before_the_control_block():
+    assert ".options method=trap klu rshunt=1e+10\n" in model_dco.with_shunt(DECK, 1e10)
+    bare = DECK.replace(".options method=trap klu\n", "")
+    assert ".options rshunt=1e+09\n.control" in model_dco.with_shunt(bare, 1e9)
+    with pytest.raises(ValueError):
+        model_dco.with_shunt(model_dco.with_shunt(DECK, 1e9), 1e10)
+    with pytest.raises(ValueError):
+        model_dco.with_shunt("* no options, no control\n.end\n", 1e9)

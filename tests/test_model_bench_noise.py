@@ -221,12 +221,27 @@ def test_a_held_point_without_operating_point_moves_a_quarter_spacing(monkeypatc
     name, deck = decks[1]
     assert name == "node_noise_moved"
     assert sorted(int(i) for i in re.findall(r"wrdata node_noise_(\d+)\.txt", deck)) == list(failing)
+    # only the retry carries the shunt
+    assert ".options rshunt=1e+09" in deck and "rshunt" not in decks[0][1]
 
 
-def test_a_held_point_that_fails_twice_fails_the_estimate(monkeypatch, tmp_path):
-    stub_held_runs(monkeypatch, {"node_noise": (3,), "node_noise_moved": (3,)})
+def test_a_moved_point_takes_the_next_shunt_where_the_first_fails(monkeypatch, tmp_path):
+    decks = stub_held_runs(monkeypatch, {"node_noise": (2, 5), "node_noise_moved": (5,)})
+    points = held_call(tmp_path)
+    assert [name for name, _ in decks] == ["node_noise", "node_noise_moved", "node_noise_moved2"]
+    # the second shunt runs the point that the first left without an operating point, and only it
+    assert re.findall(r"wrdata node_noise_(\d+)\.txt", decks[2][1]) == ["5"]
+    assert ".options rshunt=1e+10" in decks[2][1]
+    assert points[5] == pytest.approx((5.75) / model_noise.BIAS_POINTS)
+
+
+def test_a_held_point_that_fails_with_every_shunt_fails_the_estimate(monkeypatch, tmp_path):
+    decks = stub_held_runs(monkeypatch, {"node_noise": (3,), "node_noise_moved": (3,), "node_noise_moved2": (3,),
+                                         "node_noise_moved3": (3,)})
     with pytest.raises(model_noise.spice.SimulationError):
         held_call(tmp_path)
+    assert [name for name, _ in decks][-1] == "node_noise_moved3"
+    assert ".options rshunt=1e+12" in decks[-1][1]
 
 
 def test_every_held_point_failing_is_not_retried(monkeypatch, tmp_path):

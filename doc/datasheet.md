@@ -407,7 +407,7 @@ The loop bench's ten whole-deck cycles and the 30 mismatch samples of iq_skew di
 own CPU line in this run's logs, so they are inside the total below and not broken out.
 
 The whole CI run spent 191.1 CPU-minutes (user and system time of `.ci/run` and everything it
-waited for, read from /proc at its end) in 62 minutes, within the 200 that a CI run may spend, of which 61 s are
+waited for, read from /proc at its end) in 62 minutes, within the 200 that a CI run may spend, of which 92 s are
 the tests. The model, divider and skew benches are within their plans (10 a corner, 3 a corner,
 17 for the samples and nominal runs). The loop bench is not within its plan of 20: the whole
 deck's ten cycles need about 26,000 steps at 50 steps a DCO cycle, every step evaluates every

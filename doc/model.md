@@ -254,6 +254,10 @@ seventh cycle to the eighth, so a fresh start costs less than a step (runs/model
 runs/model/exp/fine). A quarter to a third of a point's Newton iterations go to its operating point,
 because the bias cell's first iteration meets a singular matrix and ngspice falls back to gmin
 stepping. `.nodeset`, `rshunt`, `gminfactor` and `noopiter` did not shorten it (runs/model/exp/opt).
+Where a deck of DCO points finds no operating point at all, it runs again with a shunt from every
+node to ground, 1 Gohm, then 10 Gohm, then 1 Tohm, until one converges, and its log names the shunt;
+a held point of the ring noise that finds none is moved a quarter spacing and takes the same shunts
+in turn. At 1 Gohm a node leaks 2 nA at 2 V. Which shunt converges differs from deck to deck.
 
 The ISF comes from 20 kicks of 0.5 fC, two cycles apart, against a run without kicks. Each shift is
 read at the second rising crossing after its kick. The first crossing after a kick late in the
