@@ -390,26 +390,33 @@ and the range between was not run.
 
 ## Run time
 
-CPU-minutes of each bench and corner in the last CI run (`CI=true .ci/run` of f048db5 on a fresh
+CPU-minutes of each bench and corner in the last CI run (`CI=true .ci/run` of 8ee9a9f on a fresh
 clone, signoff run on an 8-core machine with the corners of a bench in parallel, at a load of 10
 to 11), as each bench prints them.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| model (block measurements and model) | 8.48 (7.79 and 0.69) | 10.52 (10.05 and 0.46) | 9.02 (8.51 and 0.51) |
-| loop: fits | 4.49 | 5.65 | stopped in the DCO survey (DR-36) |
-| loop: settling run, 80 cycles | 17.48 (25,055 steps, 41.8 ms a step) | 16.13 (24,557 steps, 39.3 ms) | |
-| divider | 2.70 | 2.44 | 3.18 |
-| iq_skew, nominal | 0.58 | 0.85 | 0.59 |
-| fault bias_replica_rppd (model bench) | 9.41 to 11.24 a corner | | |
+| model (block measurements and model) | 9.47 (8.83 and 0.64) | 11.76 (11.19 and 0.58) | 10.04 (9.44 and 0.60) |
+| loop, whole bench | 45.0 | 44.1 | stopped in the DCO survey (DR-36) |
+| loop: fits | 5.86 | 6.88 | |
+| loop: ten whole-deck cycles | 24.29 (26,252 steps, 55.4 ms a step) | 22.45 (25,532 steps, 52.7 ms) | |
+| loop: settling run, 80 cycles | 12.54 (25,055 steps, 30.0 ms a step) | 12.20 (24,557 steps, 29.7 ms) | |
+| divider | 3.09 | 2.84 | 3.67 |
+| iq_skew, nominal | 0.68 | 1.07 | 0.74 |
+| iq_skew, 30 mismatch samples | 20.46 in all | | |
+| fault bias_replica_rppd (model bench) | 6.94 | 8.60 | 5.72 (block measurements; no band holds 2.8 GHz, so the model was not run) |
 
-The loop bench's ten whole-deck cycles and the 30 mismatch samples of iq_skew did not print their
-own CPU line in this run's logs, so they are inside the total below and not broken out.
+The same step count costs 30 ms a step in one settling run and 42 ms in another (CI run of
+f048db5), so a figure here moves by up to about a third with the machine's load.
 
-The whole CI run spent 191.1 CPU-minutes (user and system time of `.ci/run` and everything it
-waited for, read from /proc at its end) in 62 minutes, within the 200 that a CI run may spend, of which 92 s are
-the tests. The model, divider and skew benches are within their plans (10 a corner, 3 a corner,
-17 for the samples and nominal runs). The loop bench is not within its plan of 20: the whole
+The benches' own CPU lines add to 183.6 CPU-minutes, and the build and the tests before signoff
+(read from /proc as the CI shell's reaped children when signoff started) to 11.9, about 195.5 in
+all, within the 200 that a CI run may spend. The CI shell's count at its end was not read in this
+run, because the watcher saw no rise after signoff started; the CI run of f048db5, read that way,
+spent 191.1 CPU-minutes against 183.4 from its benches' lines and its 8.10 of the fast fault. The
+tests took 94 s. Against the plan's lines, the model bench is within 10 a corner at tt only
+(11.76 at slow, 10.04 at fast), the divider within 3 a corner at slow only, and the skew runs take
+22.95 against 17 for the samples and nominal runs. The loop bench is not within its plan of 20: the whole
 deck's ten cycles need about 26,000 steps at 50 steps a DCO cycle, every step evaluates every
 device, and the step control trials of doc/attempts/cpu-loop-bench-1.md to -4.md changed the
 judged figures by more than they saved. At fast its block fits took 17.3 CPU-minutes, because the

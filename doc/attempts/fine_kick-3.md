@@ -51,18 +51,24 @@ about 70 over the 200 that a CI run may spend.
 
 ## Why it is not in the design
 
-The fault is caught at every corner now, but the CPU is not within the limit. The savings seen so
-far, none of them made or run yet, are each a part of it:
+The fault is caught at every corner now, but the CPU is not within the limit. What was seen of
+the savings so far:
 
-- a driver of three inverters a bit, with the make-before-break from skewed sizes, would take
-  about half of the drivers' cost out of every DCO deck (about 13 % of a deck);
-- two toggles instead of four at each carry would take about 40 % of the code kick's runs
-  (about 13 CPU-minutes over the six model bench runs of a CI run);
-- a start for the held ring's .noise that does not need gmin and source stepping would take
-  most of the 17 CPU-minutes that the fault's slow corner spends on points without an
-  operating point.
+- Two toggles instead of four at each carry take about 40 % of the code kick's steps (28,900
+  against 49,543 at tt), but they change the figure. bench/dco_step.py --toggle with two toggles
+  read +4.8, +5.7 and +2.7 % at tt, +6.2, +5.6 and +3.2 % at slow and +2.4, +2.4 and +1.8 % at
+  fast (runs-s31/tog2/CORNER), and the same command with four read +2.4 % at slow, 127/128
+  (runs-s31/tog4-slow): with two the first toggle weighs more. Four stay.
+- A driver of fewer devices a bit would take up to about 13 % out of every DCO deck. It is not a
+  simple change: each segment is steered at the crossing of its two gate lines, so the up and
+  down crossings of all eight bits must agree within about 10 ps, since a 50 ps skew at the
+  127/128 carry would put 128 units in the sink for 50 ps, about 60 % of one code's phase in a
+  reference period. Not drawn or run.
+- A start for the held ring's .noise that does not need gmin and source stepping would take most
+  of the 17 CPU-minutes that the fault's slow corner spends on points without an operating
+  point. Not made.
 
-Together they are short of 70, so the loop bench (about 105 CPU-minutes at tt and slow) must come
+These two are well short of 70, so the loop bench (about 105 CPU-minutes at tt and slow) must come
 down as well before the steered DAC can be in a CI run. The DAC's schematics and the bench and
 model changes that count eight binary segments are not in the design; the shunt retry of the
 model bench is.
