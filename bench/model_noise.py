@@ -128,16 +128,14 @@ def kick_times(edges, period):
     return [edges[START_CYCLES + k * KICK_SPACING] + (k / KICKS) * period for k in range(KICKS)]
 
 
-def noise_deck(corner, band, fine, bias_points, nodes, data, indices=None, shunt=None):
+def noise_deck(corner, band, fine, bias_points, nodes, data, indices=None):
     """.noise with the six ring nodes held at each bias point in turn, of the current held at
     outp, and at every LATCH_EVERY-th point of the latch bias line.
 
     The current held at outp is brought out as a voltage by a CCVS, so onoise reads A/sqrt(Hz).
     Holding the ring keeps its balanced operating point, where the stages would amplify, out of
     the latch line's noise.
-    The default solver is kept, because KLU breaks .noise. shunt puts that many ohms from every
-    node to ground, which lets Newton find some held points of the slow corner; at 1 Gohm its noise
-    current (4 fA/sqrt(Hz)) is over two orders below the ring's own.
+    The default solver is kept, because KLU breaks .noise.
     """
     vdd, _ = model_dco.supplies(corner)
     codes = "\n".join(f"V{name} {name} 0 DC {level:g}" for name, level in model_dco.code_levels(band, fine, vdd).items())
@@ -165,7 +163,6 @@ Vdd vdd 0 {{vdd}}
 Hsense sense 0 Vhold0 1
 Rsense sense 0 1G
 {NOISE_INPUT}
-{f".options rshunt={shunt:g}" if shunt else ""}
 .control
 {chr(10).join(control)}
 .endc
@@ -193,7 +190,8 @@ def held_noise(corner, band, fine, reference, nodes, cycle, workdir, data="node_
     Where ngspice finds no operating point for a held point, that point is run once more a
     quarter of the point spacing later in the cycle, in a deck of its own with a shunt at every
     node, each of model_dco.SHUNTS in turn while points are left without one, and the estimate
-    then rests on the moved point. A point that fails with every shunt fails the estimate.
+    then rests on the moved point. A point that fails with every shunt fails the estimate. At
+    1 Gohm a shunt's noise current (4 fA/sqrt(Hz)) is over two orders below the ring's own.
     """
     start, stop = cycle
     points = [(k + 0.5) / BIAS_POINTS for k in range(BIAS_POINTS)]
@@ -219,11 +217,11 @@ def held_noise(corner, band, fine, reference, nodes, cycle, workdir, data="node_
         for step, ohms in enumerate(model_dco.SHUNTS):
             name = f"{data}_moved" + (f"{step + 1}" if step else "")
             try:
-                model_dco.run(noise_deck(corner, band, fine, levels([points[i] for i in missing]), nodes, data,
-                                         missing, shunt=ohms), workdir, name)
+                model_dco.run(model_dco.with_shunt(noise_deck(corner, band, fine, levels([points[i] for i in missing]),
+                                                              nodes, data, missing), ohms), workdir, name)
             except spice.SimulationError:
                 missing = missing_points(workdir, data, missing)
-                if not missing or ohms == model_dco.SHUNTS[-1]:
+                if not missing or ohms == model_dco.SHUNTS[-1] or not model_dco.no_operating_point(workdir, name):
                     raise
                 continue
             print(f"# point(s) {', '.join(map(str, missing))} ran with a {ohms:g} ohm shunt at every node, "

@@ -168,9 +168,9 @@ def test_kicks_walk_across_the_cycle():
 
 # held points that find no operating point
 
-def stub_held_runs(monkeypatch, failing):
+def stub_held_runs(monkeypatch, failing, log_text="Error: The operating point could not be simulated successfully."):
     """A stand-in for ngspice that writes a flat spectrum for every held point in the deck except
-    those of `failing`, which fail the deck as ngspice does."""
+    those of `failing`, which fail the deck as ngspice does, with log_text in its log."""
     monkeypatch.setattr(model_noise.spice, "header", lambda *args: "* header\n")
     monkeypatch.setattr(model_noise.spice, "cells", lambda blocks: "* cells")
     monkeypatch.setattr(model_noise.model_dco, "supplies", lambda corner: (1.2, 2.5))
@@ -186,6 +186,7 @@ def stub_held_runs(monkeypatch, failing):
             rows = "\n".join(f"{f:g} 1e-12" for f in np.logspace(4, 9.5, 60))
             (Path(workdir) / f"{data}_{index}.txt").write_text(rows + "\n")
         if failed:
+            (Path(workdir) / f"{name}.log").write_text(log_text + "\n")
             raise model_noise.spice.SimulationError(f"ngspice failed on {name}.spice (exit 0) Timestep too small")
         return "log"
 
@@ -242,6 +243,14 @@ def test_a_held_point_that_fails_with_every_shunt_fails_the_estimate(monkeypatch
         held_call(tmp_path)
     assert [name for name, _ in decks][-1] == "node_noise_moved3"
     assert ".options rshunt=1e+12" in decks[-1][1]
+
+
+def test_a_moved_point_failing_for_another_reason_takes_no_further_shunt(monkeypatch, tmp_path):
+    decks = stub_held_runs(monkeypatch, {"node_noise": (3,), "node_noise_moved": (3,)},
+                           log_text="Error: no such vector onoise_spectrum")
+    with pytest.raises(model_noise.spice.SimulationError):
+        held_call(tmp_path)
+    assert [name for name, _ in decks] == ["node_noise", "node_noise_moved"]
 
 
 def test_every_held_point_failing_is_not_retried(monkeypatch, tmp_path):
