@@ -67,7 +67,7 @@ Vdd vdd 0 PWL(0 0 {ramp} {{vdd}})
 Xbias vcc vdd 0 ib_cml ib_conv ib_tail ib_latch ib_fine nbc_bias
 * the DCO's references and fine DAC as loads, fine code 0
 Xref vcc vdd 0 rtail rlatch sink nbc_dco_ref
-Xdac 0 dac_in sink 0 0 0 0 0 0 0 0 0 nbc_dco_dac
+Xdac vdd 0 dac_in sink 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd nbc_dco_dac
 Vfine ib_fine dac_in 0
 Vtail ib_tail rtail 0
 Vlatch ib_latch rlatch 0

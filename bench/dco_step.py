@@ -190,9 +190,6 @@ ALIGN = STEP_AT - 0.5e-9
 # the one-code step is read from the held runs over this span after ALIGN
 HIGH_SPAN = 10e-9
 KICK_MODES = 2
-# fine7..6 turn on thermometer segments of 64 units, fine5..0 binary segments
-BINARY_BITS = 6
-SEGMENT_UNITS = 64
 
 
 def toggle_schedule(low, high, toggles=TOGGLES):
@@ -221,11 +218,11 @@ def seconds_at(schedule, code, start, stop):
 
 
 def units_on(old, new):
-    """DAC units that a change of the fine code from old to new switches on."""
+    """DAC units that a change of the fine code from old to new switches on, 2^b for each bit b
+    that turns on."""
     if not (0 <= old <= model_dco.FINE_MAX and 0 <= new <= model_dco.FINE_MAX):
         raise ValueError(f"fine code {old} or {new} out of range")
-    binary = sum(1 << bit for bit in range(BINARY_BITS) if new >> bit & 1 and not old >> bit & 1)
-    return binary + SEGMENT_UNITS * max(0, (new >> BINARY_BITS) - (old >> BINARY_BITS))
+    return ~old & new & model_dco.FINE_MAX
 
 
 def ring_phase(edges, moment):
@@ -362,10 +359,24 @@ def toggle_carry(corner, band, low, estimate, workdir, temp=None, fit=False):
 
 
 def kick_params(band, temp, toggles):
-    fitted = [entry["fit"] for entry in toggles if "fit" in entry]
+    """The model's dco.code_kick: one mode a unit, at the fitted toggle's faster time constant."""
+    fitted = [entry for entry in toggles if "fit" in entry]
     if len(fitted) != 1:
         raise MeasurementError(f"{len(fitted)} fitted toggles, expected one at {FIT_CARRY}")
-    return {"band": band, "temp_c": temp, "modes": {"hz": fitted[0]["hz"], "tau_s": fitted[0]["tau_s"]},
+    entry = fitted[0]
+    taus = entry["fit"]["tau_s"]
+    if not taus or not all(tau > 0 for tau in taus):
+        raise MeasurementError(f"the fit at {entry['codes']} gives time constants {taus}, not all positive")
+    low, high = entry["codes"]
+    units = (units_on(low, high) + units_on(high, low)) / 2
+    if units == 0:
+        raise MeasurementError(f"the toggle at {entry['codes']} switches on no units")
+
+    # A free fit of a kick of a few percent follows the ring's own settling and can come out with
+    # the wrong sign, so we size the one mode by the measured excess instead.
+    tau = min(taus)
+    hz = entry["excess_cycles"] / (units * tau)
+    return {"band": band, "temp_c": temp, "modes": {"hz": [hz], "tau_s": [tau]},
             "toggles": [{"codes": entry["codes"], "excess_cycles": entry["excess_cycles"], "pct": entry["pct"]}
                         for entry in toggles]}
 

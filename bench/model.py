@@ -7,10 +7,10 @@ direction is the largest move from f(128, T1) that fine 0 or fine 255 gives at T
 is reach / |needed move| - 1, in percent. The figure is the worst over T0 and T1 in -40, 27 and
 105 C and over the bands that 2.8 and 3.2 GHz use.
 
-kick_64_pct, kick_128_pct, kick_192_pct: the excess ring phase of four toggles across each major
-carry of the fine DAC at the band of 3.2 GHz (bench/dco_step.py), a toggle's share of the phase
-one code moves the ring in a reference period. The 127/128 run's fitted response per DAC unit
-switched on goes to the model as dco.code_kick.
+kick_128_pct: the excess ring phase of four toggles between fine 127 and 128 at the band of
+3.2 GHz (bench/dco_step.py), a toggle's share of the phase one code moves the ring in a reference
+period. Its fitted response per DAC unit switched on goes to the model as dco.code_kick. The kick
+bench measures the other major carries.
 
 The ring phase noise and code noise at the slow corner are estimates from the ring's impulse
 sensitivity and .noise, because ngspice's devices are silent in a transient.
@@ -167,10 +167,10 @@ def collect_tdc(jobs, temp):
 
 
 def submit_kick(pool, corner, workdir, band):
-    """Toggles across the fine DAC's major carries at the band of 3.2 GHz, one job a carry."""
+    """Toggles across the fine DAC's largest carry at the band of 3.2 GHz, with the fit."""
+    low, high = dco_step.FIT_CARRY
     return [pool.submit(dco_step.toggle_carry, corner, band, low, model_dco.estimate(band, high), workdir / "kick",
-                        fit=(low, high) == dco_step.FIT_CARRY)
-            for low, high in dco_step.CARRIES]
+                        fit=True)]
 
 
 def collect_kick(jobs, band, temp):
@@ -250,6 +250,8 @@ def run_model(params_path, workdir):
         result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=MODEL_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise BenchError(f"the model ran past {MODEL_TIMEOUT} s") from None
+    # the model makes its folder itself, so one that failed early has none
+    Path(workdir).mkdir(parents=True, exist_ok=True)
     (Path(workdir) / "model.log").write_text(result.stdout + result.stderr)
     for line in result.stderr.splitlines():
         if line.startswith("nbc_model: jitter by source"):

@@ -349,7 +349,14 @@ def operating_point(corner, workdir, band=16, fine=128):
     deck, count = re.subn(r"^\.control$.*^\.endc$", control, deck, flags=re.MULTILINE | re.DOTALL)
     if count != 1:
         raise MeasurementError("the ring deck has no control block")
-    model_dco.run(deck, workdir, "operating_point")
+    try:
+        model_dco.run(deck, workdir, "operating_point")
+    except spice.SimulationError:
+        # Newton can miss this point at slow, and a 1 Tohm shunt at every node lets it converge
+        model_dco.run(model_dco.with_shunt(deck, 1e12), workdir, "operating_point_shunt")
+        print(f"# operating point found only with a 1 Tohm shunt at every node, run "
+              f"{Path(workdir) / 'operating_point_shunt.spice'}", flush=True)
+        return str(Path(workdir) / "operating_point_shunt.spice")
     return str(Path(workdir) / "operating_point.spice")
 
 

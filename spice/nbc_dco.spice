@@ -2,14 +2,22 @@
 .subckt nbc_dco vcc vdd vss ib_tail ib_latch ib_fine band0 band1 band2 band3 band4
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 outp outn
 
-* band buffers with the off level, thermometer decode of fine7..6
-* fine0..5 drive the small DAC switch gates directly, without a buffer
+* band buffers with the off level
 Xbandbuf vdd vss band0 band1 band2 band3 band4 on0 on1 on2 on3 on4 mid0 mid1 mid2 mid3 mid4 nbc_dco_bandbuf
-Xfinebuf vdd vss fine6 fine7 s1 s2 s3 nbc_dco_finebuf
+
+* fine switch drivers, sink and dump gate of each bit
+Xdrv0 vdd vss fine0 gs0 gd0 nbc_dco_finedrv
+Xdrv1 vdd vss fine1 gs1 gd1 nbc_dco_finedrv
+Xdrv2 vdd vss fine2 gs2 gd2 nbc_dco_finedrv
+Xdrv3 vdd vss fine3 gs3 gd3 nbc_dco_finedrv
+Xdrv4 vdd vss fine4 gs4 gd4 nbc_dco_finedrv
+Xdrv5 vdd vss fine5 gs5 gd5 nbc_dco_finedrv
+Xdrv6 vdd vss fine6 gs6 gd6 nbc_dco_finedrv
+Xdrv7 vdd vss fine7 gs7 gd7 nbc_dco_finedrv
 
 * tail references: ib_tail to vbt, ib_latch less the DAC sink to vbl
 Xref vcc vdd vss ib_tail ib_latch sink nbc_dco_ref
-Xdac vss ib_fine sink fine0 fine1 fine2 fine3 fine4 fine5 s1 s2 s3 nbc_dco_dac
+Xdac vdd vss ib_fine sink gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 nbc_dco_dac
 
 * ring, crossed once at the third stage; stage 1 drives the divider
 Xstage1 vcc vss ring_ap ring_an outp outn ib_tail ib_latch nbc_dco_stage

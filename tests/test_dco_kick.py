@@ -75,7 +75,7 @@ def test_a_decaying_kick_reads_its_integral_per_toggle():
     units = np.mean([dco_step.units_on(a, b) for _, a, b in dco_step.changes(TOGGLING)])
     expected = units * sum(a * tau for a, tau in MODES)
     found = dco_step.excess_per_toggle(run, held(127), STEP_HZ, TOGGLING)
-    assert expected == pytest.approx(0.448, abs=1e-3)
+    assert expected == pytest.approx(0.899, abs=1e-3)
     assert found == pytest.approx(expected, rel=0.01)
 
 
@@ -115,8 +115,8 @@ def test_a_run_that_stops_early_or_does_not_ring_fails():
 # units switched on
 
 @pytest.mark.parametrize("old, new, units", [
-    (63, 64, 64), (64, 63, 63), (127, 128, 64), (128, 127, 63), (191, 192, 64), (192, 191, 63),
-    (31, 32, 32), (32, 31, 31), (120, 128, 64), (128, 120, 56), (0, 255, 255), (255, 0, 0), (5, 6, 2)])
+    (63, 64, 64), (64, 63, 63), (127, 128, 128), (128, 127, 127), (191, 192, 64), (192, 191, 63),
+    (31, 32, 32), (32, 31, 31), (120, 128, 128), (128, 120, 120), (0, 255, 255), (255, 0, 0), (5, 6, 2)])
 def test_units_switched_on(old, new, units):
     assert dco_step.units_on(old, new) == units
 
@@ -145,16 +145,35 @@ def test_doubled_and_negated_modes_read_doubled_and_negated():
         assert found["cycles_per_unit"] == pytest.approx(scale * sum(a * tau for a, tau in MODES), rel=0.01)
 
 
+def kick_toggles(excess=0.7, hz=(3e6, -1e6), taus=(2e-9, 8e-9)):
+    fit = {"hz": list(hz), "tau_s": list(taus), "rms_hz": 0.0, "cycles_per_unit": 1e-3}
+    return [{"codes": [63, 64], "excess_cycles": 0.6, "pct": 2000.0},
+            {"codes": [127, 128], "excess_cycles": excess, "pct": 2100.0, "fit": fit}]
+
+
 def test_kick_parameters_take_the_fitted_carry():
-    fit = {"hz": [1e6], "tau_s": [1e-9], "rms_hz": 0.0, "cycles_per_unit": 1e-3}
-    toggles = [{"codes": [63, 64], "excess_cycles": 0.6, "pct": 2000.0},
-               {"codes": [127, 128], "excess_cycles": 0.7, "pct": 2100.0, "fit": fit}]
-    found = dco_step.kick_params(10, 27.0, toggles)
-    assert found == {"band": 10, "temp_c": 27.0, "modes": {"hz": [1e6], "tau_s": [1e-9]},
-                     "toggles": [{"codes": [63, 64], "excess_cycles": 0.6, "pct": 2000.0},
-                                 {"codes": [127, 128], "excess_cycles": 0.7, "pct": 2100.0}]}
+    found = dco_step.kick_params(10, 27.0, kick_toggles())
+    assert found["band"] == 10 and found["temp_c"] == 27.0
+    assert found["toggles"] == [{"codes": [63, 64], "excess_cycles": 0.6, "pct": 2000.0},
+                                {"codes": [127, 128], "excess_cycles": 0.7, "pct": 2100.0}]
+
+
+@pytest.mark.parametrize("excess", [0.7, -0.05])
+def test_the_kick_is_one_fast_mode_sized_by_the_measured_excess(excess):
+    # 127 to 128 switches on 128 units and back 127, so 127.5 a toggle
+    for taus in ((2e-9, 8e-9), (8e-9, 2e-9)):
+        modes = dco_step.kick_params(10, 27.0, kick_toggles(excess, taus=taus))["modes"]
+        assert modes["tau_s"] == [2e-9]
+        assert len(modes["hz"]) == 1
+        assert modes["hz"][0] * 2e-9 * 127.5 == pytest.approx(excess, rel=1e-12)
+        assert (modes["hz"][0] > 0) == (excess > 0)
+
+
+@pytest.mark.parametrize("toggles", [
+    kick_toggles()[:1], kick_toggles(taus=(2e-9, 0.0)), kick_toggles(taus=(-2e-9, 8e-9)), kick_toggles(taus=())])
+def test_a_kick_without_a_usable_fit_fails(toggles):
     with pytest.raises(dco_step.MeasurementError):
-        dco_step.kick_params(10, 27.0, toggles[:1])
+        dco_step.kick_params(10, 27.0, toggles)
 
 
 # waveform files
@@ -202,7 +221,8 @@ def test_model_bench_names_each_figure_by_the_upper_code(capsys):
     entries[1]["fit"] = fit
     kick, figures = model.collect_kick([done(entry) for entry in entries], 10, 27.0)
     assert figures == {"kick_64_pct": -25.0, "kick_128_pct": -15.0, "kick_192_pct": -5.0}
-    assert kick["modes"] == {"hz": [1e6, 2e6], "tau_s": [1e-9, 3e-9]}
+    assert kick["modes"]["tau_s"] == [1e-9]
+    assert kick["modes"]["hz"][0] * 1e-9 * 127.5 == pytest.approx(0.1)
     assert [entry["codes"] for entry in kick["toggles"]] == [[63, 64], [127, 128], [191, 192]]
 
 

@@ -160,6 +160,35 @@ def test_operating_point_deck_runs_only_a_two_point_transient(monkeypatch, tmp_p
         model_soa.operating_point("tt", tmp_path)
 
 
+def test_operating_point_runs_once_more_with_a_shunt(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, workdir, name):
+        decks.append((name, deck))
+        if "rshunt" not in deck:
+            raise spice.SimulationError("ngspice failed on operating_point.spice (exit 1) Timestep too small")
+        return ""
+
+    monkeypatch.setattr(model_soa, "ring_deck", lambda *args, **kwargs:
+                        "* deck\n.options method=trap klu\n.control\ntran 1p 1n\n.endc\n.end\n")
+    monkeypatch.setattr(model_dco, "run", run)
+    found = model_soa.operating_point("slow", tmp_path)
+    assert [name for name, _ in decks] == ["operating_point", "operating_point_shunt"]
+    assert ".options method=trap klu rshunt=1e+12" in decks[1][1]
+    assert found.endswith("operating_point_shunt.spice")
+
+
+def test_operating_point_failing_with_the_shunt_too_fails(monkeypatch, tmp_path):
+    def run(deck, workdir, name):
+        raise spice.SimulationError("ngspice failed (exit 1) Timestep too small")
+
+    monkeypatch.setattr(model_soa, "ring_deck", lambda *args, **kwargs:
+                        "* deck\n.options method=trap klu\n.control\ntran 1p 1n\n.endc\n.end\n")
+    monkeypatch.setattr(model_dco, "run", run)
+    with pytest.raises(spice.SimulationError):
+        model_soa.operating_point("slow", tmp_path)
+
+
 def test_a_corner_without_an_operating_point_stops_before_the_long_runs(monkeypatch, tmp_path, capsys):
     def no_point(corner, workdir):
         raise spice.SimulationError("ngspice failed on op.spice (exit 1) Timestep too small:\nvdd#branch -nan")

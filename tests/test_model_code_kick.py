@@ -66,11 +66,11 @@ def mode_phase(modes, start, end):
 
 @pytest.mark.parametrize("old, new, units", [
     (63, 64, 64), (64, 63, 63),
-    (127, 128, 64), (128, 127, 63),
+    (127, 128, 128), (128, 127, 127),
     (191, 192, 64), (192, 191, 63),
     (131, 132, 4), (132, 131, 3),
     (125, 126, 2), (126, 125, 1),
-    (120, 128, 64), (128, 120, 56),
+    (120, 128, 128), (128, 120, 120),
     (0, 255, 255), (255, 0, 0), (200, 200, 0),
 ])
 def test_units_switched_on(old, new, units):
@@ -82,18 +82,18 @@ def test_units_switched_on(old, new, units):
 def test_a_toggle_at_the_carry_adds_the_units_times_the_modes():
     codes = [127, 128, 127] + [127] * 20
     found = excess(codes)
-    # up at the edge at 2T (64 units), back down at 3T (63 units)
+    # up at the edge at 2T (128 units), back down at 3T (127 units)
     for k in range(len(codes)):
         t = (k + 1) * PERIOD
         expected = 0.0
         if t > 2 * PERIOD:
-            expected += 64 * mode_phase(MODES, 0.0, t - 2 * PERIOD)
+            expected += 128 * mode_phase(MODES, 0.0, t - 2 * PERIOD)
         if t > 3 * PERIOD:
-            expected += 63 * mode_phase(MODES, 0.0, t - 3 * PERIOD)
+            expected += 127 * mode_phase(MODES, 0.0, t - 3 * PERIOD)
         assert found[k] == pytest.approx(expected, rel=1e-9, abs=1e-12)
-    # once settled, the toggle up and back has run the ring 127 kicks of a unit ahead
-    assert found[-1] == pytest.approx(127 * PER_UNIT, rel=1e-6)
-    assert found[-1] == pytest.approx(1.397, rel=1e-3)
+    # once settled, the toggle up and back has run the ring 255 kicks of a unit ahead
+    assert found[-1] == pytest.approx(255 * PER_UNIT, rel=1e-6)
+    assert found[-1] == pytest.approx(2.805, rel=1e-3)
 
 
 def test_a_minor_toggle_kicks_by_its_own_units():
@@ -107,7 +107,7 @@ def test_a_code_held_adds_nothing():
 
 def test_a_band_change_with_a_fine_change_kicks_and_one_without_does_not():
     with_fine = excess([127, 128] + [128] * 20, bands=[9, 10] + [10] * 20)
-    assert with_fine[-1] == pytest.approx(64 * PER_UNIT, rel=1e-6)
+    assert with_fine[-1] == pytest.approx(128 * PER_UNIT, rel=1e-6)
     band_only = excess([128] * 22, bands=[9, 10] + [10] * 20)
     assert band_only[-1] == pytest.approx(0.0, abs=1e-12)
 
@@ -130,15 +130,15 @@ def test_the_feedback_clock_follows_the_kicked_phase():
 
 
 def test_the_calibration_read_sees_the_kicked_period():
-    # 64 units of 5 MHz for 100 ns run the ring 9 % fast over the read at the edge after the kick
-    amplitude, tau = 5e6, 100e-9
+    # 128 units of 2.5 MHz for 100 ns run the ring 9 % fast over the read at the edge after the kick
+    amplitude, tau = 2.5e6, 100e-9
     plant = plant_with({**KICK, "modes": {"hz": [amplitude], "tau_s": [tau]}})
     run(plant, [127, 128, 128], cal=1)
     settled = plant.dco.frequency(9, 128, 27.0)
 
     def cycles_before(width):
         # the ring's cycles over the width before the edge at 3T, the kick started at 2T
-        return settled * width + 64 * amplitude * tau * (math.exp(-(PERIOD - width) / tau) - math.exp(-PERIOD / tau))
+        return settled * width + 128 * amplitude * tau * (math.exp(-(PERIOD - width) / tau) - math.exp(-PERIOD / tau))
 
     low, high = 0.0, 1e-9
     for _ in range(100):
@@ -156,8 +156,8 @@ def test_the_toggles_are_compared_with_the_modes():
     found = kick_toggles(parse_parameters(tree_with()).code_kick)
     assert found["excess_cycles_per_unit"] == pytest.approx(PER_UNIT)
     first, second = found["toggles"]
-    assert first["units"] == 63.5 and second["units"] == 3.5
-    assert first["model_excess_cycles"] == pytest.approx(63.5 * 0.0110, rel=1e-3)
+    assert first["units"] == 127.5 and second["units"] == 3.5
+    assert first["model_excess_cycles"] == pytest.approx(127.5 * 0.0110, rel=1e-3)
     assert first["excess_cycles"] == 0.67
 
 

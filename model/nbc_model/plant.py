@@ -11,19 +11,15 @@ FS = 1e-15
 MAX_FB_TOGGLES = 7
 NEWTON_STEPS = 3
 NEWTON_DONE_S = 1e-17
-BINARY_BITS = 6
-SEGMENT_UNITS = 64
 
 
 def units_switched_on(old, new):
     """DAC units that a change of the fine code from old to new switches on.
 
-    Bits 0 to 5 switch 2^b binary units each, and bits 7..6 as a number switch on that many
-    thermometer segments of 64 units. 127 to 128 switches on one segment (64 units) and 128 to
-    127 the six binary bits (63 units).
+    Bit b switches 2^b units, so the count is the sum over the bits that turn on. 127 to 128
+    switches on 128 units and 128 to 127 switches on 127.
     """
-    binary = ~old & new & (SEGMENT_UNITS - 1)
-    return binary + SEGMENT_UNITS * max(0, (new >> BINARY_BITS) - (old >> BINARY_BITS))
+    return ~old & new & 0xFF
 
 
 class Plant:

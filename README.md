@@ -29,9 +29,9 @@ After reset the logic waits for a write of CTRL with start set, and takes the mo
 1 for N = 32) from that write. It then searches the band by counting feedback edges, presets the
 fine code from two counts while it reads one I period with the TDC, closes the loop with
 acquisition gains, centres the band, measures the fine gain, sets Kp and Ki from it, and declares
-lock after 64 clean cycles. The model without the fine DAC's code-change kick puts this at 13.7 to
-14.8 us from reset release; with the measured kick it does not lock from reset at tt, slow or fast,
-so lock_time is not met now. Hold freezes
+lock after 64 clean cycles. The model, with the fine DAC's code-change kick as measured at each
+corner, puts this at 14.7 to 14.9 us from reset release at every corner, -40 to 105 C and in both
+modes. Hold freezes
 the filter and keeps lock. The registers, states and formats are in doc/logic.md.
 
 The bias lines of the ring are filtered against noise, and a fast charge bypasses the filters
@@ -48,10 +48,8 @@ schematics with estimated wire loads. The logic is complete and goes through the
 flow, routed with no violation and positive slack at the slow and fast Liberty (doc/flow.md). The
 model runs at every corner from block benches made at that corner, and is packaged with its
 parameter files for the SoC team (below). `signoff/pending` lists what is not met or not built,
-and CI prints it. Open now: the fine DAC's kick on every code change (fine_kick_64, _128 and _192,
-20 to 28 times one code's phase a toggle), with which the model does not lock from reset, so
-lock_time, bandwidth, phase_margin, jitter, ramp_lock and reference_loss fail; device voltages (soa) on the TDC's capture clock gate and, at fast, a
-TSPC flop; the I/Q skew over mismatch (iq_skew, -14.5 and +18.0 ps at 3 sigma against ±6); the model
+and CI prints it. Open now: device voltages (soa) on the TDC's capture clock gate and, at fast, a
+TSPC flop; the I/Q skew over mismatch (iq_skew, -11.7 and +17.3 ps at 3 sigma against ±6); the model
 comparison (model_match) and, at fast, the sign of the ten transistor cycles, which crossed zero phase (transistor_sign); the logic's size, whose flow costs 25.7 CPU-minutes, too
 much for CI, and whose power from activity (24.1 mW at the slow Liberty) is far above the plan; the loop bench's CPU, about 32 to 44
 CPU-minutes a corner against a plan of 20; the TDC's calibration-mode settling at slow.
@@ -76,13 +74,14 @@ from the CI run with their CPU.
 | divider_high | at least 3.8 GHz | 4.360 | 3.815 | 4.409 | extracted divider, DCO drive, signoff sim (build/signoff/divdcc-divider-CORNER) |
 | divides (nbc_div4) | at least 3.8 GHz | 4.360 | 3.812 | 4.410 | extracted divider alone, signoff sim (build/signoff/divdcc-div4-CORNER) |
 | iq_skew_nominal | within ±6 ps | +2.65 | +0.27 | +2.24 | extracted divider, signoff sim (build/signoff/divdcc-iq-CORNER) |
-| iq_skew | within ±6 ps at 3 sigma | -14.50, +17.98 | | | extracted divider, 30 mismatch samples, signoff sim (build/signoff/divdcc-iq-tt), not met |
-| jitter | at most 12 ps | | 9.79 | | model estimate from ISF and .noise, without the kick, not met now |
-| bandwidth | 0.7 to 1.3 MHz | 1.08 | 1.08 | 1.18 | model with RTL, without the kick, not met now |
-| phase_margin | at least 50 deg | 67.1 | 64.3 | 64.0 | model with RTL, without the kick, not met now |
-| lock_time | at most 20 us | 14.72 | 14.83 | 14.80 | model with RTL, without the kick, not met now |
-| ramp_band, ramp_lock | 0 | 0, 0 | 0, 0 | 0, 0 | model with RTL, four 10 ms ramps, without the kick, ramp_lock not met now |
-| reference_loss | at most 1 us | 0.111 | 0.111 | 0.101 | model with RTL, without the kick, not met now |
+| iq_skew | within ±6 ps at 3 sigma | -11.71, +17.30 | | | extracted divider, 30 mismatch samples, steered fine DAC, signoff sim (runs-s32/iq-tt), not met |
+| fine_kick_64, _128, _192 | within ±15 % | +5.20, +4.91, +2.74 | +4.46, +2.46, +0.81 | +2.55, +2.13, +1.54 | schematic, kick bench and model bench, signoff sim (runs-s32/kick-CORNER, build/model-params/CORNER) |
+| jitter | at most 12 ps | | 9.88 | | model estimate from ISF and .noise, signoff sim (build/model-params/slow) |
+| bandwidth | 0.7 to 1.3 MHz | 1.06 | 1.14 | 1.09 | model with RTL, signoff sim (build/model-params/CORNER) |
+| phase_margin | at least 50 deg | 65.0 | 63.0 | 65.6 | model with RTL, signoff sim (build/model-params/CORNER) |
+| lock_time | at most 20 us | 14.68 | 14.88 | 14.84 | model with RTL, signoff sim (build/model-params/CORNER) |
+| ramp_band, ramp_lock | 0 | 0, 0 | 0, 0 | 0, 0 | model with RTL, four 10 ms ramps, signoff sim (build/model-params/CORNER) |
+| reference_loss | at most 1 us | 0.111 | 0.101 | 0.111 | model with RTL, signoff sim (build/model-params/CORNER) |
 | out_of_range | 1 | 1 | 1 | 1 | model with RTL |
 | lock_typical, lock_corners | locked | locked | locked | locked | settling run, transistor receiver, PFD and TDC |
 | transistor_count | 0 | 0 | 0 | 0 | whole deck, extracted divider |
@@ -93,15 +92,14 @@ from the CI run with their CPU.
 | setup_slack, hold_slack | at least 0 ns | +0.325, +0.095 | | | routed logic, slow and fast Liberty, flow bench (signoff sim, build/signoff/flowsmall-flow) |
 | route_violations | 0 | 0 | | | routed logic, flow bench |
 
-The figures are from the CI run of c64a7cb. The drawn divider is DRC clean and matches its
+Rows without a named run are from the CI run of c64a7cb. The drawn divider is DRC clean and matches its
 schematic (175 devices), and signoff/nbc_div4.toml ends SIGNOFF PASS. The flow rows come from a
 `signoff sim` run of the flow bench, which is not in the CI configuration because of its CPU
 (doc/flow.md).
 
-The rows marked "without the kick" come from the model with a DCO that moves to a new fine code's
-frequency at once. With the code-change kick that the model bench now measures (signoff/pending),
-the model does not lock from reset within 40 us at tt, slow or fast, so those rows have no met
-figure and ramp_lock counts 4 drops.
+The fine_kick, jitter and model rows come from `make model-params` and signoff sim runs of the kick
+and iq_skew benches with the steered fine DAC, made before the CI run; the model carries the
+code-change kick that the model bench measures at each corner.
 
 The band window of the 80 and 120 MHz cases is the 100 MHz band ±2. The jitter figure is an
 estimate from simulated sensitivities and device noise, since ngspice's devices are silent in a
@@ -163,9 +161,7 @@ runs a part of the cases, and `--seed N` another draw of the noise.
 The packaged files model/nbc_model/params/CORNER.json are written by `make model-params`, which runs
 the model bench's block measurements on transistors at each corner (with the extracted divider)
 through signoff and copies the result with its generator named in the file. No bench reads them.
-They carry no dco.code_kick section, so the packaged model moves the DCO to a new code's frequency
-at once, without the fine DAC's measured code-change kick, and its lock example locks where the
-circuit with the kick does not.
+Each carries the fine DAC's code-change kick measured at its corner (dco.code_kick).
 
 The lock transient from reset is reproduced by the example model/examples/lock_from_reset.py:
 

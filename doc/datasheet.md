@@ -57,11 +57,10 @@ start and the mode. The sequence runs on its own:
 | Frequency preset from two 128-cycle counts, 64 reads of the I period meanwhile | 334 |
 | Loop closed with acquisition gains, band centring, gain trim, settling, 64 clean cycles | about 580 |
 
-Lock came 13.5 us after the start write in the RTL testbench (runs/logic/tb), and 14.7 to 14.8 us
-from reset release at every corner in the model with the RTL without the fine DAC's code-change
-kick (runs/integ/model_CORNER/model). With the kick that the model bench
-measures, the model does not lock from reset within 40 us at tt, slow or fast, so lock_time is not
-met now (signoff/pending).
+Lock came 13.5 us after the start write in the RTL testbench (runs/logic/tb), and at most 14.68,
+14.88 and 14.84 us from reset release at tt, slow and fast in the model with the RTL, over 21
+starts at each of -40, 27 and 105 C in both modes, with the fine DAC's code-change kick measured at
+each corner (signoff sim of the model bench, build/model-params/CORNER/spec/model/CORNER/model).
 A target beyond the DCO's reach, or a band outside the window, sets band_fail; a calibration step
 that can't succeed ends in the FAIL state with cal_fail and the step in fail_step. The window after
 reset (0 to 31) excludes no band, so band_fail is set only for a target beyond the DCO's reach and
@@ -72,8 +71,8 @@ reference at another. The 100 MHz band ±2 catches 80 and 120 MHz at every corne
 not at slow in mode 1, where band 0 reaches 3.84 GHz.
 
 doc/plots/lock_from_reset_tt.png shows one lock from the start write at tt in mode 1 (model with
-the RTL, on the packaged tt parameters, which carry no code-change kick, made by `make model-lock` with the example
-model/examples/lock_from_reset.py in build/model/lock_tt): lock rises 13.65 us after the start
+the RTL, on the packaged tt parameters with their code-change kick, made by `make model-lock` with the example
+model/examples/lock_from_reset.py in build/model/lock_tt): lock rises 13.57 us after the start
 write.
 
 ![Lock from reset at tt, model with RTL](plots/lock_from_reset_tt.png)
@@ -99,13 +98,18 @@ reference, and lock never stands beside it.
 ## DCO tuning
 
 Schematic runs of nbc_bias and nbc_dco with the divider's input as the ring's load, from the model
-bench at each corner (fine 0 and 255 of every band, runs/integ/model_CORNER/dco/).
+bench and the kick bench at each corner (signoff sim, build/model-params/CORNER and
+runs-s32/kick-CORNER). A toggle between two codes every reference period moves the ring beyond the
+two codes' own frequencies by the share of one code's phase in the last three rows.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Contiguous coverage | 1.785 to 4.868 GHz | 1.467 to 3.889 GHz | 2.184 to 6.007 GHz |
-| Least overlap of adjacent bands | 86.3 % | 85.3 % | 87.2 % |
-| Fine spare at the bands of 2.8 and 3.2 GHz, -40 to 105 C | 1087 % | 803 % | 920 % |
+| Contiguous coverage | 1.787 to 4.864 GHz | 1.469 to 3.886 GHz | 2.186 to 6.002 GHz |
+| Least overlap of adjacent bands | 86.2 % | 85.2 % | 87.1 % |
+| Fine spare at the bands of 2.8 and 3.2 GHz, -40 to 105 C | 1071 % | 791 % | 951 % |
+| Toggle 63/64 at the band of 3.2 GHz | +5.20 % | +4.46 % | +2.55 % |
+| Toggle 127/128 | +4.91 % | +2.46 % | +2.13 % |
+| Toggle 191/192 | +2.74 % | +0.81 % | +1.54 % |
 
 From bench/dco.py (doc/dco.md, runs/dco/final/): the band step is 3.30 % at the top and 1.89 % at
 the bottom at tt, the fine range at a band's centre is 20 to 27 % over the corners, the worst drift
@@ -202,20 +206,18 @@ that the balance capacitors are gone.
 
 ## Loop
 
-Model with the RTL, from block figures of the same corner (runs/integ/model_CORNER/model), without
-the fine DAC's code-change kick. With the kick that the model bench measures, the model does not
-lock at tt, slow or fast, so bandwidth, margin, lock, the ramps' lock drops and the reference stop
-have no met figure now (signoff/pending). The
+Model with the RTL, from block figures of the same corner with the fine DAC's code-change kick
+(signoff sim of the model bench, build/model-params/CORNER/spec/model/CORNER/model). The
 bandwidth and margin are the worst over every pair of trim and run temperatures of -40, 27 and
 105 C, measured by modulating the reference phase on the noisy quantised loop.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Bandwidth | 1.08 MHz | 1.14 MHz | 1.17 MHz |
-| Phase margin | 67.2 deg | 63.0 deg | 64.7 deg |
-| Lock from reset release | 14.72 us | 14.69 us | 14.78 us |
+| Bandwidth | 1.06 MHz | 1.14 MHz | 1.09 MHz |
+| Phase margin | 65.0 deg | 63.0 deg | 65.6 deg |
+| Lock from reset release | 14.68 us | 14.88 us | 14.84 us |
 | Band changes and lock drops on four 10 ms ramps | 0, 0 | 0, 0 | 0, 0 |
-| Reference stopped to lol | 0.111 us | 0.111 us | 0.111 us |
+| Reference stopped to lol | 0.111 us | 0.101 us | 0.111 us |
 | band_fail right in every range case | yes | yes (runs/integ/range_slow) | yes |
 
 The logic's loop latency is 2.5 reference cycles; the model's full-step probe reads 3.0 cycles in
@@ -224,13 +226,12 @@ its own convention (doc/model.md).
 ## Jitter
 
 An estimate at slow from the ring's impulse sensitivity, .noise at the cycle's bias points, the
-TDC step and the model's measured loop (runs/integ/model_slow, bench/model_noise.py), from the model
-without the fine DAC's code-change kick: 9.79 ps rms over 100 kHz to 50 MHz, against the limit of 12 ps and the stretch goal of 8 ps. With the kick the model's loop does not
-lock, so the jitter row has no figure and is not met now. The ring reads
--86.1 dBc/Hz at 1 MHz free-running. In the estimate of runs/dco/r2/a4 the parts were 5.6 ps from
-the ring, 6.3 ps from code noise on the latch bias line and about 3.6 ps from the TDC. ngspice's
+TDC step and the model's measured loop (signoff sim of the model bench, build/model-params/slow,
+bench/model_noise.py): 9.88 ps rms over 100 kHz to 50 MHz, against the limit of 12 ps and the
+stretch goal of 8 ps. The parts are 5.87 ps from the ring, 6.78 ps from code noise on the latch
+bias line, 3.34 ps from the TDC, 2.44 ps from the sigma-delta and 0.09 ps from the reference. ngspice's
 devices are silent in a transient, so this is not a simulated random jitter.
-doc/plots/phase_noise_slow.png shows the phase noise by source.
+doc/plots/phase_noise_slow.png shows the phase noise by source (copied from that run).
 
 ![Phase noise by source at slow, model estimate](plots/phase_noise_slow.png)
 

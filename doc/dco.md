@@ -46,14 +46,43 @@ to 8 stepped 6.7 %).
 ## Fine DAC
 
 The fine code sinks current from the latch reference diode (nbc_dco_ref), which the three latch
-tails mirror at 4:1. The DAC is segmented: fine7..6 drive three thermometer segments of 64 units
-and fine5..0 six binary segments, all sg13_lv_nmos unit sources of 0.175 uA from ib_fine (7 uA)
-into a 40-unit diode. Each segment's switch is sized with it (0.5 um per unit), so every closed
-switch drops the same few tens of millivolts and the thermometer and binary parts match. fine0..5
-drive their switch gates directly (16 um of gate on fine5), and only fine7..6 pass through the
-decode in nbc_dco_finebuf. An hv NMOS cascode with its gate on vdd keeps the DAC's own
-nodes below 0.4 V. Fine code up takes more current out of the latch reference and raises the
-frequency.
+tails mirror at 4:1. An hv NMOS cascode with its gate on vdd (MC) keeps the DAC's own nodes below
+0.65 V, and its source is the DAC's sink node. Fine code up takes more current out of the latch
+reference and raises the frequency.
+
+The DAC has eight binary segments of sg13_lv_nmos unit sources, 0.175 uA each from ib_fine (7 uA)
+into a 40-unit diode, so fine7 has 128 units and fine0 one. Every segment conducts all the time.
+Two equal switches steer it either into the sink or into a dump node, and a follower (40/0.3 um)
+driven by a two-stage amplifier holds the dump at the sink's level, within 0.9 mV of it. A
+code change then moves current between two nodes at the same voltage, so no segment node has to
+be recharged from the latch reference. The switches are sized so that each drops about 25 mV at
+its segment's current. One unit always flows into the sink and 16 into the dump, so the cascode
+and the follower both conduct at fine 0 and 255. That unit offsets every code by one LSB.
+
+Each bit has its own driver (nbc_dco_finedrv), a pass gate and two inverters to the sink switch
+and three inverters to the dump switch. A weak pull-up in the middle inverter of each path delays
+the falling gate by about 0.2 ns, so the closing switch conducts before the opening one lets go.
+The switch gates still couple charge into the sink and the dump at every change. Equal 0.3 pF
+cap_cmim capacitors on both nodes, large against the switches, make that charge split the same way
+at every code, so the charge of a change and of its return cancel.
+
+The amplifier's PMOS pair (8/1 um) sees the sink between 0.28 V (fine 255, slow) and 0.62 V
+(fine 0, fast). The pair, its tail and the NMOS mirror are wide and short so that the tail stays in
+saturation at the slow corner's 1.14 V. The levels below are from a DC sweep of nbc_bias and
+nbc_dco over the fine code at band 0 (runs-int/dbg/sweep_CORNER.spice).
+
+| Figure (schematic, DC at fine 0 to 255) | tt | slow, 105 C | fast |
+|---|---|---|---|
+| Sink level | 0.354 to 0.566 V | 0.280 to 0.530 V | 0.439 to 0.623 V |
+| Dump below sink | 0.41 to 0.86 mV | 0.22 to 0.78 mV | 0.52 to 0.83 mV |
+
+The amplifier draws 16.8 uA from vdd. Its second stage has 4.2 uA, so a change that moves much of
+the DAC between sink and dump at once makes it slew. A step from fine 255 to 127 at tt (128 units
+into the dump, the DAC alone on an ideal cascode drain, runs-int/dbg/stab_w.spice) pulled the dump
+0.24 V below the sink, and it took about 30 ns to come back. A
+further change inside that time moves a segment node that is off the sink's level into the sink,
+and kicks the ring. The loop changes the code by a few units a cycle in lock, where this does not
+arise.
 
 The DAC unit is two thirds PTAT over the rsil replica and one third PTAT over rppd. A unit from the
 rppd core alone made the fine range grow from 16 % cold to 22 % hot, and one from the rsil core
@@ -144,9 +173,12 @@ at 3.1987 GHz, 0.37 % below the dummy load. Reaching 3 CPU-seconds would need fe
 evaluated each step: in an earlier cut, plain resistors in place of the 40 bank rhigh saved a third
 of the run time (runs/dco/exp/abl_*).
 
-The code kick is measured by bench/dco_step.py (`--toggle`), which the model bench runs at the band
-of 3.2 GHz at each DAC carry (63/64, 127/128 and 191/192), with the code lines driven through
-200 ohm from 50 ps edges. One run holds the lower code A and one toggles between A and A + 1 every
+The code kick is measured by bench/dco_step.py (`--toggle`) at the band of 3.2 GHz, at each DAC
+carry, with the code lines driven through 200 ohm from 50 ps edges. The model bench runs the
+127/128 carry, whose response goes into the model, and the kick bench (bench/kick.py) runs 63/64
+and 191/192 on bias and DCO alone. The kick bench finds the band of 3.2 GHz as the model bench does,
+from the ends of the bands around the calibrated estimate, widened until the best band lies inside.
+One run holds the lower code A and one toggles between A and A + 1 every
 10 ns, four times from 2 ns in, so it ends at A. Both start from the same operating point and kick
 and share their time step. A 12 ns run held at A + 1 gives the one-code step Δf from its phase
 against the run at A over 10 ns, which was within 0.3 % of a 100 ns read at tt
@@ -155,13 +187,20 @@ its last toggle, less that of the held run and less Δf times the 20 ns spent at
 four. Phases come from interpolated rising zero crossings of outp - outn. kick_N_pct gives the
 excess as a share of Δf times 10 ns, the phase one code moves the ring in a reference period. The
 excess frequency of the 127/128 run, less the held run and the static step, is fitted with two
-decaying modes per DAC unit switched on, summed over the four changes, and goes into the model's
-parameters as dco.code_kick.
+decaying modes per DAC unit switched on, summed over the four changes. The model's
+dco.code_kick takes the faster mode, sized to give the measured excess.
 
-With the present DAC a toggle moves the ring 200 to 247 ps (0.60 to 0.84 DCO cycles) beyond the
-held codes, 20 to 28 times the phase of one code in a reference period, and the fit gives 0.0108 to
-0.0112 cycles a unit switched on (schematic, signoff sim of the model bench at tt, slow and fast).
-The nine runs of a corner take about 50,000 steps and cost 144 to 184 CPU-seconds.
+| Toggle, excess as a share of one code | tt, band 10 | slow, band 3 | fast, band 18 |
+|---|---|---|---|
+| 63/64 (kick bench) | +5.20 % | +4.46 % | +2.55 % |
+| 127/128 (model bench) | +4.91 % | +2.46 % | +2.13 % |
+| 191/192 (kick bench) | +2.74 % | +0.81 % | +1.54 % |
+
+Schematic, signoff sim of the kick bench (runs-s32/kick-CORNER) and the model bench
+(runs-s32/model-CORNER) at each corner. A toggle moves the ring by at most 0.0016 DCO cycles
+(0.5 ps) beyond the held codes. Each carry takes three runs of about 16,000 steps in all, 50 to 80
+CPU-seconds at a load of 6 to 7. At 30 steps a DCO cycle instead of 50 the same runs read up to
+3.8 points differently (runs-s32/kick30), so the step stays at 50.
 
 ## Measured (schematic)
 
@@ -389,17 +428,6 @@ sqrt(Hz) against 1.26 mV a code, the channel noise of MOL and MNS2 and the therm
 - The jitter estimate at slow is 9.32 ps against the 12 ps limit and misses the 8 ps stretch.
   The stretch needs the latch line's floor halved, by source degeneration of MOL and MNS2 with
   their reference devices, or a larger latch reference and DAC unit at more bias power.
-- The fine DAC's major carry disturbs the latch line. A step from fine 127 to 128 at slow, band 3
-  (code lines through 200 ohm with 50 ps edges) moves the line by about 60 codes 2 to 4 ns after
-  the step, and it is still 6 to 8 codes off 8 to 10 ns after it, with the old and the new bias
-  alike. The loop sits near fine 128 and changes the code every 10 ns, so this must be fixed.
-  bench/dco_step.py runs the design review's test, a step of ±8 codes across the carry, against
-  runs held at both codes. The present DAC leaves 9 to 39 % of the step 10 ns after it at tt,
-  slow and fast, against at most 5 %. Steering switches into a second cascode, 0.15 um a unit
-  switches and a stronger decode leave at most 2.7 %, but with every segment steered away at
-  fine 0 the sink floats, and the model bench lost its operating point at slow, fine 0, with a
-  quarter unit kept in the sink at tt, -40 C, fine 128, and with a whole unit at fast, 27 C,
-  fine 0, so the change is not in the design (see the failure note on the DAC carry).
 - The fast-corner operating point of bias, DCO, nbc_div4 and nbc_tspc78 fails on the TSPC flops'
   dynamic nodes, which float with the clock held high (see the failure note on the TSPC
   operating point). `.ic` on those nodes and a two-point transient in place of op find it.

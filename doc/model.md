@@ -69,24 +69,22 @@ The fine gain K_dco is the slope of the table at the code in use.
 
 ### Code-change response
 
-A change of the fine code kicks the ring beyond the step between the two codes' frequencies. While
-a DAC segment is off, its unit sources pull the segment's node to 0 V. When its switch closes, the
-node is recharged with charge from the latch reference, the latch tails lose current and the ring
-runs fast for a few nanoseconds. The kick grows with the number of DAC units that the change
-switches on. Bits 0 to 5 of the code switch binary units and bits 7..6 switch three thermometer
-segments of 64 units, so a change from c1 to c2 switches on
+A change of the fine code can move the ring beyond the step between the two codes' frequencies,
+mostly through the charge that the DAC's switch gates couple into its sink. The kick is taken to
+grow with the number of DAC units that the change switches on. The eight bits switch binary
+segments, so a change from c1 to c2 switches on
 
-    U(c1, c2) = Σ_{b=0..5} 2^b [bit b is 0 in c1 and 1 in c2] + 64 · max(0, (c2 >> 6) - (c1 >> 6))
+    U(c1, c2) = Σ_{b=0..7} 2^b [bit b is 0 in c1 and 1 in c2]
 
 units. A unit switched off adds nothing.
 
 | Change | U | Change | U |
 |---|---|---|---|
-| 127 to 128 | 64 | 128 to 127 | 63 |
+| 127 to 128 | 128 | 128 to 127 | 127 |
 | 63 to 64 | 64 | 64 to 63 | 63 |
 | 191 to 192 | 64 | 192 to 191 | 63 |
 | 131 to 132 | 4 | 132 to 131 | 3 |
-| 120 to 128 | 64 | 128 to 120 | 56 |
+| 120 to 128 | 128 | 128 to 120 | 120 |
 
 A toggle across a major carry therefore kicks about equally hard in both directions, and one between
 two minor codes by a few units.
@@ -100,8 +98,8 @@ and the frequency and phase over the cycle are
     Φ(t) = Φ(t_k) + f_k (t - t_k) + Σ_i A_i(t_k) τ_i (1 - exp(-(t - t_k) / τ_i))
 
 Each unit switched on runs the ring Σ_i a_i τ_i DCO cycles ahead once the modes have gone. As an
-example, 0.011 cycles a unit makes a toggle between 127 and 128 advance the ring by 0.70 cycles
-(about 220 ps at 3.2 GHz). A band change that also changes the fine code kicks by its units like any
+example, 0.0001 cycles a unit makes a toggle between 127 and 128 advance the ring by 0.013 cycles
+(about 4 ps at 3.2 GHz). A band change that also changes the fine code kicks by its units like any
 other, since the kick comes from the DAC's segment nodes and not from the band switches. A band
 change with the fine code held adds nothing, and the band switches' own transient is not modelled.
 
@@ -118,8 +116,11 @@ without the section and 258 with modes of 0.00011 DCO cycles a unit, mostly in t
 the last digit (runs-kick-model/model/tt, tt_smallkick and tt_zerokick).
 
 The DCO step bench (bench/dco_step.py) measures the kick at the corner, in the 3.2 GHz band and at
-the corner's temperature, and the model bench writes the fitted modes into the parameter file with
-the band, the temperature and the measured toggles. The model uses the same modes,
+the corner's temperature, and the model bench writes one mode into the parameter file with the
+band, the temperature and the measured toggles. The mode takes the faster time constant of a
+two-mode fit to the 127/128 toggle, and its amplitude is sized so that the mode gives that toggle's
+measured excess. A free fit of a kick of a few percent follows the ring's own settling and can
+give the wrong sign. The model uses the same modes,
 in Hz, at every temperature, band and mode of its runs, including the lock starts at -40 and 105 C
 and the ramps. figures.json lists each measured toggle beside the excess that the modes give it
 (notes.code_kick).
@@ -196,9 +197,8 @@ values have the shape of the typical corner but are not a measurement.
 The first argument is a corner (tt, slow or fast) for the parameter file the package carries, or
 a parameter file's path. The package carries the logic (rtl/*.sv) and
 the files model/nbc_model/params/CORNER.json, which `make model-params` writes from the model
-bench's block measurements at each corner (bench/model_params.py adds the generator's name). These
-files carry no dco.code_kick section, so the packaged model moves the DCO to a new code's frequency
-at once, without the fine DAC's measured code-change kick. In a
+bench's block measurements at each corner (bench/model_params.py adds the generator's name), with
+the fine DAC's code-change kick measured at that corner. In a
 checkout the model reads rtl/ of the repository. Options: `--cases` (all, or a comma list of lock,
 response, ramp, reference_loss, range), `--rtl DIR`, `--seed N` and
 `--simulator verilator|icarus`.
@@ -224,9 +224,10 @@ file's temperature with the table as measured, traces every cycle from the start
 band, the fine code on the bus and the phase error at the PFD in TDC steps (clipped to the 48 taps),
 with the first rise of lock and any time with lol high marked. It prints `lock_from_start_us` and
 exits with 1 when the run fails or no lock comes within 4,000 cycles. The plot at tt (build/model/lock_tt)
-shows lock 13.65 us after the start write. The lock case behind lock_time_us moves the table across
+shows lock 13.57 us after the start write. The lock case behind lock_time_us moves the table across
 a band step, forces search errors and starts at -40 and 105 C as well, so its worst start (14.68 us
-with the packaged tt parameters, runs-kick-model/model/tt) lies above this one.
+at tt in the model bench run that wrote the packaged parameters, build/model-params/tt) lies above
+this one.
 
 ## The model bench
 
@@ -245,6 +246,7 @@ time, each on one thread, and prints the CPU and accepted time steps of every pa
 | device voltages | band 0 and 31 at fine 0 and 255, and the PFD and TDC in the two runs above | voltage_margin_mv |
 | divider delay | the 3.2 GHz band at fine 128, 24 ring cycles | divider.delay_s |
 | noise (slow only) | ISF reference and kicked runs, .noise at 12 bias points, latch step | noise |
+| code kick | fine 127 and 128 held, and toggled every 10 ns, at the band of 3.2 GHz | dco.code_kick, kick_128_pct |
 
 Every DCO point is its own transient from a 20 fC kick at 50 steps a cycle, read from its last whole
 cycle about 3.6 cycles in. We tried to make these cheaper and kept them. At slow the settled period

@@ -72,3 +72,11 @@ These two are well short of 70, so the loop bench (about 105 CPU-minutes at tt a
 down as well before the steered DAC can be in a CI run. The DAC's schematics and the bench and
 model changes that count eight binary segments are not in the design; the shunt retry of the
 model bench is.
+
+## Afterwards
+
+The steered DAC of this attempt is now the design. The toggles at 63/64 and 191/192 moved from the
+model bench to a bench of their own (bench/kick.py), and the model bench keeps the 127/128 toggle
+that the model needs. The fault bias_replica_rppd reruns the model bench at every corner, and no
+longer repeats the other two carries there, which saves about 2.5 CPU-minutes a corner. The figures
+are those above, to the last digit (signoff sim, runs-s32/kick-CORNER and build/model-params/CORNER).

@@ -28,52 +28,41 @@ Schematic, at the band of 3.2 GHz (band 10 at tt, 3 at slow, 19 at fast), the pr
 
 So the ±8 test of the design review fails at every corner.
 
-## Not fixed yet
+## Fix
 
-A steering switch of the same size on every segment, driven by the complement of its bit from an
-inverter in the DAC, into a second hv cascode to vcc (gate on vdd, the size of the sink cascode)
-keeps every segment's node near the sink level (0.35 V against 0.33 V at slow). That alone left
-the ring 20 to 22 codes fast for 2 ns after a step down at slow, because the decode's 0.5 um
-output NMOS took about 1 ns to turn the 64-unit switch off while the new binary segments were
-already on, and because the 0.5 um a unit switches put their channel charge on the sink. Decode
-outputs four to eight times stronger brought it to 15 to 19 codes. Switches of 0.15 um a unit
-(still scaled with the segments) brought it to 3 to 4. Half-size shorted dummies on the
-complementary gates, tried with the 0.5 um switches, gave 9 codes on the step down but +5.7 on the
-step up, so they were left out.
+Each segment now conducts all the time and is steered between the sink and a dump node that a
+follower and a two-stage amplifier hold at the sink's level, so a change moves current between
+two nodes at the same voltage and no segment node is recharged from the latch reference. The
+thermometer decode went, and the eight bits drive binary segments through drivers that close the
+new switch before opening the old one. One unit always flows into the sink and 16 into the dump,
+because an earlier trial with every segment in the dump at fine 0 left the sink floating and
+without an operating point at slow.
 
-With all of that the ±8 steps left +1.2 and +1.1 % at tt, -0.2 and +0.7 % at slow and +2.6 and
-+2.7 % at fast, and the steps across the carry read at most 3.9 codes 2 to 4 ns after and 0.24
-codes 8 to 10 ns after (build/step/final_CORNER/). The fine gain over codes 120 to 128 held at tt
-and slow (3.071 and 2.755 MHz a code against 3.070 and 2.757) and rose from 3.243 to 3.289 at
-fast.
+Toggling across the carries every 10 ns at tt, band 10 (runs in runs-int/tog-tt and exp*/), as a
+share of one code's phase in a reference period:
 
-The trial did not pass the model bench, so it is not in the design:
+| DAC | 63/64 | 127/128 | 191/192 |
+|---|---|---|---|
+| Switched, as before | +2203 % | +2347 % | +2518 % |
+| Steered | +17.0 % | -0.2 % | -18.2 % |
+| Steered, bits 0 to 3 on 0.15/0.13 um switches | +7.8 % | | -17.6 % |
+| Steered, 0.3 pF on sink and dump | +2.5 % | -1.5 % | -1.3 % |
+| The same with small switches | -4.0 % | | -8.0 % |
+| The same with a five times stronger second stage | -1.3 % | -6.9 % | -4.7 % |
 
-- At fine 0 every segment steers to dump and the sink cascode carries nothing, so the sink
-  floats on leakage (0.84 V at slow). The model bench at slow and 105 C found no operating point
-  at fine 0 in any band. An ideal 175 nA or 2 nA into the sink gave one, and 13 nA did not.
-- A quarter unit kept in the sink (0.5 by 20 um on the unit's gate line) gave operating points at
-  slow and fast, and the model bench's rows there were met as before (band coverage, overlap,
-  fine spare 799 and 968 %, jitter 9.77 ps at slow, bandwidth, margin 62.8 and 64.9 deg, lock
-  14.63 and 15.78 us). At tt the fine detail at -40 C then found no operating point at fine 128,
-  both after fine 0 in the same deck and alone from zero, so the model was not run there. The
-  same deck alone converged with a whole unit kept and with none (build/step/ttdetail/), so
-  whether Newton lands here changes with small edits, as in the note on the bias operating
-  point.
-- With a whole unit kept (0.5 by 5 um, one LSB of offset at every code) the model bench met every
-  row at tt and slow (bandwidth 1.081 and 1.115 MHz, margin 65.4 and 65.1 deg, lock 14.72 and
-  14.63 us, jitter 9.69 ps at slow), but at fast the fine detail at 27 C found no operating point
-  at fine 0, alone from zero as well (build/signoff/dcodac-keep1-model-CORNER/). Its ±8 step
-  left 1.66 % at fast.
-- The held-ring noise run at slow lost its operating point at one of its twelve points, as in
-  the first trial. The bench's move of that point a quarter spacing later found one. A .nodeset
-  of the sink, dump and segment nodes at their levels did not help.
+The steered DAC still put the switch gates' charge into the sink and the dump at every change.
+How that charge split between them followed their impedances, which change with the code (the
+sink carries 65 units at 63 and 193 at 191, the dump the rest), so the charge of a change and of
+its return no longer cancelled and the excess took opposite signs at 63 and 191. Equal
+capacitors, large against the switches, make the split the same at every code. The stronger
+second stage recovered faster from a 128-unit step (0.12 V against 0.29 V of dump error) but
+kicked more at the carries, so it was left out.
 
-The loop bench at tt with the quarter unit met every judged row but model_match, 20.06 % against
-20 (settling run 20.1 %, ten transistor cycles 3.1 %, build/signoff/dcodac-loop-tt/), so the
-static DCO table of the model fits the whole deck far better without the glitch.
+The amplifier was first drawn with long devices (pair 2/1 um, mirrors 0.5/4 um). At slow and
+105 C its tail PMOS then left saturation at 1.14 V, and a DC sweep held the dump 4.5 mV above the
+sink at fine 0 and 48 mV at fine 255. Wide, short devices (pair 8/1 um, mirrors 4/1 um) hold it
+within 0.9 mV at every corner and code, and the toggles then read +5.2, +4.9 and +2.7 % at tt and
++4.4, +2.4 and +0.7 % at slow (runs-int/w2-CORNER-LOW).
 
-The model bench runs of the trial are build/signoff/dcodac-model-CORNER/ (signoff sim). What is
-left is an operating point that holds at fine 0 without the sink
-floating, for example a keep current large enough to hold the sink but taken out of the unit
-reference, or the sink held by a clamp that carries nothing in operation.
+With that DAC the ±8 step leaves -1.87 and -2.16 % of the step 10 ns after it at tt, -0.90 and
+-1.21 % at slow and +0.04 and +0.29 % at fast (runs-int/step2-CORNER).
