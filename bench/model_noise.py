@@ -192,6 +192,12 @@ def held_noise(corner, band, fine, reference, nodes, cycle, workdir, data="node_
     node, each of model_dco.SHUNTS in turn while points are left without one, and the estimate
     then rests on the moved point. A point that fails with every shunt fails the estimate. At
     1 Gohm a shunt's noise current (4 fA/sqrt(Hz)) is over two orders below the ring's own.
+
+    The first point runs alone. Where it finds no operating point, every point moves and runs with
+    the shunts at once: at slow with the bias replica drawn in rppd 11 of the 12 points found none,
+    and each such point costs ngspice about 45 CPU-seconds of gmin, source and transient stepping.
+    Every point still without one after a shunt fails the estimate, as do all but the first
+    failing in their own deck.
     """
     start, stop = cycle
     points = [(k + 0.5) / BIAS_POINTS for k in range(BIAS_POINTS)]
@@ -204,12 +210,20 @@ def held_noise(corner, band, fine, reference, nodes, cycle, workdir, data="node_
     for index in indices:
         for name in (f"{data}_{index}.txt", f"{data}_latch_{index}.txt"):
             (Path(workdir) / name).unlink(missing_ok=True)
-    try:
-        model_dco.run(noise_deck(corner, band, fine, levels(points), nodes, data), workdir, data)
-    except spice.SimulationError:
-        missing = missing_points(workdir, data, indices)
-        if not missing or len(missing) == len(indices):
-            raise
+    missing = []
+    for name, part in ((data, indices[:1]), (f"{data}_rest", indices[1:])):
+        try:
+            model_dco.run(noise_deck(corner, band, fine, levels([points[i] for i in part]), nodes, data, part),
+                          workdir, name)
+        except spice.SimulationError:
+            failed = missing_points(workdir, data, part)
+            if not failed or (len(part) > 1 and len(failed) == len(part)):
+                raise
+            if part == indices[:1]:
+                missing = list(indices)
+                break
+            missing = failed
+    if missing:
         for index in missing:
             points[index] += 0.25 / BIAS_POINTS
         print(f"# held ring without an operating point at point(s) {', '.join(map(str, missing))} of "
@@ -221,7 +235,8 @@ def held_noise(corner, band, fine, reference, nodes, cycle, workdir, data="node_
                                                               nodes, data, missing), ohms), workdir, name)
             except spice.SimulationError:
                 missing = missing_points(workdir, data, missing)
-                if not missing or ohms == model_dco.SHUNTS[-1] or not model_dco.no_operating_point(workdir, name):
+                if (not missing or len(missing) == BIAS_POINTS or ohms == model_dco.SHUNTS[-1]
+                        or not model_dco.no_operating_point(workdir, name)):
                     raise
                 continue
             print(f"# point(s) {', '.join(map(str, missing))} ran with a {ohms:g} ohm shunt at every node, "

@@ -209,17 +209,18 @@ def test_held_points_all_found(monkeypatch, tmp_path):
     decks = stub_held_runs(monkeypatch, {})
     points = held_call(tmp_path)
     assert points == pytest.approx([(k + 0.5) / model_noise.BIAS_POINTS for k in range(model_noise.BIAS_POINTS)])
-    assert [name for name, _ in decks] == ["node_noise"]
+    assert [name for name, _ in decks] == ["node_noise", "node_noise_rest"]
+    assert re.findall(r"wrdata node_noise_(\d+)\.txt", decks[0][1]) == ["0"]
 
 
 @pytest.mark.parametrize("failing", [(1,), (4, 9)])
 def test_a_held_point_without_operating_point_moves_a_quarter_spacing(monkeypatch, tmp_path, failing):
-    decks = stub_held_runs(monkeypatch, {"node_noise": failing})
+    decks = stub_held_runs(monkeypatch, {"node_noise_rest": failing})
     points = held_call(tmp_path)
     spacing = 1 / model_noise.BIAS_POINTS
     for k, point in enumerate(points):
         assert point == pytest.approx((k + 0.5 + (0.25 if k in failing else 0)) * spacing)
-    name, deck = decks[1]
+    name, deck = decks[2]
     assert name == "node_noise_moved"
     assert sorted(int(i) for i in re.findall(r"wrdata node_noise_(\d+)\.txt", deck)) == list(failing)
     # only the retry carries the shunt
@@ -227,17 +228,17 @@ def test_a_held_point_without_operating_point_moves_a_quarter_spacing(monkeypatc
 
 
 def test_a_moved_point_takes_the_next_shunt_where_the_first_fails(monkeypatch, tmp_path):
-    decks = stub_held_runs(monkeypatch, {"node_noise": (2, 5), "node_noise_moved": (5,)})
+    decks = stub_held_runs(monkeypatch, {"node_noise_rest": (2, 5), "node_noise_moved": (5,)})
     points = held_call(tmp_path)
-    assert [name for name, _ in decks] == ["node_noise", "node_noise_moved", "node_noise_moved2"]
+    assert [name for name, _ in decks] == ["node_noise", "node_noise_rest", "node_noise_moved", "node_noise_moved2"]
     # the second shunt runs the point that the first left without an operating point, and only it
-    assert re.findall(r"wrdata node_noise_(\d+)\.txt", decks[2][1]) == ["5"]
-    assert ".options rshunt=1e+10" in decks[2][1]
+    assert re.findall(r"wrdata node_noise_(\d+)\.txt", decks[3][1]) == ["5"]
+    assert ".options rshunt=1e+10" in decks[3][1]
     assert points[5] == pytest.approx((5.75) / model_noise.BIAS_POINTS)
 
 
 def test_a_held_point_that_fails_with_every_shunt_fails_the_estimate(monkeypatch, tmp_path):
-    decks = stub_held_runs(monkeypatch, {"node_noise": (3,), "node_noise_moved": (3,), "node_noise_moved2": (3,),
+    decks = stub_held_runs(monkeypatch, {"node_noise_rest": (3,), "node_noise_moved": (3,), "node_noise_moved2": (3,),
                                          "node_noise_moved3": (3,)})
     with pytest.raises(model_noise.spice.SimulationError):
         held_call(tmp_path)
@@ -246,18 +247,38 @@ def test_a_held_point_that_fails_with_every_shunt_fails_the_estimate(monkeypatch
 
 
 def test_a_moved_point_failing_for_another_reason_takes_no_further_shunt(monkeypatch, tmp_path):
-    decks = stub_held_runs(monkeypatch, {"node_noise": (3,), "node_noise_moved": (3,)},
+    decks = stub_held_runs(monkeypatch, {"node_noise_rest": (3,), "node_noise_moved": (3,)},
                            log_text="Error: no such vector onoise_spectrum")
     with pytest.raises(model_noise.spice.SimulationError):
         held_call(tmp_path)
-    assert [name for name, _ in decks] == ["node_noise", "node_noise_moved"]
+    assert [name for name, _ in decks] == ["node_noise", "node_noise_rest", "node_noise_moved"]
 
 
-def test_every_held_point_failing_is_not_retried(monkeypatch, tmp_path):
-    decks = stub_held_runs(monkeypatch, {"node_noise": tuple(range(model_noise.BIAS_POINTS))})
+def test_every_held_point_after_the_first_failing_is_not_retried(monkeypatch, tmp_path):
+    decks = stub_held_runs(monkeypatch, {"node_noise_rest": tuple(range(1, model_noise.BIAS_POINTS))})
     with pytest.raises(model_noise.spice.SimulationError):
         held_call(tmp_path)
-    assert len(decks) == 1
+    assert len(decks) == 2
+
+
+def test_a_first_point_without_operating_point_moves_every_point_at_once(monkeypatch, tmp_path):
+    decks = stub_held_runs(monkeypatch, {"node_noise": (0,), "node_noise_moved": (7,)})
+    points = held_call(tmp_path)
+    assert [name for name, _ in decks] == ["node_noise", "node_noise_moved", "node_noise_moved2"]
+    moved = re.findall(r"wrdata node_noise_(\d+)\.txt", decks[1][1])
+    assert sorted(int(i) for i in moved) == list(range(model_noise.BIAS_POINTS))
+    assert ".options rshunt=1e+09" in decks[1][1]
+    assert re.findall(r"wrdata node_noise_(\d+)\.txt", decks[2][1]) == ["7"]
+    spacing = 1 / model_noise.BIAS_POINTS
+    assert points == pytest.approx([(k + 0.75) * spacing for k in range(model_noise.BIAS_POINTS)])
+
+
+def test_every_moved_point_failing_with_a_shunt_fails_without_the_next(monkeypatch, tmp_path):
+    decks = stub_held_runs(monkeypatch, {"node_noise": (0,),
+                                         "node_noise_moved": tuple(range(model_noise.BIAS_POINTS))})
+    with pytest.raises(model_noise.spice.SimulationError):
+        held_call(tmp_path)
+    assert [name for name, _ in decks] == ["node_noise", "node_noise_moved"]
 
 
 def test_a_garbled_spectrum_counts_as_missing(tmp_path):

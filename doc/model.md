@@ -260,6 +260,10 @@ Where a deck of DCO points finds no operating point at all, it runs again with a
 node to ground, 1 Gohm, then 10 Gohm, then 1 Tohm, until one converges, and its log names the shunt;
 a held point of the ring noise that finds none is moved a quarter spacing and takes the same shunts
 in turn. At 1 Gohm a node leaks 2 nA at 2 V. Which shunt converges differs from deck to deck.
+The first held point runs alone, and where it finds none every point moves at once. With the bias
+replica drawn in rppd at slow, 11 of 12 held points found none, and each cost ngspice about 45
+CPU-seconds of stepping before it gave up. Moving them all after the first saved about 4.5
+CPU-minutes there (runs-s32/fw-noise0, points 1, 5 and 10 then took 10 Gohm).
 
 The ISF comes from 20 kicks of 0.5 fC, two cycles apart, against a run without kicks. Each shift is
 read at the second rising crossing after its kick. The first crossing after a kick late in the
