@@ -391,38 +391,32 @@ and the range between was not run.
 
 ## Run time
 
-CPU-minutes of each bench and corner in the last CI run (`CI=true .ci/run` of 8ee9a9f on a fresh
-clone, signoff run on an 8-core machine with the corners of a bench in parallel, at a load of 10
-to 11), as each bench prints them.
+CPU-minutes of each bench and corner in the CI run of 883240a (`CI=true .ci/run` on a fresh clone,
+signoff run on an 8-core machine with the corners of a bench in parallel, at a load of 1 to 10),
+as each bench prints them.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| model (block measurements and model) | 9.47 (8.83 and 0.64) | 11.76 (11.19 and 0.58) | 10.04 (9.44 and 0.60) |
-| loop, whole bench | 45.0 | 44.1 | stopped in the DCO survey (DR-36) |
-| loop: fits | 5.86 | 6.88 | |
-| loop: ten whole-deck cycles | 24.29 (26,252 steps, 55.4 ms a step) | 22.45 (25,532 steps, 52.7 ms) | |
-| loop: settling run, 80 cycles | 12.54 (25,055 steps, 30.0 ms a step) | 12.20 (24,557 steps, 29.7 ms) | |
-| divider | 3.09 | 2.84 | 3.67 |
-| iq_skew, nominal | 0.68 | 1.07 | 0.74 |
-| iq_skew, 30 mismatch samples | 20.46 in all | | |
-| fault bias_replica_rppd (model bench) | 6.94 | 8.60 | 5.72 (block measurements; no band holds 2.8 GHz, so the model was not run) |
+| model (block measurements and model) | 10.03 | 12.87 | 10.37 |
+| kick | 2.95 | 2.76 | 3.23 |
+| loop, whole bench | 36.3 | 36.4 | stopped in the DCO survey (DR-36) |
+| loop: fits | 4.50 | 5.65 | |
+| loop: ten whole-deck cycles | 16.21 (26,261 steps, 36.9 ms a step) | 15.32 (25,548 steps, 35.9 ms) | |
+| loop: settling run, 80 cycles | 12.94 (25,105 steps, 30.8 ms a step) | 12.35 (24,519 steps, 30.1 ms) | |
+| loop: DCO step for the model comparison | 2.35 | 2.73 | |
+| divider | 2.64 | 2.48 | 2.98 |
+| iq_skew, nominal | 0.54 | 0.98 | 0.69 |
+| iq_skew, 30 mismatch samples | 16.0 in all | | |
+| fault bias_replica_rppd (model bench) | 10.42 | 25.71 | 5.91 (block measurements; no band holds 2.8 GHz, so the model was not run) |
 
-The same step count costs 30 ms a step in one settling run and 42 ms in another (CI run of
-f048db5), so a figure here moves by up to about a third with the machine's load.
-
-The benches' own CPU lines add to 183.6 CPU-minutes, and the build and the tests before signoff
-(read from /proc as the CI shell's reaped children when signoff started) to 11.9, about 195.5 in
-all, within the 200 that a CI run may spend. The CI shell's count at its end was not read in this
-run, because the watcher saw no rise after signoff started; the CI run of f048db5, read that way,
-spent 191.1 CPU-minutes against 183.4 from its benches' lines and its 8.10 of the fast fault. The
-tests took 94 s. Against the plan's lines, the model bench is within 10 a corner at tt only
-(11.76 at slow, 10.04 at fast), the divider within 3 a corner at slow only, and the skew runs take
-22.95 against 17 for the samples and nominal runs. The loop bench is not within its plan of 20: the whole
-deck's ten cycles need about 26,000 steps at 50 steps a DCO cycle, every step evaluates every
-device, and the step control trials of doc/attempts/cpu-loop-bench-1.md to -4.md changed the
-judged figures by more than they saved. At fast its block fits took 17.3 CPU-minutes, because the
-DCO survey's band 31 point ran in trap integration until it stopped on a time step and then ran
-again in Gear. Each survey point now finds its operating point with Gear first, and the fits of a
-signoff sim run at fast took 5.95 CPU-minutes (build/signoff/loopsign-fast,
-doc/attempts/cpu-loop-bench-5.md). The flow bench (25.7 CPU-minutes, and 0.50 for the logic bench, signoff sim,
+The benches' own lines add to about 184 CPU-minutes. The whole machine, read from /proc/stat over
+the 66.9 minutes of the run, was busy for 214.2 CPU-minutes, of which 13.3 went to a signoff sim
+of the model bench at slow that ran beside it and was timed on its own, so the CI run spent about
+200.9, 0.9 above the 200 that a CI run may spend. Of the fault's 25.71 CPU-minutes at slow, about 9 went to
+held points of the ring noise without an operating point; the first held point now runs alone and
+the others move at once where it fails, which took 4.75 CPU-minutes for that step in a run of its
+own (runs-s32/fw-noise0). The same step count costs up to a third more on a loaded machine, so a
+figure here moves with the load. The tests took 75 s. The loop bench is not within its plan of 20
+a corner: the whole deck's ten cycles need about 26,000 steps at 50 steps a DCO cycle, and every
+step evaluates every device. The flow bench (25.7 CPU-minutes, and 0.50 for the logic bench, signoff sim,
 build/signoff/flowsmall-flow and build/signoff/flowsmall-logic) is not in the CI run.
