@@ -12,8 +12,9 @@ kick_128_pct: the excess ring phase of four toggles between fine 127 and 128 at 
 period. Its fitted response per DAC unit switched on goes to the model as dco.code_kick. The kick
 bench measures the other major carries.
 
-The ring phase noise and code noise at the slow corner are estimates from the ring's impulse
-sensitivity and .noise, because ngspice's devices are silent in a transient.
+The ring phase noise and the bias lines' frequency noise at the slow corner are estimates from the
+ring's impulse sensitivity, the lines' measured gains and .noise, because ngspice's devices are
+silent in a transient.
 """
 import argparse
 import concurrent.futures
@@ -210,7 +211,7 @@ def collect_soa(jobs):
 PARTS = {"calibration": "calibration", "edges": "band edges", "detail": "fine detail",
          "step": "TDC step", "offset": "TDC offset", "operating_point": "operating point",
          "soa": "device voltages", "divider": "divider delay", "isf": "noise",
-         "node_noise": "noise", "latch_step": "noise", "kick": "code kick"}
+         "node_noise": "noise", "sense": "bias lines", "bias": "bias lines", "kick": "code kick"}
 
 
 def cost_parts(costs):
@@ -254,7 +255,7 @@ def run_model(params_path, workdir):
     Path(workdir).mkdir(parents=True, exist_ok=True)
     (Path(workdir) / "model.log").write_text(result.stdout + result.stderr)
     for line in result.stderr.splitlines():
-        if line.startswith("nbc_model: jitter by source"):
+        if line.startswith("nbc_model: jitter"):
             log(line.removeprefix("nbc_model: "))
     if result.returncode == 0:
         return result.stdout, {}
@@ -302,6 +303,37 @@ def centre_gain(detail, band, temp):
             first, middle, last = entry["codes"]
             return ((centre - low) / (middle - first) + (high - centre) / (last - middle)) / 2
     return None
+
+
+def bias_lines(bias, summary, detail_gain=None):
+    """Log lines of the bias lines' gains, their frequency noise by path and the leading devices."""
+    moves = summary["line_moves"]
+    gains = bias["gains_hz_per_v"]
+
+    def change(low, high, line):
+        volts = moves[high]["volts"][line] - moves[low]["volts"][line]
+        return volts * 1e3, (moves[high]["hz"] - moves[low]["hz"]) / 1e6
+
+    code_mv, code_mhz = change("code_down", "code_up", "latch")
+    tail_mv, tail_mhz = change("tail_down", "tail_up", "tail")
+    fine = f"{summary['fine_hz_per_code'] / 1e6:.3f} MHz a code over fine {bias['fine']} ±{model_noise.CODE_STEP}"
+    if detail_gain:
+        fine += f" (fine detail {detail_gain / 1e6:.3f} MHz a code over 0 to 255)"
+    lines = [f"bias line gains at band {bias['band']} fine {bias['fine']} ({bias['dco_hz'] / 1e9:.4f} GHz): latch line "
+             f"{gains['latch'] / 1e9:+.3f} GHz/V ({code_mv:+.2f} mV, {code_mhz:+.2f} MHz for fine "
+             f"±{model_noise.CODE_STEP}), input tails {gains['tail'] / 1e9:+.3f} GHz/V ({tail_mv:+.2f} mV, "
+             f"{tail_mhz:+.2f} MHz for ±{model_noise.TAIL_STEP_A * 1e6:g} uA); {fine}"]
+    names = {"latch": "latch line", "tail": "input tails", "sum": "both, added coherently",
+             "dac": "DAC devices within them"}
+    spectra = summary["bias_hz_per_rthz"]
+    offsets = ", ".join(f"{f / 1e6:g}" for f in summary["bias_offsets_hz"])
+    lines.append(f"bias lines as frequency noise (Hz/sqrt(Hz)) at {offsets} MHz, .noise with the ring held, "
+                 "schematic: " + "; ".join(f"{names.get(name, name)} " + ", ".join(f"{d:.1f}" for d in spectra[name])
+                                          for name in ("latch", "tail", "sum", "dac") if name in spectra))
+    for at, found in summary["leading_devices"].items():
+        lines.append(f"bias lines' leading devices at {float(at) / 1e6:g} MHz (Hz/sqrt(Hz)): "
+                     + ", ".join(f"{device} {density:.1f}" for device, density in found))
+    return lines
 
 
 def block_figures(edges, detail, tdc_params, worst, unreached=None, temp=None):
@@ -414,17 +446,10 @@ def measure_blocks(pool, corner, workdir, temp, slow):
             log("ring phase noise, an estimate from the impulse sensitivity and .noise (devices are silent "
                 "in a transient): " + ", ".join(f"{f / 1e6:g} MHz {d:.1f}" for f, d in
                                               zip(noise["dco_dbc_hz"]["offsets_hz"], noise["dco_dbc_hz"]["dbc_hz"]))
-                + f" dBc/Hz; code noise {noise['dac_current_noise_codes_rms']:.4f} codes rms; "
-                f"Gamma rms {summary['gamma_rms_per_c']:.4g}/C, dc {summary['gamma_dc_per_c']:.4g}/C; "
+                + f" dBc/Hz; Gamma rms {summary['gamma_rms_per_c']:.4g}/C, dc {summary['gamma_dc_per_c']:.4g}/C; "
                 f"runs in {workdir / 'noise'}")
-            gain = centre_gain(detail, bands[1], temp) if detail else None
-            if gain:
-                hz = model_noise.frequency_noise(summary["latch_offsets_hz"], summary["latch_v_per_rthz"],
-                                                 summary["latch_volts_per_code"], gain,
-                                                 summary["latch_offsets_hz"])
-                log(f"latch bias line at fine 128 as frequency noise, at {gain / 1e6:.3f} MHz a code of band "
-                    f"{bands[1]}: " + ", ".join(f"{f / 1e6:g} MHz {h:.1f}" for f, h in
-                                                zip(summary["latch_offsets_hz"], hz)) + " Hz/sqrt(Hz)")
+            for line in bias_lines(noise["bias"], summary, detail and centre_gain(detail, bands[1], temp)):
+                log(line)
 
     kick = None
     if kick_jobs:

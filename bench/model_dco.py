@@ -91,20 +91,34 @@ def with_shunt(deck, ohms):
     return deck
 
 
-def run_shunted(deck, workdir, name):
+def shunt_of(deck):
+    """The rshunt of a deck in ohms; raises where it has none."""
+    found = re.search(r"rshunt=(\S+)", deck)
+    if not found:
+        raise ValueError("the deck has no shunt")
+    return float(found.group(1))
+
+
+def run_shunted(deck, workdir, name, shunts=None):
     """run, and where ngspice finds no operating point, the deck again as NAME_shunt with each of
-    SHUNTS in turn until one runs; returns the log and the name of the run that gave it."""
-    try:
-        return run(deck, workdir, name), name
-    except spice.SimulationError:
-        if not no_operating_point(workdir, name):
-            raise
-    for ohms in SHUNTS:
+    SHUNTS in turn until one runs; returns the log and the name of the run that gave it.
+
+    Where shunts are given the deck runs with each of them in turn at once, without a first run
+    that has none.
+    """
+    if shunts is None:
+        try:
+            return run(deck, workdir, name), name
+        except spice.SimulationError:
+            if not no_operating_point(workdir, name):
+                raise
+        shunts = SHUNTS
+    for ohms in shunts:
         again = f"{name}_shunt"
         try:
             log = run(with_shunt(deck, ohms), workdir, again)
         except spice.SimulationError:
-            if ohms == SHUNTS[-1] or not no_operating_point(workdir, again):
+            if ohms == shunts[-1] or not no_operating_point(workdir, again):
                 raise
             continue
         print(f"# {Path(workdir) / name}.spice found no operating point; it ran with a {ohms:g} ohm shunt "
@@ -220,15 +234,19 @@ def run_points(corner, points, workdir, name, temp=None, divider=False):
 
     A point whose ring started late or ran slow shows too few cycles, and one that ran much
     faster than its estimate too few steps a cycle; those points run once more in a second
-    deck, longer and with the step set from the frequency the first run found.
+    deck, longer and with the step set from the frequency the first run found. Where the first
+    deck found its operating point only with a shunt, the second starts from that shunt.
     """
     workdir = Path(workdir)
     found, decks = {}, []
     retry = list(range(len(points)))
+    shunts = None
     for attempt, length in enumerate((1.0, RETRY_LENGTH)):
         deck_name = name if attempt == 0 else f"{name}_again"
         subset = [points[k] for k in retry]
-        results = run_deck(corner, subset, workdir, deck_name, temp, divider, length)
+        results, ohms = run_deck(corner, subset, workdir, deck_name, temp, divider, length, shunts)
+        if ohms is not None:
+            shunts = SHUNTS[SHUNTS.index(ohms):]
         decks.append(str(workdir / f"{deck_name}.spice"))
         failed = []
         for k, (frequency, problem) in zip(retry, results):
@@ -246,12 +264,14 @@ def run_points(corner, points, workdir, name, temp=None, divider=False):
     return [found[k] for k in range(len(points))], ", ".join(decks)
 
 
-def run_deck(corner, points, workdir, name, temp, divider, length):
-    """One deck of points: (frequency or None, None or (kind, reason)) for each point."""
+def run_deck(corner, points, workdir, name, temp, divider, length, shunts=None):
+    """One deck of points: (frequency or None, None or (kind, reason)) for each point, and the
+    shunt that the run took (None without one). shunts as for run_shunted."""
     spice.prepare(workdir)
     for old in workdir.glob(f"{name}_point*.txt"):
         old.unlink()
-    _, ran = run_shunted(points_deck(corner, points, temp, divider, name, length), workdir, name)
+    _, ran = run_shunted(points_deck(corner, points, temp, divider, name, length), workdir, name, shunts)
+    ohms = shunt_of((workdir / f"{ran}.spice").read_text()) if ran != name else None
     results = []
     for index, (band, fine, estimate) in enumerate(points):
         where = f"band {band} fine {fine} in {workdir / ran}.spice"
@@ -275,7 +295,7 @@ def run_deck(corner, points, workdir, name, temp, divider, length):
             continue
         results.append((frequency, None))
         path.rename(workdir / f"{name}_b{band}_f{fine}.txt")
-    return results
+    return results, ohms
 
 
 # The rough tuning curve of dco.py is drawn at the typical corner. One long run at the middle
@@ -294,8 +314,8 @@ def calibrate(corner, workdir, temp=None):
     """Scale the estimate to the ring's frequency at CALIBRATION_POINT; returns the scale."""
     band, fine = CALIBRATION_POINT
     guess = dco.estimate(band, fine)
-    results = run_deck(corner, [(band, fine, guess)], Path(workdir), "calibration", temp, False,
-                       CALIBRATION_LENGTH)
+    results, _ = run_deck(corner, [(band, fine, guess)], Path(workdir), "calibration", temp, False,
+                          CALIBRATION_LENGTH)
     frequency, problem = results[0]
     if frequency is None:
         raise MeasurementError(problem[1])

@@ -172,7 +172,10 @@ WRITERS = {
         "tt", 16, 128, 3e9, 2e-9, [1e-9], "isf.txt", noise_nodes())],
     "model_noise.noise_deck": lambda tmp_path, decks: [model_noise.noise_deck(
         "tt", 16, 128, [[0.1] * len(noise_nodes())], noise_nodes(), "node_noise")],
-    "model_noise.latch_deck": lambda tmp_path, decks: [model_noise.latch_deck("tt", 16, 128)],
+    "model_noise.sensitivity_deck": lambda tmp_path, decks: [model_noise.sensitivity_deck(
+        "tt", 16, 128, 3e9, 10e-9, "sense")],
+    "model_noise.bias_deck": lambda tmp_path, decks: [model_noise.bias_deck(
+        "tt", 16, 128, [0.1] * len(noise_nodes()), noise_nodes(), {"latch": -2e9, "tail": 1.5e9}, "bias")],
     "model_soa.ring_deck": lambda tmp_path, decks: [model_soa.ring_deck("tt", 16, 128, 2, ["dco_p"])],
     "model_soa.operating_point": lambda tmp_path, decks: [caught(lambda: model_soa.operating_point(
         "tt", tmp_path), decks)],

@@ -486,11 +486,11 @@ def test_includes_are_followed(tmp_path):
 def test_points_short_of_cycles_run_again_longer(monkeypatch, tmp_path):
     calls = []
 
-    def fake_deck(corner, points, workdir, name, temp, divider, length):
+    def fake_deck(corner, points, workdir, name, temp, divider, length, shunts):
         calls.append(([p[0] for p in points], length))
         if length == 1.0:
-            return [(3.0e9, None), (None, ("retry", "too few crossings")), (4.0e9, ("retry", "too few steps"))]
-        return [(2.5e9, None), (4.1e9, None)]
+            return [(3.0e9, None), (None, ("retry", "too few crossings")), (4.0e9, ("retry", "too few steps"))], None
+        return [(2.5e9, None), (4.1e9, None)], None
 
     monkeypatch.setattr(model_dco, "run_deck", fake_deck)
     points = [(1, 0, 3.0e9), (2, 0, 3.0e9), (3, 0, 3.0e9)]
@@ -503,21 +503,21 @@ def test_points_short_of_cycles_run_again_longer(monkeypatch, tmp_path):
 
 
 def test_a_point_failing_twice_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(model_dco, "run_deck", lambda *args: [(None, ("retry", "too few crossings"))])
+    monkeypatch.setattr(model_dco, "run_deck", lambda *args: ([(None, ("retry", "too few crossings"))], None))
     with pytest.raises(model_dco.MeasurementError):
         model_dco.run_points("tt", [(1, 0, 3.0e9)], tmp_path, "edges")
-    monkeypatch.setattr(model_dco, "run_deck", lambda *args: [(None, ("fail", "no oscillation"))])
+    monkeypatch.setattr(model_dco, "run_deck", lambda *args: ([(None, ("fail", "no oscillation"))], None))
     with pytest.raises(model_dco.MeasurementError):
         model_dco.run_points("tt", [(1, 0, 3.0e9)], tmp_path, "edges")
 
 
 def test_calibration_scales_every_estimate(monkeypatch, tmp_path):
     guess = model_dco.dco.estimate(*model_dco.CALIBRATION_POINT)
-    monkeypatch.setattr(model_dco, "run_deck", lambda *args: [(0.8 * guess, None)])
+    monkeypatch.setattr(model_dco, "run_deck", lambda *args: ([(0.8 * guess, None)], None))
     monkeypatch.setattr(model_dco, "_scale", [1.0])
     assert model_dco.calibrate("slow", tmp_path) == pytest.approx(0.8)
     assert model_dco.estimate(3, 0) == pytest.approx(0.8 * model_dco.dco.estimate(3, 0))
-    monkeypatch.setattr(model_dco, "run_deck", lambda *args: [(None, ("fail", "no oscillation"))])
+    monkeypatch.setattr(model_dco, "run_deck", lambda *args: ([(None, ("fail", "no oscillation"))], None))
     with pytest.raises(model_dco.MeasurementError):
         model_dco.calibrate("slow", tmp_path)
 
@@ -620,6 +620,40 @@ def test_a_deck_without_operating_point_at_every_shunt_fails(monkeypatch, tmp_pa
     with pytest.raises(model_dco.spice.SimulationError):
         model_dco.run_shunted(DECK, tmp_path, "detail")
     assert len(names) == 1 + len(model_dco.SHUNTS)
+
+
+def test_given_shunts_run_at_once_without_a_run_that_has_none(monkeypatch, tmp_path):
+    names = stub_shunt_runs(monkeypatch, 1e12)
+    assert model_dco.run_shunted(DECK, tmp_path, "detail", (1e10, 1e12)) == ("log", "detail_shunt")
+    assert [float(re.search(r"rshunt=(\S+)", deck).group(1)) for _, deck in names] == [1e10, 1e12]
+    with pytest.raises(model_dco.spice.SimulationError):
+        model_dco.run_shunted(DECK, tmp_path, "detail", (1e9, 1e10))
+
+
+def test_the_longer_deck_starts_from_the_shunt_that_the_first_needed(monkeypatch, tmp_path):
+    names = stub_shunt_runs(monkeypatch, 1e10)
+    stubbed = model_dco.run
+
+    def run(deck, workdir, name):
+        (Path(workdir) / f"{name}.spice").write_text(deck)
+        log = stubbed(deck, workdir, name)
+        (Path(workdir) / f"{name.removesuffix('_shunt')}_point0.txt").write_text("")
+        return log
+
+    # the first deck's point shows too few crossings, the longer deck's a ring at 3 GHz
+    cycles = iter([2, 40])
+
+    def read_columns(path):
+        times = [k * 1e-12 for k in range(next(cycles) * 333)]
+        return times, [math.sin(2 * math.pi * 3e9 * x) for x in times]
+
+    monkeypatch.setattr(model_dco, "run", run)
+    monkeypatch.setattr(model_dco, "points_deck", lambda *args: DECK)
+    monkeypatch.setattr(model_dco.dco, "read_columns", read_columns)
+    found, _ = model_dco.run_points("tt", [(1, 0, 3.0e9)], tmp_path, "detail")
+    assert found[0] == pytest.approx(3e9, rel=1e-3)
+    shunts = [(name, float(m.group(1)) if (m := re.search(r"rshunt=(\S+)", deck)) else None) for name, deck in names]
+    assert shunts == [("detail", None), ("detail_shunt", 1e9), ("detail_shunt", 1e10), ("detail_again_shunt", 1e10)]
 
 
 def test_another_failure_is_not_retried_with_a_shunt(monkeypatch, tmp_path):

@@ -67,7 +67,7 @@ def test_a_kick_before_the_second_crossing_of_the_last_fails():
         model_noise.kick_shifts(times, reference, times, kicked, kicks, PERIOD)
 
 
-def test_latch_noise_runs_at_every_fourth_bias_point(monkeypatch):
+def test_held_ring_deck_runs_one_noise_a_point(monkeypatch):
     monkeypatch.setattr(model_noise.spice, "header", lambda *args: "* header\n")
     monkeypatch.setattr(model_noise.spice, "cells", lambda blocks: "* cells")
     monkeypatch.setattr(model_noise.model_dco, "supplies", lambda corner: (1.2, 2.5))
@@ -75,10 +75,10 @@ def test_latch_noise_runs_at_every_fourth_bias_point(monkeypatch):
     points = [[0.1 * k] * 6 for k in range(model_noise.BIAS_POINTS)]
     deck = model_noise.noise_deck("tt", 3, 128, points, nodes, "node_noise")
     assert deck.count("noise v(sense) ") == model_noise.BIAS_POINTS
-    written = [int(x) for x in re.findall(r"wrdata node_noise_latch_(\d+)\.txt", deck)]
-    assert written == [0, 4, 8]
-    # each latch run follows the holds of its own point
-    before = deck[:deck.index("node_noise_latch_4.txt")]
+    written = [int(x) for x in re.findall(r"wrdata node_noise_(\d+)\.txt", deck)]
+    assert written == list(range(model_noise.BIAS_POINTS))
+    # each run follows the holds of its own point
+    before = deck[:deck.index("node_noise_4.txt")]
     assert before.rindex("alter Vhold5 dc = 0.400000") > before.rindex("node_noise_3.txt")
 
 
@@ -127,18 +127,6 @@ def test_periodic_interpolation_wraps():
     assert model_noise.periodic_interp(phases, values, [0.25])[0] == pytest.approx(2.5)
 
 
-def test_rms_in_band_of_a_flat_density():
-    frequency = np.logspace(4, 9, 501)
-    density = np.full_like(frequency, 1e-9)
-    rms = model_noise.rms_in_band(frequency, density)
-    assert rms == pytest.approx(1e-9 * math.sqrt(5e7 - 1e5), rel=1e-3)
-
-
-def test_rms_in_band_needs_points_in_the_band():
-    with pytest.raises(model_noise.MeasurementError):
-        model_noise.rms_in_band(np.array([1e3, 1e4, 1e9]), np.array([1.0, 1.0, 1.0]))
-
-
 CELLS = """.subckt nbc_dco_stage vcc vss inp inn outp outn vbt vbl
 .ends
 .subckt nbc_dco vcc outp outn
@@ -179,7 +167,7 @@ def stub_held_runs(monkeypatch, failing, log_text="Error: The operating point co
     def run(deck, workdir, name):
         decks.append((name, deck))
         failed = False
-        for data, index in re.findall(r"wrdata (node_noise(?:_latch)?)_(\d+)\.txt", deck):
+        for data, index in re.findall(r"wrdata (node_noise)_(\d+)\.txt", deck):
             if int(index) in failing.get(name, ()):
                 failed = True
                 continue
@@ -285,31 +273,8 @@ def test_a_garbled_spectrum_counts_as_missing(tmp_path):
     rows = "\n".join(f"{f:g} 1e-12" for f in np.logspace(4, 9.5, 60))
     for index in range(3):
         (tmp_path / f"node_noise_{index}.txt").write_text(rows + "\n")
-    (tmp_path / "node_noise_latch_0.txt").write_text(rows + "\n")
     (tmp_path / "node_noise_2.txt").write_text("1e4 nan\n")
     assert model_noise.missing_points(tmp_path, "node_noise", [0, 1, 2, 3]) == [2, 3]
-    (tmp_path / "node_noise_latch_0.txt").unlink()
-    assert model_noise.missing_points(tmp_path, "node_noise", [0, 1]) == [0]
-
-
-def test_frequency_noise_of_a_known_line():
-    # 1.25 mV a code and 2.5 MHz a code: 100 nV/sqrt(Hz) is 200 Hz/sqrt(Hz)
-    frequency = np.logspace(4, 8, 81)
-    density = 100e-9 * np.sqrt(1e6 / frequency)
-    found = model_noise.frequency_noise(frequency, density, 1.25e-3, 2.5e6, (1e5, 1e6, 1e7))
-    assert found == pytest.approx([200 * math.sqrt(10), 200, 200 / math.sqrt(10)], rel=1e-3)
-    assert found[0] > found[1] > found[2]
-
-
-def test_frequency_noise_fails_outside_the_run_or_without_a_gain():
-    frequency = np.logspace(5, 7, 21)
-    density = np.full(frequency.size, 1e-7)
-    with pytest.raises(model_noise.MeasurementError):
-        model_noise.frequency_noise(frequency, density, 1.25e-3, 2.5e6, (5e4, 1e6))
-    with pytest.raises(model_noise.MeasurementError):
-        model_noise.frequency_noise(frequency, density, 0.0, 2.5e6, (1e6,))
-    with pytest.raises(model_noise.MeasurementError):
-        model_noise.frequency_noise(frequency, density, 1.25e-3, -2.5e6, (1e6,))
 
 
 def test_centre_gain_reads_the_slopes_around_the_centre():

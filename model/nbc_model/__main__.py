@@ -47,14 +47,15 @@ def derive_response(params, results, workdir, values, notes):
     values["bw_mhz"] = figures.worst_bandwidth(fits)
     values["pm_deg"] = figures.worst_margin(fits)
     notes["jitter_simulated_ps"] = figures.simulated_jitter_ps(results["response"], params.temp_c)
-    estimate = figures.jitter_estimate(params, fits)
+    estimate = figures.jitter_estimate(params, probe)
     if estimate is not None:
         notes["jitter"] = estimate
         values["jitter_ps"] = estimate["ps"]["total"]
         jitter.plot_phase_noise(Path(workdir) / f"phase_noise_{params.corner}.png", estimate["loop"],
                                 params.noise, params.ref_hz, estimate["dco_hz"], estimate["step_s"],
                                 estimate["gain_hz_per_code"],
-                                title=f"Phase noise by source at {params.corner} (model estimate)")
+                                title=f"Phase noise by source at {params.corner}, mode {estimate['worst_mode']} "
+                                      "(model estimate)")
 
 
 def derive_ramp(params, results, workdir, values, notes):
@@ -73,6 +74,32 @@ def derive_range(params, results, workdir, values, notes):
 
 DERIVE = {"lock": derive_lock, "response": derive_response, "ramp": derive_ramp,
           "reference_loss": derive_reference_loss, "range": derive_range}
+
+
+PATH_NAMES = {"latch": "latch line", "tail": "input tails", "dac": "DAC devices within the latch line"}
+
+
+def jitter_lines(params, estimate):
+    """The jitter estimate by source in each mode, and the bias lines by path."""
+    bias = params.noise.bias
+    if bias is not None:
+        what = (f"the bias lines' .noise spectrum at band {bias.band} fine {bias.fine} "
+                f"({bias.dco_hz / 1e9:.3f} GHz, frequency noise held in Hz for both modes)")
+    else:
+        what = "the DAC's white code noise"
+    lines = [f"jitter_ps is an estimate from the ring's ISF and .noise, the TDC step, the sigma-delta, {what} and "
+             f"the reference floor, shaped by the measured loop; it is the worse mode, mode {estimate['worst_mode']}"]
+    for mode, found in estimate["modes"].items():
+        parts = found["ps"]
+        line = (f"jitter by source in mode {mode} at {found['dco_hz'] / 1e9:.1f} GHz (ps): "
+                + ", ".join(f"{name} {parts[name]:.2f}" for name in jitter.SOURCES if name in parts)
+                + f", total {parts['total']:.2f}; sigma-delta at the fine gain of "
+                f"{found['gain_hz_per_code'] / 1e6:.3f} MHz a code of band {found['band']}")
+        if found["bias_paths_ps"]:
+            line += "; bias by path, each alone: " + ", ".join(
+                f"{PATH_NAMES.get(name, name)} {value:.2f}" for name, value in found["bias_paths_ps"].items())
+        lines.append(line)
+    return lines
 
 
 def lock_plot(args, params, workdir):
@@ -164,13 +191,8 @@ def main(argv=None):
         if name in values:
             print(f"{name} = {values[name]:.6g}")
     if "jitter_ps" in values:
-        print("nbc_model: jitter_ps is an estimate from the ring's ISF and .noise, the TDC step, the "
-              "sigma-delta, the DAC noise and the reference floor, shaped by the measured loop", file=sys.stderr)
-        parts = notes["jitter"]["ps"]
-        print("nbc_model: jitter by source (ps): " + ", ".join(f"{name} {parts[name]:.2f}" for name in jitter.SOURCES
-                                                          if name in parts)
-              + f"; sigma-delta at the fine gain of {notes['jitter']['gain_hz_per_code'] / 1e6:.3f} MHz a code",
-              file=sys.stderr)
+        for line in jitter_lines(params, notes["jitter"]):
+            print(f"nbc_model: {line}", file=sys.stderr)
     for start, group in notes.get("lock_worst_us", {}).items():
         line = f"nbc_model: lock from reset at {start}: worst {group['worst_us']:.2f} us over {group['starts']} starts"
         if group["unlocked"]:

@@ -120,26 +120,51 @@ def range_flagged(rows):
     return int(all(r["right"] for r in checks))
 
 
-def jitter_estimate(params, fits):
-    """Jitter by source at the corner, from the loop fitted where trim and run are at the corner's
-    temperature, in mode 1 at the centre of its band."""
+MODES = {0: 28, 1: 32}
+
+
+def jitter_estimate(params, loop):
+    """Jitter by source at the corner in each mode at its target, and the worse mode's.
+
+    The loop (kp, ki, delay) is the latency probe's fit: the loop the logic sets at the corner's
+    temperature, measured quiet with whole-step tones. The fits of the 0.1-step response runs
+    carry the noise, and at slow the estimate from them read 20.5 to 21.7 ps over four runs. The probe
+    runs in mode 1, and its loop is taken for mode 0 as well, since the logic trims its gain in
+    each mode. The sources measured at one band (ring and bias lines) keep their frequency noise
+    in Hz and are turned into time at each mode's own DCO frequency.
+    """
     if params.noise is None:
         return None
-    home = [f for f in fits if f["trim_c"] == params.temp_c and f["run_c"] == params.temp_c]
-    if not home:
-        raise FigureError("no response measured at the corner temperature")
-    loop = home[0]
+    if not loop or not all(key in loop for key in ("kp", "ki", "delay")):
+        raise FigureError("no loop for the jitter estimate")
     dco = Dco(params)
-    target = 32 * params.ref_hz
-    band = dco.nearest_band(target, params.temp_c)
-    code = dco.code_for(band, target, params.temp_c)
-    if code is None:
-        raise FigureError("the mode 1 target lies outside its nearest band")
-    gain = dco.gain(band, int(round(code)), params.temp_c)
     step = Tdc(params).step(params.temp_c)
-    parts = jitter.estimate(loop, params.noise, params.ref_hz, target, step, gain)
-    return {"loop": loop, "dco_hz": target, "step_s": step, "gain_hz_per_code": gain,
-            "ps": {k: v * 1e12 for k, v in parts.items()}}
+    modes = {}
+    for mode, divide in MODES.items():
+        target = divide * params.ref_hz
+        band = dco.nearest_band(target, params.temp_c)
+        code = dco.code_for(band, target, params.temp_c)
+        if code is None:
+            raise FigureError(f"the mode {mode} target lies outside its nearest band")
+        gain = dco.gain(band, int(round(code)), params.temp_c)
+        try:
+            parts = jitter.estimate(loop, params.noise, params.ref_hz, target, step, gain)
+            paths = ({} if params.noise.bias is None else
+                     jitter.bias_paths(loop, params.noise.bias, params.ref_hz, target))
+        except ValueError as error:
+            raise FigureError(f"jitter estimate in mode {mode}: {error}") from None
+        modes[mode] = {"dco_hz": target, "band": band, "gain_hz_per_code": gain,
+                       "ps": {k: v * 1e12 for k, v in parts.items()},
+                       "bias_paths_ps": {k: v * 1e12 for k, v in paths.items()}}
+    worst = worst_mode(modes)
+    return {"loop": loop, "step_s": step, "modes": modes, "worst_mode": worst, **modes[worst]}
+
+
+def worst_mode(modes):
+    """The mode whose total jitter is the larger; the lower mode number where they are equal."""
+    if not modes:
+        raise FigureError("no mode was estimated")
+    return max(sorted(modes), key=lambda mode: modes[mode]["ps"]["total"])
 
 
 def simulated_jitter_ps(rows, temp_c):

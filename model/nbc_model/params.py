@@ -49,11 +49,28 @@ class CodeKick:
 
 
 @dataclass
+class BiasNoise:
+    """Frequency noise of the DCO from its bias lines (Hz/sqrt(Hz), one-sided) at the offsets,
+    measured at one band and fine code. hz_per_rthz is every path together, added coherently;
+    paths holds each line alone, and groups a set of devices' share of the whole."""
+    band: int
+    fine: int
+    dco_hz: float
+    offsets_hz: list
+    hz_per_rthz: list
+    paths: dict
+    groups: dict
+
+
+@dataclass
 class Noise:
+    """Noise sources at the slow corner. Either bias or the older white code noise
+    (dac_codes_rms) carries the bias lines, never both."""
     dco_offsets_hz: list
     dco_dbc_hz: list
-    dac_codes_rms: float
+    dac_codes_rms: float | None
     reference_dbc_hz: float
+    bias: BiasNoise | None = None
 
 
 @dataclass
@@ -299,17 +316,67 @@ def _parse_noise(tree):
         raise ParameterError("noise.dco_dbc_hz.offsets_hz must rise")
     if any(level > -40 for level in levels):
         raise ParameterError("noise.dco_dbc_hz.dbc_hz holds a level above -40 dBc/Hz")
-    if "dac_current_noise_codes_rms" not in tree:
-        raise ParameterError("missing noise.dac_current_noise_codes_rms")
-    dac = _number(tree["dac_current_noise_codes_rms"], "noise.dac_current_noise_codes_rms")
-    if dac < 0:
-        raise ParameterError("noise.dac_current_noise_codes_rms must not be negative")
+    # older files carry the bias lines as white code noise instead of a spectrum
+    bias = dac = None
+    if "bias" in tree:
+        if "dac_current_noise_codes_rms" in tree:
+            raise ParameterError("noise holds both bias and dac_current_noise_codes_rms, which would count "
+                                 "the latch line twice")
+        bias = _parse_bias(tree["bias"])
+    elif "dac_current_noise_codes_rms" in tree:
+        dac = _number(tree["dac_current_noise_codes_rms"], "noise.dac_current_noise_codes_rms")
+        if dac < 0:
+            raise ParameterError("noise.dac_current_noise_codes_rms must not be negative")
+    else:
+        raise ParameterError("missing noise.bias (or the older noise.dac_current_noise_codes_rms)")
     if "reference_floor_dbc_hz" not in tree:
         raise ParameterError("missing noise.reference_floor_dbc_hz")
     floor = _number(tree["reference_floor_dbc_hz"], "noise.reference_floor_dbc_hz")
     if floor > -100:
         raise ParameterError("noise.reference_floor_dbc_hz above -100 dBc/Hz")
-    return Noise(offsets, levels, dac, floor)
+    return Noise(offsets, levels, dac, floor, bias)
+
+
+def _spectrum(values, size, where):
+    if not isinstance(values, list) or len(values) != size:
+        raise ParameterError(f"{where} must hold one density for each of the {size} offsets")
+    densities = [_number(v, where) for v in values]
+    if any(d < 0 for d in densities):
+        raise ParameterError(f"{where} holds a negative density")
+    if any(d > 1e8 for d in densities):
+        raise ParameterError(f"{where} holds a density above 100 MHz/sqrt(Hz), not Hz/sqrt(Hz)")
+    return densities
+
+
+def _parse_bias(tree):
+    where = "noise.bias"
+    if not isinstance(tree, dict):
+        raise ParameterError(f"{where} must be an object")
+    band, fine = tree.get("band"), tree.get("fine")
+    if not isinstance(band, int) or isinstance(band, bool) or not 0 <= band < BANDS:
+        raise ParameterError(f"{where}.band must be a band number 0 to 31")
+    if not _fine_code(fine):
+        raise ParameterError(f"{where}.fine must be a fine code 0 to 255")
+    if "dco_hz" not in tree:
+        raise ParameterError(f"missing {where}.dco_hz")
+    dco_hz = _number(tree["dco_hz"], f"{where}.dco_hz")
+    if not 0.5e9 <= dco_hz <= 10e9:
+        raise ParameterError(f"{where}.dco_hz {dco_hz} is not a DCO frequency in Hz")
+    offsets = tree.get("offsets_hz")
+    if not isinstance(offsets, list) or len(offsets) < 2:
+        raise ParameterError(f"{where}.offsets_hz must list two or more offsets")
+    offsets = [_positive(_number(v, f"{where}.offsets_hz"), f"{where}.offsets_hz") for v in offsets]
+    if any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise ParameterError(f"{where}.offsets_hz must rise")
+    total = _spectrum(tree.get("hz_per_rthz"), len(offsets), f"{where}.hz_per_rthz")
+    found = {}
+    for key in ("paths", "groups"):
+        entries = tree.get(key, {} if key == "groups" else None)
+        if not isinstance(entries, dict) or (key == "paths" and not entries):
+            raise ParameterError(f"{where}.{key} must map names to spectra")
+        found[key] = {name: _spectrum(values, len(offsets), f"{where}.{key}.{name}")
+                      for name, values in entries.items()}
+    return BiasNoise(band, fine, dco_hz, offsets, total, found["paths"], found["groups"])
 
 
 CORNERS = ("tt", "slow", "fast")

@@ -48,7 +48,7 @@ schematics with estimated wire loads. The logic is complete and goes through the
 flow, routed with no violation and positive slack at the slow and fast Liberty (doc/flow.md). The
 model runs at every corner from block benches made at that corner, and is packaged with its
 parameter files for the SoC team (below). `signoff/pending` lists what is not met or not built,
-and CI prints it. Open now: device voltages (soa) on the TDC's capture clock gate and, at fast, a
+and CI prints it. Open now: the jitter at slow (20.5 ps against 12), most of it the bias lines' noise between 100 kHz and 1 MHz, which passes the loop; larger gate filters lost the start-up after a supply ramp; device voltages (soa) on the TDC's capture clock gate and, at fast, a
 TSPC flop; the I/Q skew over mismatch (iq_skew, -11.7 and +17.3 ps at 3 sigma against ±6); the model
 comparison (model_match) and, at fast, the sign of the ten transistor cycles, which crossed zero phase (transistor_sign); the logic's size, whose flow costs 25.7 CPU-minutes, too
 much for CI, and whose power from activity (24.1 mW at the slow Liberty) is far above the plan; the loop bench's CPU, about 32 to 44
@@ -76,7 +76,7 @@ from the CI run with their CPU.
 | iq_skew_nominal | within ±6 ps | +2.65 | +0.27 | +2.24 | extracted divider, signoff sim (build/signoff/divdcc-iq-CORNER) |
 | iq_skew | within ±6 ps at 3 sigma | -11.71, +17.30 | | | extracted divider, 30 mismatch samples, steered fine DAC, signoff sim (runs-s32/iq-tt), not met |
 | fine_kick_64, _128, _192 | within ±15 % | +5.20, +4.91, +2.74 | +4.46, +2.46, +0.81 | +2.55, +2.13, +1.54 | schematic, kick bench and model bench, signoff sim (runs-s32/kick-CORNER, build/model-params/CORNER) |
-| jitter | at most 12 ps | | 9.88 | | model estimate from ISF and .noise, signoff sim (build/model-params/slow) |
+| jitter | at most 12 ps | | 20.47 | | model estimate from ISF and .noise, bias lines as their spectrum, mode 0, signoff sim (build/model-params/slow), not met: the bias lines' noise below 1 MHz passes the loop, and a white-code estimate understates it |
 | bandwidth | 0.7 to 1.3 MHz | 1.06 | 1.14 | 1.09 | model with RTL, signoff sim (build/model-params/CORNER) |
 | phase_margin | at least 50 deg | 65.0 | 63.0 | 65.6 | model with RTL, signoff sim (build/model-params/CORNER) |
 | lock_time | at most 20 us | 14.68 | 14.88 | 14.84 | model with RTL, signoff sim (build/model-params/CORNER) |

@@ -226,11 +226,31 @@ its own convention (doc/model.md).
 ## Jitter
 
 An estimate at slow from the ring's impulse sensitivity, .noise at the cycle's bias points, the
-TDC step and the model's measured loop (signoff sim of the model bench, build/model-params/slow,
-bench/model_noise.py): 9.88 ps rms over 100 kHz to 50 MHz, against the limit of 12 ps and the
-stretch goal of 8 ps. The parts are 5.87 ps from the ring, 6.78 ps from code noise on the latch
-bias line, 3.34 ps from the TDC, 2.44 ps from the sigma-delta and 0.09 ps from the reference. ngspice's
-devices are silent in a transient, so this is not a simulated random jitter.
+bias lines' .noise times their measured frequency gains, the TDC step and the model's measured loop
+(signoff sim of the model bench, build/model-params/slow, bench/model_noise.py): 20.47 ps rms over
+100 kHz to 50 MHz in mode 0 and 18.01 ps in mode 1, against the limit of 12 ps. The jitter row
+fails at slow because the bias lines' noise below 1 MHz passes the loop (signoff/pending); a
+white-code estimate, the line's rms spread flat to 50 MHz, understates it. ngspice's devices are silent in a transient, so this is not a
+simulated random jitter.
+
+| Source, ps rms | Mode 0, 2.8 GHz | Mode 1, 3.2 GHz |
+|---|---|---|
+| Bias lines, both together | 18.82 | 16.46 |
+| of which the latch line alone | 17.50 | 15.31 |
+| of which the input tails alone | 5.29 | 4.63 |
+| Ring's own devices | 6.87 | 6.01 |
+| TDC quantisation with dither | 3.35 | 3.35 |
+| Sigma-delta | 2.56 | 2.44 |
+| Reference floor | 0.09 | 0.09 |
+| Total | 20.47 | 18.01 |
+
+The bias lines' frequency noise is 749, 313, 145 and 87 Hz/sqrt(Hz) at 0.1, 0.3, 1 and 10 MHz.
+Most of its power lies between 100 kHz and 1 MHz, where the loop of about 1 MHz takes little of it
+out. At 100 kHz it comes mostly from the gate filters' rhigh resistors and the bias mirrors, and at
+1 MHz from the mirror devices and the DAC's reference. Larger gate filters brought the bias lines
+down to 11.3 to 15.4 ps (schematic, model estimate, the attempts notes jitter-5 to jitter-8) but
+lost the start-up after a supply ramp, so the filters stay as they are (doc/dco.md, Noise). The ring reads -85.8 dBc/Hz at 1 MHz
+free-running.
 doc/plots/phase_noise_slow.png shows the phase noise by source (copied from that run).
 
 ![Phase noise by source at slow, model estimate](plots/phase_noise_slow.png)

@@ -403,20 +403,27 @@ bench's own divider input, runs/dco/final/tuning_tt.log).
 
 The jitter row is judged at slow on an estimate from sensitivities and device noise, not a
 transient jitter run. The model bench's noise step (bench/model_noise.py) takes the ring's ISF
-from charge kicks and the node noise from .noise at twelve points of the cycle, and the code
-noise from .noise of the latch reference line divided by its move for one code. We ran that
-step at slow, band 3, fine 128 and then the model (its response case only) with the slow parameters
-(runs/dco/r2/noise_est.py):
+from charge kicks and its node noise from .noise at twelve points of the cycle. For the bias
+lines, ring transients give each line's frequency gain (the latch line -2.19 GHz/V from fine 128
+±8, the input tails +1.58 GHz/V from 3 uA injected, at slow, band 3), and .noise with the ring
+held gives both lines' frequency noise, added coherently: 749, 313, 145 and 87 Hz/sqrt(Hz) at
+0.1, 0.3, 1 and 10 MHz. Through the loop's error transfer that is 18.82 ps in mode 0, and the
+estimate reads 20.47 ps against 12 (signoff sim of the model bench at slow, build/model-params/slow,
+the same to four digits in runs-s34/model-slow-base). The jitter row fails at slow because the
+bias lines' noise below 1 MHz passes the loop; a white-code estimate, the line's rms spread flat to
+50 MHz, understates it.
 
-| Bias | Code noise | Ring | Code noise part | Jitter estimate | Run |
-|---|---|---|---|---|---|
-| unfiltered | 0.845 codes | 5.26 ps | 22.4 ps | 23.4 ps | runs/modelbench/slow/ |
-| gate filters, 272 k and 5.4 pF | 0.226 codes | 5.62 ps | 6.25 ps | 9.32 ps | runs/dco/r2/a4/ |
+By device, each alone through the same loop in mode 0: the latch line's filter resistor RFB
+10.6 ps, MNS2 7.0, MOL 5.7, the NMOS filter resistor RFN 5.5, the DAC's reference MREF 4.3, RFA
+4.1, MPA2 3.9 and RA 3.8 ps (schematic, .noise at slow, runs-s34/h-base). The filter resistors and
+the cores reach the lines through the 100 kHz pole; MNS2, MOL and MREF come after it.
 
-The TDC (3.3 ps) and sigma-delta (2.3 ps) parts are the model's. The four attempts are in the
-attempts notes for the jitter row. What is left on the latch line above 1 MHz is about 35 nV/
-sqrt(Hz) against 1.26 mV a code, the channel noise of MOL and MNS2 and the thermal noise of the
-6.4 k reference emitter resistor. A gate filter does not reach it.
+More capacitance or longer resistors in the gate filters take the first group down, to 12.3 ps for
+the bias lines at four times the capacitance, but each such filter lost the start-up after a supply
+ramp, and longer resistors also stopped the ring decks' operating point at slow (the attempts notes
+jitter-5 to jitter-8, and the failure note on the bias lines' noise below 1 MHz). The filters are
+kept at 272 kohm and 5.4 pF. What a larger filter leaves, the white noise of MNS2, MOL and MREF,
+comes to about 10.5 ps by itself.
 
 ## Open items
 
@@ -425,9 +432,10 @@ sqrt(Hz) against 1.26 mV a code, the channel noise of MOL and MNS2 and the therm
   DCO takes 12.6 mW, at its 12.5 mW budget, since the latch tail bleeds were added.
 - When cold at fine 0 the latch tail's base still sits 0.21 V above its collector at fast, and
   0.35 V at the slow-cold crossing, which is mild quasi-saturation.
-- The jitter estimate at slow is 9.32 ps against the 12 ps limit and misses the 8 ps stretch.
-  The stretch needs the latch line's floor halved, by source degeneration of MOL and MNS2 with
-  their reference devices, or a larger latch reference and DAC unit at more bias power.
+- The jitter estimate at slow is 20.47 ps against the 12 ps limit, 18.82 ps of it from the bias
+  lines (Noise, above). A larger gate filter needs a fast charge that ends when the filtered lines
+  have settled, with a charge current that scales with the caps and a bias-ready signal to the
+  sequencer, and the floor needs degenerated output mirrors and a quieter DAC unit.
 - The fast-corner operating point of bias, DCO, nbc_div4 and nbc_tspc78 fails on the TSPC flops'
   dynamic nodes, which float with the clock held high (see the failure note on the TSPC
   operating point). `.ic` on those nodes and a two-point transient in place of op find it.

@@ -157,7 +157,7 @@ exactly.
 | Source | Time-domain model, per reference cycle | Parameter |
 |---|---|---|
 | Ring | frequency noise with S_f(f) = 2 L(f) f², synthesised by FFT in blocks of 65,536 cycles | noise.dco_dbc_hz (free-running ring, from ISF and .noise) |
-| DAC and bias current | white code noise δc_dac of the given rms, times K_dco; the model bench gives the rms over 100 kHz to 50 MHz, which for white noise is nearly all of the Nyquist band | noise.dac_current_noise_codes_rms |
+| Bias lines | white frequency noise with the rms of the bias spectrum over 100 kHz to 50 MHz, spread over the Nyquist band and added to the ring's | noise.bias (older files: white code noise of rms noise.dac_current_noise_codes_rms, times K_dco) |
 | Reference | white edge jitter of variance 2·10^(L/10)·(fref/2) / (2π fref)² | noise.reference_floor_dbc_hz |
 | TDC quantisation | the quantiser itself, with the logic's dither | tdc |
 | Sigma-delta | the logic's own sigma-delta on the 8-bit bus | none |
@@ -245,7 +245,8 @@ time, each on one thread, and prints the CPU and accepted time steps of every pa
 | TDC offset | four cycles of the TDC bench's deck around zero | tdc.offset_steps |
 | device voltages | band 0 and 31 at fine 0 and 255, and the PFD and TDC in the two runs above | voltage_margin_mv |
 | divider delay | the 3.2 GHz band at fine 128, 24 ring cycles | divider.delay_s |
-| noise (slow only) | ISF reference and kicked runs, .noise at 12 bias points, latch step | noise |
+| noise (slow only) | ISF reference and kicked runs, .noise at 12 bias points | noise.dco_dbc_hz |
+| bias lines (slow only) | four ring runs that move the latch and tail lines, .noise of both lines with the ring held | noise.bias |
 | code kick | fine 127 and 128 held, and toggled every 10 ns, at the band of 3.2 GHz | dco.code_kick, kick_128_pct |
 
 Every DCO point is its own transient from a 20 fC kick at 50 steps a cycle, read from its last whole
@@ -258,8 +259,8 @@ because the bias cell's first iteration meets a singular matrix and ngspice fall
 stepping. `.nodeset`, `rshunt`, `gminfactor` and `noopiter` did not shorten it (runs/model/exp/opt).
 Where a deck of DCO points finds no operating point at all, it runs again with a shunt from every
 node to ground, 1 Gohm, then 10 Gohm, then 1 Tohm, until one converges, and its log names the shunt;
-a held point of the ring noise that finds none is moved a quarter spacing and takes the same shunts
-in turn. At 1 Gohm a node leaks 2 nA at 2 V. Which shunt converges differs from deck to deck.
+the longer deck that reruns its short points starts from that shunt. A held point of the ring
+noise that finds none is moved a quarter spacing and takes the same shunts in turn. At 1 Gohm a node leaks 2 nA at 2 V. Which shunt converges differs from deck to deck.
 The first held point runs alone, and where it finds none every point moves at once. With the bias
 replica drawn in rppd at slow, 11 of 12 held points found none, and each cost ngspice about 45
 CPU-seconds of stepping before it gave up. Moving them all after the first saved about 4.5
@@ -270,10 +271,17 @@ read at the second rising crossing after its kick. The first crossing after a ki
 cycle comes before the ring has recovered its swing and read up to a third short, while the second
 came within 2 % of the third. Reading the ISF at 70 or 50 steps a cycle moved the 100 kHz phase
 noise by 0.8 and 2.6 dB (runs/model/exp/isf_spc70 and isf_spc50), and 6 bias points instead of 12
-moved every offset by up to 0.25 dB, so both stay. The latch line's noise is run at every fourth
-bias point, since at slow it was the same at all 12 to 4 parts in a million (runs/model/slow_before).
-Against the three-cycle spacing the phase noise moved by 0.1 dB at 100 kHz and by 0.01 dB from
-1 MHz on, and the code noise by 1 part in 10,000 (runs/model/exp/noise_after).
+moved every offset by up to 0.25 dB, so both stay. Against the three-cycle spacing the phase noise
+moved by 0.1 dB at 100 kHz and by 0.01 dB from 1 MHz on (runs/model/exp/noise_after).
+
+The bias reaches the ring through the latch line (ib_latch, which the bias and the DAC's sink both
+drive) and the input-tail line (ib_tail). Ring transients move each line both ways, the latch line
+by the fine code ±8 and the tail line by 3 uA injected and drawn, and give its frequency gain k in
+Hz/V. .noise with the ring held at the first bias point then reads each line's voltage noise from
+10 kHz to 100 MHz, and a source that sums k·v of both lines gives their frequency noise together,
+so a device that reaches both lines adds with its sign. That run also lists every device's share.
+The result, S_f(f) in Hz/sqrt(Hz), goes into noise.bias with each line alone and the DAC's own
+devices as paths.
 
 CPU of the bench on the schematic, measured with the code before and after these cuts side by
 side, one ngspice run each, on a shared machine at a load of about 4 to 6 (runs/model/CORNER_head_orig
@@ -351,15 +359,18 @@ and 68° (runs/model/smoke_real/latency.json).
 
 The jitter is an estimate, as the specification asks: each source's PSD is shaped by the fitted loop
 and the sum is integrated from 100 kHz to 50 MHz. Time jitter is the same at the DCO and at I. The
-estimate is made in mode 1 (3.2 GHz), whose band the ring noise is measured in, with the loop fitted
-where trim and run are at the corner's temperature and the fine gain at the lock code.
+estimate is made in both modes, each at its own DCO frequency and fine gain at the lock code, and the
+larger is jitter_ps. The loop is the latency probe's fit, the loop that the logic sets at the
+corner's temperature measured quiet with whole-step tones; the fits of the 0.1-step response runs
+carry the loop's own noise. The ring and the bias lines are measured at the 3.2 GHz band and keep
+their frequency noise in Hz in mode 0.
 
 | Source | One-sided PSD of time jitter | Loop shaping |
 |---|---|---|
 | Ring (ISF and .noise) | 2·10^(L(f)/10) / (2π f_dco)² | 1 / (1 + A) |
 | TDC quantisation with dither | Δ² / 6 over fref/2 | A / (1 + A) |
 | Sigma-delta on the fine code | (K_dco T / f_dco)² / 12 over fref/2 | 1 / (1 + A) |
-| DAC and bias current | (K_dco T / f_dco)² σ_dac² over fref/2, integrated (÷ abs(1 - z^-1)²) | 1 / (1 + A) |
+| Bias lines | S_f(f)² / (2π f f_dco)², S_f interpolated log-log between the measured points | 1 / (1 + A) |
 | Reference floor | 2·10^(L_ref/10) / (2π fref)² | A / (1 + A) |
 
 The dividers, converters and drivers add no noise in this estimate, because no bench measures theirs
