@@ -248,8 +248,9 @@ The bias lines' frequency noise is 749, 313, 145 and 87 Hz/sqrt(Hz) at 0.1, 0.3,
 Most of its power lies between 100 kHz and 1 MHz, where the loop of about 1 MHz takes little of it
 out. At 100 kHz it comes mostly from the gate filters' rhigh resistors and the bias mirrors, and at
 1 MHz from the mirror devices and the DAC's reference. Larger gate filters brought the bias lines
-down to 11.3 to 15.4 ps (schematic, model estimate, the attempts notes jitter-5 to jitter-8) but
-lost the start-up after a supply ramp, so the filters stay as they are (doc/dco.md, Noise). The ring reads -85.8 dBc/Hz at 1 MHz
+down to 11.8 to 15.4 ps, and with larger latch-mirror devices to 10.7 ps (schematic, model
+estimate, the attempts notes jitter-5 to jitter-8), but each lost the start-up after a supply
+ramp, so the filters stay as they are (doc/dco.md, Noise). The ring reads -85.8 dBc/Hz at 1 MHz
 free-running.
 doc/plots/phase_noise_slow.png shows the phase noise by source (copied from that run).
 

@@ -422,8 +422,9 @@ More capacitance or longer resistors in the gate filters take the first group do
 the bias lines at four times the capacitance, but each such filter lost the start-up after a supply
 ramp, and longer resistors also stopped the ring decks' operating point at slow (the attempts notes
 jitter-5 to jitter-8, and the failure note on the bias lines' noise below 1 MHz). The filters are
-kept at 272 kohm and 5.4 pF. What a larger filter leaves, the white noise of MNS2, MOL and MREF,
-comes to about 10.5 ps by itself.
+kept at 272 kohm and 5.4 pF. What a larger filter leaves, the channel and flicker noise of MNS2,
+MOL, MREF and the DAC's largest segment, comes to about 10.5 ps by itself at eight times the
+capacitance.
 
 ## Open items
 

@@ -15,12 +15,14 @@ adds the lines coherently, and the model integrates that spectrum as phase noise
 measured loop's error transfer in both modes. The estimate then reads 20.47 ps in mode 0 (signoff
 sim of the model bench at slow, runs-s34/model-slow-base), and the jitter row is open.
 
-Fix, circuit: not made. More filter capacitance, longer filter resistors, or both (doc/attempts,
-jitter-5 to jitter-8) took the bias lines from 18.82 down to 11.3 ps, but each lost the start-up
-after a supply ramp: the cores start late behind larger caps, and a longer time constant lags the
-supply where the fixed timer releases the fast charge during a slow ramp. Longer resistors also
-stopped the ring decks' operating point at slow. What remains at four times the capacitance is the
-white noise of the latch mirror's output devices and of the DAC's reference, about 10.5 ps, which no
-gate filter reaches. Meeting the row needs the fast charge ended when the lines have settled, with
-a charge current that scales with the caps and a bias-ready signal to the sequencer, and
-degenerated output mirrors and a quieter DAC unit for that floor.
+Fix, circuit: not made. More filter capacitance, longer filter resistors, or both, and larger
+latch-mirror devices with four times the capacitance (doc/attempts, jitter-5 to jitter-8) took the
+bias lines from 18.82 down to 11.8 ps with the filters alone and to 10.7 ps with the devices, but
+each lost the start-up after a supply ramp: the cores start late behind larger caps, and a longer
+time constant lags the supply where the fixed timer releases the fast charge during a slow ramp.
+Longer resistors also stopped the ring decks' operating point at slow, and the larger devices
+moved the DC. What remains at eight times the capacitance is the channel and flicker noise of the
+latch mirror's output devices MNS2 and MOL and of the DAC's reference and largest segment, about
+10.5 ps together, which no gate filter reaches. Meeting the row needs the fast charge ended when
+the lines have settled, with a charge current that scales with the caps and a bias-ready signal to
+the sequencer, and degenerated output mirrors and a quieter DAC unit for that floor.
