@@ -77,9 +77,9 @@ from the CI run with their CPU.
 | iq_skew | within ±6 ps at 3 sigma | -11.71, +17.30 | | | extracted divider, 30 mismatch samples, steered fine DAC, signoff sim (runs-s32/iq-tt), not met |
 | fine_kick_64, _128, _192 | within ±15 % | +5.20, +4.91, +2.74 | +4.46, +2.46, +0.81 | +2.55, +2.13, +1.54 | schematic, kick bench and model bench, signoff sim (runs-s32/kick-CORNER, build/model-params/CORNER) |
 | jitter | at most 12 ps | | 20.47 | | model estimate from ISF and .noise, bias lines as their spectrum, mode 0, signoff sim (build/model-params/slow), not met: the bias lines' noise below 1 MHz passes the loop, and a white-code estimate understates it |
-| bandwidth | 0.7 to 1.3 MHz | 1.06 | 1.14 | 1.09 | model with RTL, signoff sim (build/model-params/CORNER) |
-| phase_margin | at least 50 deg | 65.0 | 63.0 | 65.6 | model with RTL, signoff sim (build/model-params/CORNER) |
-| lock_time | at most 20 us | 14.68 | 14.88 | 14.84 | model with RTL, signoff sim (build/model-params/CORNER) |
+| bandwidth | 0.7 to 1.3 MHz | 1.06 | 1.09 | 1.09 | model with RTL, signoff run in the CI run of e379d8c (build/signoff/nostrobeclock/spec/model/CORNER) |
+| phase_margin | at least 50 deg | 65.0 | 62.3 | 65.6 | model with RTL, signoff run in the CI run of e379d8c (build/signoff/nostrobeclock/spec/model/CORNER) |
+| lock_time | at most 20 us | 14.68 | 14.80 | 14.84 | model with RTL, signoff run in the CI run of e379d8c (build/signoff/nostrobeclock/spec/model/CORNER) |
 | ramp_band, ramp_lock | 0 | 0, 0 | 0, 0 | 0, 0 | model with RTL, four 10 ms ramps, signoff sim (build/model-params/CORNER) |
 | reference_loss | at most 1 us | 0.111 | 0.101 | 0.111 | model with RTL, signoff sim (build/model-params/CORNER) |
 | out_of_range | 1 | 1 | 1 | 1 | model with RTL |

@@ -58,9 +58,9 @@ start and the mode. The sequence runs on its own:
 | Loop closed with acquisition gains, band centring, gain trim, settling, 64 clean cycles | about 580 |
 
 Lock came 13.5 us after the start write in the RTL testbench (runs/logic/tb), and at most 14.68,
-14.88 and 14.84 us from reset release at tt, slow and fast in the model with the RTL, over 21
+14.80 and 14.84 us from reset release at tt, slow and fast in the model with the RTL, over 21
 starts at each of -40, 27 and 105 C in both modes, with the fine DAC's code-change kick measured at
-each corner (signoff sim of the model bench, build/model-params/CORNER/spec/model/CORNER/model).
+each corner (the model bench in the CI run of e379d8c, build/signoff/nostrobeclock/spec/model/CORNER).
 A target beyond the DCO's reach, or a band outside the window, sets band_fail; a calibration step
 that can't succeed ends in the FAIL state with cal_fail and the step in fail_step. The window after
 reset (0 to 31) excludes no band, so band_fail is set only for a target beyond the DCO's reach and
@@ -207,15 +207,15 @@ that the balance capacitors are gone.
 ## Loop
 
 Model with the RTL, from block figures of the same corner with the fine DAC's code-change kick
-(signoff sim of the model bench, build/model-params/CORNER/spec/model/CORNER/model). The
+(the model bench in the CI run of e379d8c, build/signoff/nostrobeclock/spec/model/CORNER/model). The
 bandwidth and margin are the worst over every pair of trim and run temperatures of -40, 27 and
 105 C, measured by modulating the reference phase on the noisy quantised loop.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Bandwidth | 1.06 MHz | 1.14 MHz | 1.09 MHz |
-| Phase margin | 65.0 deg | 63.0 deg | 65.6 deg |
-| Lock from reset release | 14.68 us | 14.88 us | 14.84 us |
+| Bandwidth | 1.06 MHz | 1.09 MHz | 1.09 MHz |
+| Phase margin | 65.0 deg | 62.3 deg | 65.6 deg |
+| Lock from reset release | 14.68 us | 14.80 us | 14.84 us |
 | Band changes and lock drops on four 10 ms ramps | 0, 0 | 0, 0 | 0, 0 |
 | Reference stopped to lol | 0.111 us | 0.101 us | 0.111 us |
 | band_fail right in every range case | yes | yes (runs/integ/range_slow) | yes |
