@@ -91,24 +91,17 @@ def with_shunt(deck, ohms):
     return deck
 
 
-def shunt_of(deck):
-    """The rshunt of a deck in ohms; raises where it has none."""
-    found = re.search(r"rshunt=(\S+)", deck)
-    if not found:
-        raise ValueError("the deck has no shunt")
-    return float(found.group(1))
-
-
 def run_shunted(deck, workdir, name, shunts=None):
     """run, and where ngspice finds no operating point, the deck again as NAME_shunt with each of
-    SHUNTS in turn until one runs; returns the log and the name of the run that gave it.
+    SHUNTS in turn until one runs; returns the log, the name of the run that gave it and its shunt
+    in ohms (None without one).
 
     Where shunts are given the deck runs with each of them in turn at once, without a first run
     that has none.
     """
     if shunts is None:
         try:
-            return run(deck, workdir, name), name
+            return run(deck, workdir, name), name, None
         except spice.SimulationError:
             if not no_operating_point(workdir, name):
                 raise
@@ -123,7 +116,7 @@ def run_shunted(deck, workdir, name, shunts=None):
             continue
         print(f"# {Path(workdir) / name}.spice found no operating point; it ran with a {ohms:g} ohm shunt "
               f"at every node, run {Path(workdir) / again}.spice", flush=True)
-        return log, again
+        return log, again, ohms
     raise AssertionError("unreachable")
 
 
@@ -270,8 +263,7 @@ def run_deck(corner, points, workdir, name, temp, divider, length, shunts=None):
     spice.prepare(workdir)
     for old in workdir.glob(f"{name}_point*.txt"):
         old.unlink()
-    _, ran = run_shunted(points_deck(corner, points, temp, divider, name, length), workdir, name, shunts)
-    ohms = shunt_of((workdir / f"{ran}.spice").read_text()) if ran != name else None
+    _, ran, ohms = run_shunted(points_deck(corner, points, temp, divider, name, length), workdir, name, shunts)
     results = []
     for index, (band, fine, estimate) in enumerate(points):
         where = f"band {band} fine {fine} in {workdir / ran}.spice"

@@ -602,14 +602,14 @@ DECK = "* deck\n.options method=trap klu\n.control\ntran 1p 2p\n.endc\n.end\n"
 
 def test_a_deck_that_converges_runs_once(monkeypatch, tmp_path):
     names = stub_shunt_runs(monkeypatch, None)
-    assert model_dco.run_shunted(DECK, tmp_path, "detail") == ("log", "detail")
+    assert model_dco.run_shunted(DECK, tmp_path, "detail") == ("log", "detail", None)
     assert [name for name, _ in names] == ["detail"]
 
 
 @pytest.mark.parametrize("ohms", model_dco.SHUNTS)
 def test_a_deck_without_operating_point_takes_each_shunt_in_turn(monkeypatch, tmp_path, ohms):
     names = stub_shunt_runs(monkeypatch, ohms)
-    assert model_dco.run_shunted(DECK, tmp_path, "detail") == ("log", "detail_shunt")
+    assert model_dco.run_shunted(DECK, tmp_path, "detail") == ("log", "detail_shunt", ohms)
     tried = [float(re.search(r"rshunt=(\S+)", deck).group(1)) for _, deck in names[1:]]
     assert tried == list(model_dco.SHUNTS[:model_dco.SHUNTS.index(ohms) + 1])
     assert ".options method=trap klu rshunt=" in names[-1][1]
@@ -624,7 +624,7 @@ def test_a_deck_without_operating_point_at_every_shunt_fails(monkeypatch, tmp_pa
 
 def test_given_shunts_run_at_once_without_a_run_that_has_none(monkeypatch, tmp_path):
     names = stub_shunt_runs(monkeypatch, 1e12)
-    assert model_dco.run_shunted(DECK, tmp_path, "detail", (1e10, 1e12)) == ("log", "detail_shunt")
+    assert model_dco.run_shunted(DECK, tmp_path, "detail", (1e10, 1e12)) == ("log", "detail_shunt", 1e12)
     assert [float(re.search(r"rshunt=(\S+)", deck).group(1)) for _, deck in names] == [1e10, 1e12]
     with pytest.raises(model_dco.spice.SimulationError):
         model_dco.run_shunted(DECK, tmp_path, "detail", (1e9, 1e10))
@@ -635,7 +635,6 @@ def test_the_longer_deck_starts_from_the_shunt_that_the_first_needed(monkeypatch
     stubbed = model_dco.run
 
     def run(deck, workdir, name):
-        (Path(workdir) / f"{name}.spice").write_text(deck)
         log = stubbed(deck, workdir, name)
         (Path(workdir) / f"{name.removesuffix('_shunt')}_point0.txt").write_text("")
         return log

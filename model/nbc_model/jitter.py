@@ -48,7 +48,7 @@ def source_psds(frequency_hz, loop, noise, ref_hz, dco_hz, step_s, gain_hz_per_c
     f = np.asarray(frequency_hz, dtype=float)
     a = open_loop(f, loop["kp"], loop["ki"], loop["delay"], ref_hz)
     low_pass = np.abs(a / (1 + a)) ** 2
-    high_pass = np.abs(1 / (1 + a)) ** 2
+    high_pass = error_transfer(f, loop, ref_hz)
     nyquist = ref_hz / 2
     to_time = 1.0 / (2 * math.pi * dco_hz) ** 2
     period = 1.0 / ref_hz
