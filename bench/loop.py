@@ -968,13 +968,15 @@ def main():
         return 0
 
     # The settling run takes its direction from where the whole deck's DCO runs against the fit,
-    # and it waits for the whole deck to finish. The two run one after the other, so that three
-    # corners run three big decks at once rather than six, since a step's CPU grows with the load
-    # (a whole-deck step cost 70.8 ms in a CI run with six at once and 37.1 ms with three at tt).
+    # which the whole deck's log gives once it has placed its reference, so the settling run
+    # starts then and runs beside the rest of the whole deck. The DCO step for the model
+    # comparison needs only the fit, and takes the first of the two ngspice slots (JOBS) to come
+    # free. The bench's time is then the fits and the whole deck, where the two decks one after
+    # the other had passed the bench's time-out on a machine that ran a whole-deck step in 74 ms.
     ten_log = workdir / "transistor" / "ten.log"
     ten_log.unlink(missing_ok=True)
     ten, failures = None, []
-    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         ten_job = pool.submit(transistor_run, workdir / "transistor", header, netlist, fit, gain, args.mode, tdc_step,
                               rx_delay, vdd, vcc, bias, error_steps=TRANSISTOR_ERROR_STEPS)
         try:
@@ -992,6 +994,8 @@ def main():
         offset = max(MIN_FREQUENCY_ERROR_CODES, abs(drift)) * (1.0 if drift >= 0 else -1.0)
         settle_job = pool.submit(settling_run, workdir / "settle", header, netlist, fit, gain, args.mode, divide,
                                  tdc_step, rx_delay, vdd, offset)
+        step_job = pool.submit(model_fine_step.run_step, header, includes(netlist), workdir / "dco_step", fit["band"],
+                               fit["local_codes"][0], args.mode, bias, vdd)
         try:
             ten = ten_job.result()
             report_transistor(ten)
@@ -1026,8 +1030,7 @@ def main():
             # takes the DCO's own step between them, settled values and the decay after each
             # step, from one run of the code stepping up and back. The whole deck's offset is
             # read at the lower code, over the sync cycles.
-            step, step_stats = model_fine_step.run_step(header, includes(netlist), workdir / "dco_step", fit["band"],
-                                                        fit["local_codes"][0], args.mode, bias, vdd)
+            step, step_stats = step_job.result()
             ten["dco_step"] = step
             log(f"fine step {step['codes'][0]} to {step['codes'][1]}: settled "
                 + ", ".join(f"{f / 1e9:.5f}" for f in step["settled_hz"]) + " GHz; "
