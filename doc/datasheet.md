@@ -259,8 +259,9 @@ doc/plots/phase_noise_slow.png shows the phase noise by source (copied from that
 ## Closed loop on transistors
 
 The loop bench (bench/loop.py) fits a behavioural DCO at the corner, then runs ten reference
-cycles of the whole transistor deck with the RTL and, after it, the settling run (behavioural DCO
-and dividers, transistor receiver, PFD and TDC, RTL in d_cosim). Last, the model runs from the
+cycles of the whole transistor deck with the RTL and, beside it once it has placed its reference,
+the settling run (behavioural DCO and dividers, transistor receiver, PFD and TDC, RTL in d_cosim)
+and the DCO step of the model comparison, one after the other. Last, the model runs from the
 same closure as each of the two. Schematic blocks with the extracted divider, from the last CI run
 (build/signoff/nostrobeclock/spec/loop/CORNER/).
 
