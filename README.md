@@ -83,11 +83,11 @@ from the CI run with their CPU.
 | ramp_band, ramp_lock | 0 | 0, 0 | 0, 0 | 0, 0 | model with RTL, four 10 ms ramps, signoff sim (build/model-params/CORNER) |
 | reference_loss | at most 1 us | 0.111 | 0.101 | 0.111 | model with RTL, signoff sim (build/model-params/CORNER) |
 | out_of_range | 1 | 1 | 1 | 1 | model with RTL |
-| lock_typical, lock_corners | locked | locked | locked | locked | settling run, transistor receiver, PFD and TDC |
-| transistor_count | 0 | 0 | 0 | 0 | whole deck, extracted divider |
-| transistor_sign | 1 | 1 | 1 | 0 | whole deck, extracted divider, fast not met |
-| model_match | at most 20 % | 31.2 | 31.8 | 33.3 | model against transistor runs, not met |
-| power | at most 50 mW | 28.4 | | | transistor blocks alone, whole deck, extracted divider; with the logic from the flow (37.0 mW at the fast Liberty) the datasheet's power budget totals 64.9 mW, not met |
+| lock_typical, lock_corners | locked | locked | locked | no value | settling run, transistor receiver, PFD and TDC, CI run of ac49857; fast stops in the loop bench's DCO survey, not met |
+| transistor_count | 0 | 0 | 0 | no value | whole deck, extracted divider, CI run of ac49857; fast not met |
+| transistor_sign | 1 | 1 | 1 | no value | whole deck, extracted divider, CI run of ac49857; fast not met |
+| model_match | at most 20 % | 13.78 | 18.69 | no value | model against transistor runs, CI run of ac49857; fast not met |
+| power | at most 50 mW | 29.12 | | | transistor blocks alone, whole deck, extracted divider, CI run of ac49857; with the logic from the flow (37.0 mW at the fast Liberty) the datasheet's power budget totals 66.1 mW, not met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | setup_slack, hold_slack | at least 0 ns | +0.325, +0.095 | | | routed logic, slow and fast Liberty, flow bench (signoff sim, build/signoff/flowsmall-flow) |
 | route_violations | 0 | 0 | | | routed logic, flow bench |

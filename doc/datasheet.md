@@ -262,24 +262,26 @@ The loop bench (bench/loop.py) fits a behavioural DCO at the corner, then runs t
 cycles of the whole transistor deck with the RTL and, beside it once it has placed its reference,
 the settling run (behavioural DCO and dividers, transistor receiver, PFD and TDC, RTL in d_cosim)
 and the DCO step of the model comparison, one after the other. Last, the model runs from the
-same closure as each of the two. Schematic blocks with the extracted divider, from the last CI run
-(build/signoff/nostrobeclock/spec/loop/CORNER/).
+same closure as each of the two. Schematic blocks with the extracted divider, from the CI run of
+ac49857 (build/signoff/nostrobeclock/spec/loop/CORNER/). At fast the bench stopped in its DCO
+survey, whose operating-point deck at band 8, fine 128 stopped on Timestep too small (DR-36, signoff/pending), so
+fast has no figure.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Settling run start: phase, frequency | 232.7 ps, -1.00 code | 229.6 ps, -1.00 code | 234.4 ps, +1.00 code |
-| Inside the lock window from cycle | 7 | 5 | 26 |
-| Held 20 cycles: decoded error within | 0.62 step | 0.50 step | 1.00 step |
-| Held 20 cycles: phase within, slope | 0.33 step, -0.0046 step a cycle | 0.08 step, +0.0022 | 0.73 step, -0.0022 |
-| Held 20 cycles: mean code against lock | -0.017 | +0.006 | +0.003 |
-| Locked (lock_typical, lock_corners) | yes | yes | yes |
-| Ten cycles: feedback less reference edges | 0 | 0 | 0 |
-| Ten cycles: decoded sign and code move right on every cycle | yes | yes | yes |
-| Whole deck against the fitted curve at the preset | -0.23 code | -0.69 code | +0.73 code |
-| Power over the ten cycles, both supplies | 27.90 mW | 26.09 mW | 29.03 mW |
-| Model against the settling run | 12.6 % | 20.6 % | 11.2 % |
-| Model against the ten cycles | 31.4 % | 30.1 % | 16.5 % |
-| model_match (worst of the two, at most 20 %) | 31.4 %, not met | 30.1 %, not met | 16.5 % |
+| Settling run start: phase, frequency | 232.2 ps, -1.00 code | 230.7 ps, -1.00 code | no value |
+| Inside the lock window from cycle | 7 | 5 | |
+| Held 20 cycles: decoded error within | 0.75 step | 0.62 step | |
+| Held 20 cycles: phase within, slope | 0.17 step, +0.0015 step a cycle | 0.13 step, +0.0076 | |
+| Held 20 cycles: mean code against lock | -0.024 | +0.005 | |
+| Locked (lock_typical, lock_corners) | yes | yes | no value |
+| Ten cycles: feedback less reference edges | 0 | 0 | no value |
+| Ten cycles: decoded sign and code move right on every cycle | yes | yes | no value |
+| Whole deck against the fitted curve at the preset | -0.15 code | -0.25 code | |
+| Power over the ten cycles, both supplies | 29.12 mW | 27.02 mW | |
+| Model against the settling run | 13.8 % | 18.7 % | |
+| Model against the ten cycles | 4.1 % | 7.4 % | |
+| model_match (worst of the two, at most 20 %) | 13.78 % | 18.69 % | no value |
 
 The settling run starts with a frequency error of one fine code in the direction that the whole
 deck differs from the fitted curve, and runs 80 cycles: 50 in the acquisition gear, 10 tracking
@@ -303,26 +305,18 @@ run's phase. At tt the whole deck's step from code 128 to 129 reads about 3.9 MH
 settling part, against 3.06 MHz for the DCO alone, and within two steps of lock that difference is
 as large as the response (doc/attempts/model_match-3.md).
 
-For the ten cycles the bench now reads the whole deck's offset from its feedback periods over the
+For the ten cycles the bench reads the whole deck's offset from its feedback periods over the
 three sync cycles, where the code still sits at the preset. The period read for the placement
-comes 5 ns after the operating point, while the ring is still settling, and at tt it read about
-70 ppm slow of the sync cycles. The table above is from the CI run, which took the offset at the
-placement. Read the new way, a loop bench run at tt gave 24.7 % for the ten cycles, and the CI
-waveforms with the model run again give 28.3 % at slow and 15.8 % at fast (schematic and
-extracted divider against the model, doc/attempts/model_match-4.md).
+comes 5 ns after the operating point, while the ring is still settling, and at tt it reads about
+70 ppm slow of the sync cycles (doc/attempts/model_match-4.md).
 
-The rest of the gap was the DCO's answer to a fine-code step, which the static table did not
-hold: after one code up the ring overshoots, after one code down it first runs faster than at the
-higher code, and both leave a tail of a tenth to a third of a code for tens of nanoseconds. The
-loop bench now runs the DCO alone with its code stepping from the lower bus code around the
-preset to the next and back (10, 50 and 80 ns), and the model's DCO for the ten cycles takes the
-two settled frequencies and the decaying modes of each direction from it (doc/model.md). On the
-CI waveforms with the model and the step run made again, the ten cycles read 14.2 % at tt, 4.4 %
-at slow and 7.0 % at fast, so the worst of the two comparisons becomes 14.2 % at tt and the
-settling runs' 16.5 % at slow and 11.4 % at fast (schematic and extracted divider against the
-model, doc/attempts/model_match-5.md). A loop bench run at tt with the change (signoff sim,
-build/signoff/modeldyn-tt) gave model_error_pct = 14.19, met. The table above stays the CI run's
-until CI runs the change at every corner. The step run costs the bench 1.9 to 2.8 CPU-minutes a corner.
+The DCO's answer to a fine-code step is not in a static table: after one code up the ring
+overshoots, after one code down it first runs faster than at the higher code, and both leave a
+tail of a tenth to a third of a code for tens of nanoseconds. The loop bench runs the DCO alone
+with its code stepping from the lower bus code around the preset to the next and back (10, 50 and
+80 ns), and the model's DCO for the ten cycles takes the two settled frequencies and the decaying
+modes of each direction from it (doc/model.md, doc/attempts/model_match-5.md). The step run cost
+4.92 and 5.62 CPU-minutes at tt and slow in the CI run.
 
 ## Logic
 
@@ -347,11 +341,11 @@ slow and 12.2 mW at fast. There is no typical corner in the flow.
 
 | Power budget | Supply | Power |
 |---|---|---|
-| Transistor blocks, whole deck over ten cycles at tt (loop bench, CI run) | 1.2 V and 2.5 V | 27.90 mW |
+| Transistor blocks, whole deck over ten cycles at tt (loop bench, CI run of ac49857) | 1.2 V and 2.5 V | 29.12 mW |
 | Logic, flow at the fast Liberty, activity of lock from reset and tracking | 1.2 V | 37.0 mW |
-| Total | | 64.9 mW |
+| Total | | 66.1 mW |
 
-The power row of the specification holds the transistor blocks alone (27.90 mW against 50 mW). With
+The power row of the specification holds the transistor blocks alone (29.12 mW against 50 mW). With
 the logic beside it the total is above 50 mW, and the logic alone is far above the plan's 2.4 mW.
 Its registers and clock tree run every reference cycle, although in lock most registers hold, so
 clock gating of the sequencer's registers is the first step toward the plan.
@@ -413,32 +407,33 @@ and the range between was not run.
 
 ## Run time
 
-CPU-minutes of each bench and corner in the CI run of 883240a (`CI=true .ci/run` on a fresh clone,
-signoff run on an 8-core machine with the corners of a bench in parallel, at a load of 1 to 10),
-as each bench prints them.
+CPU-minutes of each bench and corner in the CI run of ac49857 (`CI=true .ci/run` on a fresh clone
+with an empty HOME, signoff run on an 8-core machine with up to eight bench runs at once, at a
+load of 3 to 11), as each bench prints them. This machine ran the same decks at about twice the
+CPU of the CI runs before it: the kick bench at tt took 5.53 CPU-minutes alone at a load of 1.7
+(signoff sim, runs-s35/speed-kick.log), against 2.95 in the CI run of 883240a.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| model (block measurements and model) | 10.03 | 12.87 | 10.37 |
-| kick | 2.95 | 2.76 | 3.23 |
-| loop, whole bench | 36.3 | 36.4 | stopped in the DCO survey (DR-36) |
-| loop: fits | 4.50 | 5.65 | |
-| loop: ten whole-deck cycles | 16.21 (26,261 steps, 36.9 ms a step) | 15.32 (25,548 steps, 35.9 ms) | |
-| loop: settling run, 80 cycles | 12.94 (25,105 steps, 30.8 ms a step) | 12.35 (24,519 steps, 30.1 ms) | |
-| loop: DCO step for the model comparison | 2.35 | 2.73 | |
-| divider | 2.64 | 2.48 | 2.98 |
-| iq_skew, nominal | 0.54 | 0.98 | 0.69 |
-| iq_skew, 30 mismatch samples | 16.0 in all | | |
-| fault bias_replica_rppd (model bench) | 10.42 | 25.71 | 5.91 (block measurements; no band holds 2.8 GHz, so the model was not run) |
+| model (block measurements and model) | 17.57 | 24.81 | 18.59 |
+| kick | 6.38 | 6.48 | 7.98 |
+| loop, whole bench | 70.4 (39.9 minutes) | 70.9 (42.2 minutes) | stopped in the DCO survey after 4.5 minutes (DR-36), no CPU line |
+| loop: fits | 8.22 | 9.68 | |
+| loop: ten whole-deck cycles | 32.20 (26,261 steps, 73.5 ms a step) | 30.79 (25,548 steps, 72.1 ms) | |
+| loop: settling run, 80 cycles | 24.55 (25,105 steps, 58.6 ms a step) | 24.22 (24,519 steps, 59.1 ms) | |
+| loop: DCO step for the model comparison | 4.92 | 5.62 | |
+| divider | 4.43 | 4.19 | 5.13 |
+| iq_skew, nominal | 0.93 | 1.39 | 1.22 |
+| iq_skew, 30 mismatch samples | 29.19 in all | | |
+| fault bias_replica_rppd (model bench) | 17.60 | 24.96 | 10.92 (block measurements; no band holds 2.8 GHz, so the model was not run) |
 
-The benches' own lines add to about 184 CPU-minutes. The whole machine, read from /proc/stat over
-the 66.9 minutes of the run, was busy for 214.2 CPU-minutes, of which 13.3 went to a signoff sim
-of the model bench at slow that ran beside it and was timed on its own, so the CI run spent about
-200.9, 0.9 above the 200 that a CI run may spend. Of the fault's 25.71 CPU-minutes at slow, about 9 went to
-held points of the ring noise without an operating point; the first held point now runs alone and
-the others move at once where it fails, which took 4.75 CPU-minutes for that step in a run of its
-own (runs-s32/fw-noise0). The same step count costs up to a third more on a loaded machine, so a
-figure here moves with the load. The tests took 75 s. The loop bench is not within its plan of 20
-a corner: the whole deck's ten cycles need about 26,000 steps at 50 steps a DCO cycle, and every
-step evaluates every device. The flow bench (25.7 CPU-minutes, and 0.50 for the logic bench, signoff sim,
+The loop bench runs the settling run and the DCO step, one after the other, beside the whole deck
+once the whole deck has placed its reference, so its time is the fits and the whole deck: 39.9 and 42.2 minutes
+against the 60-minute time-out of signoff/nostrobeclock.toml, where the same decks one after the
+other had passed that time-out at tt and slow on this machine. The whole CI run took 77.4
+minutes. The whole machine, read from /proc/stat over the run, was busy for 351.9 CPU-minutes
+with nothing else running, against the 200 that a CI run may spend (signoff/pending, cpu-ci). The
+tests took 134 s. The loop bench is not within its plan of 20 a corner: the whole deck's ten
+cycles need about 26,000 steps at 50 steps a DCO cycle, and every step evaluates every device. The
+flow bench (25.7 CPU-minutes, and 0.50 for the logic bench, signoff sim,
 build/signoff/flowsmall-flow and build/signoff/flowsmall-logic) is not in the CI run.
