@@ -971,8 +971,7 @@ def main():
     # which the whole deck's log gives once it has placed its reference, so the settling run
     # starts then and runs beside the rest of the whole deck. The DCO step for the model
     # comparison needs only the fit, and takes the first of the two ngspice slots (JOBS) to come
-    # free. The bench's time is then the fits and the whole deck, where the two decks one after
-    # the other had passed the bench's time-out on a machine that ran a whole-deck step in 74 ms.
+    # free. The bench's time is then the fits and the whole deck.
     ten_log = workdir / "transistor" / "ten.log"
     ten_log.unlink(missing_ok=True)
     ten, failures = None, []

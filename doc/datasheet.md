@@ -429,8 +429,7 @@ CPU of the CI runs before it: the kick bench at tt took 5.53 CPU-minutes alone a
 
 The loop bench runs the settling run and the DCO step, one after the other, beside the whole deck
 once the whole deck has placed its reference, so its time is the fits and the whole deck: 39.9 and 42.2 minutes
-against the 60-minute time-out of signoff/nostrobeclock.toml, where the same decks one after the
-other had passed that time-out at tt and slow on this machine. The whole CI run took 77.4
+against the 60-minute time-out of signoff/nostrobeclock.toml. The whole CI run took 77.4
 minutes. The whole machine, read from /proc/stat over the run, was busy for 351.9 CPU-minutes
 with nothing else running, against the 200 that a CI run may spend (signoff/pending, cpu-ci). The
 tests took 134 s. The loop bench is not within its plan of 20 a corner: the whole deck's ten
